@@ -1,0 +1,29 @@
+PYTHON ?= .venv/bin/python
+VENV := .venv/installed
+CELLS := input_pair
+GUARDED := build/gds/input_pair.gds
+
+.PHONY: all netlist layout check-rules signoff test
+
+all: signoff
+
+$(VENV): pyproject.toml
+	python3 -m venv .venv
+	.venv/bin/pip install --quiet --upgrade pip
+	.venv/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+netlist: $(VENV)
+	$(PYTHON) -m grelna.cli netlist --design design/lna.toml --out build/cells
+
+layout: $(VENV)
+	for cell in $(CELLS); do $(PYTHON) layout/$$cell.py --design design/lna.toml --out build/gds/$$cell.gds || exit 1; done
+
+check-rules: layout
+	$(PYTHON) rules/guard_ring.py $(GUARDED)
+
+signoff: netlist layout check-rules
+	signoff run signoff/lna.toml
+
+test: $(VENV)
+	$(PYTHON) -m pytest -q

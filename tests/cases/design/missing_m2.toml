@@ -1,0 +1,13 @@
+# no cascode device
+[supply]
+vdd = 1.2
+
+[stack]
+current_ua = 250
+
+[m1]
+model = "sg13_lv_nmos"
+w_um = 42.0
+finger_w_um = 2.0
+fingers = 21
+l_um = 0.13

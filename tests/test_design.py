@@ -1,0 +1,44 @@
+from pathlib import Path
+
+import pytest
+
+from grelna.design import DesignError, load
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "design"
+
+
+def test_design_file_loads():
+    design = load(ROOT / "design" / "lna.toml")
+    assert design.m1.model == "sg13_lv_nmos"
+    assert design.m1.finger_w_um * design.m1.fingers == pytest.approx(design.m1.w_um)
+    assert design.m2.l_um >= 0.13
+
+
+def test_limits_just_met():
+    design = load(CASES / "limits_met.toml")
+    assert design.m1.finger_w_um == 0.15
+    assert design.m1.l_um == 0.13
+
+
+@pytest.mark.parametrize("case, words", [
+    ("finger_sum.toml", "are not w_um"),
+    ("off_grid.toml", "off the 10 nm grid"),
+    ("narrow_finger.toml", "under 0.15 um"),
+    ("short_length.toml", "under the kit's 0.13 um"),
+    ("unknown_model.toml", "nokit_nmos"),
+    ("missing_m2.toml", "[m2] is missing"),
+    ("garbled.toml", "is not valid TOML"),
+    ("text_width.toml", "must be a number"),
+    ("zero_current.toml", "must be positive"),
+])
+def test_bad_design_fails_naming_the_file(case, words):
+    with pytest.raises(DesignError) as error:
+        load(CASES / case)
+    assert words in str(error.value)
+    assert case in str(error.value)
+
+
+def test_missing_design_file():
+    with pytest.raises(DesignError, match="nothing.toml does not exist"):
+        load(CASES / "nothing.toml")
