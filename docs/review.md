@@ -17,3 +17,13 @@ This table follows the findings of the design review of the plan and the cases o
 | R9 | S21 has no ceiling, so IIP3 falls below its row | the ip3 and sp benches at all five corners on the sized schematic meet both rows | 9 | open |
 | R10 | nothing sets node x, so the stack collapses at the corners | the dc bench prints node x and each stack device's margin above saturation at all five corners, and a test holds each margin at 50 mV or more | 8 | open |
 | R11 | several planned steps were far larger than one issue | each issue's closing note gives the measured times of its runs on 2 cores | every step | open |
+
+## Second review
+
+The second review of the plan raised three cases by reading alone. Each was taken to the shortest simulation or calculation that shows it.
+
+| Case | Subject | Finding | Where the rule stands | Status |
+|---|---|---|---|---|
+| 1 | the second stage's OIP3 of -12 dBm leaves the IIP3 row out of reach | does not hold at tt: M3 alone gives +0.5 dBm at rfout in `docs/studies/oip3_budget.md`, and the proposed larger tank and degeneration lower it | the bound OIP3 at rfout of at least S21 minus 20 dBm at every corner, in the design notes under Second stage | open for the other corners until the ip3 bench runs, row `plan:cell:second_stage:oip3_budget` |
+| 2 | no netlist holds the magnetic coupling between spirals, so S11 and K read better than silicon | holds by calculation: a coupling factor of 0.02 between Lg and Ld2 moves the input impedance by about 27 ohm | mutual inductance from the placed spirals in the extracted netlist, in the design notes under Extraction | open until step 6, row `plan:code:extraction:coupling` |
+| 3 | spiral resistance ignores temperature and process, so the hot corners pass with cool metal | holds by calculation: TopMetal2 rises 3800 ppm/K, 22 % from 27 C to 85 C, and its sheet resistance spreads from 7.5 to 14.5 mohm per square | temperature coefficient and corner sheet resistance in the stated model, in the design notes under Spiral model | open until step 5, row `plan:code:spiral_model:temperature` |
