@@ -1,5 +1,6 @@
 import os
 import sys
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
@@ -46,8 +47,17 @@ def kit_library():
         if str(folder) not in sys.path:
             sys.path.append(str(folder))
 
-    # the kit registers SG13_dev when its package is imported
-    import sg13g2_pycell_lib  # noqa: F401
+    # Import the kit's package with a temp folder of its own. It writes each preprocessed PCell
+    # module under a fixed name in the temp folder and deletes it after, so two imports at once
+    # remove each other's files.
+    earlier = tempfile.tempdir
+    with tempfile.TemporaryDirectory(prefix="grelna-pycell-") as folder:
+        tempfile.tempdir = folder
+        try:
+            import sg13g2_pycell_lib  # noqa: F401
+        finally:
+            tempfile.tempdir = earlier
+
     library = db.Library.library_by_name("SG13_dev")
     if library is None:
         raise LayoutError("the kit's PCell library SG13_dev did not register")

@@ -50,3 +50,17 @@ def test_missing_kit_fails_naming_it(tmp_path):
     assert done.returncode == 1
     assert "no ihp-sg13g2 PCell library under" in done.stderr and "nokit" in done.stderr
     assert not out.exists()
+
+
+def test_kit_import_keeps_out_of_the_shared_temp_folder(tmp_path):
+    # a folder in place of each fixed file name makes the kit fail wherever it writes there
+    shared = tmp_path / "shared_temp"
+    shared.mkdir()
+    modules = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python" / "sg13g2_pycell_lib" / "ihp"
+    for module in modules.glob("*_code.py"):
+        (shared / f"{module.stem}_pre.py").mkdir()
+
+    environment = dict(os.environ, TMPDIR=str(shared))
+    done, out = draw(tmp_path, ROOT / "design" / "lna.toml", environment)
+    assert done.returncode == 0, done.stderr
+    assert out.exists()
