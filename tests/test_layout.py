@@ -57,8 +57,10 @@ def test_kit_import_keeps_out_of_the_shared_temp_folder(tmp_path):
     shared = tmp_path / "shared_temp"
     shared.mkdir()
     modules = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python" / "sg13g2_pycell_lib" / "ihp"
-    for module in modules.glob("*_code.py"):
-        (shared / f"{module.stem}_pre.py").mkdir()
+    blocked = [shared / f"{module.stem}_pre.py" for module in modules.glob("*_code.py")]
+    assert blocked, f"no PCell modules under {modules}"
+    for name in blocked:
+        name.mkdir()
 
     environment = dict(os.environ, TMPDIR=str(shared))
     done, out = draw(tmp_path, ROOT / "design" / "lna.toml", environment)
