@@ -1,4 +1,4 @@
-* run from the repository root with: ngspice -b docs/studies/oip3_budget.sp
+* run from the repository root with: ngspice -b doc/studies/oip3_budget.sp
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .temp 27
 .options reltol=1e-5 abstol=1e-15 vntol=1e-9

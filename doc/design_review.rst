@@ -1,0 +1,116 @@
+Design review
+=============
+
+This table follows the findings R1 to R11 of "Design review of the LNA plan" and the cases S1 to S3 of its second review. Each row names the test or run that shows the case mended and the step of the plan's order of work (grelna architecture, "Order of work") that brings it. A row is closed only when its test or run has passed in CI or in a recorded run.
+
+A case is critical where the block can't work or no row of the specification could be judged, major where a row fails or reads wrong at some corner or in some mode, and minor where only the order or size of the work is affected.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 7 24 24 6 12
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - Step
+     - Status
+   * - R1
+     - With Lg on chip the pad capacitance sits at rfin, so M1 needs about 68 nH and S11 reaches only -3.5 to -7.6 dB.
+     - critical
+     - A gate-source capacitor Cex sets the input Q, which brings Lg to between 5 and 27 nH, and the ``stage`` module adds the on-chip form.
+     - The ``stage`` input impedance against an ngspice ``.ac`` of the pad, Cin, Lg, Cex and M1 network with resonance within 2 %, and the schematic-level sp bench at tt with s11_max_db at most -10 dB.
+     - 4 and 8
+     - open
+   * - R2
+     - A 50 ohm port at rfin pulls a 0.5 V gate down to 2.5 mV, so M1 is off in every RF bench.
+     - critical
+     - The DC block Cin in series between the rfin pad and Lg, with its bottom plate counted in the pad capacitance.
+     - The dc bench gives the same idd and M1 gate voltage, within 1 %, with the ports attached and open.
+     - 9
+     - open
+   * - R3
+     - KPEX held 0.99 fF against Magic's 10.46 fF on one spiral, so the extracted netlist can't be built and no row is judged after extraction.
+     - critical
+     - The extraction writes each spiral's oxide and substrate branches as explicit elements, and the spiral instance keeps only its series branch.
+     - ``signoff run signoff/lna.toml --only pex,spec`` passes pex with no pending row for the spiral cells and ``lna``, and a unit test holds the Y parameters of the two spiral forms within 1 % from 0.1 to 10 GHz.
+     - 7
+     - open
+   * - R4
+     - Every row is judged at nominal trim, so a 300 uA stack at tt draws 406 to 442 uA at ff_cold and falls to about 230 uA at ss_hot.
+     - major
+     - An rppd reference, a replica scaled from the M1 and M2 stack, at most 295 uA in all at tt, and NF, S21 and IIP3 sized at the ss_hot current.
+     - ``signoff sim signoff/lna.toml dc --schematic --corner ff_cold`` with the real reference and DAC gives idd_ua of at most 400, and sp and noise at ss_hot meet their rows.
+     - 12
+     - open
+   * - R5
+     - ngspice heats the 50 ohm source to the circuit temperature, so a matched 3 dB pad reads 3.00 dB at 85 C against a standard 3.49 dB.
+     - major
+     - The noise bench holds the source at 290 K with ``dtemp`` and normalises to 4kT0R.
+     - The noise bench on a 3 dB pad gives 3.49 dB at 85 C and 2.72 dB at -20 C, and a reading of 3.00 dB at 85 C fails the test.
+     - 8
+     - open
+   * - R6
+     - Until ``rst_n`` is driven low each latch powers up as mismatch picks, and pd at 0 with trim at 1111 draws 15/8 of the nominal current, near 765 uA at ff_cold.
+     - major
+     - ``rst_n`` held low while vdd ramps, as the datasheet states, and a pd latch drawn skewed so that it powers up set.
+     - The ramp bench at ss_hot and ff_cold over 10 mismatch seeds gives the power-down current 10 us after the ramp, and a pd step from 1 to 0 brings idd to its nominal value.
+     - 13
+     - open
+   * - R7
+     - Halving Ls left S11 at -18.1 dB and halving M1 moved NF by 0.2 to 1.3 dB, and the plan added these faults only with the finished layout.
+     - minor
+     - The two faults come with the schematic-level sp and noise benches, and a fault that isn't caught stays in as a listed miss, since a design is never weakened to catch a fault.
+     - ``signoff run --only spec,faults`` on the sized schematic at all corners, where each fault turns its row from passing to failing or stands as a pending row with its figures.
+     - 8
+     - open
+   * - R8
+     - The optimiser came before the output divider and the bias, so a tank of about 1.5 kohm sees 50 ohm and idd fails once the bias branches are added.
+     - major
+     - The divider and a stand-in bias come with the schematic-level benches, and the optimiser runs the bench templates that signoff runs.
+     - The last optimiser trial and ``signoff sim ... --schematic`` on the written design agree on every spec figure.
+     - 10
+     - open
+   * - R9
+     - With both tanks tuned for peak gain, S21 was 24.5 to 28 dB and IIP3 was -38.5 dBm.
+     - major
+     - A gain-setting rppd Rd1 across Ld1 aims S21 at 12 to 13 dB at tt, and the optimiser holds IIP3 at ff_cold and fs_cold and the S21 floor at ss_hot and sf_hot.
+     - The ip3 and sp benches at all five corners on the sized schematic meet both rows.
+     - 10
+     - open
+   * - R10
+     - With M3's gate at its tt bias, node x fell to 0.16 V at ss_hot and 0.09 V at fs_cold and rose to about 1.1 V at sf_hot.
+     - major
+     - M3's gate is fed from node x, so that M3 is diode-connected at DC and M1 and M2 keep about 0.11 V of margin at ss_hot and 1.14 V.
+     - The dc bench prints node x and each stack device's margin above saturation at all five corners, and a test holds each margin at 50 mV or more.
+     - 9
+     - open
+   * - R11
+     - Several planned steps were far larger than one issue, such as the spiral step with about eight deliverables.
+     - minor
+     - The order of work was split into single-deliverable steps, and each issue lists its runs timed on 2 cores.
+     - Each issue's closing note gives the measured times of its runs with ``taskset -c 0,1``.
+     - every step
+     - open
+   * - S1
+     - A second-stage OIP3 near -12 dBm would hold IIP3 near -24.5 dBm at S21 of 12.5 dB.
+     - major
+     - The case does not hold at tt, where M3 alone gives +0.5 dBm at rfout in the study "OIP3 budget of the second stage", so the tank and degeneration are not changed, and the bound OIP3 at rfout of at least S21 minus 20 dBm at every corner stands as a rule of the second stage.
+     - The ip3 bench on the whole schematic at all five corners.
+     - 9
+     - open at the other corners until the ip3 bench runs, row ``plan:cell:second_stage:oip3_budget``
+   * - S2
+     - A coupling factor of 0.02 between Lg and Ld2 moves the input impedance by about 27 ohm, and no netlist holds it.
+     - major
+     - The own extraction writes the mutual inductance of every pair of placed spirals, and the placement sets their spacing.
+     - A test of the computed coupling against a second calculation, and sp at every corner with the coupling in.
+     - 7
+     - open, row ``plan:code:extraction:coupling``
+   * - S3
+     - Spiral resistance held at 27 C makes a hot corner pass with about 1.3 dB more S21 than the block gives.
+     - major
+     - The stated model follows the metal's temperature coefficient and the corner's sheet resistance.
+     - A test of the model's series resistance at 85 C and at ``wcs`` against a hand calculation.
+     - 5
+     - open, row ``plan:code:spiral_model:temperature``

@@ -56,5 +56,5 @@ Built files stay under `build/`. GDS, waveforms and extraction output are never 
 | `layout/` | KLayout Python generators, one file a cell, and the drawing helpers |
 | `rules/` | the guard-ring rule |
 | `signoff/` | `lna.toml`, the locked `lna.limits.toml` and the pending list |
-| `docs/` | the review table, studies and design notes |
-| `tests/` | pytest tests, `tests/cases/` for inputs the tests write, `tests/faults/` for planted faults |
+| `doc/` | the review table `design_review.rst`, studies and design notes |
+| `tests/` | pytest tests, `tests/cases/` for inputs the tests write, `tests/fixtures/` for files from elsewhere, `tests/faults/` for planted faults |

@@ -19,7 +19,7 @@ Every element other than M3 is ideal. The bias is a diode-connected replica of M
 
 ## Method
 
-The deck `docs/studies/oip3_budget.sp` made every figure below. Its first line gives the command that runs it, and it runs in 41 s on one thread. Each case is simulated at three levels of -30, -25 and -20 dBm per tone, where the level is the power that the tone's gate voltage would deliver into 50 ohm. The twelve copies run in one transient with a maximum step of 2 ps. The window is one common period of 200 ns after 20 ns of settling, taken on a linear 2 ps grid. A discrete Fourier transform with a rectangular window reads the tones and the IM3 products at 2.425 and 2.455 GHz, all of which fall on bins of that window. The deck stops with an error if the transient ends early.
+The deck `doc/studies/oip3_budget.sp` made every figure below. Its first line gives the command that runs it, and it runs in 41 s on one thread. Each case is simulated at three levels of -30, -25 and -20 dBm per tone, where the level is the power that the tone's gate voltage would deliver into 50 ohm. The twelve copies run in one transient with a maximum step of 2 ps. The window is one common period of 200 ns after 20 ns of settling, taken on a linear 2 ps grid. A discrete Fourier transform with a rectangular window reads the tones and the IM3 products at 2.425 and 2.455 GHz, all of which fall on bins of that window. The deck stops with an error if the transient ends early.
 
 At each level the OIP3 is the lesser fundamental plus half its distance to the greater IM3 product. The deck prints the slopes of both against the input level between adjacent levels, and the table gives the least OIP3 of the three levels. The gain is 20 log |v(rfout)/v(gate)| at 2.44 GHz from an ac run, which is the power gain when the gate level is stated as power into 50 ohm as above. It is negative because the stage is driven by a voltage and loaded by 50 ohm. In the LNA the first stage gives the gain ahead of the M3 gate.
 
