@@ -21,6 +21,7 @@ Both create the virtual environment `.venv` with Python 3.11 and the packages of
 | Tool | Use |
 |---|---|
 | Python 3.11 | the `grelna` package, the layout generators and the guard-ring rule |
+| scikit-rf | Touchstone files in and out, and the reference of the two-port tests |
 | IHP SG13G2 under `PDK_ROOT` | models, KLayout PCells (library SG13_dev) and rule decks |
 | ngspice 45 | device runs and benches |
 | `signoff` | drc, lvs, extraction, the specification and the planted faults |
@@ -40,6 +41,20 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/lna.toml` is signed
 | `all` | `signoff` and everything before it |
 
 Built files stay under `build/`. GDS, waveforms and extraction output are never committed.
+
+## Two-port figures
+
+`grelna twoport` judges any two-port Touchstone file against the rows of the LNA. It prints the worst S11, S21 and S22 inside a band given in hertz, and the least K and mu and the greatest magnitude of the S determinant over the whole file, each with the frequency where it falls. The figures are taken at 50 ohm, and a file with another real reference is converted first. On the example file of scikit-rf, a passive two-port from 1 to 10 GHz, the command prints
+
+    $ grelna twoport tests/fixtures/ntwk1.s2p --band 2.40e9 2.48e9
+    s11_max_db = -9.455657608 at 2400000000 Hz
+    s21_min_db = -0.9364209215 at 2400000000 Hz
+    s22_max_db = -11.4779575 at 2400000000 Hz
+    k_min = 0.9999999993 at 9000000000 Hz
+    mu_min = 0.9999999928 at 9000000000 Hz
+    delta_max = 0.9024297942 at 1000000000 Hz
+
+K, mu and the determinant agree with scikit-rf within 1e-6 in the test `test_command_on_the_scikit_rf_example_matches_scikit_rf`. K of this file equals 1 at every point to nine decimal places, so its least value falls a rounding step below 1. `doc/twoport.md` gives the equations and conventions.
 
 ## Cells
 
