@@ -355,8 +355,8 @@ def band(twoport, low, high):
         raise TwoPortError(f"the band {low:g} to {high:g} Hz is not a rising pair of positive frequencies")
     frequency = twoport.frequency
     if frequency[0] > low * (1 + EDGE) or frequency[-1] < high * (1 - EDGE):
-        raise TouchstoneError(f"Touchstone file {twoport.name} runs from {frequency[0]:.10g} to {frequency[-1]:.10g} Hz "
-                              f"and does not cover the band {low:.10g} to {high:.10g} Hz")
+        raise TouchstoneError(f"Touchstone file {twoport.name} runs from {frequency[0]:.10g} to "
+                              f"{frequency[-1]:.10g} Hz and does not cover the band {low:.10g} to {high:.10g} Hz")
     inside = (frequency >= low * (1 - EDGE)) & (frequency <= high * (1 + EDGE))
     if not inside.any():
         raise TouchstoneError(f"Touchstone file {twoport.name} has no point inside the band {low:.10g} to "
