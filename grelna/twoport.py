@@ -161,14 +161,15 @@ def delta(s):
 def rollet_k(s):
     s = _matrices(s, "S")
     numerator = 1 - abs(s[..., 0, 0]) ** 2 - abs(s[..., 1, 1]) ** 2 + abs(delta(s)) ** 2
-    with np.errstate(divide="ignore"):
+    # a unilateral network whose input is lossless gives 0/0, which stays nan for the caller to refuse
+    with np.errstate(divide="ignore", invalid="ignore"):
         return numerator / (2 * abs(s[..., 0, 1] * s[..., 1, 0]))
 
 
 def mu(s):
     s = _matrices(s, "S")
     spread = abs(s[..., 1, 1] - delta(s) * np.conj(s[..., 0, 0])) + abs(s[..., 0, 1] * s[..., 1, 0])
-    with np.errstate(divide="ignore"):
+    with np.errstate(divide="ignore", invalid="ignore"):
         return (1 - abs(s[..., 0, 0]) ** 2) / spread
 
 

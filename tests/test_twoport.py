@@ -438,6 +438,15 @@ def test_command_finds_the_dip_of_k(capsys):
     assert printed["mu_min"][0] < 1 and printed["mu_min"][1] == 2.44e9
 
 
+def test_undefined_stability_fails_naming_its_frequency():
+    frequency, s = cases.worst_first()
+    s = s.copy()
+    s[3] = [[1, 0], [2, 0.3]]
+    network = twoport.TwoPort(frequency, s, 50.0, "lossless input")
+    with pytest.raises(twoport.TwoPortError, match=rf"k_min is undefined at {frequency[3]:.10g} Hz"):
+        twoport.figures(network, 2.40e9, 2.48e9)
+
+
 def test_command_on_the_scikit_rf_example_matches_scikit_rf(capsys):
     status, printed, error = run(capsys, FIXTURE, "--band", 2.40e9, 2.48e9)
     assert status == 0
