@@ -3,7 +3,7 @@ VENV := .venv/installed
 CELLS := input_pair
 GUARDED := build/gds/input_pair.gds
 
-.PHONY: all netlist layout check-rules signoff test
+.PHONY: all tables netlist layout check-rules signoff test
 
 all: signoff
 
@@ -12,6 +12,9 @@ $(VENV): pyproject.toml
 	.venv/bin/pip install --quiet --upgrade pip
 	.venv/bin/pip install --quiet -e '.[test]'
 	touch $@
+
+tables: $(VENV)
+	$(PYTHON) -m grelna.cli tables --limits signoff/lna.limits.toml --out build/tables
 
 netlist: $(VENV)
 	$(PYTHON) -m grelna.cli netlist --design design/lna.toml --out build/cells

@@ -1,8 +1,11 @@
 import argparse
 import sys
 
-from . import netlist, twoport
+from . import corners, devices, netlist, twoport
+from .corners import CornerError
 from .design import DesignError, load
+from .devices import DeviceError
+from .ngspice import NgspiceError
 
 
 def _netlist(arguments):
@@ -16,6 +19,28 @@ def _twoport(arguments):
     low, high = arguments.band
     for figure in twoport.figures(network, low, high, arguments.z0):
         print(f"{figure.name} = {figure.value:.10g} at {figure.frequency:.10g} Hz")
+
+
+def _tables(arguments):
+    known = corners.load(arguments.limits)
+    chosen = [corners.pick(known, name, arguments.limits) for name in arguments.corner or known]
+    for path in devices.sweep_corners(chosen, arguments.out, jobs=arguments.jobs):
+        print(f"wrote {path}")
+
+
+def _device(arguments):
+    devices.check_model(arguments.model)
+    corners.pick(corners.load(arguments.limits), arguments.corner, arguments.limits)
+    table = devices.open_table(arguments.tables, arguments.model, arguments.corner)
+    place = (arguments.l, arguments.vds)
+    if arguments.vgs is not None:
+        figures = table.at_vgs(*place, arguments.vgs, width_um=arguments.w)
+    elif arguments.gm_id is not None:
+        figures = table.at_gm_id(*place, arguments.gm_id, width_um=arguments.w)
+    else:
+        figures = table.at_current(*place, arguments.id_per_um, width_um=arguments.w)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
 
 
 def main(argv=None):
@@ -34,10 +59,31 @@ def main(argv=None):
     judge.add_argument("--z0", type=float, default=50.0, help="reference impedance of the figures, ohm")
     judge.set_defaults(run=_twoport)
 
+    sweeper = commands.add_parser("tables", help="sweep the thin-oxide devices into operating-point tables")
+    sweeper.add_argument("--limits", default="signoff/lna.limits.toml", help="specification that names the corners")
+    sweeper.add_argument("--corner", action="append", help="one corner, repeated for more; all when left out")
+    sweeper.add_argument("--out", default="build/tables")
+    sweeper.add_argument("--jobs", type=int, help="ngspice runs at once; the free cores when left out")
+    sweeper.set_defaults(run=_tables)
+
+    reader = commands.add_parser("device", help="one operating point read from the tables")
+    reader.add_argument("model", help=" or ".join(devices.MODELS))
+    reader.add_argument("--corner", required=True)
+    reader.add_argument("--l", type=float, required=True, help="length on the table's grid, um")
+    reader.add_argument("--vds", type=float, required=True, help="drain voltage on the table's grid, V")
+    reader.add_argument("--w", type=float, help="width for the capacitances per width, um; the table's when left out")
+    bias = reader.add_mutually_exclusive_group(required=True)
+    bias.add_argument("--vgs", type=float, help="gate voltage, V")
+    bias.add_argument("--gm-id", type=float, help="gm/ID, 1/V")
+    bias.add_argument("--id-per-um", type=float, help="drain current density, uA/um")
+    reader.add_argument("--limits", default="signoff/lna.limits.toml", help="specification that names the corners")
+    reader.add_argument("--tables", default="build/tables")
+    reader.set_defaults(run=_device)
+
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
-    except (DesignError, twoport.TwoPortError) as error:
+    except (DesignError, twoport.TwoPortError, CornerError, DeviceError, NgspiceError) as error:
         print(f"grelna: {error}", file=sys.stderr)
         return 1
     return 0

@@ -23,7 +23,7 @@ Both create the virtual environment `.venv` with Python 3.11 and the packages of
 | Python 3.11 | the `grelna` package, the layout generators and the guard-ring rule |
 | scikit-rf | Touchstone files in and out, and the reference of the two-port tests |
 | IHP SG13G2 under `PDK_ROOT` | models, KLayout PCells (library SG13_dev) and rule decks |
-| ngspice 45 | device runs and benches |
+| ngspice 45 | the device tables, device runs and benches |
 | `signoff` | drc, lvs, extraction, the specification and the planted faults |
 | make, patch | the flow, and the planted faults that signoff applies |
 
@@ -33,6 +33,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/lna.toml` is signed
 
 | Target | Result |
 |---|---|
+| `tables` | `build/tables/*.tsv`, the operating-point tables of sg13_lv_nmos and sg13_lv_pmos at the five corners |
 | `netlist` | `build/cells/*.spice` from the templates in `grelna/templates/` |
 | `layout` | `build/gds/*.gds` from the generators in `layout/` |
 | `check-rules` | the guard-ring rule `rules/guard_ring.py` on every built layout that holds the input pair |
@@ -72,4 +73,4 @@ K, mu and the determinant agree with scikit-rf within 1e-6 in the test `test_com
 | `rules/` | the guard-ring rule |
 | `signoff/` | `lna.toml`, the locked `lna.limits.toml` and the pending list |
 | `doc/` | the review table `design_review.rst`, studies and design notes |
-| `tests/` | pytest tests, `tests/cases/` for inputs the tests write, `tests/fixtures/` for files from elsewhere, `tests/faults/` for planted faults |
+| `tests/` | pytest tests, `tests/cases/` for inputs the tests write, `tests/fixtures/` for files from elsewhere, `tests/faults/` for planted faults, `tests/benchmarks/` for benchmark scripts that no test runs |
