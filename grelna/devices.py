@@ -453,10 +453,10 @@ def point(model, corner, l_um, vds, vgs, folder, width_um=WIDTH_UM, fingers=FING
         model=model, corner=corner, kit=ngspice.kit_root(), sign=sign, vgs=vgs, vds=vds, l_um=f"{l_um:g}",
         width=f"{width_um:g}", fingers=fingers, frequency=f"{frequency:g}" if frequency else None)
     log = ngspice.run(deck, folder, "point.sp")
-    printed = dict(re.findall(r"^(point_\w+|ac_\w+) = (\S+)$", log, flags=re.MULTILINE))
-    wanted = ["point_id", "point_gm", "point_gds", "point_cgg", "point_cgd"]
+    printed = dict(re.findall(r"^((?:point|ac|noise)_\w+) = (\S+)$", log, flags=re.MULTILINE))
+    wanted = ["point_id", "point_gm", "point_gds", "point_cgg", "point_cgd", "point_sid"]
     if frequency:
-        wanted += ["ac_gm", "ac_cgg", "ac_cgd"]
+        wanted += ["ac_gm", "ac_cgg", "ac_cgd", "noise_sid"]
     try:
         values = {name: float(printed[name]) for name in wanted}
     except (KeyError, ValueError):
@@ -468,6 +468,7 @@ def point(model, corner, l_um, vds, vgs, folder, width_um=WIDTH_UM, fingers=FING
         "gds_us_per_um": values["point_gds"] * 1e6 / width_um,
         "cgg_ff_per_um": values["point_cgg"] * 1e15 / width_um,
         "cgd_ff_per_um": values["point_cgd"] * 1e15 / width_um,
+        "sid_pa2_per_hz_per_um": values["point_sid"] * 1e24 / width_um,
     }
     figures["gm_id"] = figures["gm_ms_per_um"] / figures["id_ua_per_um"] * 1e3
     figures["ft_ghz"] = values["point_gm"] / (2 * math.pi * values["point_cgg"]) * 1e-9
@@ -475,4 +476,5 @@ def point(model, corner, l_um, vds, vgs, folder, width_um=WIDTH_UM, fingers=FING
         figures["ac_gm_ms_per_um"] = values["ac_gm"] * 1e3 / width_um
         figures["ac_cgg_ff_per_um"] = values["ac_cgg"] * 1e15 / width_um
         figures["ac_cgd_ff_per_um"] = values["ac_cgd"] * 1e15 / width_um
+        figures["noise_sid_pa2_per_hz_per_um"] = values["noise_sid"] * 1e24 / width_um
     return figures

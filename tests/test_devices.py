@@ -75,13 +75,22 @@ def test_lookup_agrees_with_a_single_device_op_run(tables, known, tmp_path, corn
 
 
 @pytest.mark.parametrize("model", devices.MODELS)
-def test_ac_run_matches_the_table(tables, known, tmp_path, model):
+def test_ac_and_noise_runs_match_the_table(tables, known, tmp_path, model):
     table = devices.open_table(tables, model, "tt")
     looked = table.at_vgs(0.13, 0.6, 0.6)
-    run = devices.point(model, known["tt"], 0.13, 0.6, 0.6, tmp_path, frequency=1e9)
+    run = devices.point(model, known["tt"], 0.13, 0.6, 0.6, tmp_path, frequency=2.44e9)
     assert relative(run["ac_gm_ms_per_um"], looked["gm_ms_per_um"]) < 0.02
     assert relative(run["ac_cgg_ff_per_um"], looked["cgg_ff_per_um"]) < 0.02
     assert relative(run["ac_cgd_ff_per_um"], looked["cgd_ff_per_um"]) < 0.02
+
+    # the noise analysis adds the series resistances and the flicker tail to the channel noise
+    assert 1 <= run["noise_sid_pa2_per_hz_per_um"] / looked["sid_pa2_per_hz_per_um"] < 1.05
+
+
+def test_point_run_without_its_figures_fails(known, tmp_path, monkeypatch):
+    monkeypatch.setattr(ngspice, "run", lambda deck, folder, name, outputs=(): "point_id = 1e-4\n")
+    with pytest.raises(DeviceError, match="printed no point_id, point_gm"):
+        devices.point("sg13_lv_nmos", known["tt"], 0.13, 0.6, 0.6, tmp_path)
 
 
 @pytest.mark.parametrize("vgs", [0.305, 0.555, 0.905])
