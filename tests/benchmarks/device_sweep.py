@@ -11,7 +11,8 @@ ROOT = Path(__file__).resolve().parents[2]
 MODEL = "sg13_lv_nmos"
 LENGTH_UM = 0.13
 VDS = 0.6
-GATE_VOLTAGES = np.round(0.30 + 0.01 * np.arange(50), 9)
+# Each point lies halfway between two gate voltages of the table, so that the lookup interpolates.
+GATE_VOLTAGES = np.round(0.305 + 0.01 * np.arange(50), 9)
 
 
 def main():
@@ -52,7 +53,7 @@ def main():
     print(f"ratio_per_point = {per_single / per_swept:.0f}")
     print(f"ratio_whole_sweep_to_50_runs = {single_seconds / sweep_seconds:.2f}")
     print(f"lookup_ms_per_point = {lookup_seconds / GATE_VOLTAGES.size * 1e3:.3f} with the table load")
-    print(f"largest_deviation = {deviation:.2e} in ID, gm and Cgg")
+    print(f"largest_deviation = {deviation:.2e} in ID, gm and Cgg between the lookup and the single runs")
 
 
 if __name__ == "__main__":
