@@ -27,6 +27,17 @@ def curve(table):
     return targets, [point["ft_ghz"] for point in points], [point["id_ua_per_um"] for point in points]
 
 
+def fixed_parts(tables, limits):
+    names = list(corners.load(limits))
+    print("| Model | Part | Least (fF) | Greatest (fF) |")
+    print("|---|---|---|---|")
+    for model in devices.MODELS:
+        loaded = [devices.open_table(tables, model, corner) for corner in names]
+        for part in ("cgs_fixed_ff", "cgd_fixed_ff"):
+            values = np.concatenate([table.columns[part].ravel() for table in loaded])
+            print(f"| {model} | {part} | {values.min():.4f} | {values.max():.4f} |")
+
+
 def cross_checks(tables, limits, folder):
     known = corners.load(limits)
     print("| Run | Model | Corner | Width | VGS | Figure | Table | Run's value | Difference |")
@@ -59,6 +70,8 @@ def main():
     parser.add_argument("--limits", default=ROOT / "signoff" / "lna.limits.toml")
     parser.add_argument("--runs", default=ROOT / "build" / "figures" / "devices")
     arguments = parser.parse_args()
+    fixed_parts(arguments.tables, arguments.limits)
+    print()
     cross_checks(arguments.tables, arguments.limits, arguments.runs)
     print()
 
