@@ -57,6 +57,14 @@ Built files stay under `build/`. GDS, waveforms and extraction output are never 
 
 K, mu and the determinant agree with scikit-rf within 1e-6 in the test `test_command_on_the_scikit_rf_example_matches_scikit_rf`. K of this file equals 1 at every point to nine decimal places, so its least value falls a rounding step below 1. `doc/twoport.md` gives the equations and conventions.
 
+## Device tables
+
+`make tables` sweeps sg13_lv_nmos and sg13_lv_pmos in ngspice at the five corners of the specification into `build/tables/`. `grelna device` reads one operating point from them by gate voltage, gm/ID or current density, such as
+
+    grelna device sg13_lv_nmos --corner tt --l 0.13 --vds 0.6 --gm-id 15
+
+and prints the current density, gm, the capacitances, fT, the saturation voltage and the noise figures of the point, per um of width. `doc/devices.md` gives the sweep, each figure's definition and the cross-checks against single-device runs.
+
 ## Cells
 
 | Cell | Content | Ports |
