@@ -1,7 +1,8 @@
 import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+from .design import read_toml
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 SPREADS = ("typ", "wcs", "bcs")
@@ -30,12 +31,7 @@ def _value(entry, key, where):
 
 def load(path):
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise CornerError(f"limits file {path} does not exist") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise CornerError(f"limits file {path} is not valid TOML: {error}") from None
+    data = read_toml(path, "limits file", CornerError)
     entries = data.get("corner")
     if not isinstance(entries, list) or not entries:
         raise CornerError(f"limits file {path} has no [[corner]] entries")

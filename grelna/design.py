@@ -58,14 +58,18 @@ def _device(table, where):
     return device
 
 
+def read_toml(path, kind, error):
+    try:
+        return tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise error(f"{kind} {path} does not exist") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as problem:
+        raise error(f"{kind} {path} is not valid TOML: {problem}") from None
+
+
 def load(path):
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise DesignError(f"design file {path} does not exist") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise DesignError(f"design file {path} is not valid TOML: {error}") from None
+    data = read_toml(path, "design file", DesignError)
     where = str(path)
     supply, stack = data.get("supply", {}), data.get("stack", {})
     return Design(path, float(_number(supply, "vdd", f"{where} [supply]")),
