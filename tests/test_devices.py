@@ -311,7 +311,14 @@ LIMIT_CASES = {
     "temperature": ("[[corner]]\nname = 'tt'\nprocess = 'tt'\nvdd = 1.2\ntemp = 'hot'\n", "has no number temp"),
     "repeated": ("[[corner]]\nname = 'tt'\nprocess = 'tt'\nvdd = 1.2\ntemp = 27\n" * 2, "repeats the name tt"),
     "supply": ("[[corner]]\nname = 'tt'\nprocess = 'tt'\nvdd = 0\ntemp = 27\n", "vdd = 0.0, which is not positive"),
+    "frozen": ("[[corner]]\nname = 'tt'\nprocess = 'tt'\nvdd = 1.2\ntemp = -273.15\n", "below absolute zero"),
 }
+
+
+def test_coldest_corner_just_above_absolute_zero_loads(tmp_path):
+    path = tmp_path / "cold.toml"
+    path.write_text("[[corner]]\nname = 'cold'\nprocess = 'ff'\nvdd = 1.26\ntemp = -273.1\n")
+    assert corners.load(path)["cold"].temp == -273.1
 
 
 @pytest.mark.parametrize("case", LIMIT_CASES)
