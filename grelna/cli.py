@@ -1,11 +1,13 @@
 import argparse
 import sys
+from pathlib import Path
 
-from . import corners, devices, netlist, twoport
+from . import corners, devices, netlist, stage, twoport
 from .corners import CornerError
 from .design import DesignError, load
 from .devices import DeviceError
 from .ngspice import NgspiceError
+from .stage import StageError
 
 
 def _netlist(arguments):
@@ -41,6 +43,22 @@ def _device(arguments):
         figures = table.at_current(*place, arguments.id_per_um, width_um=arguments.w)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+
+def _input(arguments):
+    design = load(arguments.design)
+    corner = corners.pick(corners.load(arguments.limits), arguments.corner, arguments.limits)
+    sized = stage.size(design, corner.name, arguments.tables)
+    printed = stage.figures(sized)
+    if arguments.check:
+        checked = stage.ac_check(sized, corner, Path(arguments.check) / corner.name)
+        printed.update({f"ac_{name}": value for name, value in checked.items()})
+    for name, value in printed.items():
+        print(f"{name} = {value:.6g}")
+    if arguments.write:
+        written = stage.write_solution(arguments.design, sized)
+        print(f"grelna: wrote {', '.join(f'{key} = {value}' for key, value in written.items())} "
+              f"into {arguments.design}", file=sys.stderr)
 
 
 def main(argv=None):
@@ -80,10 +98,19 @@ def main(argv=None):
     reader.add_argument("--tables", default="build/tables")
     reader.set_defaults(run=_device)
 
+    matcher = commands.add_parser("input", help="solve the on-chip input network for 50 ohm at f0")
+    matcher.add_argument("--design", default="design/lna.toml")
+    matcher.add_argument("--corner", required=True)
+    matcher.add_argument("--limits", default="signoff/lna.limits.toml", help="specification that names the corners")
+    matcher.add_argument("--tables", default="build/tables")
+    matcher.add_argument("--check", metavar="FOLDER", help="also run the ngspice .ac cross-check in FOLDER/CORNER")
+    matcher.add_argument("--write", action="store_true", help="write the solved ls_nh and cex_ff into the design file")
+    matcher.set_defaults(run=_input)
+
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
-    except (DesignError, twoport.TwoPortError, CornerError, DeviceError, NgspiceError) as error:
+    except (DesignError, twoport.TwoPortError, CornerError, DeviceError, NgspiceError, StageError) as error:
         print(f"grelna: {error}", file=sys.stderr)
         return 1
     return 0

@@ -21,12 +21,29 @@ class Device:
 
 
 @dataclass(frozen=True)
+class InputNetwork:
+    f0_ghz: float
+    band_ghz: tuple
+    cp_ff: float
+    cin_ff: float
+    lg_nh: float
+    lg_q: float
+    ls_q: float
+    m1_vds_v: float
+    m2_vds_v: float
+    nqs_gate: bool
+    ls_nh: float | None
+    cex_ff: float | None
+
+
+@dataclass(frozen=True)
 class Design:
     path: Path
     vdd: float
     stack_current_ua: float
     m1: Device
     m2: Device
+    input: InputNetwork | None
 
 
 def _number(table, key, where, integer=False):
@@ -58,6 +75,28 @@ def _device(table, where):
     return device
 
 
+def _input(table, where):
+    if table is None:
+        return None
+    if not isinstance(table, dict):
+        raise DesignError(f"{where} is not a table")
+    band = table.get("band_ghz")
+    if (not isinstance(band, list) or len(band) != 2
+            or any(isinstance(edge, bool) or not isinstance(edge, (int, float)) for edge in band)):
+        raise DesignError(f"{where}.band_ghz must be two numbers, not {band!r}")
+    low, high = (float(edge) for edge in band)
+    f0 = float(_number(table, "f0_ghz", where))
+    if not 0 < low < f0 < high or not math.isfinite(high):
+        raise DesignError(f"{where}: f0_ghz = {f0} must lie inside band_ghz = {band}")
+    nqs = table.get("nqs_gate")
+    if not isinstance(nqs, bool):
+        raise DesignError(f"{where}.nqs_gate must be true or false, not {nqs!r}")
+    solved = [float(_number(table, key, where)) if key in table else None for key in ("ls_nh", "cex_ff")]
+    return InputNetwork(f0, (low, high), *(float(_number(table, key, where)) for key in
+                                           ("cp_ff", "cin_ff", "lg_nh", "lg_q", "ls_q", "m1_vds_v", "m2_vds_v")),
+                        nqs, *solved)
+
+
 def read_toml(path, kind, error):
     try:
         return tomllib.loads(path.read_text())
@@ -74,4 +113,5 @@ def load(path):
     supply, stack = data.get("supply", {}), data.get("stack", {})
     return Design(path, float(_number(supply, "vdd", f"{where} [supply]")),
                   float(_number(stack, "current_ua", f"{where} [stack]")),
-                  *(_device(data.get(name), f"{where} [{name}]") for name in DEVICES))
+                  *(_device(data.get(name), f"{where} [{name}]") for name in DEVICES),
+                  _input(data.get("input"), f"{where} [input]"))

@@ -11,23 +11,10 @@ from grelna.corners import CornerError
 from grelna.devices import DeviceError
 from grelna.ngspice import NgspiceError
 
-ROOT = Path(__file__).resolve().parent.parent
-LIMITS = ROOT / "signoff" / "lna.limits.toml"
-SMALL = devices.Grid(lengths_um=(0.13, 0.5), vgs_step=0.01, vgs_max=1.2, vds_step=0.3, vds_max=0.6)
+from conftest import LIMITS, SMALL
+
 PRINTED = ["vgs_v", "id_ua_per_um", "gm_id", "gm_ms_per_um", "cgg_ff_per_um", "cgs_ff_per_um", "cgd_ff_per_um",
            "ft_ghz", "vdsat_v", "gds_us_per_um"]
-
-
-@pytest.fixture(scope="module")
-def known():
-    return corners.load(LIMITS)
-
-
-@pytest.fixture(scope="module")
-def tables(tmp_path_factory, known):
-    out = tmp_path_factory.mktemp("tables")
-    devices.sweep_corners([known["tt"], known["ss_hot"]], out, SMALL, jobs=2)
-    return out
 
 
 @pytest.fixture(scope="module")

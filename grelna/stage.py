@@ -1,0 +1,380 @@
+import math
+import re
+import tomllib
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+import jinja2
+import numpy as np
+from scipy.optimize import root
+
+from . import devices, ngspice
+from .design import DesignError
+
+Z0 = 50.0
+
+# salicided n+ GatPoly, the target of RSNRSIL (SG13G2 Process Specification, section 2.7)
+POLY_SHEET_OHM = 7.0
+
+
+class StageError(Exception):
+    pass
+
+
+def nqs_gate_resistance(gm):
+    return 1 / (5 * gm)
+
+
+def poly_gate_resistance(width_um, fingers, l_um, sheet_ohm=POLY_SHEET_OHM):
+    return sheet_ohm * width_um / (3 * fingers ** 2 * l_um)
+
+
+def series_impedance(omega, lg, ls, cgs, gm, rg=0.0):
+    return 1j * omega * (ls + lg) + 1 / (1j * omega * cgs) + gm * ls / cgs + rg
+
+
+def match_ls(rs, gm, cgs, rg=0.0):
+    return (rs - rg) * cgs / gm
+
+
+def resonance(lg, ls, cgs, cp=0.0):
+    return 1 / math.sqrt((ls + lg) * cgs + lg * cp)
+
+
+def lg_for_resonance(omega, ls, cgs, cp=0.0):
+    return (1 / omega ** 2 - ls * cgs) / (cgs + cp)
+
+
+def input_resistance(omega, lg, ls, cgs, gm, rg=0.0, cp=0.0):
+    total = cgs + cp
+    return gm * ls / total + rg * cgs / total - gm * omega ** 2 * ls * lg * cp / total
+
+
+def gain_peak(lg, ls, cgs, gm, rs, cp=0.0):
+    return 1 / math.sqrt((ls + lg) * cgs + lg * cp + gm * ls * cp * rs)
+
+
+def effective_gm(omega, lg, ls, cgs, gm, rs, rg=0.0, cp=0.0):
+    return (gm / cgs / omega) / (rs * (1 + cp / cgs) + (gm * ls / cgs + rg) * (1 - omega ** 2 * cp * lg))
+
+
+def voltage_gain(omega_t, omega, rl, rs):
+    return omega_t / omega * rl / (2 * rs)
+
+
+@dataclass(frozen=True)
+class Network:
+    cp: float
+    cin: float
+    lg: float
+    rlg: float
+    rg: float
+    cex: float
+    cgs: float
+    cgd: float
+    cgb: float
+    cdb: float
+    gm: float
+    gmb: float
+    gds: float
+    ls: float
+    rls: float
+    gd: float
+    cd: float
+
+    def zd(self, frequency):
+        return 1 / (self.gd + 2j * math.pi * frequency * self.cd)
+
+    def _solve(self, frequency, source=None):
+        omega = 2 * math.pi * frequency
+        rfin, middle, gate, source_node, drain = 0, 1, 2, 4, 5
+        inner = 3 if self.rg > 0 else gate
+        matrix = np.zeros((6, 6), dtype=complex)
+
+        def branch(first, second, admittance):
+            for node, other in ((first, second), (second, first)):
+                if node is not None:
+                    matrix[node, node] += admittance
+                    if other is not None:
+                        matrix[node, other] -= admittance
+
+        branch(rfin, None, 1j * omega * self.cp)
+        branch(rfin, middle, 1j * omega * self.cin)
+        branch(middle, gate, 1 / (self.rlg + 1j * omega * self.lg))
+        if self.rg > 0:
+            branch(gate, inner, 1 / self.rg)
+        else:
+            matrix[3, 3] = 1
+        branch(gate, source_node, 1j * omega * self.cex)
+        branch(inner, source_node, 1j * omega * self.cgs)
+        branch(inner, drain, 1j * omega * self.cgd)
+        branch(inner, None, 1j * omega * self.cgb)
+        branch(drain, None, 1j * omega * self.cdb + self.gd + 1j * omega * self.cd)
+        branch(source_node, None, 1 / (self.rls + 1j * omega * self.ls))
+
+        # drain current of M1, gm vgs + gmb vbs + gds vds, flowing from drain to source
+        for node, sign in ((drain, 1), (source_node, -1)):
+            matrix[node, inner] += sign * self.gm
+            matrix[node, source_node] -= sign * (self.gm + self.gmb + self.gds)
+            matrix[node, drain] += sign * self.gds
+
+        current = np.zeros(6, dtype=complex)
+        current[rfin] = 1.0
+        if source is not None:
+            matrix[rfin, rfin] += 1 / source
+            current[rfin] = 1 / source
+        try:
+            return np.linalg.solve(matrix, current)
+        except np.linalg.LinAlgError:
+            raise StageError(f"the input network is singular at {frequency / 1e9:g} GHz") from None
+
+    def zin(self, frequency):
+        return complex(self._solve(frequency)[0])
+
+    def transconductance(self, frequency, rs=Z0):
+        voltages = self._solve(frequency, rs)
+        return complex(voltages[5] / self.zd(frequency))
+
+
+def reflection(impedance, z0=Z0):
+    return (impedance - z0) / (impedance + z0)
+
+
+def reflection_db(impedance, z0=Z0):
+    magnitude = abs(reflection(impedance, z0))
+    return 20 * math.log10(magnitude) if magnitude > 0 else -math.inf
+
+
+def _guess(base, omega, z0):
+    target = 1 / (1 / z0 - 1j * omega * base.cp)
+    needed = target - (base.rlg + 1j * omega * base.lg + 1 / (1j * omega * base.cin))
+    real = max(needed.real - base.rg, 1.0)
+    slope = omega * real / base.gm
+    total = (needed.imag + math.sqrt(needed.imag ** 2 + 4 * slope / omega)) / (2 * slope)
+    return [real * total / base.gm * 1e9, (total - base.cgs) * 1e15]
+
+
+def solve(base, frequency, ls_q, z0=Z0):
+    omega = 2 * math.pi * frequency
+
+    def network(ls_nh, cex_ff):
+        ls = ls_nh * 1e-9
+        return replace(base, ls=ls, cex=cex_ff * 1e-15, rls=omega * ls / ls_q)
+
+    def residual(unknowns):
+        impedance = network(*unknowns).zin(frequency)
+        return [(impedance.real - z0) / z0, impedance.imag / z0]
+
+    result = root(residual, _guess(base, omega, z0), method="hybr", options={"xtol": 1e-13})
+    ls_nh, cex_ff = result.x
+    where = f"{z0:g} ohm at {frequency / 1e9:g} GHz with Lg = {base.lg * 1e9:.4g} nH and Cp = {base.cp * 1e15:.4g} fF"
+    # hybr can report slow progress at a root that already holds to rounding, so the residual decides
+    if not np.all(np.isfinite(result.x)) or max(abs(value) for value in residual(result.x)) > 1e-9:
+        raise StageError(f"no Ls and Cex match {where}: {result.message}")
+    if ls_nh <= 0:
+        raise StageError(f"no Ls of more than 0 matches {where}, since the match would need Ls = {ls_nh:.4g} nH. "
+                         f"The losses of Lg ({base.rlg:.3g} ohm) and the gate ({base.rg:.3g} ohm) exceed the real "
+                         f"part that the pad leaves on the gate side, {z0 / (1 + (z0 * omega * base.cp) ** 2):.3g} ohm")
+    if cex_ff < 0:
+        raise StageError(f"no Cex of 0 or more matches {where}, since the match would need Cex = {cex_ff:.4g} fF. "
+                         f"Cgs of M1 alone ({base.cgs * 1e15:.4g} fF) already needs less Lg at this frequency")
+    return network(ls_nh, cex_ff)
+
+
+@dataclass(frozen=True)
+class Stage:
+    design: object
+    corner: str
+    network: Network
+    frequency: float
+    band: tuple
+    m1: dict
+    m2: dict
+
+
+def _section(design):
+    if design.input is None:
+        raise DesignError(f"design file {design.path} has no [input] section, which the input network needs")
+    return design.input
+
+
+def _point(tables, device, corner, vds, current_ua):
+    table = devices.open_table(tables, device.model, corner)
+    return table.at_current(device.l_um, vds, current_ua / device.w_um, width_um=device.w_um)
+
+
+def base_network(design, corner, tables):
+    section = _section(design)
+    omega = 2 * math.pi * section.f0_ghz * 1e9
+    m1 = _point(tables, design.m1, corner, section.m1_vds_v, design.stack_current_ua)
+    m2 = _point(tables, design.m2, corner, section.m2_vds_v, design.stack_current_ua)
+    width1, width2 = design.m1.w_um, design.m2.w_um
+    gm = m1["gm_ms_per_um"] * width1 * 1e-3
+    rg = poly_gate_resistance(width1, design.m1.fingers, design.m1.l_um)
+    if section.nqs_gate:
+        rg += nqs_gate_resistance(gm)
+    network = Network(
+        cp=section.cp_ff * 1e-15,
+        cin=section.cin_ff * 1e-15,
+        lg=section.lg_nh * 1e-9,
+        rlg=omega * section.lg_nh * 1e-9 / section.lg_q,
+        rg=rg,
+        cex=0.0,
+        cgs=m1["cgs_ff_per_um"] * width1 * 1e-15,
+        cgd=m1["cgd_ff_per_um"] * width1 * 1e-15,
+        cgb=(m1["cgg_ff_per_um"] - m1["cgs_ff_per_um"] - m1["cgd_ff_per_um"]) * width1 * 1e-15,
+        cdb=(m1["cdd_ff_per_um"] - m1["cgd_ff_per_um"]) * width1 * 1e-15,
+        gm=gm,
+        gmb=m1["gmb_ms_per_um"] * width1 * 1e-3,
+        gds=m1["gds_us_per_um"] * width1 * 1e-6,
+        ls=0.0,
+        rls=0.0,
+        # M2 with its drain at AC ground and its gate bypassed loads the drain of M1
+        gd=(m2["gm_ms_per_um"] + m2["gmb_ms_per_um"]) * width2 * 1e-3 + m2["gds_us_per_um"] * width2 * 1e-6,
+        cd=m2["cgs_ff_per_um"] * width2 * 1e-15,
+    )
+    return network, m1, m2
+
+
+def size(design, corner, tables):
+    section = _section(design)
+    base, m1, m2 = base_network(design, corner, tables)
+    frequency = section.f0_ghz * 1e9
+    network = solve(base, frequency, section.ls_q)
+    return Stage(design, corner, network, frequency, tuple(edge * 1e9 for edge in section.band_ghz), m1, m2)
+
+
+def figures(stage):
+    network, frequency = stage.network, stage.frequency
+    impedance = network.zin(frequency)
+    drain = network.zd(frequency)
+    low, high = stage.band
+    values = {
+        "f0_ghz": frequency / 1e9,
+        "cp_ff": network.cp * 1e15,
+        "cin_ff": network.cin * 1e15,
+        "lg_nh": network.lg * 1e9,
+        "rlg_ohm": network.rlg,
+        "cex_ff": network.cex * 1e15,
+        "cgs_ff": network.cgs * 1e15,
+        "cgd_ff": network.cgd * 1e15,
+        "cgb_ff": network.cgb * 1e15,
+        "cdb_ff": network.cdb * 1e15,
+        "gm_ms": network.gm * 1e3,
+        "gmb_ms": network.gmb * 1e3,
+        "gds_us": network.gds * 1e6,
+        "ls_nh": network.ls * 1e9,
+        "rls_ohm": network.rls,
+        "rg_ohm": network.rg,
+        "zd_re_ohm": drain.real,
+        "zd_im_ohm": drain.imag,
+        "zin_re_ohm": impedance.real,
+        "zin_im_ohm": impedance.imag,
+        "s11_f0_db": reflection_db(impedance),
+        "band_low_ghz": low / 1e9,
+        "s11_band_low_db": reflection_db(network.zin(low)),
+        "band_high_ghz": high / 1e9,
+        "s11_band_high_db": reflection_db(network.zin(high)),
+        "gm_eff_ms": abs(network.transconductance(frequency)) * 1e3,
+        "m1_vgs_v": stage.m1["vgs_v"],
+        "m2_vgs_v": stage.m2["vgs_v"],
+    }
+    return values
+
+
+def network_from_figures(values):
+    frequency = values["f0_ghz"] * 1e9
+    omega = 2 * math.pi * frequency
+    load = 1 / complex(values["zd_re_ohm"], values["zd_im_ohm"])
+    return Network(
+        cp=values["cp_ff"] * 1e-15, cin=values["cin_ff"] * 1e-15, lg=values["lg_nh"] * 1e-9, rlg=values["rlg_ohm"],
+        rg=values["rg_ohm"], cex=values["cex_ff"] * 1e-15, cgs=values["cgs_ff"] * 1e-15,
+        cgd=values["cgd_ff"] * 1e-15, cgb=values["cgb_ff"] * 1e-15, cdb=values["cdb_ff"] * 1e-15,
+        gm=values["gm_ms"] * 1e-3, gmb=values["gmb_ms"] * 1e-3, gds=values["gds_us"] * 1e-6,
+        ls=values["ls_nh"] * 1e-9, rls=values["rls_ohm"], gd=load.real, cd=load.imag / omega)
+
+
+def write_solution(path, stage):
+    path = Path(path)
+    text = path.read_text()
+    lines = text.splitlines(keepends=True)
+    start = next((index for index, line in enumerate(lines) if line.strip() == "[input]"), None)
+    if start is None:
+        raise DesignError(f"design file {path} has no [input] line to write the solution under")
+    end = next((index for index in range(start + 1, len(lines)) if lines[index].lstrip().startswith("[")), len(lines))
+    values = {"ls_nh": round(stage.network.ls * 1e9, 4), "cex_ff": round(stage.network.cex * 1e15, 2)}
+
+    for key, value in values.items():
+        pattern = re.compile(rf"^(\s*{key}\s*=\s*)([^#\n]*?)(\s*(#.*)?)$")
+        found = False
+        for index in range(start + 1, end):
+            match = pattern.match(lines[index].rstrip("\n"))
+            if match:
+                newline = "\n" if lines[index].endswith("\n") else ""
+                lines[index] = f"{match[1]}{value}{match[3]}{newline}"
+                found = True
+        if not found:
+            last = max(index for index in range(start, end) if lines[index].strip())
+            if not lines[last].endswith("\n"):
+                lines[last] += "\n"
+            lines.insert(last + 1, f"{key} = {value}\n")
+            end += 1
+
+    # the rewritten file must hold the same entries as before but the two solved ones
+    written = "".join(lines)
+    before, after = tomllib.loads(text), tomllib.loads(written)
+    before["input"].update(values)
+    if before != after:
+        raise DesignError(f"writing the solution into {path} would change other entries, so nothing was written")
+    partial = path.with_name(path.name + ".part")
+    partial.write_text(written)
+    partial.replace(path)
+    return values
+
+
+def crossing_near(frequency, values, target, where=""):
+    signs = np.sign(values)
+    starts = np.flatnonzero(signs[:-1] * signs[1:] < 0)
+    if starts.size == 0:
+        raise StageError(f"Im(Zin) does not cross zero from {frequency[0] / 1e9:g} to {frequency[-1] / 1e9:g} GHz"
+                         f"{where}")
+    low, high = values[starts], values[starts + 1]
+    crossings = frequency[starts] + (frequency[starts + 1] - frequency[starts]) * low / (low - high)
+    return float(crossings[np.argmin(np.abs(crossings - target))])
+
+
+_environment = jinja2.Environment(loader=jinja2.PackageLoader("grelna", "templates"), undefined=jinja2.StrictUndefined,
+                                  keep_trailing_newline=True)
+
+
+def ac_check(stage, corner, folder, points=451, span=(2.0e9, 2.9e9)):
+    section = _section(stage.design)
+    deck = _environment.get_template("input_network.sp.j2").render(
+        corner=corner, kit=ngspice.kit_root(), network=stage.network, m1=stage.design.m1, m2=stage.design.m2,
+        m1_vgs=stage.m1["vgs_v"] + stage.design.stack_current_ua * 1e-6 * stage.network.rls, m1_vds=section.m1_vds_v, cascode=section.m1_vds_v + stage.m2["vgs_v"],
+        drain=section.m1_vds_v + section.m2_vds_v, points=points, start=f"{span[0]:g}", stop=f"{span[1]:g}")
+    log = ngspice.run(deck, folder, "input_network.sp", ["zin.txt"])
+    printed = dict(re.findall(r"^(m1_\w+) = (\S+)$", log, flags=re.MULTILINE))
+    path = Path(folder) / "zin.txt"
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    try:
+        if lines[0].split() != ["frequency", "zin_re", "zin_im"]:
+            raise ValueError(f"the columns are {lines[0]!r}")
+        data = np.loadtxt(lines[1:], ndmin=2)
+        values = {name: float(printed[name]) for name in ("m1_id_ua", "m1_gm_ms", "m1_vds_v")}
+    except (ValueError, KeyError, IndexError) as error:
+        raise StageError(f"ngspice run {Path(folder) / 'input_network.sp'} left {path} or its output unread "
+                         f"({error}). Its last lines:\n{ngspice.tail(log)}") from None
+    if data.shape != (points, 3) or not np.all(np.isfinite(data)):
+        raise StageError(f"{path} holds {data.shape[0]} rows, not {points} rows of frequency, Re and Im of Zin")
+    frequency, impedance = data[:, 0], data[:, 1] + 1j * data[:, 2]
+
+    resonance_hz = crossing_near(frequency, impedance.imag, stage.frequency, f" in {path}")
+
+    def at(target):
+        return complex(np.interp(target, frequency, impedance.real), np.interp(target, frequency, impedance.imag))
+
+    centre = at(stage.frequency)
+    return dict(values, resonance_ghz=resonance_hz / 1e9, zin_re_ohm=centre.real, zin_im_ohm=centre.imag,
+                s11_f0_db=reflection_db(centre), s11_band_low_db=reflection_db(at(stage.band[0])),
+                s11_band_high_db=reflection_db(at(stage.band[1])))

@@ -1,0 +1,301 @@
+import math
+import re
+import shutil
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq, minimize_scalar
+
+from conftest import LIMITS, ROOT
+from grelna import cli, devices, ngspice, stage
+from grelna.design import DesignError, load
+from grelna.stage import StageError
+
+CASES = ROOT / "tests" / "cases" / "design"
+DESIGN = ROOT / "design" / "lna.toml"
+GM, CGS, RG, RS = 3.7e-3, 47e-15, 1.8, 50.0
+OMEGA = 2 * math.pi * 2.44e9
+F0 = 2.44e9
+PRINTED = ["f0_ghz", "cp_ff", "cin_ff", "lg_nh", "rlg_ohm", "cex_ff", "cgs_ff", "gm_ms", "ls_nh", "rls_ohm", "rg_ohm",
+           "cgd_ff", "zd_re_ohm", "zd_im_ohm", "zin_re_ohm", "zin_im_ohm", "s11_f0_db", "s11_band_low_db",
+           "s11_band_high_db", "gm_eff_ms"]
+
+
+def thesis_case():
+    ls = stage.match_ls(RS, GM, CGS, RG)
+    return ls, stage.lg_for_resonance(OMEGA, ls, CGS)
+
+
+def thesis_zin(omega, lg, ls, cp):
+    """Exact input impedance of the network of Figure 5.2, with Cp from the gate to ground."""
+    gate = 1 / (1j * omega * CGS) + 1j * omega * ls + GM * ls / CGS + RG
+    shunted = 1 / (1j * omega * cp + 1 / gate)
+    return 1j * omega * lg + shunted, gate, shunted
+
+
+def thesis_gm(omega, lg, ls, cp):
+    impedance, gate, shunted = thesis_zin(omega, lg, ls, cp)
+    current = 1 / (RS + impedance)
+    return abs(GM * current * shunted / gate / (1j * omega * CGS))
+
+
+def simple(**changes):
+    values = dict(cp=100e-15, cin=2e-12, lg=15e-9, rlg=OMEGA * 15e-9 / 8.5, rg=0.0, cex=0.0, cgs=28e-15, cgd=0.0,
+                  cgb=0.0, cdb=0.0, gm=GM, gmb=0.0, gds=0.0, ls=0.0, rls=0.0, gd=3.6e-3, cd=20e-15)
+    values.update(changes)
+    return stage.Network(**values)
+
+
+def closed_form_zin(network, frequency):
+    """Series and parallel reduction of a network without Cgd, Cgb and gds, a second calculation to the nodal one."""
+    omega = 2 * math.pi * frequency
+    branch = network.rg + 1 / (1j * omega * network.cgs)
+    parallel = 1 / (1j * omega * network.cex + 1 / branch)
+    degeneration = network.rls + 1j * omega * network.ls
+    gate = parallel + degeneration * (1 + network.gm * parallel / (branch * 1j * omega * network.cgs)) \
+        / (1 + network.gmb * degeneration)
+    series = 1 / (1j * omega * network.cin) + network.rlg + 1j * omega * network.lg + gate
+    return 1 / (1j * omega * network.cp + 1 / series)
+
+
+def test_thesis_forms_reduce_without_cp():
+    ls, lg = thesis_case()
+    assert stage.resonance(lg, ls, CGS, 0.0) == pytest.approx(1 / math.sqrt((ls + lg) * CGS), rel=1e-12)
+    assert stage.resonance(lg, ls, CGS, 0.0) == pytest.approx(OMEGA, rel=1e-12)
+    assert stage.input_resistance(OMEGA, lg, ls, CGS, GM, RG, 0.0) == pytest.approx(GM * ls / CGS + RG, rel=1e-12)
+    assert stage.input_resistance(OMEGA, lg, ls, CGS, GM, RG, 0.0) == pytest.approx(RS, rel=1e-12)
+    assert stage.gain_peak(lg, ls, CGS, GM, RS, 0.0) == pytest.approx(OMEGA, rel=1e-12)
+    assert stage.effective_gm(OMEGA, lg, ls, CGS, GM, RS, RG, 0.0) == pytest.approx(
+        GM / (OMEGA * (RS + GM * ls / CGS + RG) * CGS), rel=1e-12)
+    assert stage.voltage_gain(GM / CGS, OMEGA, 1000.0, RS) == pytest.approx(GM / CGS / OMEGA * 10, rel=1e-12)
+
+
+def test_series_impedance_matches_the_nodal_network():
+    ls, lg = thesis_case()
+    network = simple(cp=0.0, cin=1e-6, lg=lg, rlg=0.0, rg=RG, cgs=CGS, ls=ls)
+    for frequency in (2.0e9, 2.44e9, 3.0e9):
+        omega = 2 * math.pi * frequency
+        expected = stage.series_impedance(omega, lg, ls, CGS, GM, RG) + 1 / (1j * omega * 1e-6)
+        assert abs(network.zin(frequency) - expected) < 1e-9 * abs(expected)
+    assert abs(network.zin(F0) - RS) < 1e-3
+
+
+@pytest.mark.parametrize("cp", [50e-15, 100e-15])
+def test_forms_with_cp_match_the_exact_network_of_figure_5_2(cp):
+    ls, lg = thesis_case()
+    predicted = stage.resonance(lg, ls, CGS, cp)
+    assert predicted < 0.8 * OMEGA
+    exact = brentq(lambda omega: thesis_zin(omega, lg, ls, cp)[0].imag, 0.9 * predicted, 1.1 * predicted)
+    assert predicted == pytest.approx(exact, rel=5e-3)
+    assert stage.input_resistance(exact, lg, ls, CGS, GM, RG, cp) == pytest.approx(
+        thesis_zin(exact, lg, ls, cp)[0].real, abs=1.0)
+
+    predicted = stage.gain_peak(lg, ls, CGS, GM, RS, cp)
+    peak = minimize_scalar(lambda omega: -thesis_gm(omega, lg, ls, cp), bounds=(0.9 * predicted, 1.1 * predicted),
+                           method="bounded", options={"xatol": 1e-3}).x
+    assert predicted == pytest.approx(peak, rel=5e-3)
+    assert stage.effective_gm(predicted, lg, ls, CGS, GM, RS, RG, cp) == pytest.approx(
+        thesis_gm(peak, lg, ls, cp), rel=0.01)
+
+
+def test_cp_lowers_the_resonance_and_the_real_part():
+    ls, lg = thesis_case()
+    for smaller, larger in ((50e-15, 100e-15), (100e-15, 200e-15)):
+        assert stage.resonance(lg, ls, CGS, larger) < stage.resonance(lg, ls, CGS, smaller)
+        omega = stage.resonance(lg, ls, CGS, larger)
+        assert stage.input_resistance(omega, lg, ls, CGS, GM, RG, larger) < \
+            stage.input_resistance(omega, lg, ls, CGS, GM, RG, smaller)
+
+
+def test_gate_resistance_forms():
+    assert stage.nqs_gate_resistance(4e-3) == pytest.approx(50.0)
+    assert stage.poly_gate_resistance(40.0, 20, 0.13) == pytest.approx(7.0 * 40 / (3 * 400 * 0.13))
+
+
+def test_closed_form_agrees_with_the_nodal_network():
+    network = simple(rg=2.0, cex=240e-15, ls=1.6e-9, rls=3.0, gmb=0.45e-3)
+    for frequency in (2.40e9, 2.44e9, 2.48e9):
+        assert abs(network.zin(frequency) - closed_form_zin(network, frequency)) < 1e-9
+
+
+def test_solution_gives_50_ohm_when_put_back():
+    solved = stage.solve(simple(rg=2.0, gmb=0.45e-3), F0, 8.5)
+    assert abs(closed_form_zin(solved, F0) - 50) < 1e-6
+    assert solved.ls > 0 and solved.cex > 0
+    assert solved.rls == pytest.approx(OMEGA * solved.ls / 8.5)
+
+
+def critical_cp(network):
+    """With Ls = 0 the gate side is a pure reactance, so the match needs Re of the series branch 50/(1 + (50 w Cp)^2)."""
+    return math.sqrt(50 / network.rlg - 1) / (50 * OMEGA)
+
+
+def test_cp_just_inside_the_match_solves():
+    network = simple()
+    solved = stage.solve(replace(network, cp=critical_cp(network) * 0.99), F0, 8.5)
+    assert 0 < solved.ls < 0.1e-9 and solved.cex >= 0
+    assert abs(solved.zin(F0) - 50) < 1e-6
+
+
+def test_cp_just_past_the_match_is_refused():
+    network = simple()
+    with pytest.raises(StageError, match=r"no Ls of more than 0 matches 50 ohm at 2.44 GHz .* Ls = -"):
+        stage.solve(replace(network, cp=critical_cp(network) * 1.01), F0, 8.5)
+
+
+def critical_lg(network, ls_q=8.5):
+    """With Cex = 0 and no Cp both conditions are linear in Lg and Ls."""
+    slope = network.gm / network.cgs + OMEGA / ls_q
+    reactance = 1 / (OMEGA * network.cgs) + 1 / (OMEGA * network.cin)
+    return (reactance / OMEGA - 50 / slope) / (1 - OMEGA / (8.5 * slope))
+
+
+def test_lg_just_inside_needs_a_small_cex():
+    network = simple(cp=0.0, cgs=200e-15)
+    lg = critical_lg(network) * 0.99
+    solved = stage.solve(replace(network, lg=lg, rlg=OMEGA * lg / 8.5), F0, 8.5)
+    assert 0 <= solved.cex < 10e-15
+
+
+def test_lg_just_past_needs_a_negative_cex_and_is_refused():
+    network = simple(cp=0.0, cgs=200e-15)
+    lg = critical_lg(network) * 1.01
+    with pytest.raises(StageError, match=r"no Cex of 0 or more .* Cex = -"):
+        stage.solve(replace(network, lg=lg, rlg=OMEGA * lg / 8.5), F0, 8.5)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot"])
+def test_device_data_come_from_the_tables(tables, corner):
+    design = load(DESIGN)
+    base, m1, _ = stage.base_network(design, corner, tables)
+    table = devices.open_table(tables, "sg13_lv_nmos", corner)
+    point = table.at_current(0.13, design.input.m1_vds_v, design.stack_current_ua / 40, width_um=40)
+    assert base.cgs == pytest.approx(point["cgs_ff_per_um"] * 40e-15, rel=1e-12)
+    assert base.cgd == pytest.approx(point["cgd_ff_per_um"] * 40e-15, rel=1e-12)
+    assert base.gm == pytest.approx(point["gm_ms_per_um"] * 40e-3, rel=1e-12)
+    assert point["id_ua_per_um"] * 40 == pytest.approx(design.stack_current_ua, rel=1e-9)
+    assert base.rg == pytest.approx(stage.poly_gate_resistance(40, 20, 0.13))
+
+
+def test_nqs_option_adds_the_gate_resistance_of_3_5(tables):
+    design = load(DESIGN)
+    plain, _, _ = stage.base_network(design, "tt", tables)
+    nqs = replace(design, input=replace(design.input, nqs_gate=True))
+    with_nqs, _, _ = stage.base_network(nqs, "tt", tables)
+    assert with_nqs.rg - plain.rg == pytest.approx(1 / (5 * plain.gm))
+
+
+def run(capsys, *arguments):
+    status = cli.main(["input", *map(str, arguments)])
+    captured = capsys.readouterr()
+    printed = {}
+    for line in captured.out.splitlines():
+        match = re.fullmatch(r"(\w+) = (\S+)", line)
+        assert match, line
+        printed[match[1]] = float(match[2])
+    return status, printed, captured.err
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot"])
+def test_printed_network_recomputes_to_the_printed_impedance(tables, capsys, corner):
+    status, printed, error = run(capsys, "--design", DESIGN, "--corner", corner, "--tables", tables,
+                                 "--limits", LIMITS)
+    assert status == 0 and error == ""
+    assert set(PRINTED) <= set(printed)
+    network = stage.network_from_figures(printed)
+    impedance = network.zin(printed["f0_ghz"] * 1e9)
+    assert abs(impedance - complex(printed["zin_re_ohm"], printed["zin_im_ohm"])) < 2.5
+    assert printed["s11_f0_db"] < -20
+    assert printed["s11_band_low_db"] < -10 and printed["s11_band_high_db"] < -10
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot"])
+def test_ngspice_network_resonates_where_the_equations_do(tables, known, tmp_path, corner):
+    sized = stage.size(load(DESIGN), corner, tables)
+    checked = stage.ac_check(sized, known[corner], tmp_path)
+    assert checked["resonance_ghz"] == pytest.approx(sized.frequency / 1e9, rel=0.02)
+    assert checked["zin_re_ohm"] == pytest.approx(sized.network.zin(sized.frequency).real, rel=0.10)
+    assert checked["m1_vds_v"] == pytest.approx(0.3, abs=0.005)
+
+
+@pytest.mark.parametrize("case, words", [
+    ("input_missing.toml", "has no [input] section"),
+    ("input_zero_cp.toml", "cp_ff must be positive"),
+    ("input_negative_q.toml", "lg_q must be positive"),
+    ("input_negative_ls.toml", "ls_nh must be positive"),
+    ("input_band.toml", "must lie inside band_ghz"),
+    ("input_band_text.toml", "band_ghz must be two numbers"),
+    ("input_nqs.toml", "nqs_gate must be true or false"),
+    ("input_no_lg.toml", "has no lg_nh"),
+])
+def test_bad_input_section_fails_naming_the_file(tables, capsys, case, words):
+    status, printed, error = run(capsys, "--design", CASES / case, "--corner", "tt", "--tables", tables,
+                                 "--limits", LIMITS)
+    assert status == 1 and printed == {}
+    assert words in error and case in error
+
+
+def test_missing_tables_fail_naming_them(tmp_path, capsys):
+    status, printed, error = run(capsys, "--design", DESIGN, "--corner", "tt", "--tables", tmp_path / "none",
+                                 "--limits", LIMITS)
+    assert status == 1 and printed == {}
+    assert "sg13_lv_nmos.tt.tsv does not exist" in error
+
+
+def test_write_keeps_every_other_entry_and_comment(tables, tmp_path, capsys):
+    path = tmp_path / "design.toml"
+    shutil.copy(CASES / "input_full.toml", path)
+    before = path.read_text()
+    status, printed, error = run(capsys, "--design", path, "--corner", "tt", "--tables", tables, "--limits", LIMITS)
+    assert status == 0 and path.read_text() == before
+
+    status, printed, error = run(capsys, "--design", path, "--corner", "tt", "--tables", tables, "--limits", LIMITS,
+                                 "--write")
+    assert status == 0 and "wrote ls_nh" in error
+    after = path.read_text()
+    added = [line for line in after.splitlines() if line not in before.splitlines()]
+    assert [line.split(" = ")[0] for line in added] == ["ls_nh", "cex_ff"]
+    assert load(path).input.ls_nh == pytest.approx(printed["ls_nh"], rel=1e-4)
+    assert load(path).input.cex_ff == pytest.approx(printed["cex_ff"], rel=1e-4)
+    assert "# the free choice of the match\nlg_nh = 15.0  # nH at Q 8.5\n" in after
+    assert after.endswith('[extra]\nnote = "kept"\n')
+
+    # a second write replaces the two lines in place
+    status, _, _ = run(capsys, "--design", path, "--corner", "ss_hot", "--tables", tables, "--limits", LIMITS,
+                       "--write")
+    again = path.read_text()
+    assert status == 0 and again.count("ls_nh =") == 1 and again.count("cex_ff =") == 1
+    assert len(again.splitlines()) == len(after.splitlines())
+
+
+def test_write_without_an_input_line_changes_nothing(tables, tmp_path):
+    path = tmp_path / "design.toml"
+    text = (CASES / "input_full.toml").read_text().replace("[input]", "input = { }\n[input_network]")
+    path.write_text(text)
+    with pytest.raises(DesignError, match="has no \\[input\\] line"):
+        stage.write_solution(path, stage.size(load(CASES / "input_full.toml"), "tt", tables))
+    assert path.read_text() == text
+
+
+def test_resonance_takes_the_crossing_nearest_f0():
+    frequency = np.linspace(2.0e9, 2.9e9, 10)
+    first = np.array([-3, -2, -1, 1, 2, 3, 2, 1, -1, -2], dtype=float)
+    assert stage.crossing_near(frequency, first, 2.3e9) == pytest.approx(2.25e9)
+    assert stage.crossing_near(frequency, first, 2.8e9) == pytest.approx(2.75e9)
+    with pytest.raises(StageError, match="does not cross zero"):
+        stage.crossing_near(frequency, np.ones(10), 2.44e9)
+
+
+def test_unread_ac_output_fails(tables, known, tmp_path, monkeypatch):
+    sized = stage.size(load(DESIGN), "tt", tables)
+
+    def fake(deck, folder, name, outputs=()):
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        (Path(folder) / "zin.txt").write_text("frequency zin_re\n1 2\n")
+        return "m1_id_ua = 250\n"
+
+    monkeypatch.setattr(ngspice, "run", fake)
+    with pytest.raises(StageError, match="zin.txt or its output unread"):
+        stage.ac_check(sized, known["tt"], tmp_path)
