@@ -22,7 +22,7 @@ A case is critical where the block can't work or no row of the specification cou
      - A gate-source capacitor Cex sets the input Q, which brings Lg to between 5 and 27 nH, and the ``stage`` module adds the on-chip form.
      - The ``stage`` input impedance against an ngspice ``.ac`` of the pad, Cin, Lg, Cex and M1 network with resonance within 2 %, and the schematic-level sp bench at tt with s11_max_db at most -10 dB.
      - 4 and 8
-     - open
+     - equation part closed by ``test_ngspice_network_resonates_where_the_equations_do`` and the run of ``doc/figures/input_network.py`` at ab0b6ba (resonance within 0.04 % at tt and ss_hot); the sp bench part open until step 8
    * - R2
      - A 50 ohm port at rfin pulls a 0.5 V gate down to 2.5 mV, so M1 is off in every RF bench.
      - critical

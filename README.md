@@ -65,6 +65,10 @@ K, mu and the determinant agree with scikit-rf within 1e-6 in the test `test_com
 
 and prints the current density, gm, the capacitances, fT, the saturation voltage and the noise figures of the point, per um of width. `doc/devices.md` gives the sweep, each figure's definition and the cross-checks against single-device runs.
 
+## Input network
+
+`grelna input --corner CORNER` solves the on-chip input network of the design file, the pad at rfin, Cin, Lg, Cex at the gate of M1 and Ls, for 50 ohm at f0, with M1 and its cascode read from the device tables. It prints every element, the input impedance, S11 at f0 and at the band edges, and the effective Gm. `--write` puts the solved Ls and Cex into the design file, and `--check FOLDER` adds an ngspice `.ac` run of the same network. `doc/input_network.md` gives the network, the thesis's forms with the pad at the gate, the cross-check and the study of the match against the pad capacitance, the width of M1 and Lg.
+
 ## Cells
 
 | Cell | Content | Ports |
