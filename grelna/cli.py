@@ -2,11 +2,12 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import corners, devices, netlist, stage, twoport
+from . import corners, devices, netlist, spiral, stage, twoport
 from .corners import CornerError
 from .design import DesignError, load
 from .devices import DeviceError
 from .ngspice import NgspiceError
+from .spiral import SpiralError
 from .stage import StageError
 
 
@@ -61,6 +62,18 @@ def _input(arguments):
               f"into {arguments.design}", file=sys.stderr)
 
 
+def _pi(arguments):
+    for element in spiral.pi_figures(arguments.file, arguments.freq, arguments.open, arguments.short):
+        if element.value is None:
+            print(f"{element.name} = not resolved, {element.reason}")
+        else:
+            print(f"{element.name} = {element.value:.6g}")
+
+
+def _inductor_model(arguments):
+    print(f"wrote {spiral.write_spice_model(arguments.out)}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="grelna",
                                      description="Sizing of inductively degenerated CMOS LNAs on IHP SG13G2.")
@@ -107,10 +120,22 @@ def main(argv=None):
     matcher.add_argument("--write", action="store_true", help="write the solved ls_nh and cex_ff into the design file")
     matcher.set_defaults(run=_input)
 
+    extractor = commands.add_parser("pi", help="Pi model of a spiral from its Touchstone file")
+    extractor.add_argument("file", help="two-port Touchstone file of the spiral, port 1 as side 1")
+    extractor.add_argument("--freq", type=float, required=True, help="frequency of a point of the file, Hz")
+    extractor.add_argument("--open", help="open structure for the de-embedding")
+    extractor.add_argument("--short", help="short structure for the de-embedding")
+    extractor.set_defaults(run=_pi)
+
+    modeller = commands.add_parser("inductor-model", help="write the stated inductor2 subcircuit")
+    modeller.add_argument("--out", default="models/inductor2.lib")
+    modeller.set_defaults(run=_inductor_model)
+
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
-    except (DesignError, twoport.TwoPortError, CornerError, DeviceError, NgspiceError, StageError) as error:
+    except (DesignError, twoport.TwoPortError, CornerError, DeviceError, NgspiceError, StageError,
+            SpiralError) as error:
         print(f"grelna: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,0 +1,274 @@
+import math
+import re
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import numpy as np
+import pytest
+
+import spiral_cases as cases
+from conftest import ROOT
+from grelna import cli, ngspice, spiral
+from grelna.spiral import SpiralError
+
+CASES = ROOT / "tests" / "cases" / "spiral"
+MODEL = ROOT / "models" / "inductor2.lib"
+F = 2.4e9
+NAMES = ["l_nh", "rs_ohm", "q", "cp1_ff", "rp1_ohm", "cp2_ff", "rp2_ohm"]
+
+sys.path.insert(0, str(ROOT / "layout"))
+
+import draw  # noqa: E402
+
+
+def run(capsys, *arguments):
+    status = cli.main(["pi", *map(str, arguments)])
+    captured = capsys.readouterr()
+    printed = {}
+    for line in captured.out.splitlines():
+        match = re.fullmatch(r"(\w+) = (.+)", line)
+        assert match, line
+        printed[match[1]] = match[2] if match[2].startswith("not resolved") else float(match[2])
+    return status, printed, captured.err
+
+
+def expected(pi, swap=False):
+    values = {"l_nh": pi.l * 1e9, "rs_ohm": pi.rs, "q": pi.q(F), "cp1_ff": pi.cp1 * 1e15, "rp1_ohm": pi.rp1,
+              "cp2_ff": pi.cp2 * 1e15, "rp2_ohm": pi.rp2}
+    if swap:
+        values["cp1_ff"], values["cp2_ff"] = values["cp2_ff"], values["cp1_ff"]
+        values["rp1_ohm"], values["rp2_ohm"] = values["rp2_ohm"], values["rp1_ohm"]
+    return values
+
+
+def assert_close(printed, values, tolerance):
+    assert list(printed) == NAMES
+    for name in NAMES:
+        assert printed[name] == pytest.approx(values[name], rel=tolerance), name
+
+
+def test_committed_cases_match_their_generator(tmp_path):
+    cases.write(tmp_path)
+    for path in sorted(CASES.glob("*.s2p")):
+        assert (tmp_path / path.name).read_text() == path.read_text(), path.name
+    assert sorted(path.name for path in tmp_path.iterdir()) == sorted(path.name for path in CASES.glob("*.s2p"))
+
+
+def test_committed_model_matches_its_generator():
+    assert MODEL.read_text() == spiral.spice_model()
+    assert MODEL.read_text().startswith("* inductor2, the stated Pi model of the kit's spiral, written by grelna "
+                                        "inductor-model")
+
+
+@pytest.mark.parametrize("case, swap", [("pi_unequal", False), ("pi_swapped", True)])
+def test_extraction_recovers_unequal_sides(capsys, case, swap):
+    status, printed, error = run(capsys, CASES / f"{case}.s2p", "--freq", F)
+    assert status == 0 and error == ""
+    assert_close(printed, expected(cases.UNEQUAL, swap), 0.01)
+
+
+def test_deembedding_recovers_the_spiral(capsys):
+    status, printed, _ = run(capsys, CASES / "raw.s2p", "--freq", F, "--open", CASES / "open.s2p",
+                             "--short", CASES / "short.s2p")
+    assert status == 0
+    assert_close(printed, expected(cases.UNEQUAL), 0.01)
+    _, bare, _ = run(capsys, CASES / "raw.s2p", "--freq", F)
+    assert bare["cp1_ff"] > 1.2 * printed["cp1_ff"]
+
+
+def test_q_is_positive_where_4_8_as_written_is_negative():
+    y = cases.UNEQUAL.admittance(F)
+    assert y[0, 1].imag / y[0, 1].real < 0
+    q = next(element for element in spiral.extract(y, F) if element.name == "q")
+    assert q.value == pytest.approx(2 * math.pi * F * cases.UNEQUAL.l / cases.UNEQUAL.rs)
+
+
+def test_missing_branches_are_not_resolved(capsys):
+    status, printed, _ = run(capsys, CASES / "series_only.s2p", "--freq", F)
+    assert status == 0
+    assert printed["l_nh"] == pytest.approx(4.7, rel=1e-6)
+    for name in ("cp1_ff", "rp1_ohm", "cp2_ff", "rp2_ohm"):
+        assert printed[name].startswith("not resolved, Im(Y")
+        assert "within 10 times the data's precision" in printed[name]
+
+
+def test_lossless_shunt_gives_its_capacitance_and_no_resistance(capsys):
+    _, printed, _ = run(capsys, CASES / "lossless_shunt.s2p", "--freq", F)
+    assert printed["cp1_ff"] == pytest.approx(85, rel=1e-6)
+    assert printed["rp1_ohm"].startswith("not resolved, Re(Y11 + Y12)")
+    assert printed["rp2_ohm"] == pytest.approx(1300, rel=1e-6)
+
+
+@pytest.mark.parametrize("side", [1, 2])
+def test_resolution_limit_on_each_side(side):
+    series = 1 / (3.9 + 1j * 2 * math.pi * F * 4.7e-9)
+    error = np.array([1e-12, 1e-6, 1e-6])
+    for factor, resolved in ((9.0, False), (11.0, True)):
+        branch = factor * 1e-6 * (1 + 1j)
+        y = np.array([[series, -series], [-series, series]], dtype=complex)
+        y[side - 1, side - 1] += branch
+        elements = {element.name: element for element in spiral.extract(y, F, error)}
+        assert (elements[f"cp{side}_ff"].value is not None) is resolved
+        assert (elements[f"rp{side}_ohm"].value is not None) is resolved
+        other = 3 - side
+        assert elements[f"cp{other}_ff"].value is None
+
+
+def ngspice_touchstone(folder, body, name, frequencies="3 2.3e9 2.5e9", corner="typ"):
+    library = ngspice.kit_root() / "libs.tech" / "ngspice" / "models" / "cornerRES.lib"
+    deck = "\n".join([f"* {name}", f".lib {library} res_{corner}", body, ".control",
+                      "pre_set num_threads=1", f"sp lin {frequencies}", "let Rbase = 50", f"wrs2p {name}.s2p",
+                      ".endc", ".end", ""])
+    ngspice.run(deck, folder, f"{name}.sp", [f"{name}.s2p"])
+    return Path(folder) / f"{name}.s2p"
+
+
+PORTS = "vport1 one 0 dc 0 ac 1 portnum 1 z0 50\nvport2 two 0 dc 0 ac 1 portnum 2 z0 50"
+
+
+def pi_netlist(first, second, pi):
+    return "\n".join([f"lseries {first} middle {pi.l:g}", f"rseries middle {second} {pi.rs:g}",
+                      f"cshunt1 {first} shunt1 {pi.cp1:g}", f"rshunt1 shunt1 0 {pi.rp1:g}",
+                      f"cshunt2 {second} shunt2 {pi.cp2:g}", f"rshunt2 shunt2 0 {pi.rp2:g}"])
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_pi_network_that_ngspice_wrote_is_recovered(tmp_path, capsys, swap):
+    ends = ("two", "one") if swap else ("one", "two")
+    path = ngspice_touchstone(tmp_path, PORTS + "\n" + pi_netlist(*ends, cases.UNEQUAL), "pi")
+    status, printed, _ = run(capsys, path, "--freq", F)
+    assert status == 0
+    assert_close(printed, expected(cases.UNEQUAL, swap), 0.01)
+
+
+def test_spiral_deembedded_from_ngspice_raw_open_and_short(tmp_path, capsys):
+    (first_c, first_r), (second_c, second_r) = cases.PADS
+    (first_lead, first_l), (second_lead, second_l) = cases.LEADS
+    pads = (f"cpad1 one pad1 {first_c:g}\nrpad1 pad1 0 {first_r:g}\n"
+            f"cpad2 two pad2 {second_c:g}\nrpad2 pad2 0 {second_r:g}")
+    leads = (f"rlead1 one lead1 {first_lead:g}\nllead1 lead1 dut1 {first_l:g}\n"
+             f"rlead2 two lead2 {second_lead:g}\nllead2 lead2 dut2 {second_l:g}")
+    raw = ngspice_touchstone(tmp_path, "\n".join([PORTS, pads, leads, pi_netlist("dut1", "dut2", cases.UNEQUAL)]),
+                             "raw")
+    opened = ngspice_touchstone(tmp_path, "\n".join([PORTS, pads]), "open")
+    shorted = ngspice_touchstone(tmp_path, "\n".join([PORTS, pads, leads, "vshort1 dut1 0 0", "vshort2 dut2 0 0"]),
+                                 "short")
+    status, printed, _ = run(capsys, raw, "--freq", F, "--open", opened, "--short", shorted)
+    assert status == 0
+    assert printed["l_nh"] == pytest.approx(cases.UNEQUAL.l * 1e9, rel=0.01)
+    assert printed["rs_ohm"] == pytest.approx(cases.UNEQUAL.rs, rel=0.01)
+
+
+@pytest.mark.parametrize("temperature, corner", [(27, "typ"), (85, "wcs"), (-20, "bcs")])
+def test_written_model_gives_back_its_own_elements(tmp_path, capsys, temperature, corner):
+    body = "\n".join([PORTS, f".include {MODEL}", f".temp {temperature}",
+                      "xspiral one two 0 inductor2 w=8e-6 s=2.1e-6 d=150e-6 nr_r=6"])
+    path = ngspice_touchstone(tmp_path, body, "model", "1 2.44e9 2.44e9", corner)
+    status, printed, _ = run(capsys, path, "--freq", 2.44e9)
+    assert status == 0
+    stated = spiral.model(8, 2.1, 150, 6, 2.44e9, temperature, corner)
+    values = dict(expected(stated), q=stated.q(2.44e9))
+    assert_close(printed, values, 0.02)
+
+
+def test_series_resistance_at_85_c_and_wcs_matches_a_hand_calculation():
+    # one turn of w = 8, s = 2.1 and d = 150 um on TopMetal2: the centre-line octagon less the gap, and two leads of 31 um
+    length = 8 * math.tan(math.pi / 8) * (150 + 8) - 2.1 + 2 * 31
+    sheet = 14.5e-3 * (1 + 3800e-6 * (85 - 27))
+    direct = sheet * length / 8
+    depth = math.sqrt(2 * sheet * 3e-6 / (2 * math.pi * 2.44e9 * 4e-7 * math.pi))
+    skin = (3e-6 / depth) / (1 - math.exp(-3e-6 / depth))
+    shape = spiral.geometry(8, 2.1, 150, 1)
+    assert spiral.series_resistance(shape, 0, 85, "wcs") == pytest.approx(direct, rel=1e-3)
+    assert spiral.series_resistance(shape, 2.44e9, 85, "wcs") == pytest.approx(direct * skin, rel=1e-3)
+    assert direct == pytest.approx(1.29, abs=0.01)
+    cool = spiral.series_resistance(shape, 0, 27, "typ")
+    assert spiral.series_resistance(shape, 0, 85, "wcs") / cool == pytest.approx(14.5 / 11 * 1.2204, rel=1e-3)
+
+
+def test_resistance_follows_corner_and_temperature_in_both_orders():
+    shape = spiral.geometry(8, 2.1, 150, 6)
+    low, typical, high = (spiral.series_resistance(shape, 2.44e9, 27, corner) for corner in ("bcs", "typ", "wcs"))
+    assert low < typical < high
+    cold, hot = (spiral.series_resistance(shape, 2.44e9, temperature) for temperature in (-20, 85))
+    assert cold < typical < hot
+    assert spiral.model(8, 2.1, 150, 6, 2.44e9, 85, "wcs").l == spiral.model(8, 2.1, 150, 6, 2.44e9).l
+
+
+def drawn(w, s, d, turns):
+    library = draw.kit_library()
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    top = layout.create_cell("top")
+    cell = layout.create_cell("inductor2", library.name(), {"w": f"{w}u", "s": f"{s}u", "d": f"{d}u", "nr_r": turns})
+    top.insert(db.CellInstArray(cell.cell_index(), db.Trans()))
+    areas = {}
+    for name, key in (("TopMetal2", (134, 0)), ("TopMetal1", (126, 0))):
+        index = layout.find_layer(*key)
+        region = db.Region(top.begin_shapes_rec(index)).merged() if index is not None else db.Region()
+        areas[name] = region.area() * 1e-6
+    return areas
+
+
+@pytest.mark.parametrize("w, s, d, turns, tolerance", [
+    (2, 2.1, 40, 1, 0.005), (8, 2.1, 150, 2, 0.005), (8, 2.1, 150, 3, 0.005), (5, 3, 100, 4, 0.005),
+    (10, 2.1, 200, 5, 0.005), (6, 2.5, 120, 7, 0.005), (2, 2.1, 200, 12, 0.005), (30, 2.1, 420, 3, 0.005),
+])
+def test_drawn_lengths_match_the_pcell(w, s, d, turns, tolerance):
+    areas = drawn(w, s, d, turns)
+    shape = spiral.geometry(w, s, d, turns)
+    assert shape.top_length_um * w == pytest.approx(areas["TopMetal2"], rel=tolerance)
+    assert shape.lower_length_um * w == pytest.approx(areas["TopMetal1"], rel=0.005, abs=1e-6)
+
+
+@pytest.mark.parametrize("arguments, words", [
+    ((1.9, 2.1, 100, 3), "w = 1.9 um is outside 2 to 30 um"),
+    ((31, 2.1, 400, 3), "w = 31 um is outside"),
+    ((8, 2.0, 150, 3), "s = 2 um is outside 2.1 to 30 um"),
+    ((8, 2.1, 150, 0), "nr_r = 0 is outside 1 to 12 turns"),
+    ((8, 2.1, 150, 13), "nr_r = 13 is outside"),
+    ((8, 2.1, 150, 2.5), "nr_r = 2.5 is not a whole number"),
+    ((8, 2.1, 600, 3), "d = 600 um is outside"),
+    ((8, 2.1, float("nan"), 3), "d = nan is not a number"),
+])
+def test_pcell_parameters_outside_the_range_are_refused(arguments, words):
+    with pytest.raises(SpiralError, match=re.escape(words)):
+        spiral.geometry(*arguments)
+
+
+def test_diameter_just_under_the_pcell_minimum_is_refused():
+    least = spiral.minimum_diameter(8, 2.1, 3)
+    assert spiral.geometry(8, 2.1, least, 3).d_um == pytest.approx(least)
+    with pytest.raises(SpiralError, match="the PCell would draw its minimum instead"):
+        spiral.geometry(8, 2.1, least - 0.02, 3)
+
+
+@pytest.mark.parametrize("corner, temperature, words", [("nokit", 27, "none of typ, bcs, wcs"),
+                                                       ("typ", -300, "out of reason")])
+def test_unknown_corner_and_temperature_are_refused(corner, temperature, words):
+    with pytest.raises(SpiralError, match=words):
+        spiral.model(8, 2.1, 150, 3, 2.44e9, temperature, corner)
+
+
+@pytest.mark.parametrize("arguments, words", [
+    (["missing.s2p", "--freq", F], "missing.s2p does not exist"),
+    (["garbled.s2p", "--freq", F], "garbled.s2p"),
+    (["pi_unequal.s2p", "--freq", 2.6e9], "2.6e+09 Hz is outside the 2.3e+09 to 2.5e+09 Hz of"),
+    (["pi_unequal.s2p", "--freq", 2.2e9], "2.2e+09 Hz is outside"),
+    (["pi_unequal.s2p", "--freq", 2.42e9], "is not a point of"),
+    (["raw.s2p", "--freq", F, "--open", "open_other.s2p", "--short", "short.s2p"],
+     "open_other.s2p holds other frequencies than"),
+    (["raw.s2p", "--freq", F, "--open", "open.s2p"], "needs both an open and a short file"),
+])
+def test_bad_input_fails_with_a_message(capsys, arguments, words):
+    arguments = [str(CASES / argument) if str(argument).endswith(".s2p") else argument for argument in arguments]
+    status, printed, error = run(capsys, *arguments)
+    assert status == 1 and printed == {}
+    assert words in error
+
+
+def test_inductor_model_command_writes_the_file(tmp_path, capsys):
+    assert cli.main(["inductor-model", "--out", str(tmp_path / "inductor2.lib")]) == 0
+    assert (tmp_path / "inductor2.lib").read_text() == MODEL.read_text()
