@@ -111,6 +111,6 @@ A case is critical where the block can't work or no row of the specification cou
      - Spiral resistance held at 27 C makes a hot corner pass with about 1.3 dB more S21 than the block gives.
      - major
      - The stated model follows the metal's temperature coefficient and the corner's sheet resistance.
-     - A test of the model's series resistance at 85 C and at ``wcs`` against a hand calculation.
+     - A test of the model's series resistance at 85 C and at ``wcs`` against a hand calculation, ``test_series_resistance_at_85_c_and_wcs_matches_a_hand_calculation``, and the written subcircuit at 85 C and ``res_wcs`` against the Python model, ``test_written_model_gives_back_its_own_elements``.
      - 5
-     - open, row ``plan:code:spiral_model:temperature``
+     - closed

@@ -69,6 +69,10 @@ and prints the current density, gm, the capacitances, fT, the saturation voltage
 
 `grelna input --corner CORNER` solves the on-chip input network of the design file, the pad at rfin, Cin, Lg, Cex at the gate of M1 and Ls, for 50 ohm at f0, with M1 and its cascode read from the device tables. It prints every element, the input impedance, S11 at f0 and at the band edges, and the effective Gm. `--write` puts the solved Ls and Cex into the design file, and `--check FOLDER` adds an ngspice `.ac` run of the same network. `doc/input_network.md` gives the network, the thesis's forms with the pad at the gate, the cross-check and the study of the match against the pad capacitance, the width of M1 and Lg.
 
+## Spiral model
+
+The kit's inductor2 spiral has no model in the kit, so `models/inductor2.lib` holds the project's stated Pi model of it, a subcircuit `inductor2` with the PCell parameters w, s, d and nr_r that follows the temperature and the kit's cornerRES section. `grelna inductor-model` writes the file from `grelna/spiral.py`. `grelna pi DUT.s2p --freq F` extracts the Pi model of any spiral's Touchstone file at one of its points, with open-short de-embedding by `--open` and `--short`, and prints a branch that the data can't resolve as not resolved. `doc/spiral_model.md` gives the equations, the constants and their sources, and the model's limits.
+
 ## Cells
 
 | Cell | Content | Ports |
@@ -81,6 +85,7 @@ and prints the current density, gm, the capacitances, fT, the saturation voltage
 |---|---|
 | `grelna/` | the Python package and its templates |
 | `design/` | the design file and the device run behind its first sizing |
+| `models/` | the generated inductor2 subcircuit |
 | `layout/` | KLayout Python generators, one file a cell, and the drawing helpers |
 | `rules/` | the guard-ring rule |
 | `signoff/` | `lna.toml`, the locked `lna.limits.toml` and the pending list |
