@@ -295,7 +295,7 @@ def _half_unit(word):
 def precision(path, network):
     """Half a unit in the last printed place of each S parameter, as an absolute bound on each complex entry."""
     text = Path(path).read_text()
-    form, units = "MA", 1.0
+    form = "MA"
     bounds = []
     for line in text.splitlines():
         line = line.split("!", 1)[0].strip()

@@ -66,6 +66,20 @@ NETWORKS = {
 }
 
 
+def write_rounded(path, frequency, y, form):
+    """Touchstone text with six significant digits in the magnitude and four decimals in the angle."""
+    s = twoport.y_to_s(y, 50.0, frequency)
+    lines = [f"!{COMMENT}", f"# Hz S {form} R 50"]
+    for point, matrix in zip(frequency, s):
+        words = [f"{point:.6e}"]
+        for row, column in ((0, 0), (1, 0), (0, 1), (1, 1)):
+            value = matrix[row, column]
+            magnitude = abs(value) if form == "MA" else 20 * np.log10(abs(value))
+            words += [f"{magnitude:.6g}", f"{np.degrees(np.angle(value)):.4f}"]
+        lines.append(" ".join(words))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 def write(folder=CASES):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -73,6 +87,9 @@ def write(folder=CASES):
         frequency, y = build()
         s = twoport.y_to_s(y, 50.0, frequency)
         twoport.write_touchstone(twoport.TwoPort(frequency, s, 50.0, name), folder / f"{name}.s2p", COMMENT)
+    write_rounded(folder / "pi_unequal_ma.s2p", FREQUENCY, admittance(UNEQUAL, FREQUENCY), "MA")
+    write_rounded(folder / "pi_unequal_db.s2p", FREQUENCY, admittance(UNEQUAL, FREQUENCY), "DB")
+    write_rounded(folder / "series_only_ma.s2p", FREQUENCY, admittance(SERIES_ONLY, FREQUENCY), "MA")
     (folder / "garbled.s2p").write_text(f"!{COMMENT}\n# Hz S RI R 50\n2.4e9 0.1 0.2 0.3 x.4 0.5 0.6 0.7 0.8\n")
 
 

@@ -68,6 +68,35 @@ def test_extraction_recovers_unequal_sides(capsys, case, swap):
     assert_close(printed, expected(cases.UNEQUAL, swap), 0.01)
 
 
+@pytest.mark.parametrize("case", ["pi_unequal_ma", "pi_unequal_db"])
+def test_extraction_from_rounded_magnitude_and_angle(capsys, case):
+    status, printed, _ = run(capsys, CASES / f"{case}.s2p", "--freq", F)
+    assert status == 0
+    assert_close(printed, expected(cases.UNEQUAL), 0.01)
+
+
+def test_rounded_file_leaves_missing_branches_unresolved(capsys):
+    _, printed, _ = run(capsys, CASES / "series_only_ma.s2p", "--freq", F)
+    assert printed["l_nh"] == pytest.approx(4.7, rel=1e-3)
+    assert all(printed[name].startswith("not resolved") for name in ("cp1_ff", "rp1_ohm", "cp2_ff", "rp2_ohm"))
+
+
+@pytest.mark.parametrize("form, record, bound", [
+    ("RI", "0.12 0.345", math.hypot(0.005, 0.0005)),
+    ("MA", "0.5 45.0", 0.05 + 0.5 * math.radians(0.05)),
+    ("DB", "-6.0 45.0", 10 ** (-6 / 20) * (math.log(10) / 20 * 0.05 + math.radians(0.05))),
+])
+def test_precision_is_half_a_unit_in_the_last_place(tmp_path, form, record, bound):
+    path = tmp_path / "one.s2p"
+    path.write_text(f"# Hz S {form} R 50\n2.4e9 {record} 0.25 0 0.25 0 {record}\n")
+    bounds = spiral.precision(path, spiral.twoport.read_touchstone(path))
+    assert bounds[0, 0, 0] == pytest.approx(bound)
+    assert bounds[0, 1, 1] == pytest.approx(bound)
+
+    # the zero angle printed short takes the finest place of its record
+    assert bounds[0, 1, 0] < 0.01
+
+
 def test_deembedding_recovers_the_spiral(capsys):
     status, printed, _ = run(capsys, CASES / "raw.s2p", "--freq", F, "--open", CASES / "open.s2p",
                              "--short", CASES / "short.s2p")
