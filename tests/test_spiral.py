@@ -289,6 +289,8 @@ def test_unknown_corner_and_temperature_are_refused(corner, temperature, words):
     (["pi_unequal.s2p", "--freq", 2.42e9], "is not a point of"),
     (["raw.s2p", "--freq", F, "--open", "open_other.s2p", "--short", "short.s2p"],
      "open_other.s2p holds other frequencies than"),
+    (["raw.s2p", "--freq", F, "--open", "open.s2p", "--short", "open_other.s2p"],
+     "open_other.s2p holds other frequencies than"),
     (["raw.s2p", "--freq", F, "--open", "open.s2p"], "needs both an open and a short file"),
 ])
 def test_bad_input_fails_with_a_message(capsys, arguments, words):
