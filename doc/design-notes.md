@@ -16,6 +16,8 @@ The series resistance of each spiral follows its metal's temperature coefficient
 
 A 15 nH Lg at Q 8.5 has 27 ohm of series resistance at 27 C and about 33 ohm at 85 C. Since a series gate resistance adds R/Rs to the noise factor (reference thesis 3.6.2, (3.34)), this alone moves a noise figure of 6.0 dB to about 6.1 dB at ss_hot before the corner's sheet resistance is counted.
 
+The input network was sized with each spiral as an inductance at Q 8.5 (`doc/input_network.md`). On the stated model the spirals of 10 nH and more reach that series Q at tt but only some of them at ss_hot, and the substrate branch lowers the one-port Q of the larger ones to between 3.6 and 7 (`doc/spiral_model.md`). The spiral cells therefore size Lg and Ls on the stated model, and the input network is solved again with each spiral's series resistance and shunt branches from it before the benches judge the block.
+
 ## Extraction
 
 Each spiral is a separate Pi model, and KPEX extracts only R and C, so no netlist holds the magnetic coupling between spirals. With Lg = 15 nH, Ld2 = 10 nH and a coupling factor of 0.02, the mutual inductance is 0.24 nH. At 1 uW available at rfin and S21 of 12 dB, Ld2 carries about 1.4 mA, which induces about 5.3 mV in Lg against a source EMF of 20 mV. That moves the input impedance by about 27 ohm, which turns a perfect match into about -9 dB of S11 in the worse phase, and the path from output to input also lowers K.

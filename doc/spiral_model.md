@@ -55,7 +55,7 @@ Rs follows the corner and the temperature. The sheet resistance of each metal an
 
 ## Pi extraction
 
-`grelna pi DUT.s2p --freq F` takes the Y parameters of a two-port Touchstone file at one of its points and solves (4.4) to (4.13) for L, Rs and each side's Cp and Rp, with port 1 as side 1. (4.8) as written gives Q = Im(Y12)/Re(Y12), which is negative for a passive spiral, since Re(Y12) < 0 < Im(Y12). The command prints Q as the positive ωL/Rs. With `--open OPEN.s2p --short SHORT.s2p` it first de-embeds the file by the flow of Figure 4.2 (4.5.1): the open's Y is taken from both the DUT's and the short's, and the short's remainder is taken from the DUT's in Z.
+`grelna pi DUT.s2p --freq F` takes the Y parameters of a two-port Touchstone file at one of its points and solves (4.4) to (4.13) for L, Rs and each side's Cp and Rp, with port 1 as side 1. (4.8) as written gives Q = Im(Y12)/Re(Y12), which is negative for a passive spiral, since Re(Y12) < 0 < Im(Y12). The command prints Q as the positive ωL/Rs. With `--open OPEN.s2p --short SHORT.s2p` it first de-embeds the file by the flow of Figure 4.2 (4.5.1). The open's Y is taken from both the DUT's and the short's, and then the short's remainder is taken from the DUT's in Z.
 
 The command also carries the data's precision through. Each printed number of each file moves by half a unit in its last place, at least 1e-12 of an S parameter, and the spread that this gives each branch admittance sets its resolution. A branch whose admittance, or whose real or imaginary part, lies within ten times that spread is printed as not resolved, with its reason, and so is a series branch that is not inductive and lossy or a shunt branch that is not capacitive and lossy.
 
