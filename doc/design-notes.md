@@ -16,7 +16,7 @@ The series resistance of each spiral follows its metal's temperature coefficient
 
 A 15 nH Lg at Q 8.5 has 27 ohm of series resistance at 27 C and about 33 ohm at 85 C. Since a series gate resistance adds R/Rs to the noise factor (reference thesis 3.6.2, (3.34)), this alone moves a noise figure of 6.0 dB to about 6.1 dB at ss_hot before the corner's sheet resistance is counted.
 
-The input network was sized with each spiral as an inductance at Q 8.5 (`doc/input_network.md`). On the stated model the spirals of 10 nH and more reach that series Q at tt but only some of them at ss_hot, and the substrate branch lowers the one-port Q of the larger ones to between 3.6 and 7 (`doc/spiral_model.md`). The spiral cells therefore size Lg and Ls on the stated model, and the input network is solved again with each spiral's series resistance and shunt branches from it before the benches judge the block.
+The input network was sized with each spiral as an inductance at Q 8.5 (`doc/input_network.md`). On the stated model the spirals of 10 nH and more reach that series Q at tt but only some of them at ss_hot, and the substrate branch lowers the one-port Q of the larger ones well below it (`doc/spiral_model.md`). The spiral cells therefore size Lg and Ls on the stated model, and the input network is solved again with each spiral's series resistance and shunt branches from it before the benches judge the block.
 
 ## Extraction
 
