@@ -38,7 +38,7 @@ The PCell draws each turn as an octagon on TopMetal2 whose inner width across th
 | Cp, each side | half the oxide capacitance of both metals, ε0 εr area / height |
 | Rp, each side | twice ρ / (4a), the spreading resistance of a disc of the spiral's outline, of radius a, on a uniform half-space |
 
-Rs follows the corner and the temperature. The sheet resistance of each metal and the TopVia2 resistance take the specification's target at `typ`, its maximum at `wcs` and its minimum at `bcs`, and the metals follow their temperature coefficients from 27 C. The skin depth is taken at that sheet resistance, so a hotter or slower corner thins the skin effect's share a little. The subcircuit reads the temperature through `temper` when the netlist is parsed, and the corner through `rsh_rsil` of the kit's cornerRES section, whose values of 6.02, 7.0 and 7.98 ohm mark `bcs`, `typ` and `wcs`. A bench that loads the model must load a cornerRES section, and must set its temperature with `.temp` rather than inside a control loop. The subcircuit snaps d down to 10 nm but does not raise it to the PCell's minimum, so at that minimum its d can lie 5 nm below the drawn one.
+Rs follows the corner and the temperature. The sheet resistance of each metal and the TopVia2 resistance take the specification's target at `typ`, its maximum at `wcs` and its minimum at `bcs`, and the metals follow their temperature coefficients from 27 C. The skin depth is taken at that sheet resistance, so a hotter or slower corner thins the skin effect's share a little. The subcircuit reads the temperature through `temper` when the netlist is parsed, and the corner through `rsh_rsil` of the kit's cornerRES section, whose values of 6.02, 7.0 and 7.98 ohm mark `bcs`, `typ` and `wcs`. Under the kit's statistical sections, whose `rsh_rsil` spreads a few percent about 7.0 ohm, the model takes the typical metal. A bench that loads the model must load a cornerRES section, and must set its temperature with `.temp` rather than inside a control loop. The subcircuit snaps d down to 10 nm but does not raise it to the PCell's minimum, so at that minimum its d can lie 5 nm below the drawn one.
 
 ## Constants
 
