@@ -5,12 +5,11 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-import jinja2
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 
-from . import ngspice
+from . import netlist, ngspice
 from .ngspice import NgspiceError
 
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -33,9 +32,6 @@ FIGURES = ("vgs_v", "id_ua_per_um", "gm_id", "gm_ms_per_um", "gmb_ms_per_um", "g
            "gd0_us_per_um", "gamma", "alpha", "width_um")
 HEADER_KEYS = ("model", "corner", "section", "temperature_c", "width_um", "fingers", "second_width_um",
                "second_fingers")
-
-_environment = jinja2.Environment(loader=jinja2.PackageLoader("grelna", "templates"), undefined=jinja2.StrictUndefined,
-                                  keep_trailing_newline=True, trim_blocks=True)
 
 
 class DeviceError(Exception):
@@ -98,7 +94,7 @@ def sweep_deck(corner, grid, kit):
             devices.append(_Device(f"{letter}{index}", model, length, f"{WIDTH_UM:g}", FINGERS, gate, drain))
             devices.append(_Device(f"{letter}{index}x", model, length, f"{SECOND_WIDTH_UM:g}", SECOND_FINGERS,
                                    gate, drain))
-    deck = _environment.get_template("device_sweep.sp.j2").render(
+    deck = netlist.templates.get_template("device_sweep.sp.j2").render(
         corner=corner, grid=grid, kit=kit, devices=devices, parameters=PARAMETERS)
     return deck, devices
 
@@ -449,7 +445,7 @@ def point(model, corner, l_um, vds, vgs, folder, width_um=WIDTH_UM, fingers=FING
         if not math.isfinite(value):
             raise DeviceError(f"{name} = {value} is not a number")
     sign = 1.0 if model == MODELS[0] else -1.0
-    deck = _environment.get_template("device_point.sp.j2").render(
+    deck = netlist.templates.get_template("device_point.sp.j2").render(
         model=model, corner=corner, kit=ngspice.kit_root(), sign=sign, vgs=vgs, vds=vds, l_um=f"{l_um:g}",
         width=f"{width_um:g}", fingers=fingers, frequency=f"{frequency:g}" if frequency else None)
     log = ngspice.run(deck, folder, "point.sp")

@@ -4,14 +4,14 @@ import jinja2
 
 CELLS = ("input_pair",)
 
-_environment = jinja2.Environment(loader=jinja2.PackageLoader("grelna", "templates"), undefined=jinja2.StrictUndefined,
-                                  keep_trailing_newline=True)
+templates = jinja2.Environment(loader=jinja2.PackageLoader("grelna", "templates"), undefined=jinja2.StrictUndefined,
+                               keep_trailing_newline=True, trim_blocks=True)
 
 
 def render(cell, design):
     if cell not in CELLS:
         raise ValueError(f"no template for the cell {cell!r}; the cells are {', '.join(CELLS)}")
-    return _environment.get_template(f"{cell}.spice.j2").render(design=design, m1=design.m1, m2=design.m2)
+    return templates.get_template(f"{cell}.spice.j2").render(design=design, m1=design.m1, m2=design.m2)
 
 
 def write_cells(design, folder):

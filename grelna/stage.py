@@ -4,11 +4,10 @@ import tomllib
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-import jinja2
 import numpy as np
 from scipy.optimize import root
 
-from . import devices, ngspice
+from . import devices, netlist, ngspice
 from .design import DesignError
 
 Z0 = 50.0
@@ -343,13 +342,10 @@ def crossing_near(frequency, values, target, where=""):
     return float(crossings[np.argmin(np.abs(crossings - target))])
 
 
-_environment = jinja2.Environment(loader=jinja2.PackageLoader("grelna", "templates"), undefined=jinja2.StrictUndefined,
-                                  keep_trailing_newline=True)
-
 
 def ac_check(stage, corner, folder, points=451, span=(2.0e9, 2.9e9)):
     section = _section(stage.design)
-    deck = _environment.get_template("input_network.sp.j2").render(
+    deck = netlist.templates.get_template("input_network.sp.j2").render(
         corner=corner, kit=ngspice.kit_root(), network=stage.network, m1=stage.design.m1, m2=stage.design.m2,
         m1_vgs=stage.m1["vgs_v"] + stage.design.stack_current_ua * 1e-6 * stage.network.rls, m1_vds=section.m1_vds_v, cascode=section.m1_vds_v + stage.m2["vgs_v"],
         drain=section.m1_vds_v + section.m2_vds_v, points=points, start=f"{span[0]:g}", stop=f"{span[1]:g}")
