@@ -70,6 +70,34 @@ def _pi(arguments):
             print(f"{element.name} = {element.value:.6g}")
 
 
+def _spiral(arguments):
+    known = corners.load(arguments.limits)
+    judged = corners.pick(known, arguments.corner, arguments.limits)
+    if arguments.tune_ff is None:
+        chosen = spiral.search(arguments.l, arguments.freq, arguments.max_outer, arguments.srf_min, judged.temp,
+                               judged.res)
+    else:
+        chosen = spiral.tune(arguments.tune_ff, arguments.freq, arguments.max_outer, arguments.srf_min, judged.temp,
+                             judged.res)
+    stated = {}
+    for name in dict.fromkeys(("tt", "ss_hot", judged.name)):
+        corner = corners.pick(known, name, arguments.limits)
+        stated[name] = spiral.model(chosen.w_um, chosen.s_um, chosen.d_um, chosen.turns, arguments.freq, corner.temp,
+                                    corner.res)
+    judged_model = stated[judged.name]
+    folded = judged_model.pi()
+    printed = {"w_um": chosen.w_um, "s_um": chosen.s_um, "d_um": chosen.d_um, "nr_r": chosen.turns,
+               "l_nh": judged_model.l * 1e9, "rs_ohm": judged_model.rs}
+    printed.update({f"q_{name}": value.q() for name, value in stated.items()})
+    printed.update({"cox_ff": judged_model.cox * 1e15, "cp1_ff": folded.cp1 * 1e15, "rp1_ohm": folded.rp1,
+                    "srf_ghz": judged_model.self_resonance() / 1e9, "outer_um": chosen.outer_um})
+    if arguments.tune_ff is not None:
+        printed["resonance_ghz"] = spiral.resonance(judged_model, arguments.tune_ff * 1e-15) / 1e9
+    print(f"corner = {judged.name}")
+    for name, value in printed.items():
+        print(f"{name} = {value}" if name == "nr_r" else f"{name} = {value:.6g}")
+
+
 def _inductor_model(arguments):
     print(f"wrote {spiral.write_spice_model(arguments.out)}")
 
@@ -126,6 +154,20 @@ def main(argv=None):
     extractor.add_argument("--open", help="open structure for the de-embedding")
     extractor.add_argument("--short", help="short structure for the de-embedding")
     extractor.set_defaults(run=_pi)
+
+    searcher = commands.add_parser("spiral", help="inductor2 geometry of a target L with the highest Q at a corner")
+    target = searcher.add_mutually_exclusive_group(required=True)
+    target.add_argument("--l", type=float, help="target inductance, nH")
+    target.add_argument("--tune-ff", type=float, metavar="FF",
+                        help="load at port 1, with port 2 grounded, that the spiral resonates at the frequency")
+    searcher.add_argument("--freq", type=float, default=2.44e9, help="frequency of use, Hz")
+    searcher.add_argument("--max-outer", type=float, default=spiral.OUTER_MAX_UM,
+                          help="greatest outer width across the flats, um")
+    searcher.add_argument("--srf-min", type=float, default=spiral.SRF_FLOOR_HZ,
+                          help="least self-resonance with port 2 grounded and the substrate shorted, Hz")
+    searcher.add_argument("--corner", default="ss_hot", help="corner at which Q is judged")
+    searcher.add_argument("--limits", default="signoff/lna.limits.toml", help="specification that names the corners")
+    searcher.set_defaults(run=_spiral)
 
     modeller = commands.add_parser("inductor-model", help="write the stated inductor2 subcircuit")
     modeller.add_argument("--out", default="models/inductor2.lib")

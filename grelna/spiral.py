@@ -29,8 +29,15 @@ VIA_OHM = {"bcs": 0.5, "typ": 1.1, "wcs": 2.2}
 THICKNESS_UM = {"TopMetal2": 3.0, "TopMetal1": 2.0}
 HEIGHT_UM = {"TopMetal2": 11.23, "TopMetal1": 6.43}
 
-# section 1.1, the relative permittivity of the back-end oxide
+# section 1.1, the relative permittivity of the back-end oxide, and of the bulk silicon in Figure 1.1.2
 OXIDE_PERMITTIVITY = 4.1
+SILICON_PERMITTIVITY = 11.9
+
+# The hole mobility of lightly doped silicon falls as T to the -2.2 near room temperature ("A Review of Some Charge
+# Transport Properties of Silicon", the low-field hole mobility), so the substrate's resistivity rises as T to the 2.2
+# from the specification's 27 C (section 1.2).
+MOBILITY_EXPONENT = 2.2
+KELVIN = 273.15
 
 REFERENCE_C = 27.0
 CORNERS = ("typ", "bcs", "wcs")
@@ -43,6 +50,12 @@ WIDTH_UM = (2.0, 30.0)
 SPACE_UM = (2.1, 30.0)
 TURNS = (1, 12)
 DIAMETER_UM = 500.0
+
+# The PCell draws its filler exclusion 30.01 um beyond the outer turn on every side, and GFil.i allows at most
+# 400 um of GatPoly:nofill (SG13G2 Layout Rules, section 5.9), so a spiral that is drawn stays within this width.
+NOFILL_MARGIN_UM = 30.01
+NOFILL_MAX_UM = 400.0
+OUTER_MAX_UM = round(NOFILL_MAX_UM - 2 * NOFILL_MARGIN_UM, 2)
 
 # a branch counts as resolved where its admittance stands this many times above the data's precision
 RESOLUTION = 10.0
@@ -182,10 +195,24 @@ def oxide_capacitance(shape):
     return sum(EPSILON0 * OXIDE_PERMITTIVITY * areas[metal] * 1e-12 / (HEIGHT_UM[metal] * 1e-6) for metal in areas)
 
 
-def substrate_resistance(shape):
+def substrate_resistivity(temp_c=REFERENCE_C):
+    if not -273.15 < temp_c < 300:
+        raise SpiralError(f"temperature {temp_c} C is out of reason")
+    return SUBSTRATE_OHM_CM * 1e-2 * ((temp_c + KELVIN) / (REFERENCE_C + KELVIN)) ** MOBILITY_EXPONENT
+
+
+def _radius(shape):
+    return math.sqrt(shape.footprint_um2 * 1e-12 / math.pi)
+
+
+def substrate_resistance(shape, temp_c=REFERENCE_C):
     """Spreading resistance of a disc of the spiral's outline on a uniform half-space, rho / 4a."""
-    radius = math.sqrt(shape.footprint_um2 * 1e-12 / math.pi)
-    return SUBSTRATE_OHM_CM * 1e-2 / (4 * radius)
+    return substrate_resistivity(temp_c) / (4 * _radius(shape))
+
+
+def substrate_capacitance(shape):
+    """Capacitance of the same disc through the silicon, 4a epsilon, so that R C is the relaxation time rho epsilon."""
+    return 4 * _radius(shape) * EPSILON0 * SILICON_PERMITTIVITY
 
 
 @dataclass(frozen=True)
@@ -208,11 +235,242 @@ class Pi:
         return 2 * math.pi * frequency * self.l / self.rs
 
 
+@dataclass(frozen=True)
+class Spiral:
+    """The stated model: L and Rs in series, and at each side half of Cox to an inner node, from which twice Rsub in
+    parallel with half of Csub runs to the substrate. Rs holds the skin effect at the frequency it was stated for."""
+    l: float
+    rs: float
+    cox: float
+    rsub: float
+    csub: float
+    frequency: float
+
+    def shunt(self, frequency, substrate=True):
+        omega = 2 * math.pi * frequency
+        oxide = 1j * omega * self.cox / 2
+        if not substrate:
+            return oxide
+        silicon = 1 / (2 * self.rsub) + 1j * omega * self.csub / 2
+        return oxide * silicon / (oxide + silicon)
+
+    def admittance(self, frequency, substrate=True):
+        omega = 2 * math.pi * frequency
+        series = 1 / (self.rs + 1j * omega * self.l)
+        shunt = self.shunt(frequency, substrate)
+        return np.array([[shunt + series, -series], [-series, shunt + series]])
+
+    def pi(self, frequency=None):
+        """The shunt branch at one frequency folded into the series Cp and Rp of Figure 4.3."""
+        frequency = self.frequency if frequency is None else frequency
+        omega = 2 * math.pi * frequency
+        impedance = 1 / self.shunt(frequency)
+        cp, rp = -1 / (omega * impedance.imag), impedance.real
+        return Pi(self.l, self.rs, cp, rp, cp, rp)
+
+    def q(self, frequency=None):
+        return 2 * math.pi * (self.frequency if frequency is None else frequency) * self.l / self.rs
+
+    def one_port_q(self, frequency=None):
+        """Q with port 2 and the substrate grounded, which counts the substrate's loss on side 1."""
+        impedance = 1 / self.admittance(self.frequency if frequency is None else frequency)[0, 0]
+        return impedance.imag / impedance.real
+
+    def self_resonance(self):
+        """Where the one-port with port 2 grounded and the substrate shorted turns from inductive to capacitive:
+        Cox / 2 across L with Rs, omega^2 = 1 / (L Cox / 2) - (Rs / L)^2."""
+        square = 2 / (self.l * self.cox) - (self.rs / self.l) ** 2
+        return math.sqrt(square) / (2 * math.pi) if square > 0 else 0.0
+
+
 def model(w_um, s_um, d_um, turns, frequency, temp_c=REFERENCE_C, res="typ"):
     shape = geometry(w_um, s_um, d_um, turns)
-    oxide = oxide_capacitance(shape) / 2
-    substrate = 2 * substrate_resistance(shape)
-    return Pi(inductance(shape), series_resistance(shape, frequency, temp_c, res), oxide, substrate, oxide, substrate)
+    return Spiral(inductance(shape), series_resistance(shape, frequency, temp_c, res), oxide_capacitance(shape),
+                  substrate_resistance(shape, temp_c), substrate_capacitance(shape), frequency)
+
+
+# the inverse search's grid of w, s and turns, each searched for the d that gives the target L
+SEARCH_WIDTHS_UM = tuple(2.0 + 0.5 * step for step in range(57))
+SEARCH_SPACES_UM = (2.1, 3.1, 4.1, 5.1, 6.1)
+SEARCH_TURNS = tuple(range(1, 13))
+SEARCH_CANDIDATES = 3500
+L_TOLERANCE = 0.005
+SRF_FLOOR_HZ = 5e9
+D_GRID_UM = 0.01
+
+
+@dataclass(frozen=True)
+class Candidate:
+    w_um: float
+    s_um: float
+    d_um: float
+    turns: int
+    outer_um: float
+    spiral: Spiral
+
+    @property
+    def q(self):
+        return self.spiral.q()
+
+    @property
+    def srf(self):
+        return self.spiral.self_resonance()
+
+
+def best(candidates):
+    """The candidate of the highest series Q, and of those the smallest outline, then the narrowest and fewest turns."""
+    if not candidates:
+        raise SpiralError("no candidate spiral to choose from")
+    return min(candidates, key=lambda one: (-one.q, one.outer_um, one.w_um, one.s_um, one.turns, one.d_um))
+
+
+def _on_grid(d_um, upward):
+    steps = d_um / D_GRID_UM
+    return round((math.ceil(steps - 1e-6) if upward else math.floor(steps + 1e-6)) * D_GRID_UM, 2)
+
+
+def _bisect(function, low, high, count=60):
+    """Zero of a rising function between low and high, by a fixed count of halvings."""
+    for _ in range(count):
+        middle = (low + high) / 2
+        if function(middle) > 0:
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
+
+
+def _reach(w_um, s_um, turns, frequency, max_outer_um, srf_min_hz, temp_c, res):
+    """The grid's least and greatest d for one w, s and turn count, or None where none is allowed."""
+    def stated(d_um):
+        return model(w_um, s_um, d_um, turns, frequency, temp_c, res)
+
+    low = _on_grid(minimum_diameter(w_um, s_um, turns), upward=True)
+    pitch = w_um + s_um + PCELL_GRID_UM
+    high = _on_grid(min(DIAMETER_UM, max_outer_um - 2 * (turns - 1) * pitch - 2 * w_um), upward=False)
+    if high < low or stated(low).self_resonance() < srf_min_hz:
+        return None
+    if stated(high).self_resonance() < srf_min_hz:
+        high = _on_grid(_bisect(lambda d_um: srf_min_hz - stated(d_um).self_resonance(), low, high), upward=False)
+
+        # the model snaps d to the grid, so the halving can end on the step above the floor
+        if stated(high).self_resonance() < srf_min_hz:
+            high = round(high - D_GRID_UM, 2)
+    return low, high
+
+
+def search_grid():
+    return [(w_um, s_um, turns) for w_um in SEARCH_WIDTHS_UM for s_um in SEARCH_SPACES_UM for turns in SEARCH_TURNS]
+
+
+def candidates(target_h, frequency, max_outer_um=OUTER_MAX_UM, srf_min_hz=SRF_FLOOR_HZ, temp_c=REFERENCE_C,
+               res="typ", grid=None):
+    """Every geometry of the grid whose L lies within L_TOLERANCE of the target, with the nearest reachable L."""
+    grid = search_grid() if grid is None else grid
+    if len(grid) > SEARCH_CANDIDATES:
+        raise SpiralError(f"the search grid holds {len(grid)} candidates, more than its bound of {SEARCH_CANDIDATES}")
+    found, nearest = [], None
+    for w_um, s_um, turns in grid:
+        reach = _reach(w_um, s_um, turns, frequency, max_outer_um, srf_min_hz, temp_c, res)
+        if reach is None:
+            continue
+        low, high = reach
+        least = inductance(geometry(w_um, s_um, low, turns))
+        most = inductance(geometry(w_um, s_um, high, turns))
+        for value in (least, most):
+            if nearest is None or abs(value - target_h) < abs(nearest - target_h):
+                nearest = value
+        if target_h <= least:
+            d_um = low
+        elif target_h >= most:
+            d_um = high
+        else:
+            exact = _bisect(lambda d_um: inductance(geometry(w_um, s_um, d_um, turns)) - target_h, low, high)
+            d_um = round(min(max(round(exact / D_GRID_UM) * D_GRID_UM, low), high), 2)
+        stated = model(w_um, s_um, d_um, turns, frequency, temp_c, res)
+        if abs(stated.l / target_h - 1) <= L_TOLERANCE:
+            shape = geometry(w_um, s_um, d_um, turns)
+            found.append(Candidate(w_um, s_um, d_um, turns, shape.outer_um, stated))
+    return found, nearest
+
+
+def _check_outer(max_outer_um):
+    if isinstance(max_outer_um, bool) or not isinstance(max_outer_um, (int, float)) \
+            or not 0 < max_outer_um <= OUTER_MAX_UM:
+        raise SpiralError(f"the outer width must lie above 0 and within the {OUTER_MAX_UM:g} um that GFil.i leaves "
+                          f"the PCell, not {max_outer_um!r}")
+
+
+def search(target_nh, frequency=2.44e9, max_outer_um=OUTER_MAX_UM, srf_min_hz=SRF_FLOOR_HZ, temp_c=REFERENCE_C,
+           res="typ", grid=None):
+    for name, value in (("target L", target_nh), ("frequency", frequency)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise SpiralError(f"the {name} must be a positive number, not {value!r}")
+    _check_outer(max_outer_um)
+    if isinstance(srf_min_hz, bool) or not isinstance(srf_min_hz, (int, float)) or not math.isfinite(srf_min_hz) \
+            or srf_min_hz < 0:
+        raise SpiralError(f"the self-resonance floor must be a number of 0 or more, not {srf_min_hz!r}")
+    _check_corner(res, temp_c)
+    found, nearest = candidates(target_nh * 1e-9, frequency, max_outer_um, srf_min_hz, temp_c, res, grid)
+    if not found:
+        where = (f"within {L_TOLERANCE:.1%} with an outer width of at most {max_outer_um:g} um and a self-resonance "
+                 f"above {srf_min_hz / 1e9:g} GHz")
+        if nearest is None:
+            raise SpiralError(f"no inductor2 geometry reaches {target_nh:g} nH {where}, and none meets those bounds")
+        raise SpiralError(f"no inductor2 geometry reaches {target_nh:g} nH {where}; the nearest L that one reaches "
+                          f"is {nearest * 1e9:.4g} nH")
+    return best(found)
+
+
+def resonance(stated, load_f=0.0):
+    """Where the spiral with port 2 grounded and load_f at port 1 turns from inductive to capacitive."""
+    def susceptance(frequency):
+        return (stated.admittance(frequency)[0, 0] + 2j * math.pi * frequency * load_f).imag
+
+    low, high = stated.frequency / 100, stated.frequency * 100
+    if susceptance(low) >= 0 or susceptance(high) <= 0:
+        raise SpiralError(f"the spiral with {load_f * 1e15:g} fF does not resonate between {low / 1e9:g} and "
+                          f"{high / 1e9:g} GHz")
+    return _bisect(susceptance, low, high)
+
+
+def tune(load_ff, frequency=2.44e9, max_outer_um=OUTER_MAX_UM, srf_min_hz=0.0, temp_c=REFERENCE_C, res="typ",
+         grid=None, count=20):
+    """The spiral of the highest Q whose resonance with load_ff at port 1 and port 2 grounded falls at the frequency,
+    found by halving the target L a fixed count of times."""
+    _check_corner(res, temp_c)
+    _check_outer(max_outer_um)
+    if isinstance(load_ff, bool) or not isinstance(load_ff, (int, float)) or not math.isfinite(load_ff) or load_ff < 0:
+        raise SpiralError(f"the load capacitance must be a number of 0 or more, not {load_ff!r}")
+    load = load_ff * 1e-15
+    low, high = 0.0, 1 / ((2 * math.pi * frequency) ** 2 * load) if load else 1e-6
+    chosen = None
+    for _ in range(count):
+        middle = (low + high) / 2
+        found, nearest = candidates(middle, frequency, max_outer_um, srf_min_hz, temp_c, res, grid)
+        if nearest is None:
+            raise SpiralError(f"no inductor2 geometry meets an outer width of at most {max_outer_um:g} um and a "
+                              f"self-resonance above {srf_min_hz / 1e9:g} GHz")
+        if not found:
+            if nearest < middle:
+                high = middle
+            else:
+                low = middle
+            continue
+        found = best(found)
+        if resonance(found.spiral, load) > frequency:
+            low = middle
+        else:
+            high = middle
+        if chosen is None or abs(resonance(found.spiral, load) / frequency - 1) < \
+                abs(resonance(chosen.spiral, load) / frequency - 1):
+            chosen = found
+    if chosen is None or abs(resonance(chosen.spiral, load) / frequency - 1) > L_TOLERANCE:
+        reached = "" if chosen is None else \
+            f"; the nearest resonance reached is {resonance(chosen.spiral, load) / 1e9:.4g} GHz"
+        raise SpiralError(f"no inductor2 geometry with an outer width of at most {max_outer_um:g} um resonates "
+                          f"with {load_ff:g} fF within {L_TOLERANCE:.1%} of {frequency / 1e9:g} GHz{reached}")
+    return chosen
 
 
 @dataclass(frozen=True)
@@ -461,17 +719,23 @@ def spice_model(frequency=2.44e9):
         ".param ind_rs = {ind_rsh_tm2 * ind_top / ind_w * ind_skin_tm2 + ind_rsh_tm1 * ind_lower / ind_w * ind_skin_tm1"
         " + ind_arrays * ind_via_ohm / ind_vias}",
         "",
-        "* oxide under both metals, and the substrate as a disc on a uniform half-space, split between the sides",
+        "* oxide under both metals, and the substrate as a disc on a uniform half-space, split between the sides,",
+        f"* its resistivity rising as T to the {MOBILITY_EXPONENT:g} from {REFERENCE_C:g} C",
         f".param ind_cox = {{{EPSILON0 * OXIDE_PERMITTIVITY:.10g} * ind_w * 1e-6 * (ind_top * 1e-6 / {HEIGHT_UM['TopMetal2'] * 1e-6:.6g}"
         f" + ind_lower * 1e-6 / {HEIGHT_UM['TopMetal1'] * 1e-6:.6g})}}",
-        f".param ind_rsub = {{{SUBSTRATE_OHM_CM * 1e-2:g} / (4 * {radius})}}",
+        f".param ind_rho = {{{SUBSTRATE_OHM_CM * 1e-2:g} * pow((temper + {KELVIN:g}) / {REFERENCE_C + KELVIN:g}, "
+        f"{MOBILITY_EXPONENT:g})}}",
+        f".param ind_rsub = {{ind_rho / (4 * {radius})}}",
+        f".param ind_csub = {{4 * {radius} * {EPSILON0 * SILICON_PERMITTIVITY:.10g}}}",
         "",
         "lseries p inner {ind_l}",
         "rseries inner m {ind_rs}",
         "coxide1 p branch1 {ind_cox / 2}",
         "rsubstrate1 branch1 sub {2 * ind_rsub}",
+        "csubstrate1 branch1 sub {ind_csub / 2}",
         "coxide2 m branch2 {ind_cox / 2}",
         "rsubstrate2 branch2 sub {2 * ind_rsub}",
+        "csubstrate2 branch2 sub {ind_csub / 2}",
         ".ends inductor2",
     ]
     return "\n".join(lines) + "\n"

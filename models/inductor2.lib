@@ -35,14 +35,19 @@
 .param ind_via_ohm = {rsh_rsil > 7.49 ? 2.2 : (rsh_rsil < 6.51 ? 0.5 : 1.1)}
 .param ind_rs = {ind_rsh_tm2 * ind_top / ind_w * ind_skin_tm2 + ind_rsh_tm1 * ind_lower / ind_w * ind_skin_tm1 + ind_arrays * ind_via_ohm / ind_vias}
 
-* oxide under both metals, and the substrate as a disc on a uniform half-space, split between the sides
+* oxide under both metals, and the substrate as a disc on a uniform half-space, split between the sides,
+* its resistivity rising as T to the 2.2 from 27 C
 .param ind_cox = {3.630217003e-11 * ind_w * 1e-6 * (ind_top * 1e-6 / 1.123e-05 + ind_lower * 1e-6 / 6.43e-06)}
-.param ind_rsub = {0.5 / (4 * sqrt(0.26369654379 * ind_outer * ind_outer * 1e-12))}
+.param ind_rho = {0.5 * pow((temper + 273.15) / 300.15, 2.2)}
+.param ind_rsub = {ind_rho / (4 * sqrt(0.26369654379 * ind_outer * ind_outer * 1e-12))}
+.param ind_csub = {4 * sqrt(0.26369654379 * ind_outer * ind_outer * 1e-12) * 1.05364835e-10}
 
 lseries p inner {ind_l}
 rseries inner m {ind_rs}
 coxide1 p branch1 {ind_cox / 2}
 rsubstrate1 branch1 sub {2 * ind_rsub}
+csubstrate1 branch1 sub {ind_csub / 2}
 coxide2 m branch2 {ind_cox / 2}
 rsubstrate2 branch2 sub {2 * ind_rsub}
+csubstrate2 branch2 sub {ind_csub / 2}
 .ends inductor2

@@ -1,6 +1,7 @@
 import math
 import re
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import klayout.db as db
@@ -197,8 +198,24 @@ def test_written_model_gives_back_its_own_elements(tmp_path, capsys, temperature
     status, printed, _ = run(capsys, path, "--freq", 2.44e9)
     assert status == 0
     stated = spiral.model(8, 2.1, 150, 6, 2.44e9, temperature, corner)
-    values = dict(expected(stated), q=stated.q(2.44e9))
+    values = dict(expected(stated.pi()), q=stated.q())
     assert_close(printed, values, 0.02)
+
+
+@pytest.mark.parametrize("temperature, corner", [(85, "wcs"), (-20, "bcs")])
+def test_written_model_matches_the_python_model_from_0_1_to_10_ghz(tmp_path, temperature, corner):
+    body = "\n".join([PORTS, f".include {MODEL}", f".temp {temperature}",
+                      "xspiral one two 0 inductor2 w=8e-6 s=2.1e-6 d=150e-6 nr_r=6"])
+    path = ngspice_touchstone(tmp_path, body, "sweep", "34 0.1e9 10e9", corner)
+    network = spiral.twoport.read_touchstone(path)
+    simulated = spiral.twoport.s_to_y(network.s, 50.0, network.frequency)
+    stated = spiral.model(8, 2.1, 150, 6, 2.44e9, temperature, corner)
+    for frequency, y in zip(network.frequency, simulated):
+        wanted = stated.admittance(frequency)
+        for row in range(2):
+            for column in range(2):
+                assert abs(y[row, column] - wanted[row, column]) <= 0.01 * abs(wanted[row, column]), \
+                    (frequency, row, column)
 
 
 def test_series_resistance_at_85_c_and_wcs_matches_a_hand_calculation():
@@ -303,3 +320,239 @@ def test_bad_input_fails_with_a_message(capsys, arguments, words):
 def test_inductor_model_command_writes_the_file(tmp_path, capsys):
     assert cli.main(["inductor-model", "--out", str(tmp_path / "inductor2.lib")]) == 0
     assert (tmp_path / "inductor2.lib").read_text() == MODEL.read_text()
+
+
+def test_relaxation_time_of_the_substrate():
+    stated = spiral.model(8, 2.1, 150, 6, 2.44e9)
+    assert stated.rsub * stated.csub == pytest.approx(0.5 * 8.8541878128e-12 * 11.9, rel=1e-9)
+    assert stated.rsub * stated.csub == pytest.approx(52.7e-12, rel=1e-3)
+
+
+def test_substrate_branch_tends_to_the_bare_resistor_far_below_the_relaxation():
+    stated = spiral.model(8, 2.1, 150, 6, 2.44e9)
+    folded = stated.pi(1e7)
+    assert folded.rp1 == pytest.approx(2 * stated.rsub, rel=1e-4)
+    assert folded.cp1 == pytest.approx(stated.cox / 2, rel=1e-3)
+    assert folded.rp1 == folded.rp2 and folded.cp1 == folded.cp2
+
+
+def test_substrate_branch_tends_to_cox_in_series_with_csub_far_above_the_relaxation():
+    stated = spiral.model(8, 2.1, 150, 6, 2.44e9)
+    folded = stated.pi(1e13)
+    series = 1 / (2 / stated.cox + 2 / stated.csub)
+    assert folded.cp1 == pytest.approx(series, rel=1e-4)
+    assert folded.rp1 < 1e-4 * 2 * stated.rsub
+
+
+def test_folded_branch_at_f0_lies_between_its_limits():
+    stated = spiral.model(8, 2.1, 150, 6, 2.44e9)
+    folded = stated.pi()
+    assert 1 / (2 / stated.cox + 2 / stated.csub) < folded.cp1 < stated.cox / 2
+    assert 0 < folded.rp1 < 2 * stated.rsub
+
+
+@pytest.mark.parametrize("temperature, resistivity", [(85, 73.75), (-20, 34.37)])
+def test_substrate_resistance_follows_the_mobility_law(temperature, resistivity):
+    # 50 ohm cm at 300.15 K times (T / 300.15 K) to the 2.2, spread from a disc of the octagon's area
+    hand = 50 * ((temperature + 273.15) / 300.15) ** 2.2
+    assert hand == pytest.approx(resistivity, abs=0.01)
+    shape = spiral.geometry(8, 2.1, 150, 6)
+    radius = math.sqrt(2 * (math.sqrt(2) - 1) * (shape.outer_um * 1e-6) ** 2 / math.pi)
+    assert spiral.substrate_resistance(shape, temperature) == pytest.approx(hand * 1e-2 / (4 * radius), rel=1e-9)
+    cool = spiral.substrate_resistance(shape)
+    assert (spiral.substrate_resistance(shape, temperature) > cool) is (temperature > 27)
+    assert spiral.substrate_capacitance(shape) == pytest.approx(4 * radius * 8.8541878128e-12 * 11.9, rel=1e-9)
+
+
+def test_self_resonance_matches_a_hand_calculation_from_l_and_cox():
+    stated = spiral.model(7, 2.1, 203.53, 6, 2.44e9, 85, "wcs")
+    hand = 1 / (2 * math.pi * math.sqrt(stated.l * stated.cox / 2))
+    assert stated.self_resonance() == pytest.approx(hand, rel=0.01)
+    assert stated.self_resonance() < hand
+    shorted = stated.admittance(stated.self_resonance(), substrate=False)[0, 0]
+    assert abs(shorted.imag) < 1e-6 * abs(shorted.real) + 1e-12
+
+
+def candidate(q, outer=300.0, w=8.0):
+    stated = spiral.Spiral(l=10e-9, rs=2 * math.pi * 2.44e9 * 10e-9 / q, cox=100e-15, rsub=900.0, csub=60e-15,
+                           frequency=2.44e9)
+    return spiral.Candidate(w, 2.1, 200.0, 5, outer, stated)
+
+
+def test_best_takes_the_higher_q_in_both_orders():
+    low, high = candidate(8.0), candidate(8.5, outer=400.0)
+    assert spiral.best([low, high]) is high
+    assert spiral.best([high, low]) is high
+
+
+def test_best_takes_the_smaller_outline_at_equal_q_in_both_orders():
+    small, large = candidate(8.0, outer=250.0), candidate(8.0, outer=260.0)
+    assert spiral.best([small, large]) is small
+    assert spiral.best([large, small]) is small
+
+
+def test_best_of_nothing_is_refused():
+    with pytest.raises(SpiralError, match="no candidate"):
+        spiral.best([])
+
+
+SMALL_GRID = [(6.0, 2.1, 4), (8.0, 2.1, 4), (8.0, 2.1, 5)]
+
+
+def nearest(words):
+    match = re.search(r"the nearest L that one reaches is ([\d.]+) nH", words)
+    assert match, words
+    return float(match[1])
+
+
+def test_target_just_inside_and_just_past_the_greatest_reachable_l():
+    with pytest.raises(SpiralError) as refused:
+        spiral.search(100, max_outer_um=200, srf_min_hz=0, grid=SMALL_GRID)
+    most = nearest(str(refused.value))
+    inside = spiral.search(most * 1.004, max_outer_um=200, srf_min_hz=0, grid=SMALL_GRID)
+    assert inside.outer_um <= 200 and inside.spiral.l * 1e9 == pytest.approx(most, rel=1e-3)
+    with pytest.raises(SpiralError) as past:
+        spiral.search(most * 1.006, max_outer_um=200, srf_min_hz=0, grid=SMALL_GRID)
+    assert nearest(str(past.value)) == pytest.approx(most, rel=1e-3)
+
+
+def test_target_just_inside_and_just_past_the_least_reachable_l():
+    with pytest.raises(SpiralError) as refused:
+        spiral.search(0.01, srf_min_hz=0, grid=SMALL_GRID)
+    least = nearest(str(refused.value))
+    inside = spiral.search(least * 0.996, srf_min_hz=0, grid=SMALL_GRID)
+    assert inside.d_um == pytest.approx(spiral.minimum_diameter(inside.w_um, inside.s_um, inside.turns), abs=0.01)
+    with pytest.raises(SpiralError, match="nearest L"):
+        spiral.search(least * 0.994, srf_min_hz=0, grid=SMALL_GRID)
+
+
+def test_self_resonance_just_above_and_just_below_the_floor():
+    grid = [(8.0, 2.1, 5)]
+    free = spiral.search(12, srf_min_hz=0, grid=grid)
+    below = spiral.search(12, srf_min_hz=free.srf * 0.9999, grid=grid)
+    assert below.d_um == free.d_um
+    above = spiral.search(12, srf_min_hz=free.srf * 1.0001, grid=grid)
+    assert above.d_um < free.d_um and above.srf >= free.srf * 1.0001
+    with pytest.raises(SpiralError, match="self-resonance above"):
+        spiral.search(12, srf_min_hz=free.srf * 1.02, grid=grid)
+
+
+def test_search_meets_every_bound_and_takes_the_highest_q():
+    found, _ = spiral.candidates(10e-9, 2.44e9, 300, 5e9, 85, "wcs")
+    chosen = spiral.best(found)
+    assert len(found) > 1
+    assert all(abs(one.spiral.l / 10e-9 - 1) <= 0.005 for one in found)
+    assert all(one.outer_um <= 300 and one.srf >= 5e9 for one in found)
+    assert chosen.q == max(one.q for one in found)
+    for one in found:
+        assert one.d_um == round(one.d_um, 2) and round(one.w_um * 100) == one.w_um * 100
+
+
+@pytest.mark.parametrize("target", [-15, 0, float("nan"), float("inf")])
+def test_bad_target_is_refused(target):
+    with pytest.raises(SpiralError, match="target L must be a positive number"):
+        spiral.search(target)
+
+
+def spiral_command(capsys, *arguments):
+    status = cli.main(["spiral", *map(str, arguments)])
+    captured = capsys.readouterr()
+    printed = dict(line.split(" = ", 1) for line in captured.out.splitlines())
+    return status, printed, captured.err
+
+
+@pytest.mark.parametrize("arguments, words", [
+    ((), "one of the arguments --l --tune-ff is required"),
+    (("--l", "fifteen"), "invalid float value: 'fifteen'"),
+    (("--l", "15", "--tune-ff", "400"), "not allowed with argument"),
+])
+def test_missing_or_garbled_target_fails(capsys, arguments, words):
+    with pytest.raises(SystemExit) as stopped:
+        cli.main(["spiral", *arguments])
+    assert stopped.value.code == 2
+    assert words in capsys.readouterr().err
+
+
+def test_negative_target_fails_naming_it(capsys):
+    status, printed, error = spiral_command(capsys, "--l", -15)
+    assert status == 1 and printed == {}
+    assert "target L must be a positive number, not -15" in error
+
+
+def test_unknown_corner_fails_naming_it(capsys):
+    status, printed, error = spiral_command(capsys, "--l", 15, "--corner", "nokit")
+    assert status == 1 and printed == {}
+    assert "corner 'nokit' is not in" in error
+
+
+def test_spiral_command_gives_15_nh_in_ngspice_above_the_floor(tmp_path, capsys):
+    status, printed, _ = spiral_command(capsys, "--l", 15)
+    assert status == 0
+    names = ["corner", "w_um", "s_um", "d_um", "nr_r", "l_nh", "rs_ohm", "q_tt", "q_ss_hot", "cox_ff", "cp1_ff",
+             "rp1_ohm", "srf_ghz", "outer_um"]
+    assert list(printed) == names
+    assert printed["corner"] == "ss_hot"
+    assert float(printed["srf_ghz"]) > 5
+    assert float(printed["q_ss_hot"]) < float(printed["q_tt"])
+    hand = 1 / (2 * math.pi * math.sqrt(float(printed["l_nh"]) * 1e-9 * float(printed["cox_ff"]) * 1e-15 / 2))
+    assert float(printed["srf_ghz"]) * 1e9 == pytest.approx(hand, rel=0.01)
+
+    # the written subcircuit at the printed geometry, extracted from ngspice's Y parameters
+    size = " ".join(f"{name}={float(printed[key])}e-6" for name, key in (("w", "w_um"), ("s", "s_um"), ("d", "d_um")))
+    body = "\n".join([PORTS, f".include {MODEL}", ".temp 85",
+                      f"xspiral one two 0 inductor2 {size} nr_r={printed['nr_r']}"])
+    path = ngspice_touchstone(tmp_path, body, "searched", "1 2.44e9 2.44e9", "wcs")
+    status, extracted, _ = run(capsys, path, "--freq", 2.44e9)
+    assert status == 0
+    assert extracted["l_nh"] == pytest.approx(15, rel=0.01)
+    assert extracted["rs_ohm"] == pytest.approx(float(printed["rs_ohm"]), rel=0.01)
+
+
+def test_resonance_with_a_load_matches_a_hand_calculation():
+    stated = replace(spiral.model(8, 2.1, 150, 6, 2.44e9), rsub=1e-9)
+    hand = 1 / (2 * math.pi * math.sqrt(stated.l * (stated.cox / 2 + 400e-15)))
+    assert spiral.resonance(stated, 400e-15) == pytest.approx(hand, rel=0.01)
+    assert spiral.resonance(stated) == pytest.approx(stated.self_resonance(), rel=1e-6)
+
+    # the substrate's resistance hides part of the oxide, so the real spiral resonates higher
+    assert spiral.resonance(spiral.model(8, 2.1, 150, 6, 2.44e9), 400e-15) > hand
+
+
+def test_tune_resonates_the_load_at_the_frequency():
+    chosen = spiral.tune(400, grid=[(8.0, 2.1, 4), (10.0, 2.1, 4), (10.0, 2.1, 5)])
+    assert spiral.resonance(chosen.spiral, 400e-15) == pytest.approx(2.44e9, rel=0.005)
+
+
+def test_tune_out_of_reach_is_refused_with_the_nearest_resonance():
+    with pytest.raises(SpiralError, match="the nearest resonance reached is"):
+        spiral.tune(5, max_outer_um=250, grid=[(8.0, 2.1, 4)])
+
+
+@pytest.mark.parametrize("load", [-1, float("nan")])
+def test_bad_load_is_refused(load):
+    with pytest.raises(SpiralError, match="load capacitance must be a number of 0 or more"):
+        spiral.tune(load)
+
+
+def test_tune_with_no_allowed_geometry_is_refused():
+    with pytest.raises(SpiralError, match="no inductor2 geometry meets an outer width of at most 150 um"):
+        spiral.tune(5, max_outer_um=150, grid=[(8.0, 2.1, 4)])
+
+
+def test_spiral_command_tunes_a_load(capsys):
+    status, printed, _ = spiral_command(capsys, "--tune-ff", 434, "--corner", "tt")
+    assert status == 0
+    assert list(printed)[-1] == "resonance_ghz" and printed["corner"] == "tt"
+    assert float(printed["resonance_ghz"]) == pytest.approx(2.44, rel=0.005)
+    assert float(printed["outer_um"]) <= 339.98 and float(printed["srf_ghz"]) > 5
+
+
+def test_outer_width_just_within_and_just_past_the_filler_exclusion_rule():
+    assert spiral.OUTER_MAX_UM == pytest.approx(400 - 2 * 30.01)
+    grid = [(7.0, 2.1, 6)]
+    assert spiral.search(15, max_outer_um=339.98, srf_min_hz=0, grid=grid).outer_um <= 339.98
+    for outer in (339.99, 0, float("nan")):
+        with pytest.raises(SpiralError, match="within the 339.98 um that GFil.i leaves the PCell"):
+            spiral.search(15, max_outer_um=outer, grid=grid)
+    with pytest.raises(SpiralError, match="GFil.i"):
+        spiral.tune(400, max_outer_um=400, grid=grid)

@@ -3,6 +3,7 @@ import os
 import re
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import klayout.db as db
@@ -16,6 +17,8 @@ from grelna import spiral  # noqa: E402
 SIZES = ((8, 2.1, 150, 3), (8, 2.1, 150, 6), (10, 2.1, 200, 5), (6, 2.5, 120, 7), (12, 2.1, 250, 6))
 CORNERS = (("tt", 27, "typ"), ("ss_hot", 85, "wcs"), ("ff_cold", -20, "bcs"))
 FREQUENCY = 2.44e9
+LG_NH = 15.0
+FLOORS = (0.0, 4e9, 5e9, 6e9)
 MAGIC = """gds read {gds}
 load spiral
 extract all
@@ -26,23 +29,32 @@ quit -noprompt
 """
 
 
-def one_port_q(pi):
-    """Q of the spiral with its port 2 and the substrate grounded, which counts the substrate's loss."""
-    impedance = 1 / pi.admittance(FREQUENCY)[0, 0]
-    return impedance.imag / impedance.real
+def model_tables():
+    for name, temperature, corner in CORNERS:
+        print(f"At {name}, {temperature} C and `{corner}`:")
+        print()
+        print("| w, s, d (um) | Turns | L (nH) | Rs (ohm) | Series Q | Cp each side (fF) | Rp each side (ohm) "
+              "| One-port Q, bare resistor | One-port Q |")
+        print("|---|---|---|---|---|---|---|---|---|")
+        for w, s, d, turns in SIZES:
+            stated = spiral.model(w, s, d, turns, FREQUENCY, temperature, corner)
+            folded = stated.pi()
+            bare = replace(stated, csub=0.0)
+            print(f"| {w}, {s}, {d} | {turns} | {stated.l * 1e9:.2f} | {stated.rs:.2f} | {stated.q():.1f} "
+                  f"| {folded.cp1 * 1e15:.1f} | {folded.rp1:.0f} | {bare.one_port_q():.1f} | {stated.one_port_q():.1f} |")
+        print()
 
 
-def model_table():
-    print("| w, s, d (um) | Turns | L (nH) | Rs tt (ohm) | Q tt | Q ss_hot | Q ff_cold | Cp each side (fF) "
-          "| Rp each side (ohm) | Q tt, port 2 grounded |")
-    print("|---|---|---|---|---|---|---|---|---|---|")
-    for w, s, d, turns in SIZES:
-        stated = {name: spiral.model(w, s, d, turns, FREQUENCY, temperature, corner)
-                  for name, temperature, corner in CORNERS}
-        typical = stated["tt"]
-        print(f"| {w}, {s}, {d} | {turns} | {typical.l * 1e9:.2f} | {typical.rs:.2f} | {typical.q(FREQUENCY):.1f} "
-              f"| {stated['ss_hot'].q(FREQUENCY):.1f} | {stated['ff_cold'].q(FREQUENCY):.1f} "
-              f"| {typical.cp1 * 1e15:.1f} | {typical.rp1:.0f} | {one_port_q(typical):.1f} |")
+def floor_table():
+    print("| Self-resonance floor | w, s, d (um) | Turns | Outer width (um) | Q at ss_hot | Q at tt "
+          "| Self-resonance (GHz) |")
+    print("|---|---|---|---|---|---|---|")
+    for floor in FLOORS:
+        chosen = spiral.search(LG_NH, FREQUENCY, srf_min_hz=floor, temp_c=85, res="wcs")
+        typical = spiral.model(chosen.w_um, chosen.s_um, chosen.d_um, chosen.turns, FREQUENCY)
+        print(f"| {'none' if floor == 0 else f'{floor / 1e9:g} GHz'} | {chosen.w_um:g}, {chosen.s_um:g}, "
+              f"{chosen.d_um:g} | {chosen.turns} | {chosen.outer_um:.1f} | {chosen.q:.1f} | {typical.q():.1f} "
+              f"| {chosen.srf / 1e9:.2f} |")
 
 
 def magic_table(folder):
@@ -81,7 +93,8 @@ def main():
     parser = argparse.ArgumentParser(description="the tables of doc/spiral_model.md")
     parser.add_argument("--runs", default=ROOT / "build" / "figures" / "spiral_model")
     arguments = parser.parse_args()
-    model_table()
+    model_tables()
+    floor_table()
     print()
     magic_table(arguments.runs)
 
