@@ -49,10 +49,10 @@ def _device(arguments):
 def _input(arguments):
     design = load(arguments.design)
     corner = corners.pick(corners.load(arguments.limits), arguments.corner, arguments.limits)
-    sized = stage.size(design, corner.name, arguments.tables)
+    sized = stage.size(design, corner, arguments.tables)
     printed = stage.figures(sized)
     if arguments.check:
-        checked = stage.ac_check(sized, corner, Path(arguments.check) / corner.name)
+        checked = stage.ac_check(sized, Path(arguments.check) / corner.name)
         printed.update({f"ac_{name}": value for name, value in checked.items()})
     for name, value in printed.items():
         print(f"{name} = {value:.6g}")

@@ -3,8 +3,15 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import spiral
+
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 DEVICES = ("m1", "m2")
+SPIRALS = ("lg", "ls", "ld1", "ld2")
+INPUT_KEYS = {"f0_ghz", "band_ghz", "cp_ff", "cin_ff", "lg_nh", "m1_vds_v", "m2_vds_v", "nqs_gate", "ls_nh", "cex_ff"}
+
+# the PCell's grid of each spiral parameter, in um
+SPIRAL_GRID = {"w_um": 0.01, "s_um": 0.005, "d_um": 0.01}
 
 
 class DesignError(Exception):
@@ -27,13 +34,19 @@ class InputNetwork:
     cp_ff: float
     cin_ff: float
     lg_nh: float
-    lg_q: float
-    ls_q: float
     m1_vds_v: float
     m2_vds_v: float
     nqs_gate: bool
     ls_nh: float | None
     cex_ff: float | None
+
+
+@dataclass(frozen=True)
+class SpiralSize:
+    w_um: float
+    s_um: float
+    d_um: float
+    nr_r: int
 
 
 @dataclass(frozen=True)
@@ -44,6 +57,7 @@ class Design:
     m1: Device
     m2: Device
     input: InputNetwork | None
+    spirals: dict | None = None
 
 
 def _number(table, key, where, integer=False):
@@ -88,13 +102,47 @@ def _input(table, where):
     f0 = float(_number(table, "f0_ghz", where))
     if not 0 < low < f0 < high or not math.isfinite(high):
         raise DesignError(f"{where}: f0_ghz = {f0} must lie inside band_ghz = {band}")
+    unknown = sorted(set(table) - INPUT_KEYS)
+    if unknown:
+        raise DesignError(f"{where} holds {', '.join(unknown)}, which is none of {', '.join(sorted(INPUT_KEYS))}")
     nqs = table.get("nqs_gate")
     if not isinstance(nqs, bool):
         raise DesignError(f"{where}.nqs_gate must be true or false, not {nqs!r}")
     solved = [float(_number(table, key, where)) if key in table else None for key in ("ls_nh", "cex_ff")]
     return InputNetwork(f0, (low, high), *(float(_number(table, key, where)) for key in
-                                           ("cp_ff", "cin_ff", "lg_nh", "lg_q", "ls_q", "m1_vds_v", "m2_vds_v")),
+                                           ("cp_ff", "cin_ff", "lg_nh", "m1_vds_v", "m2_vds_v")),
                         nqs, *solved)
+
+
+def _spirals(table, where):
+    if table is None:
+        return None
+    if not isinstance(table, dict):
+        raise DesignError(f"{where} is not a table")
+    sizes = {}
+    for name in SPIRALS:
+        entry = table.get(name)
+        if not isinstance(entry, dict):
+            raise DesignError(f"{where} has no {name} = {{w_um, s_um, d_um, nr_r}}")
+        inner = f"{where}.{name}"
+        size = SpiralSize(*(float(_number(entry, key, inner)) for key in SPIRAL_GRID),
+                          _number(entry, "nr_r", inner, integer=True))
+        for key, grid in SPIRAL_GRID.items():
+            value = getattr(size, key)
+            if abs(value / grid - round(value / grid)) > 1e-6:
+                raise DesignError(f"{inner}.{key} = {value:g} is off the PCell's grid of {grid:g} um")
+        try:
+            shape = spiral.geometry(size.w_um, size.s_um, size.d_um, size.nr_r)
+        except spiral.SpiralError as error:
+            raise DesignError(f"{inner}: {error}") from None
+        if shape.outer_um > spiral.OUTER_MAX_UM + 1e-6:
+            raise DesignError(f"{inner} is {shape.outer_um:g} um wide, past the {spiral.OUTER_MAX_UM:g} um within "
+                              f"which the PCell's filler exclusion meets GFil.i")
+        sizes[name] = size
+    unknown = sorted(set(table) - set(SPIRALS))
+    if unknown:
+        raise DesignError(f"{where} holds {', '.join(unknown)}, which is none of {', '.join(SPIRALS)}")
+    return sizes
 
 
 def read_toml(path, kind, error):
@@ -114,4 +162,4 @@ def load(path):
     return Design(path, float(_number(supply, "vdd", f"{where} [supply]")),
                   float(_number(stack, "current_ua", f"{where} [stack]")),
                   *(_device(data.get(name), f"{where} [{name}]") for name in DEVICES),
-                  _input(data.get("input"), f"{where} [input]"))
+                  _input(data.get("input"), f"{where} [input]"), _spirals(data.get("spirals"), f"{where} [spirals]"))

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import root
 
-from . import devices, netlist, ngspice
+from . import devices, netlist, ngspice, spiral
 from .design import DesignError
 
 Z0 = 50.0
@@ -61,6 +61,12 @@ def voltage_gain(omega_t, omega, rl, rs):
     return omega_t / omega * rl / (2 * rs)
 
 
+def substrate_branch(omega, cox, rsub, csub):
+    oxide = 1j * omega * cox / 2
+    silicon = 1 / (2 * rsub) + 1j * omega * csub / 2
+    return oxide * silicon / (oxide + silicon)
+
+
 @dataclass(frozen=True)
 class Network:
     cp: float
@@ -80,9 +86,21 @@ class Network:
     rls: float
     gd: float
     cd: float
+    lg_cox: float
+    lg_rsub: float
+    lg_csub: float
+    ls_cox: float
+    ls_rsub: float
+    ls_csub: float
 
     def zd(self, frequency):
         return 1 / (self.gd + 2j * math.pi * frequency * self.cd)
+
+    def lg_shunt(self, frequency):
+        return substrate_branch(2 * math.pi * frequency, self.lg_cox, self.lg_rsub, self.lg_csub)
+
+    def ls_shunt(self, frequency):
+        return substrate_branch(2 * math.pi * frequency, self.ls_cox, self.ls_rsub, self.ls_csub)
 
     def _solve(self, frequency, source=None):
         omega = 2 * math.pi * frequency
@@ -100,6 +118,8 @@ class Network:
         branch(rfin, None, 1j * omega * self.cp)
         branch(rfin, middle, 1j * omega * self.cin)
         branch(middle, gate, 1 / (self.rlg + 1j * omega * self.lg))
+        branch(middle, None, self.lg_shunt(frequency))
+        branch(gate, None, self.lg_shunt(frequency))
         if self.rg > 0:
             branch(gate, inner, 1 / self.rg)
         else:
@@ -110,6 +130,9 @@ class Network:
         branch(inner, None, 1j * omega * self.cgb)
         branch(drain, None, 1j * omega * self.cdb + self.gd + 1j * omega * self.cd)
         branch(source_node, None, 1 / (self.rls + 1j * omega * self.ls))
+
+        # the grounded end of Ls shorts its second substrate branch
+        branch(source_node, None, self.ls_shunt(frequency))
 
         # drain current of M1, gm vgs + gmb vbs + gds vds, flowing from drain to source
         for node, sign in ((drain, 1), (source_node, -1)):
@@ -144,9 +167,18 @@ def reflection_db(impedance, z0=Z0):
     return 20 * math.log10(magnitude) if magnitude > 0 else -math.inf
 
 
-def _guess(base, omega, z0):
-    target = 1 / (1 / z0 - 1j * omega * base.cp)
-    needed = target - (base.rlg + 1j * omega * base.lg + 1 / (1j * omega * base.cin))
+def _series_needed(base, frequency, z0):
+    """The impedance that Lg's series branch and the gate side must show for a match behind Cp, Cin and Lg's
+    substrate branch at Cin."""
+    omega = 2 * math.pi * frequency
+    middle = 1 / (1 / z0 - 1j * omega * base.cp) - 1 / (1j * omega * base.cin)
+    return 1 / (1 / middle - base.lg_shunt(frequency))
+
+
+def _guess(base, frequency, z0):
+    omega = 2 * math.pi * frequency
+    gate = _series_needed(base, frequency, z0) - (base.rlg + 1j * omega * base.lg)
+    needed = 1 / (1 / gate - base.lg_shunt(frequency))
     real = max(needed.real - base.rg, 1.0)
     slope = omega * real / base.gm
     total = (needed.imag + math.sqrt(needed.imag ** 2 + 4 * slope / omega)) / (2 * slope)
@@ -164,7 +196,7 @@ def solve(base, frequency, ls_q, z0=Z0):
         impedance = network(*unknowns).zin(frequency)
         return [(impedance.real - z0) / z0, impedance.imag / z0]
 
-    result = root(residual, _guess(base, omega, z0), method="hybr", options={"xtol": 1e-13})
+    result = root(residual, _guess(base, frequency, z0), method="hybr", options={"xtol": 1e-13})
     ls_nh, cex_ff = result.x
     where = f"{z0:g} ohm at {frequency / 1e9:g} GHz with Lg = {base.lg * 1e9:.4g} nH and Cp = {base.cp * 1e15:.4g} fF"
     # hybr can report slow progress at a root that already holds to rounding, so the residual decides
@@ -172,8 +204,9 @@ def solve(base, frequency, ls_q, z0=Z0):
         raise StageError(f"no Ls and Cex match {where}: {result.message}")
     if ls_nh <= 0:
         raise StageError(f"no Ls of more than 0 matches {where}, since the match would need Ls = {ls_nh:.4g} nH. "
-                         f"The losses of Lg ({base.rlg:.3g} ohm) and the gate ({base.rg:.3g} ohm) exceed the real "
-                         f"part that the pad leaves on the gate side, {z0 / (1 + (z0 * omega * base.cp) ** 2):.3g} ohm")
+                         f"The losses of Lg ({base.rlg:.3g} ohm in series, and its substrate branch at the gate) and "
+                         f"the gate ({base.rg:.3g} ohm) exceed the real part that the pad and Lg's substrate branch at "
+                         f"Cin leave for them, {_series_needed(base, frequency, z0).real:.3g} ohm")
     if cex_ff < 0:
         raise StageError(f"no Cex of 0 or more matches {where}, since the match would need Cex = {cex_ff:.4g} fF. "
                          f"Cgs of M1 alone ({base.cgs * 1e15:.4g} fF) already needs less Lg at this frequency")
@@ -183,12 +216,13 @@ def solve(base, frequency, ls_q, z0=Z0):
 @dataclass(frozen=True)
 class Stage:
     design: object
-    corner: str
+    corner: object
     network: Network
     frequency: float
     band: tuple
     m1: dict
     m2: dict
+    spirals: dict
 
 
 def _section(design):
@@ -197,14 +231,34 @@ def _section(design):
     return design.input
 
 
+def _spirals(design, corner):
+    section = _section(design)
+    if design.spirals is None:
+        raise DesignError(f"design file {design.path} has no [spirals] section, which the input network needs")
+    frequency = section.f0_ghz * 1e9
+    stated = {}
+    for name in ("lg", "ls"):
+        size = design.spirals[name]
+        stated[name] = spiral.model(size.w_um, size.s_um, size.d_um, size.nr_r, frequency, corner.temp, corner.res)
+
+    # Take the search's own tolerance, so that every spiral that grelna spiral finds for lg_nh passes.
+    offset = stated["lg"].l / (section.lg_nh * 1e-9) - 1
+    if abs(offset) > spiral.L_TOLERANCE:
+        raise DesignError(f"design file {design.path}: the lg spiral of [spirals] has L = "
+                          f"{stated['lg'].l * 1e9:.4f} nH, which lies {offset * 100:+.3f} % from lg_nh = "
+                          f"{section.lg_nh:g} nH of [input], beyond {spiral.L_TOLERANCE * 100:g} %. Search the spiral again "
+                          f"with grelna spiral --l {section.lg_nh:g}")
+    return stated
+
+
 def _point(tables, device, corner, vds, current_ua):
-    table = devices.open_table(tables, device.model, corner)
+    table = devices.open_table(tables, device.model, corner.name)
     return table.at_current(device.l_um, vds, current_ua / device.w_um, width_um=device.w_um)
 
 
 def base_network(design, corner, tables):
     section = _section(design)
-    omega = 2 * math.pi * section.f0_ghz * 1e9
+    spirals = _spirals(design, corner)
     m1 = _point(tables, design.m1, corner, section.m1_vds_v, design.stack_current_ua)
     m2 = _point(tables, design.m2, corner, section.m2_vds_v, design.stack_current_ua)
     width1, width2 = design.m1.w_um, design.m2.w_um
@@ -212,11 +266,12 @@ def base_network(design, corner, tables):
     rg = poly_gate_resistance(width1, design.m1.fingers, design.m1.l_um)
     if section.nqs_gate:
         rg += nqs_gate_resistance(gm)
+    gate, source = spirals["lg"], spirals["ls"]
     network = Network(
         cp=section.cp_ff * 1e-15,
         cin=section.cin_ff * 1e-15,
-        lg=section.lg_nh * 1e-9,
-        rlg=omega * section.lg_nh * 1e-9 / section.lg_q,
+        lg=gate.l,
+        rlg=gate.rs,
         rg=rg,
         cex=0.0,
         cgs=m1["cgs_ff_per_um"] * width1 * 1e-15,
@@ -231,16 +286,22 @@ def base_network(design, corner, tables):
         # M2 with its drain at AC ground and its gate bypassed loads the drain of M1
         gd=(m2["gm_ms_per_um"] + m2["gmb_ms_per_um"]) * width2 * 1e-3 + m2["gds_us_per_um"] * width2 * 1e-6,
         cd=m2["cgs_ff_per_um"] * width2 * 1e-15,
+        lg_cox=gate.cox,
+        lg_rsub=gate.rsub,
+        lg_csub=gate.csub,
+        ls_cox=source.cox,
+        ls_rsub=source.rsub,
+        ls_csub=source.csub,
     )
-    return network, m1, m2
+    return network, m1, m2, spirals
 
 
 def size(design, corner, tables):
     section = _section(design)
-    base, m1, m2 = base_network(design, corner, tables)
+    base, m1, m2, spirals = base_network(design, corner, tables)
     frequency = section.f0_ghz * 1e9
-    network = solve(base, frequency, section.ls_q)
-    return Stage(design, corner, network, frequency, tuple(edge * 1e9 for edge in section.band_ghz), m1, m2)
+    network = solve(base, frequency, spirals["ls"].q())
+    return Stage(design, corner, network, frequency, tuple(edge * 1e9 for edge in section.band_ghz), m1, m2, spirals)
 
 
 def figures(stage):
@@ -265,6 +326,14 @@ def figures(stage):
         "ls_nh": network.ls * 1e9,
         "rls_ohm": network.rls,
         "rg_ohm": network.rg,
+        "lg_q": stage.spirals["lg"].q(),
+        "ls_q": stage.spirals["ls"].q(),
+        "lg_cox_ff": network.lg_cox * 1e15,
+        "lg_rsub_ohm": network.lg_rsub,
+        "lg_csub_ff": network.lg_csub * 1e15,
+        "ls_cox_ff": network.ls_cox * 1e15,
+        "ls_rsub_ohm": network.ls_rsub,
+        "ls_csub_ff": network.ls_csub * 1e15,
         "zd_re_ohm": drain.real,
         "zd_im_ohm": drain.imag,
         "zin_re_ohm": impedance.real,
@@ -290,7 +359,9 @@ def network_from_figures(values):
         rg=values["rg_ohm"], cex=values["cex_ff"] * 1e-15, cgs=values["cgs_ff"] * 1e-15,
         cgd=values["cgd_ff"] * 1e-15, cgb=values["cgb_ff"] * 1e-15, cdb=values["cdb_ff"] * 1e-15,
         gm=values["gm_ms"] * 1e-3, gmb=values["gmb_ms"] * 1e-3, gds=values["gds_us"] * 1e-6,
-        ls=values["ls_nh"] * 1e-9, rls=values["rls_ohm"], gd=load.real, cd=load.imag / omega)
+        ls=values["ls_nh"] * 1e-9, rls=values["rls_ohm"], gd=load.real, cd=load.imag / omega,
+        lg_cox=values["lg_cox_ff"] * 1e-15, lg_rsub=values["lg_rsub_ohm"], lg_csub=values["lg_csub_ff"] * 1e-15,
+        ls_cox=values["ls_cox_ff"] * 1e-15, ls_rsub=values["ls_rsub_ohm"], ls_csub=values["ls_csub_ff"] * 1e-15)
 
 
 def write_solution(path, stage):
@@ -342,11 +413,10 @@ def crossing_near(frequency, values, target, where=""):
     return float(crossings[np.argmin(np.abs(crossings - target))])
 
 
-
-def ac_check(stage, corner, folder, points=451, span=(2.0e9, 2.9e9)):
+def ac_check(stage, folder, points=451, span=(2.0e9, 2.9e9)):
     section = _section(stage.design)
     deck = netlist.templates.get_template("input_network.sp.j2").render(
-        corner=corner, kit=ngspice.kit_root(), network=stage.network, m1=stage.design.m1, m2=stage.design.m2,
+        corner=stage.corner, kit=ngspice.kit_root(), network=stage.network, m1=stage.design.m1, m2=stage.design.m2,
         m1_vgs=stage.m1["vgs_v"] + stage.design.stack_current_ua * 1e-6 * stage.network.rls, m1_vds=section.m1_vds_v, cascode=section.m1_vds_v + stage.m2["vgs_v"],
         drain=section.m1_vds_v + section.m2_vds_v, points=points, start=f"{span[0]:g}", stop=f"{span[1]:g}")
     log = ngspice.run(deck, folder, "input_network.sp", ["zin.txt"])

@@ -42,3 +42,29 @@ def test_bad_design_fails_naming_the_file(case, words):
 def test_missing_design_file():
     with pytest.raises(DesignError, match="nothing.toml does not exist"):
         load(CASES / "nothing.toml")
+
+
+def test_spiral_just_within_the_filler_exclusion_rule_loads():
+    assert load(CASES / "spirals_nofill_met.toml").spirals["lg"].d_um == 234.88
+
+
+def test_spirals_load_on_the_pcell_grid():
+    design = load(CASES / "input_full.toml")
+    assert list(design.spirals) == ["lg", "ls", "ld1", "ld2"]
+    assert design.spirals["lg"].d_um == 203.53 and design.spirals["lg"].nr_r == 6
+
+
+@pytest.mark.parametrize("case, words", [
+    ("spirals_off_grid.toml", "lg.d_um = 273.215 is off the PCell's grid of 0.01 um"),
+    ("spirals_outside_pcell.toml", "lg: inductor2 w = 31 um is outside 2 to 30 um"),
+    ("spirals_unknown.toml", "[spirals] holds lx, which is none of lg, ls, ld1, ld2"),
+    ("spirals_text_turns.toml", "lg.nr_r must be an integer, not '5'"),
+    ("spirals_no_ld1.toml", "[spirals] has no ld1"),
+    ("input_old_q.toml", "[input] holds lg_q, which is none of"),
+    ("spirals_nofill_past.toml", "lg is 339.99 um wide, past the 339.98 um"),
+])
+def test_bad_spirals_fail_naming_the_file(case, words):
+    with pytest.raises(DesignError) as error:
+        load(CASES / case)
+    assert words in str(error.value)
+    assert case in str(error.value)

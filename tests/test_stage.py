@@ -9,7 +9,7 @@ import pytest
 from scipy.optimize import brentq, minimize_scalar
 
 from conftest import LIMITS, ROOT
-from grelna import cli, devices, ngspice, stage
+from grelna import cli, devices, ngspice, spiral, stage
 from grelna.design import DesignError, load
 from grelna.stage import StageError
 
@@ -20,7 +20,12 @@ OMEGA = 2 * math.pi * 2.44e9
 F0 = 2.44e9
 PRINTED = ["f0_ghz", "cp_ff", "cin_ff", "lg_nh", "rlg_ohm", "cex_ff", "cgs_ff", "gm_ms", "ls_nh", "rls_ohm", "rg_ohm",
            "cgd_ff", "zd_re_ohm", "zd_im_ohm", "zin_re_ohm", "zin_im_ohm", "s11_f0_db", "s11_band_low_db",
-           "s11_band_high_db", "gm_eff_ms"]
+           "s11_band_high_db", "gm_eff_ms", "lg_q", "ls_q", "lg_cox_ff", "lg_rsub_ohm", "lg_csub_ff", "ls_cox_ff",
+           "ls_rsub_ohm", "ls_csub_ff"]
+
+# substrate branches of the order of the stated model's for 15 nH and 1.6 nH, with unequal values at both spirals
+SHUNTS = dict(lg_cox=128e-15, lg_rsub=676.0, lg_csub=78e-15, ls_cox=152e-15, ls_rsub=825.0, ls_csub=64e-15)
+NO_SHUNTS = dict(lg_cox=0.0, lg_rsub=1e3, lg_csub=0.0, ls_cox=0.0, ls_rsub=1e3, ls_csub=0.0)
 
 
 def thesis_case():
@@ -43,20 +48,26 @@ def thesis_gm(omega, lg, ls, cp):
 
 def simple(**changes):
     values = dict(cp=100e-15, cin=2e-12, lg=15e-9, rlg=OMEGA * 15e-9 / 8.5, rg=0.0, cex=0.0, cgs=28e-15, cgd=0.0,
-                  cgb=0.0, cdb=0.0, gm=GM, gmb=0.0, gds=0.0, ls=0.0, rls=0.0, gd=3.6e-3, cd=20e-15)
+                  cgb=0.0, cdb=0.0, gm=GM, gmb=0.0, gds=0.0, ls=0.0, rls=0.0, gd=3.6e-3, cd=20e-15, **NO_SHUNTS)
     values.update(changes)
     return stage.Network(**values)
 
 
 def closed_form_zin(network, frequency):
-    """Series and parallel reduction of a network without Cgd, Cgb and gds, a second calculation to the nodal one."""
+    """Series and parallel reduction of a network without Cgd, Cgb and gds, a second calculation to the nodal one.
+    The spirals' substrate branches come from the spiral model's own admittance."""
     omega = 2 * math.pi * frequency
+    gate_spiral = spiral.Spiral(network.lg, network.rlg, network.lg_cox, network.lg_rsub, network.lg_csub, frequency)
+    source_spiral = spiral.Spiral(network.ls, network.rls, network.ls_cox, network.ls_rsub, network.ls_csub,
+                                  frequency)
     branch = network.rg + 1 / (1j * omega * network.cgs)
     parallel = 1 / (1j * omega * network.cex + 1 / branch)
-    degeneration = network.rls + 1j * omega * network.ls
+    degeneration = 1 / (1 / (network.rls + 1j * omega * network.ls) + source_spiral.shunt(frequency))
     gate = parallel + degeneration * (1 + network.gm * parallel / (branch * 1j * omega * network.cgs)) \
         / (1 + network.gmb * degeneration)
-    series = 1 / (1j * omega * network.cin) + network.rlg + 1j * omega * network.lg + gate
+    gate = 1 / (1 / gate + gate_spiral.shunt(frequency))
+    middle = 1 / (1 / (network.rlg + 1j * omega * network.lg + gate) + gate_spiral.shunt(frequency))
+    series = 1 / (1j * omega * network.cin) + middle
     return 1 / (1j * omega * network.cp + 1 / series)
 
 
@@ -115,13 +126,21 @@ def test_gate_resistance_forms():
 
 
 def test_closed_form_agrees_with_the_nodal_network():
-    network = simple(rg=2.0, cex=240e-15, ls=1.6e-9, rls=3.0, gmb=0.45e-3)
+    network = simple(rg=2.0, cex=240e-15, ls=1.6e-9, rls=3.0, gmb=0.45e-3, **SHUNTS)
     for frequency in (2.40e9, 2.44e9, 2.48e9):
         assert abs(network.zin(frequency) - closed_form_zin(network, frequency)) < 1e-9
 
 
+@pytest.mark.parametrize("element", ["lg_cox", "ls_cox"])
+def test_each_spirals_substrate_branch_moves_the_input(element):
+    with_shunts = simple(rg=2.0, cex=240e-15, ls=1.6e-9, rls=3.0, gmb=0.45e-3, **SHUNTS)
+    without = replace(with_shunts, **{element: 0.0})
+    assert abs(with_shunts.zin(F0) - without.zin(F0)) > 0.1
+    assert abs(without.zin(F0) - closed_form_zin(without, F0)) < 1e-9
+
+
 def test_solution_gives_50_ohm_when_put_back():
-    solved = stage.solve(simple(rg=2.0, gmb=0.45e-3), F0, 8.5)
+    solved = stage.solve(simple(rg=2.0, gmb=0.45e-3, **SHUNTS), F0, 8.5)
     assert abs(closed_form_zin(solved, F0) - 50) < 1e-6
     assert solved.ls > 0 and solved.cex > 0
     assert solved.rls == pytest.approx(OMEGA * solved.ls / 8.5)
@@ -141,8 +160,10 @@ def test_cp_just_inside_the_match_solves():
 
 def test_cp_just_past_the_match_is_refused():
     network = simple()
-    with pytest.raises(StageError, match=r"no Ls of more than 0 matches 50 ohm at 2.44 GHz .* Ls = -"):
-        stage.solve(replace(network, cp=critical_cp(network) * 1.01), F0, 8.5)
+    cp = critical_cp(network) * 1.01
+    with pytest.raises(StageError, match=r"no Ls of more than 0 matches 50 ohm at 2.44 GHz .* Ls = -") as error:
+        stage.solve(replace(network, cp=cp), F0, 8.5)
+    assert f"leave for them, {50 / (1 + (50 * OMEGA * cp) ** 2):.3g} ohm" in str(error.value)
 
 
 def critical_lg(network, ls_q=8.5):
@@ -167,9 +188,9 @@ def test_lg_just_past_needs_a_negative_cex_and_is_refused():
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss_hot"])
-def test_device_data_come_from_the_tables(tables, corner):
+def test_device_data_come_from_the_tables(tables, known, corner):
     design = load(DESIGN)
-    base, m1, _ = stage.base_network(design, corner, tables)
+    base, m1, _, _ = stage.base_network(design, known[corner], tables)
     table = devices.open_table(tables, "sg13_lv_nmos", corner)
     point = table.at_current(0.13, design.input.m1_vds_v, design.stack_current_ua / 40, width_um=40)
     assert base.cgs == pytest.approx(point["cgs_ff_per_um"] * 40e-15, rel=1e-12)
@@ -179,12 +200,68 @@ def test_device_data_come_from_the_tables(tables, corner):
     assert base.rg == pytest.approx(stage.poly_gate_resistance(40, 20, 0.13))
 
 
-def test_nqs_option_adds_the_gate_resistance_of_3_5(tables):
+def test_nqs_option_adds_the_gate_resistance_of_3_5(tables, known):
     design = load(DESIGN)
-    plain, _, _ = stage.base_network(design, "tt", tables)
+    plain, _, _, _ = stage.base_network(design, known["tt"], tables)
     nqs = replace(design, input=replace(design.input, nqs_gate=True))
-    with_nqs, _, _ = stage.base_network(nqs, "tt", tables)
+    with_nqs, _, _, _ = stage.base_network(nqs, known["tt"], tables)
     assert with_nqs.rg - plain.rg == pytest.approx(1 / (5 * plain.gm))
+
+
+def stated(size, corner):
+    return spiral.model(size.w_um, size.s_um, size.d_um, size.nr_r, F0, corner.temp, corner.res)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot"])
+def test_spirals_come_from_the_model_at_the_corner(tables, known, corner):
+    design = load(DESIGN)
+    network = stage.size(design, known[corner], tables).network
+    gate, source = stated(design.spirals["lg"], known[corner]), stated(design.spirals["ls"], known[corner])
+    assert network.lg == gate.l and network.rlg == gate.rs
+    assert (network.lg_cox, network.lg_rsub, network.lg_csub) == (gate.cox, gate.rsub, gate.csub)
+    assert (network.ls_cox, network.ls_rsub, network.ls_csub) == (source.cox, source.rsub, source.csub)
+    quality = OMEGA * source.l / source.rs
+    assert network.rls == pytest.approx(OMEGA * network.ls / quality, rel=1e-12)
+
+
+def test_ss_hot_takes_the_hot_slow_metal(tables, known):
+    design = load(DESIGN)
+    typical = stage.size(design, known["tt"], tables).network
+    hot = stage.size(design, known["ss_hot"], tables).network
+
+    # 58 K and the worst-case sheet raise TopMetal1 1.42 times and TopMetal2 1.61 times, less a little skin effect
+    assert hot.rlg > 1.3 * typical.rlg
+    assert hot.lg_rsub > typical.lg_rsub and hot.ls_rsub > typical.ls_rsub
+    assert hot.lg == typical.lg and hot.lg_cox == typical.lg_cox
+
+
+@pytest.mark.parametrize("case, low, high", [
+    ("input_lg_inside_high.toml", 0.0049, 0.005),
+    ("input_lg_inside_low.toml", -0.005, -0.0049),
+])
+def test_lg_spiral_just_inside_the_tolerance_is_taken(tables, known, capsys, case, low, high):
+    design = load(CASES / case)
+    length = stated(design.spirals["lg"], known["tt"]).l
+    assert low < length / (design.input.lg_nh * 1e-9) - 1 < high
+    status, printed, error = run(capsys, "--design", CASES / case, "--corner", "tt", "--tables", tables,
+                                 "--limits", LIMITS)
+    assert status == 0 and error == ""
+    assert printed["lg_nh"] == pytest.approx(length * 1e9, rel=1e-5)
+
+
+@pytest.mark.parametrize("case, low, high", [
+    ("input_lg_past_high.toml", 0.005, 0.0051),
+    ("input_lg_past_low.toml", -0.0051, -0.005),
+])
+def test_lg_spiral_just_past_the_tolerance_is_refused(tables, known, capsys, case, low, high):
+    design = load(CASES / case)
+    length = stated(design.spirals["lg"], known["tt"]).l
+    assert low < length / (design.input.lg_nh * 1e-9) - 1 < high
+    status, printed, error = run(capsys, "--design", CASES / case, "--corner", "tt", "--tables", tables,
+                                 "--limits", LIMITS)
+    assert status == 1 and printed == {}
+    assert case in error and f"L = {length * 1e9:.4f} nH" in error and "lg_nh = 15 nH" in error
+    assert f"{(length / 15e-9 - 1) * 100:+.3f} %" in error and "grelna spiral --l 15" in error
 
 
 def run(capsys, *arguments):
@@ -213,8 +290,8 @@ def test_printed_network_recomputes_to_the_printed_impedance(tables, capsys, cor
 
 @pytest.mark.parametrize("corner", ["tt", "ss_hot"])
 def test_ngspice_network_resonates_where_the_equations_do(tables, known, tmp_path, corner):
-    sized = stage.size(load(DESIGN), corner, tables)
-    checked = stage.ac_check(sized, known[corner], tmp_path)
+    sized = stage.size(load(DESIGN), known[corner], tables)
+    checked = stage.ac_check(sized, tmp_path)
     assert checked["resonance_ghz"] == pytest.approx(sized.frequency / 1e9, rel=0.02)
     assert checked["zin_re_ohm"] == pytest.approx(sized.network.zin(sized.frequency).real, rel=0.10)
     assert checked["m1_vds_v"] == pytest.approx(0.3, abs=0.005)
@@ -223,7 +300,9 @@ def test_ngspice_network_resonates_where_the_equations_do(tables, known, tmp_pat
 @pytest.mark.parametrize("case, words", [
     ("input_missing.toml", "has no [input] section"),
     ("input_zero_cp.toml", "cp_ff must be positive"),
-    ("input_negative_q.toml", "lg_q must be positive"),
+    ("input_negative_spiral.toml", "[spirals].lg.w_um must be positive"),
+    ("input_spiral_text.toml", "[spirals] has no ls = {w_um, s_um, d_um, nr_r}"),
+    ("input_no_spirals.toml", "has no [spirals] section, which the input network needs"),
     ("input_negative_ls.toml", "ls_nh must be positive"),
     ("input_band.toml", "must lie inside band_ghz"),
     ("input_band_text.toml", "band_ghz must be two numbers"),
@@ -259,7 +338,7 @@ def test_write_keeps_every_other_entry_and_comment(tables, tmp_path, capsys):
     assert [line.split(" = ")[0] for line in added] == ["ls_nh", "cex_ff"]
     assert load(path).input.ls_nh == pytest.approx(printed["ls_nh"], rel=1e-4)
     assert load(path).input.cex_ff == pytest.approx(printed["cex_ff"], rel=1e-4)
-    assert "# the free choice of the match\nlg_nh = 15.0  # nH at Q 8.5\n" in after
+    assert "# the free choice of the match\nlg_nh = 15.0  # nH, the L of the lg spiral\n" in after
     assert after.endswith('[extra]\nnote = "kept"\n')
 
     # a second write replaces the two lines in place
@@ -270,12 +349,12 @@ def test_write_keeps_every_other_entry_and_comment(tables, tmp_path, capsys):
     assert len(again.splitlines()) == len(after.splitlines())
 
 
-def test_write_without_an_input_line_changes_nothing(tables, tmp_path):
+def test_write_without_an_input_line_changes_nothing(tables, known, tmp_path):
     path = tmp_path / "design.toml"
     text = (CASES / "input_full.toml").read_text().replace("[input]", "input = { }\n[input_network]")
     path.write_text(text)
     with pytest.raises(DesignError, match="has no \\[input\\] line"):
-        stage.write_solution(path, stage.size(load(CASES / "input_full.toml"), "tt", tables))
+        stage.write_solution(path, stage.size(load(CASES / "input_full.toml"), known["tt"], tables))
     assert path.read_text() == text
 
 
@@ -288,8 +367,75 @@ def test_resonance_takes_the_crossing_nearest_f0():
         stage.crossing_near(frequency, np.ones(10), 2.44e9)
 
 
+def passive_admittance(deck, nodes, frequency):
+    """The deck's resistors, capacitors and inductors at one frequency, reduced onto the given nodes and ground."""
+    omega = 2 * math.pi * frequency
+    branches = []
+    for line in deck.split(".control")[0].splitlines():
+        words = line.split()
+        # the port's resistor and the bias feed belong to the bench, not to the network
+        if len(words) != 4 or words[0][0] not in "rlc" or words[0] in ("rport", "rbias"):
+            continue
+        value = float(words[3])
+        admittance = {"r": 1 / value, "l": 1 / (1j * omega * value), "c": 1j * omega * value}[words[0][0]]
+        branches.append((words[1], words[2], admittance))
+    inner = sorted({node for first, second, _ in branches for node in (first, second)} - set(nodes) - {"0"})
+    order = list(nodes) + inner
+    matrix = np.zeros((len(order), len(order)), dtype=complex)
+    for first, second, admittance in branches:
+        ends = [order.index(node) for node in (first, second) if node != "0"]
+        for end in ends:
+            matrix[end, end] += admittance
+        if len(ends) == 2:
+            matrix[ends[0], ends[1]] -= admittance
+            matrix[ends[1], ends[0]] -= admittance
+    outer = len(nodes)
+    return matrix[:outer, :outer] - matrix[:outer, outer:] @ np.linalg.solve(matrix[outer:, outer:],
+                                                                               matrix[outer:, :outer])
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot"])
+def test_deck_holds_the_network_with_its_substrate_branches(tables, known, tmp_path, monkeypatch, corner):
+    sized = stage.size(load(DESIGN), known[corner], tables)
+    network = sized.network
+    decks = []
+
+    def fake(deck, folder, name, outputs=()):
+        decks.append(deck)
+        raise ngspice.NgspiceError("not run")
+
+    monkeypatch.setattr(ngspice, "run", fake)
+    with pytest.raises(ngspice.NgspiceError):
+        stage.ac_check(sized, tmp_path)
+
+    # the same network built from the stage's elements, with the spiral model's own substrate branches
+    nodes = ("rfin", "lg_in", "gate", "gate_device", "source")
+    gate_spiral = spiral.Spiral(network.lg, network.rlg, network.lg_cox, network.lg_rsub, network.lg_csub, F0)
+    source_spiral = spiral.Spiral(network.ls, network.rls, network.ls_cox, network.ls_rsub, network.ls_csub, F0)
+    expected = np.zeros((5, 5), dtype=complex)
+    for first, second, admittance in (
+            ("rfin", None, 1j * OMEGA * network.cp),
+            ("rfin", "lg_in", 1j * OMEGA * network.cin),
+            ("lg_in", "gate", 1 / (network.rlg + 1j * OMEGA * network.lg)),
+            ("lg_in", None, gate_spiral.shunt(F0)),
+            ("gate", None, gate_spiral.shunt(F0)),
+            ("gate", "source", 1j * OMEGA * network.cex),
+            ("gate", "gate_device", 1 / network.rg),
+            ("source", None, 1 / (network.rls + 1j * OMEGA * network.ls)),
+            ("source", None, source_spiral.shunt(F0))):
+        index = nodes.index(first)
+        expected[index, index] += admittance
+        if second is not None:
+            other = nodes.index(second)
+            expected[other, other] += admittance
+            expected[index, other] -= admittance
+            expected[other, index] -= admittance
+    written = passive_admittance(decks[0], nodes, F0)
+    assert np.abs(written - expected).max() < 1e-6 * np.abs(expected).max()
+
+
 def test_unread_ac_output_fails(tables, known, tmp_path, monkeypatch):
-    sized = stage.size(load(DESIGN), "tt", tables)
+    sized = stage.size(load(DESIGN), known["tt"], tables)
 
     def fake(deck, folder, name, outputs=()):
         Path(folder).mkdir(parents=True, exist_ok=True)
@@ -298,4 +444,4 @@ def test_unread_ac_output_fails(tables, known, tmp_path, monkeypatch):
 
     monkeypatch.setattr(ngspice, "run", fake)
     with pytest.raises(StageError, match="zin.txt or its output unread"):
-        stage.ac_check(sized, known["tt"], tmp_path)
+        stage.ac_check(sized, tmp_path)

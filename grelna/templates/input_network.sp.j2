@@ -13,6 +13,18 @@ rgate gate gate_device {{ "%.6e" | format(network.rg) }}
 lls source ls_mid {{ "%.6e" | format(network.ls) }}
 rls ls_mid 0 {{ "%.6e" | format(network.rls) }}
 
+* substrate branches of the stated spiral model, half of Cox to twice Rsub and half of Csub, at both ends of Lg and
+* at the source end of Ls, whose other end is at ground
+coxlg1 lg_in lg_sub1 {{ "%.6e" | format(network.lg_cox / 2) }}
+rsublg1 lg_sub1 0 {{ "%.6e" | format(network.lg_rsub * 2) }}
+csublg1 lg_sub1 0 {{ "%.6e" | format(network.lg_csub / 2) }}
+coxlg2 gate lg_sub2 {{ "%.6e" | format(network.lg_cox / 2) }}
+rsublg2 lg_sub2 0 {{ "%.6e" | format(network.lg_rsub * 2) }}
+csublg2 lg_sub2 0 {{ "%.6e" | format(network.lg_csub / 2) }}
+coxls source ls_sub {{ "%.6e" | format(network.ls_cox / 2) }}
+rsubls ls_sub 0 {{ "%.6e" | format(network.ls_rsub * 2) }}
+csubls ls_sub 0 {{ "%.6e" | format(network.ls_csub / 2) }}
+
 * gate bias through a feed of 1 Mohm, which adds about 0.2 ohm to the real part at the gate, and raised by the
 * stack current's drop across the series resistance of Ls
 vbias bias 0 {{ "%.6f" | format(m1_vgs) }}

@@ -18,3 +18,9 @@ w_um = 20.0
 finger_w_um = 2.0
 fingers = 10
 l_um = 0.13
+
+[spirals]
+lg = {w_um = 7.0, s_um = 2.1, d_um = 203.53, nr_r = 6}
+ls = {w_um = 23.0, s_um = 2.1, d_um = 198.94, nr_r = 2}
+ld1 = {w_um = 12.0, s_um = 2.1, d_um = 200.75, nr_r = 5}
+ld2 = {w_um = 12.0, s_um = 2.1, d_um = 200.75, nr_r = 5}

@@ -25,8 +25,12 @@ band_ghz = [2.40, 2.48]
 cp_ff = 100.0
 cin_ff = 2000.0
 lg_nh = 15.0
-lg_q = 8.5
-ls_q = 8.5
 m1_vds_v = 0.3
 m2_vds_v = 0.3
 nqs_gate = "no"
+
+[spirals]
+lg = {w_um = 7.0, s_um = 2.1, d_um = 203.53, nr_r = 6}
+ls = {w_um = 23.0, s_um = 2.1, d_um = 198.94, nr_r = 2}
+ld1 = {w_um = 12.0, s_um = 2.1, d_um = 200.75, nr_r = 5}
+ld2 = {w_um = 12.0, s_um = 2.1, d_um = 200.75, nr_r = 5}
