@@ -1,6 +1,7 @@
 PYTHON ?= .venv/bin/python
 VENV := .venv/installed
-CELLS := input_pair
+CELLS := input_pair spiral_lg spiral_ls spiral_ld1 spiral_ld2
+SPIRALS := $(patsubst spiral_%,%,$(filter spiral_%,$(CELLS)))
 GUARDED := build/gds/input_pair.gds
 
 .PHONY: all tables netlist layout check-rules signoff test
@@ -20,7 +21,8 @@ netlist: $(VENV)
 	$(PYTHON) -m grelna.cli netlist --design design/lna.toml --out build/cells
 
 layout: $(VENV)
-	for cell in $(CELLS); do $(PYTHON) layout/$$cell.py --design design/lna.toml --out build/gds/$$cell.gds || exit 1; done
+	$(PYTHON) layout/input_pair.py --design design/lna.toml --out build/gds/input_pair.gds
+	for spiral in $(SPIRALS); do $(PYTHON) layout/spiral.py --design design/lna.toml --cell $$spiral --out build/gds/spiral_$$spiral.gds || exit 1; done
 
 check-rules: layout
 	$(PYTHON) rules/guard_ring.py $(GUARDED)

@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 import tempfile
@@ -17,6 +18,12 @@ LAYERS = {
     "Metal2.text": (10, 25),
     "pSD": (14, 0),
     "Via1": (19, 0),
+    "IND.pin": (27, 2),
+    "PWell.block": (46, 21),
+    "TopMetal1": (126, 0),
+    "TopMetal1.text": (126, 25),
+    "TopMetal2": (134, 0),
+    "TopMetal2.text": (134, 25),
 }
 
 CONTACT = 0.16
@@ -26,6 +33,9 @@ CONTACT_TO_GATE = 0.11
 VIA1 = 0.19
 VIA1_SPACE = 0.22
 VIA1_ENCLOSURE = 0.05
+ACTIV_SPACE = 0.21
+METAL1_SPACE = 0.18
+PSD_SPACE = 0.31
 
 
 class LayoutError(Exception):
@@ -137,20 +147,37 @@ def poly_contacts(cell, left, bottom, right, top):
     return cut_row(cell, "Cont", CONTACT, CONTACT_SPACE, CONTACT_ENCLOSURE, left, bottom, right, top)
 
 
-def guard_ring(cell, left, bottom, right, top, width, implant=0.1):
-    """A closed ptap ring whose inner edge is the given box: Activ, pSD, a contact row and Metal1 all the way round."""
+def ring_opening(implant):
+    """Width of a cut through a ptap ring. The implant grows into the cut from both ends, so pSD.b sets it."""
+    width = max(ACTIV_SPACE, METAL1_SPACE, PSD_SPACE + 2 * implant)
+    return math.ceil(width / (2 * GRID) - 1e-6) * 2 * GRID
+
+
+def guard_ring(cell, left, bottom, right, top, width, implant=0.1, opening=None):
+    """A ptap ring whose inner edge is the given box: Activ, pSD, a contact row and Metal1 all the way round.
+
+    With opening, the top row is cut at x = opening, so that the ring carries no loop current.
+    """
+    dbu = cell.layout().dbu
     outer = db.DBox(left - width, bottom - width, right + width, top + width)
-    ring = db.Region(outer.to_itype(cell.layout().dbu)) - db.Region(db.DBox(left, bottom, right, top).to_itype(cell.layout().dbu))
-    cell.shapes(layer(cell.layout(), "Activ")).insert(ring)
-    cell.shapes(layer(cell.layout(), "Metal1")).insert(ring)
-    cell.shapes(layer(cell.layout(), "pSD")).insert(ring.sized(round(implant / cell.layout().dbu)))
+    ring = db.Region(outer.to_itype(dbu)) - db.Region(db.DBox(left, bottom, right, top).to_itype(dbu))
 
     # bottom and top rows run over the corners, the sides fill in between
-    rows = [(outer.left, outer.bottom, outer.right, bottom), (outer.left, top, outer.right, outer.top),
-            (outer.left, bottom, left, top), (right, bottom, outer.right, top)]
-    for number, (x1, y1, x2, y2) in enumerate(rows):
-        if number >= 2:
-            y1, y2 = y1 + CONTACT_SPACE - CONTACT_ENCLOSURE, y2 - CONTACT_SPACE + CONTACT_ENCLOSURE
+    rows = [(outer.left, outer.bottom, outer.right, bottom)]
+    if opening is None:
+        rows.append((outer.left, top, outer.right, outer.top))
+    else:
+        half = ring_opening(implant) / 2
+        cut = db.DBox(snap(opening - half), top, snap(opening + half), outer.top)
+        ring -= db.Region(cut.to_itype(dbu))
+        rows += [(outer.left, top, cut.left, outer.top), (cut.right, top, outer.right, outer.top)]
+    inset = CONTACT_SPACE - CONTACT_ENCLOSURE
+    rows += [(outer.left, bottom + inset, left, top - inset), (right, bottom + inset, outer.right, top - inset)]
+
+    cell.shapes(layer(cell.layout(), "Activ")).insert(ring)
+    cell.shapes(layer(cell.layout(), "Metal1")).insert(ring)
+    cell.shapes(layer(cell.layout(), "pSD")).insert(ring.sized(round(implant / dbu)))
+    for x1, y1, x2, y2 in rows:
         cut_row(cell, "Cont", CONTACT, CONTACT_SPACE, CONTACT_ENCLOSURE, x1, y1, x2, y2)
     return outer
 
