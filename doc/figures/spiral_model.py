@@ -34,14 +34,14 @@ def model_tables():
         print(f"At {name}, {temperature} C and `{corner}`:")
         print()
         print("| w, s, d (um) | Turns | L (nH) | Rs (ohm) | Series Q | Cp each side (fF) | Rp each side (ohm) "
-              "| One-port Q, bare resistor | One-port Q |")
+              "| One-port Q before | One-port Q |")
         print("|---|---|---|---|---|---|---|---|---|")
         for w, s, d, turns in SIZES:
             stated = spiral.model(w, s, d, turns, FREQUENCY, temperature, corner)
             folded = stated.pi()
-            bare = replace(stated, csub=0.0)
+            before = replace(stated, rsub=spiral.substrate_resistance(spiral.geometry(w, s, d, turns)), csub=0.0)
             print(f"| {w}, {s}, {d} | {turns} | {stated.l * 1e9:.2f} | {stated.rs:.2f} | {stated.q():.1f} "
-                  f"| {folded.cp1 * 1e15:.1f} | {folded.rp1:.0f} | {bare.one_port_q():.1f} | {stated.one_port_q():.1f} |")
+                  f"| {folded.cp1 * 1e15:.1f} | {folded.rp1:.0f} | {before.one_port_q():.1f} | {stated.one_port_q():.1f} |")
         print()
 
 
