@@ -235,6 +235,14 @@ class Pi:
         return 2 * math.pi * frequency * self.l / self.rs
 
 
+def shunt_admittance(frequency, cox, rsub, csub):
+    """One side's substrate branch: half of Cox in series with twice Rsub in parallel with half of Csub."""
+    omega = 2 * math.pi * frequency
+    oxide = 1j * omega * cox / 2
+    silicon = 1 / (2 * rsub) + 1j * omega * csub / 2
+    return oxide * silicon / (oxide + silicon)
+
+
 @dataclass(frozen=True)
 class Spiral:
     """The stated model: L and Rs in series, and at each side half of Cox to an inner node, from which twice Rsub in
@@ -247,12 +255,9 @@ class Spiral:
     frequency: float
 
     def shunt(self, frequency, substrate=True):
-        omega = 2 * math.pi * frequency
-        oxide = 1j * omega * self.cox / 2
         if not substrate:
-            return oxide
-        silicon = 1 / (2 * self.rsub) + 1j * omega * self.csub / 2
-        return oxide * silicon / (oxide + silicon)
+            return 1j * math.pi * frequency * self.cox
+        return shunt_admittance(frequency, self.cox, self.rsub, self.csub)
 
     def admittance(self, frequency, substrate=True):
         omega = 2 * math.pi * frequency

@@ -61,12 +61,6 @@ def voltage_gain(omega_t, omega, rl, rs):
     return omega_t / omega * rl / (2 * rs)
 
 
-def substrate_branch(omega, cox, rsub, csub):
-    oxide = 1j * omega * cox / 2
-    silicon = 1 / (2 * rsub) + 1j * omega * csub / 2
-    return oxide * silicon / (oxide + silicon)
-
-
 @dataclass(frozen=True)
 class Network:
     cp: float
@@ -97,10 +91,10 @@ class Network:
         return 1 / (self.gd + 2j * math.pi * frequency * self.cd)
 
     def lg_shunt(self, frequency):
-        return substrate_branch(2 * math.pi * frequency, self.lg_cox, self.lg_rsub, self.lg_csub)
+        return spiral.shunt_admittance(frequency, self.lg_cox, self.lg_rsub, self.lg_csub)
 
     def ls_shunt(self, frequency):
-        return substrate_branch(2 * math.pi * frequency, self.ls_cox, self.ls_rsub, self.ls_csub)
+        return spiral.shunt_admittance(frequency, self.ls_cox, self.ls_rsub, self.ls_csub)
 
     def _solve(self, frequency, source=None):
         omega = 2 * math.pi * frequency
