@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows the findings R1 to R11 of "Design review of the LNA plan" and the cases S1 to S3 of its second review. Each row names the test or run that shows the case mended and the step of the plan's order of work (grelna architecture, "Order of work") that brings it. A row is closed only when its test or run has passed in CI or in a recorded run.
+This table follows the findings R1 to R11 of "Design review of the LNA plan", the cases S1 to S3 of its second review and the cases T1 to T5 of its third review. Each row names the test or run that shows the case mended and the step of the plan's order of work (grelna architecture, "Order of work") that brings it. A row is closed only when its test or run has passed in CI or in a recorded run.
 
 A case is critical where the block can't work or no row of the specification could be judged, major where a row fails or reads wrong at some corner or in some mode, and minor where only the order or size of the work is affected.
 
@@ -28,63 +28,63 @@ A case is critical where the block can't work or no row of the specification cou
      - critical
      - The DC block Cin in series between the rfin pad and Lg, with its bottom plate counted in the pad capacitance.
      - The dc bench gives the same idd and M1 gate voltage, within 1 %, with the ports attached and open.
-     - 9
+     - 10
      - open
    * - R3
      - KPEX held 0.99 fF against Magic's 10.46 fF on one spiral, so the extracted netlist can't be built and no row is judged after extraction.
      - critical
-     - The extraction writes each spiral's oxide and substrate branches as explicit elements, and the spiral instance keeps only its series branch.
+     - The extraction writes each spiral's oxide and substrate branches as explicit elements, and the spiral instance keeps only its series branch. The spiral cells of step 6 draw the kit's PCell with its NoRCX marker, which is what makes KPEX skip each spiral.
      - ``signoff run signoff/lna.toml --only pex,spec`` passes pex with no pending row for the spiral cells and ``lna``, and a unit test holds the Y parameters of the two spiral forms within 1 % from 0.1 to 10 GHz.
-     - 7
-     - open
+     - 14
+     - open, rows ``lna:pex:spiral_*`` and ``plan:code:extraction``
    * - R4
      - Every row is judged at nominal trim, so a 300 uA stack at tt draws 406 to 442 uA at ff_cold and falls to about 230 uA at ss_hot.
      - major
      - An rppd reference, a replica scaled from the M1 and M2 stack, at most 295 uA in all at tt, and NF, S21 and IIP3 sized at the ss_hot current.
      - ``signoff sim signoff/lna.toml dc --schematic --corner ff_cold`` with the real reference and DAC gives idd_ua of at most 400, and sp and noise at ss_hot meet their rows.
-     - 12
+     - 12 and 15
      - open
    * - R5
      - ngspice heats the 50 ohm source to the circuit temperature, so a matched 3 dB pad reads 3.00 dB at 85 C against a standard 3.49 dB.
      - major
      - The noise bench holds the source at 290 K with ``dtemp`` and normalises to 4kT0R.
      - The noise bench on a 3 dB pad gives 3.49 dB at 85 C and 2.72 dB at -20 C, and a reading of 3.00 dB at 85 C fails the test.
-     - 8
+     - 9
      - open
    * - R6
      - Until ``rst_n`` is driven low each latch powers up as mismatch picks, and pd at 0 with trim at 1111 draws 15/8 of the nominal current, near 765 uA at ff_cold.
      - major
      - ``rst_n`` held low while vdd ramps, as the datasheet states, and a pd latch drawn skewed so that it powers up set.
      - The ramp bench at ss_hot and ff_cold over 10 mismatch seeds gives the power-down current 10 us after the ramp, and a pd step from 1 to 0 brings idd to its nominal value.
-     - 13
+     - 16
      - open
    * - R7
      - Halving Ls left S11 at -18.1 dB and halving M1 moved NF by 0.2 to 1.3 dB, and the plan added these faults only with the finished layout.
      - minor
      - The two faults come with the schematic-level sp and noise benches, and a fault that isn't caught stays in as a listed miss, since a design is never weakened to catch a fault.
      - ``signoff run --only spec,faults`` on the sized schematic at all corners, where each fault turns its row from passing to failing or stands as a pending row with its figures.
-     - 8
+     - 9
      - open
    * - R8
      - The optimiser came before the output divider and the bias, so a tank of about 1.5 kohm sees 50 ohm and idd fails once the bias branches are added.
      - major
      - The divider and a stand-in bias come with the schematic-level benches, and the optimiser runs the bench templates that signoff runs.
      - The last optimiser trial and ``signoff sim ... --schematic`` on the written design agree on every spec figure.
-     - 10
+     - 8 and 12
      - open
    * - R9
      - With both tanks tuned for peak gain, S21 was 24.5 to 28 dB and IIP3 was -38.5 dBm.
      - major
      - A gain-setting rppd Rd1 across Ld1 aims S21 at 12 to 13 dB at tt, and the optimiser holds IIP3 at ff_cold and fs_cold and the S21 floor at ss_hot and sf_hot.
      - The ip3 and sp benches at all five corners on the sized schematic meet both rows.
-     - 10
+     - 10 and 12
      - open
    * - R10
      - With M3's gate at its tt bias, node x fell to 0.16 V at ss_hot and 0.09 V at fs_cold and rose to about 1.1 V at sf_hot.
      - major
      - M3's gate is fed from node x, so that M3 is diode-connected at DC and M1 and M2 keep about 0.11 V of margin at ss_hot and 1.14 V.
      - The dc bench prints node x and each stack device's margin above saturation at all five corners, and a test holds each margin at 50 mV or more.
-     - 9
+     - 10
      - open
    * - R11
      - Several planned steps were far larger than one issue, such as the spiral step with about eight deliverables.
@@ -98,19 +98,54 @@ A case is critical where the block can't work or no row of the specification cou
      - major
      - The case does not hold at tt, where M3 alone gives +0.5 dBm at rfout in the study "OIP3 budget of the second stage", so the tank and degeneration are not changed, and the bound OIP3 at rfout of at least S21 minus 20 dBm at every corner stands as a rule of the second stage.
      - The ip3 bench on the whole schematic at all five corners.
-     - 9
+     - 10
      - open at the other corners until the ip3 bench runs, row ``plan:cell:second_stage:oip3_budget``
    * - S2
      - A coupling factor of 0.02 between Lg and Ld2 moves the input impedance by about 27 ohm, and no netlist holds it.
      - major
      - The own extraction writes the mutual inductance of every pair of placed spirals, and the placement sets their spacing.
      - A test of the computed coupling against a second calculation, and sp at every corner with the coupling in.
-     - 7
+     - 11 and 14
      - open, row ``plan:code:extraction:coupling``
    * - S3
      - Spiral resistance held at 27 C makes a hot corner pass with about 1.3 dB more S21 than the block gives.
      - major
      - The stated model follows the metal's temperature coefficient and the corner's sheet resistance.
-     - A test of the model's series resistance at 85 C and at ``wcs`` against a hand calculation, ``test_series_resistance_at_85_c_and_wcs_matches_a_hand_calculation``, and the written subcircuit at 85 C and ``res_wcs`` against the Python model, ``test_written_model_gives_back_its_own_elements``.
-     - 5
+     - A test of the model's series resistance at 85 C and at ``wcs`` against a hand calculation, ``test_series_resistance_at_85_c_and_wcs_matches_a_hand_calculation``, and the written subcircuit at 85 C and ``res_wcs`` against the Python model, ``test_written_model_gives_back_its_own_elements``. From step 6 the input network takes Rlg and Rls from the model of the spiral cells at the corner, and the search judges Q at ss_hot.
+     - 5 and 6
+     - closed
+   * - T1
+     - With the extraction after the optimiser, the block is sized without the spirals' coupling, and a coupling factor of 0.02 between Lg and Ld2 moves Zin by about 27 ohm, so that S11 reads -8.6 dB and the loop from output to input can break K.
+     - critical
+     - A floorplan of the spirals in the design file, with their mutual inductances computed by the code that the extraction will use and written into every bench before the optimiser runs.
+     - sp at every corner with the coupling in, and a test of the computed mutual inductance against a second calculation.
+     - 11
+     - open, row ``plan:code:extraction:coupling``
+   * - T2
+     - An extracted spiral shunt of one capacitor and one resistor can't hold a substrate of resistance and capacitance in parallel within 1 % from 0.1 to 10 GHz.
+     - major
+     - The extraction writes Cox, Rsub and Csub at each port. The stated model holds the same three elements since step 6.
+     - The 1 % test of all four Y entries of the schematic and extracted forms from 0.1 to 10 GHz at every corner. The schematic form alone against the Python model is ``test_written_model_matches_the_python_model_from_0_1_to_10_ghz``.
+     - 14
+     - open, row ``plan:code:extraction``
+   * - T3
+     - A stand-in bias of Rref straight into MB leaves out about 20 uA of reference and DAC current at tt and 25 uA at ff_cold, so the optimiser settles where the real block draws about 425 uA.
+     - major
+     - The stand-in carries the budgeted reference and DAC current in a real branch that follows Rref, and the optimiser's current is bound by the budget table.
+     - The dc bench at ff_cold with the stand-in, and again with the DAC at transistor level.
+     - 10 and 15
+     - open
+   * - T4
+     - The search sat on a self-resonance floor that rested on the substrate's capacitance, which nothing checks, and a 6 GHz floor costs Lg most of its Q.
+     - major
+     - The floor is judged with port 2 grounded and the substrate shorted, so it rests on the oxide capacitance, which is compared with Magic's. It is 5 GHz by default, and the optimiser takes each spiral's geometry as a variable with K judged on the full network.
+     - ``test_self_resonance_just_above_and_just_below_the_floor``, ``test_self_resonance_matches_a_hand_calculation_from_l_and_cox`` and ``test_spiral_command_gives_15_nh_in_ngspice_above_the_floor``, with the trade of Q against the floor for Lg in the spiral document.
+     - 6
+     - closed
+   * - T5
+     - The substrate's resistivity was held at its 27 C value, so the cold corners read about 22 % less substrate loss than the real spiral.
+     - minor
+     - The resistivity, and with it the relaxation time, follows T to the 2.2, the temperature law of the hole mobility.
+     - ``test_substrate_resistance_follows_the_mobility_law`` against a hand calculation at -20 and 85 C, and ``test_written_model_matches_the_python_model_from_0_1_to_10_ghz`` for the written subcircuit at both temperatures.
+     - 6
      - closed

@@ -16,7 +16,13 @@ The series resistance of each spiral follows its metal's temperature coefficient
 
 A 15 nH Lg at Q 8.5 has 27 ohm of series resistance at 27 C and about 33 ohm at 85 C. Since a series gate resistance adds R/Rs to the noise factor (reference thesis 3.6.2, (3.34)), this alone moves a noise figure of 6.0 dB to about 6.1 dB at ss_hot before the corner's sheet resistance is counted.
 
-The input network was sized with each spiral as an inductance at Q 8.5 (`doc/input_network.md`). On the stated model the spirals of 10 nH and more reach that series Q at tt but only some of them at ss_hot, and the substrate branch lowers the one-port Q of the larger ones well below it (`doc/spiral_model.md`). The spiral cells therefore size Lg and Ls on the stated model, and the input network is solved again with each spiral's series resistance and shunt branches from it before the benches judge the block.
+The input network takes Lg, Rlg, Rls and the shunt branches of the lg and ls spirals from the stated model at each corner, in place of a fixed Q, so that the match at ss_hot sees the hot, slow metal (`doc/input_network.md`).
+
+## Drain tanks
+
+The first estimates of Ld1 and Ld2 resonate their drain nodes at f0 at tt with the capacitances of the device tables. At the M2 drain these come to only 36.5 fF, so Ld1 is a 67 nH spiral that resonates mostly on its own shunt branch, 30.8 fF when folded at f0, and its self-resonance with the substrate shorted, 2.84 GHz, lies just above the band. Since that branch follows the substrate's resistivity, the stated model moves the Ld1 tank from 2.44 GHz at tt to 2.36 and 2.37 GHz at fs_cold and ff_cold and to 2.47 and 2.50 GHz at ss_hot and sf_hot. The Ld2 tank, which the divider's 423 fF dominates, stays within 2.42 to 2.45 GHz. Rd1 lowers the Q of the Ld1 tank, and the optimiser judges S21 at every corner with each spiral's geometry as a variable, so the spread is the optimiser's to settle. These resonances were computed with `grelna.spiral.resonance` on the design file of the commit that adds this section.
+
+The first layout of the spirals, searched up to 400 um across, failed drc on GFil.i, since the PCell's filler exclusion reaches beyond the outer turn. The search and the design file now hold every spiral within the width that the rule leaves (Spiral model document, section Search).
 
 ## Extraction
 
