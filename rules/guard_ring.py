@@ -5,6 +5,10 @@ from pathlib import Path
 
 import klayout.db as db
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import gds  # noqa: E402
+
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
@@ -22,11 +26,7 @@ SIDES = 256
 
 BRIDGE = 1.0
 
-PASS, FAIL, UNREADABLE = 0, 1, 2
-
-
-def region(layout, cell, pair):
-    return db.Region(cell.begin_shapes_rec(layout.layer(*pair))).merged()
+PASS, FAIL, UNREADABLE = gds.PASS, gds.FAIL, gds.UNREADABLE
 
 
 def place(box, dbu):
@@ -84,8 +84,9 @@ def uncontacted(ring, contacts, dbu):
 
 def judge(layout, cell):
     dbu = layout.dbu
-    activ, psd = region(layout, cell, ACTIV), region(layout, cell, PSD)
-    gatpoly, metal1, cont = region(layout, cell, GATPOLY), region(layout, cell, METAL1), region(layout, cell, CONT)
+    activ, psd = gds.region(layout, cell, ACTIV), gds.region(layout, cell, PSD)
+    gatpoly, metal1 = gds.region(layout, cell, GATPOLY), gds.region(layout, cell, METAL1)
+    cont = gds.region(layout, cell, CONT)
 
     # transistor areas
     areas = (activ - psd).overlapping(gatpoly)
@@ -130,24 +131,10 @@ def judge(layout, cell):
 
 
 def check(path, name):
-    path = Path(path)
-    if not path.is_file():
-        return UNREADABLE, f"{path}: no such file, guard ring not checked"
-    with path.open("rb") as stream:
-        header = stream.read(4)
-
-    # read only a file that opens with the GDS HEADER record, since klayout reads other layout formats as well
-    if header != b"\x00\x06\x00\x02":
-        return UNREADABLE, f"{path}: not a GDS file, guard ring not checked"
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        reason = str(error).split(", in file")[0]
-        return UNREADABLE, f"{path}: not a readable GDS file ({reason}), guard ring not checked"
-    cell = layout.cell(name)
-    if cell is None:
-        return UNREADABLE, f"{path}: no cell {name}, guard ring not checked"
+        layout, cell = gds.read(path, name)
+    except gds.Unreadable as error:
+        return UNREADABLE, f"{error}, guard ring not checked"
     verdict, text = judge(layout, cell)
     return verdict, f"{name} in {path}: {text}"
 
