@@ -26,6 +26,10 @@ layout: $(VENV)
 
 check-rules: layout
 	$(PYTHON) rules/guard_ring.py $(GUARDED)
+	status=0; for cell in $(CELLS); do \
+	  $(PYTHON) rules/latchup_tie.py build/gds/$$cell.gds || status=1; \
+	  $(PYTHON) rules/wide_line_space.py build/gds/$$cell.gds || status=1; \
+	done; exit $$status
 
 signoff: netlist layout check-rules
 	signoff run signoff/lna.toml

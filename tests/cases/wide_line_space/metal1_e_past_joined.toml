@@ -1,0 +1,19 @@
+# The lines of metal1_e_past.toml with the wide one drawn as two boxes that meet under the middle of the run.
+code = 1
+shapes = [
+  { layer = "Metal1", box = [0.0, 0.0, 1.5, 0.305] },
+  { layer = "Metal1", box = [1.5, 0.0, 3.0, 0.305] },
+  { layer = "Metal1", box = [1.0, 0.52, 2.005, 0.68] },
+]
+
+[report]
+metal1_wide_lines = "1"
+metal1_violations = "1"
+metal1_worst_rule = "M1.e"
+metal1_worst_space_um = "0.215"
+metal1_worst_limit_um = "0.220"
+metal1_worst_width_um = "0.305"
+metal1_worst_run_um = "1.005"
+metal1_worst_x_um = "1.5025"
+metal1_worst_y_um = "0.4125"
+verdict = "fail on metal1"
