@@ -1,0 +1,96 @@
+import argparse
+import os
+import subprocess
+import sys
+import time
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "tests"))
+
+import test_latchup_tie as latchup_cases  # noqa: E402
+import test_wide_line_space as wide_cases  # noqa: E402
+
+RUNNER = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
+WIDE_RULES = ("M1.e", "M1.f", "M2.e", "M2.f", "M3.e", "M3.f", "M4.e", "M4.f", "M5.e", "M5.f", "TM2.bR")
+BUILT = ("input_pair", "spiral_lg", "spiral_ls", "spiral_ld1", "spiral_ld2")
+
+
+def deck(gds, top, tables, folder):
+    """Items per rule of the kit's deck on one layout, run by the kit's runner on the named tables in flat mode."""
+    run = folder / gds.stem
+    command = [sys.executable, str(RUNNER), f"--path={gds}", f"--topcell={top}", f"--run_dir={run}",
+               "--run_mode=flat", *(f"--table={table}" for table in tables)]
+
+    # the runner exits 1 on violations, so its report decides
+    done = subprocess.run(command, capture_output=True, text=True, cwd=RUNNER.parent)
+    reports = list(run.glob("*.lyrdb"))
+    if not reports:
+        raise SystemExit(f"the kit's runner wrote no report for {gds}:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    counts = {}
+    for report in reports:
+        for item in ElementTree.parse(report).getroot().iter("item"):
+            rule = item.findtext("category").strip("'")
+            counts[rule] = counts.get(rule, 0) + 1
+    return counts
+
+
+def script(name, gds):
+    started = time.perf_counter()
+    done = subprocess.run([sys.executable, str(ROOT / "rules" / f"{name}.py"), str(gds)], capture_output=True,
+                          text=True)
+    values = dict(line.split(" = ", 1) for line in done.stdout.splitlines())
+    return done.returncode, values, time.perf_counter() - started
+
+
+def latchup_table(folder):
+    print("| Case | Script exit | Worst distance (um) | Kit's LU.b items |")
+    print("|---|---|---|---|")
+    for name in latchup_cases.CASE_NAMES:
+        gds = latchup_cases.draw_case(latchup_cases.load(name), folder / f"{name}.gds")
+        code, values, _ = script("latchup_tie", gds)
+        top = values.get("cell", latchup_cases.CELL)
+        found = deck(gds, top, ["latchup"], folder).get("LU.b", 0)
+        print(f"| {name} | {code} | {values.get('worst_distance_um', 'none')} | {found} |")
+
+
+def wide_table(folder):
+    print("| Case | Script exit | Script's violations | Kit's items | Agree |")
+    print("|---|---|---|---|---|")
+    for name in wide_cases.CASE_NAMES:
+        case = wide_cases.load(name)
+        gds = wide_cases.draw_case(case, folder / f"{name}.gds")
+        code, values, _ = script("wide_line_space", gds)
+        counts = deck(gds, values.get("cell", wide_cases.CHILD), ["metal1", "metaln", "topmetal2"], folder)
+        kit = {rule: counts[rule] for rule in WIDE_RULES if counts.get(rule)}
+        own = sum(int(value) for key, value in values.items() if key.endswith("_violations"))
+        text = ", ".join(f"{rule} {count}" for rule, count in kit.items()) or "none"
+        print(f"| {name} | {code} | {own} | {text} | {'yes' if bool(own) == bool(kit) else 'no'} |")
+
+
+def built_table():
+    print("| Cell | LU.b exit | LU.b time (s) | Wide-line exit | Wide-line time (s) |")
+    print("|---|---|---|---|---|")
+    for cell in BUILT:
+        gds = ROOT / "build" / "gds" / f"{cell}.gds"
+        latchup = script("latchup_tie", gds)
+        wide = script("wide_line_space", gds)
+        print(f"| {cell} | {latchup[0]} | {latchup[2]:.2f} | {wide[0]} | {wide[2]:.2f} |")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="the cross-check tables of doc/rules.md")
+    parser.add_argument("--runs", default=ROOT / "build" / "figures" / "rules")
+    arguments = parser.parse_args()
+    folder = Path(arguments.runs)
+    folder.mkdir(parents=True, exist_ok=True)
+    latchup_table(folder)
+    print()
+    wide_table(folder)
+    print()
+    built_table()
+
+
+if __name__ == "__main__":
+    main()
