@@ -187,13 +187,13 @@ def judge(layout, cell, table):
             values[f"{name}_worst_{field}"] = value
 
     if not any_metal:
-        return PASS, values, "pass, nothing to measure as the cell holds no metal"
+        return PASS, values | {"verdict": "pass", "note": "nothing to measure as the cell holds no metal"}
     if not any_wide:
         exempt = " but TopMetal2 under IND" if values["topmetal2_wide_lines_in_ind"] else ""
-        return PASS, values, f"pass, nothing to measure as no metal holds a wide line{exempt}"
+        return PASS, values | {"verdict": "pass", "note": f"nothing to measure as no metal holds a wide line{exempt}"}
     if failing:
-        return FAIL, values, f"fail on {', '.join(failing)}"
-    return PASS, values, "pass"
+        return FAIL, values | {"verdict": "fail", "failing": ", ".join(failing)}
+    return PASS, values | {"verdict": "pass"}
 
 
 def check(path, name, layers_path):
@@ -205,11 +205,11 @@ def check(path, name, layers_path):
         print(f"{error}, wide line space not checked", file=sys.stderr, flush=True)
         return UNREADABLE
     try:
-        verdict, values, text = judge(layout, cell, table)
+        verdict, values = judge(layout, cell, table)
     except Unmeasured as error:
         print(f"{path}: {error}, wide line space not checked", file=sys.stderr, flush=True)
         return UNREADABLE
-    gds.report({"cell": cell.name, **values, "verdict": text})
+    gds.report({"gds": path, "cell": cell.name, **values})
     return verdict
 
 

@@ -68,8 +68,8 @@ def parse(out):
     return values
 
 
-def expected(case):
-    values = {"cell": case.get("parent", CHILD)}
+def expected(case, path):
+    values = {"gds": str(path), "cell": case.get("parent", CHILD)}
     values.update({f"{metal}_wide_lines": "0" for metal in METALS})
     values["topmetal2_wide_lines_in_ind"] = "0"
     values.update(case["report"])
@@ -84,9 +84,10 @@ def kit_layers():
 @pytest.mark.parametrize("name", CASE_NAMES)
 def test_case(tmp_path, capsys, name):
     case = load(name)
-    code, out, err = run(capsys, draw_case(case, tmp_path / f"{name}.gds"))
+    path = draw_case(case, tmp_path / f"{name}.gds")
+    code, out, err = run(capsys, path)
     assert err == ""
-    assert parse(out) == expected(case)
+    assert parse(out) == expected(case, path)
     assert code == case["code"]
 
 
@@ -120,8 +121,9 @@ def test_cell_is_found_by_the_name_given(tmp_path, capsys):
 
 def test_layer_map_is_read_from_the_path_given(tmp_path, capsys, kit_layers):
     case = load("metal1_e_past")
-    code, out, err = run(capsys, draw_case(case, tmp_path / "past.gds"), "--layers", kit_layers)
-    assert code == 1 and err == "" and parse(out) == expected(case)
+    path = draw_case(case, tmp_path / "past.gds")
+    code, out, err = run(capsys, path, "--layers", kit_layers)
+    assert code == 1 and err == "" and parse(out) == expected(case, path)
 
 
 def test_command_line_exits_with_the_verdict(tmp_path):

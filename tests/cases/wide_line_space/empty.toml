@@ -3,4 +3,5 @@ code = 0
 shapes = []
 
 [report]
-verdict = "pass, nothing to measure as the cell holds no metal"
+verdict = "pass"
+note = "nothing to measure as the cell holds no metal"

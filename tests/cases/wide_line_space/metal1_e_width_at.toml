@@ -7,4 +7,5 @@ shapes = [
 ]
 
 [report]
-verdict = "pass, nothing to measure as no metal holds a wide line"
+verdict = "pass"
+note = "nothing to measure as no metal holds a wide line"

@@ -18,4 +18,5 @@ metal1_worst_width_um = "0.305"
 metal1_worst_run_um = "1.005"
 metal1_worst_x_um = "1.5025"
 metal1_worst_y_um = "0.3950"
-verdict = "fail on metal1"
+verdict = "fail"
+failing = "metal1"

@@ -15,4 +15,5 @@ metal1_worst_width_um = "10.005"
 metal1_worst_run_um = "10.005"
 metal1_worst_x_um = "7.0025"
 metal1_worst_y_um = "10.3025"
-verdict = "fail on metal1"
+verdict = "fail"
+failing = "metal1"

@@ -18,4 +18,5 @@ metal1_worst_width_um = "10.005"
 metal1_worst_run_um = "10.005"
 metal1_worst_x_um = "12.0025"
 metal1_worst_y_um = "10.2800"
-verdict = "fail on metal1"
+verdict = "fail"
+failing = "metal1"

@@ -17,4 +17,5 @@ metal1_worst_width_um = "0.305"
 metal1_worst_run_um = "1.005"
 metal1_worst_x_um = "6.5025"
 metal1_worst_y_um = "0.4050"
-verdict = "fail on metal1"
+verdict = "fail"
+failing = "metal1"

@@ -15,4 +15,5 @@ metal2_worst_width_um = "0.395"
 metal2_worst_run_um = "1.005"
 metal2_worst_x_um = "1.5025"
 metal2_worst_y_um = "0.5125"
-verdict = "fail on metal2"
+verdict = "fail"
+failing = "metal2"

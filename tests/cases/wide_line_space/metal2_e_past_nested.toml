@@ -17,4 +17,5 @@ metal2_worst_width_um = "0.395"
 metal2_worst_run_um = "1.005"
 metal2_worst_x_um = "21.5025"
 metal2_worst_y_um = "10.5125"
-verdict = "fail on metal2"
+verdict = "fail"
+failing = "metal2"

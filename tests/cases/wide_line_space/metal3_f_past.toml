@@ -15,4 +15,5 @@ metal3_worst_width_um = "10.005"
 metal3_worst_run_um = "10.005"
 metal3_worst_x_um = "7.0025"
 metal3_worst_y_um = "10.3025"
-verdict = "fail on metal3"
+verdict = "fail"
+failing = "metal3"

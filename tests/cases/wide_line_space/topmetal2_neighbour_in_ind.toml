@@ -17,4 +17,5 @@ topmetal2_worst_width_um = "5.005"
 topmetal2_worst_run_um = "50.005"
 topmetal2_worst_x_um = "29.0025"
 topmetal2_worst_y_um = "7.5025"
-verdict = "fail on topmetal2"
+verdict = "fail"
+failing = "topmetal2"

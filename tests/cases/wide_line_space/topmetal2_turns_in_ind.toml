@@ -9,4 +9,5 @@ shapes = [
 
 [report]
 topmetal2_wide_lines_in_ind = "2"
-verdict = "pass, nothing to measure as no metal holds a wide line but TopMetal2 under IND"
+verdict = "pass"
+note = "nothing to measure as no metal holds a wide line but TopMetal2 under IND"

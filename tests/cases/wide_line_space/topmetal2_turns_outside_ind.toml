@@ -16,4 +16,5 @@ topmetal2_worst_width_um = "10.000"
 topmetal2_worst_run_um = "100.000"
 topmetal2_worst_x_um = "50.0000"
 topmetal2_worst_y_um = "11.0500"
-verdict = "fail on topmetal2"
+verdict = "fail"
+failing = "topmetal2"
