@@ -69,14 +69,34 @@ def wide_table(folder):
         print(f"| {name} | {code} | {own} | {text} | {'yes' if bool(own) == bool(kit) else 'no'} |")
 
 
+def worst_of(values):
+    if "worst_distance_um" in values:
+        return f"{values['worst_distance_um']} um at ({values['worst_x_um']}, {values['worst_y_um']})"
+    places = []
+    for key, value in values.items():
+        if key.endswith("_worst_space_um"):
+            metal = key.removesuffix("_worst_space_um")
+            if value.startswith("none"):
+                places.append(f"{metal} {value}")
+                continue
+            places.append(f"{metal} {values[metal + '_worst_rule']} {value} um against "
+                          f"{values[metal + '_worst_limit_um']} um, width {values[metal + '_worst_width_um']} um, "
+                          f"run {values[metal + '_worst_run_um']} um, at ({values[metal + '_worst_x_um']}, "
+                          f"{values[metal + '_worst_y_um']})")
+    if values.get("topmetal2_wide_lines_in_ind", "0") != "0":
+        places.append(f"{values['topmetal2_wide_lines_in_ind']} wide TopMetal2 pieces under IND")
+    return "; ".join(places + ([values["note"]] if "note" in values else []))
+
+
 def built_table():
-    print("| Cell | LU.b exit | LU.b time (s) | Wide-line exit | Wide-line time (s) |")
+    print("| Cell | LU.b | Time (s) | Wide-line space | Time (s) |")
     print("|---|---|---|---|---|")
     for cell in BUILT:
         gds = ROOT / "build" / "gds" / f"{cell}.gds"
         latchup = script("latchup_tie", gds)
         wide = script("wide_line_space", gds)
-        print(f"| {cell} | {latchup[0]} | {latchup[2]:.2f} | {wide[0]} | {wide[2]:.2f} |")
+        print(f"| {cell} | exit {latchup[0]}, {worst_of(latchup[1])} | {latchup[2]:.2f} "
+              f"| exit {wide[0]}, {worst_of(wide[1])} | {wide[2]:.2f} |")
 
 
 def main():
