@@ -6,7 +6,7 @@ The design file `design/lna.toml` holds every device size. The netlists, layouts
 
 ## Set-up
 
-On a fresh machine with the tools below, one command installs the Python environment, builds the netlists and layouts, runs the guard-ring rule and runs sign-off:
+On a fresh machine with the tools below, one command installs the Python environment, builds the netlists and layouts, runs the project's own layout rules and runs sign-off:
 
     make all
 
@@ -20,7 +20,7 @@ Both create the virtual environment `.venv` with Python 3.11 and the packages of
 
 | Tool | Use |
 |---|---|
-| Python 3.11 | the `grelna` package, the layout generators and the guard-ring rule |
+| Python 3.11 | the `grelna` package, the layout generators and the own layout rules |
 | scikit-rf | Touchstone files in and out, and the reference of the two-port tests |
 | IHP SG13G2 under `PDK_ROOT` | models, KLayout PCells (library SG13_dev) and rule decks |
 | ngspice 45 | the device tables, device runs and benches |
@@ -36,7 +36,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/lna.toml` is signed
 | `tables` | `build/tables/*.tsv`, the operating-point tables of sg13_lv_nmos and sg13_lv_pmos at the five corners |
 | `netlist` | `build/cells/*.spice` from the templates in `grelna/templates/` |
 | `layout` | `build/gds/*.gds` from the generators in `layout/` |
-| `check-rules` | the guard-ring rule `rules/guard_ring.py` on every built layout that holds the input pair |
+| `check-rules` | the guard-ring rule on the input pair, and the LU.b and wide-line space rules on every built layout (`doc/rules.md`) |
 | `signoff` | `signoff run signoff/lna.toml` after the three targets above |
 | `test` | the pytest tests |
 | `all` | `signoff` and everything before it |
@@ -91,7 +91,7 @@ Port p of a spiral is the PCell's lead LA and side 1 of `models/inductor2.lib`, 
 | `design/` | the design file and the device run behind its first sizing |
 | `models/` | the generated inductor2 subcircuit |
 | `layout/` | KLayout Python generators, one file a cell, and the drawing helpers |
-| `rules/` | the guard-ring rule |
+| `rules/` | the own layout rules: the guard ring, LU.b and the wide-line space |
 | `signoff/` | `lna.toml`, the locked `lna.limits.toml` and the pending list |
 | `doc/` | the review table `design_review.rst`, studies and design notes |
 | `tests/` | pytest tests, `tests/cases/` for inputs the tests write, `tests/fixtures/` for files from elsewhere, `tests/faults/` for planted faults, `tests/benchmarks/` for benchmark scripts that no test runs |
