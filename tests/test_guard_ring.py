@@ -1,10 +1,11 @@
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import klayout.db as db
 import pytest
+
+import layout_cases
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "guard_ring"
@@ -93,15 +94,11 @@ def draw_case(case, path, name="input_pair"):
             shapes[layer].insert(region)
         contacts(shapes["Cont"], inner, width, nm(ring.get("pitch", PITCH)), ring.get("bare", []))
 
-    if "parent" in case:
-        parent = layout.create_cell(case["parent"])
-        parent.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Vector(20000, 10000))))
-    layout.write(str(path))
-    return path
+    return layout_cases.write(layout, cell, case, path)
 
 
 def load(name):
-    return tomllib.loads((CASES / f"{name}.toml").read_text())
+    return layout_cases.load(CASES, name)
 
 
 def run(capsys, *arguments):

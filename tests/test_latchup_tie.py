@@ -1,11 +1,12 @@
 import math
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import klayout.db as db
 import pytest
+
+import layout_cases
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "latchup_tie"
@@ -56,15 +57,11 @@ def draw_case(case, path):
     for well in case.get("nwell", []):
         shapes["NWell"].insert(db.Box(*map(nm, well["box"])))
 
-    if "parent" in case:
-        parent = layout.create_cell(case["parent"])
-        parent.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Vector(20000, 10000))))
-    layout.write(str(path))
-    return path
+    return layout_cases.write(layout, cell, case, path)
 
 
 def load(name):
-    return tomllib.loads((CASES / f"{name}.toml").read_text())
+    return layout_cases.load(CASES, name)
 
 
 def parse(out):

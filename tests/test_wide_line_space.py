@@ -2,11 +2,12 @@ import json
 import os
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import klayout.db as db
 import pytest
+
+import layout_cases
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "wide_line_space"
@@ -22,7 +23,6 @@ LAYERS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50,
 METALS = ["metal1", "metal2", "metal3", "metal4", "metal5", "topmetal2"]
 GRID = 5
 CHILD = "wide"
-OFFSET = db.Vector(20000, 10000)
 
 CASE_NAMES = sorted(path.stem for path in CASES.glob("*.toml"))
 
@@ -42,15 +42,11 @@ def draw_case(case, path, name=CHILD):
     cell = layout.create_cell(name)
     for shape in case["shapes"]:
         cell.shapes(layout.layer(*LAYERS[shape["layer"]])).insert(db.Box(*map(on_grid, shape["box"])))
-    if "parent" in case:
-        parent = layout.create_cell(case["parent"])
-        parent.insert(db.CellInstArray(cell.cell_index(), db.Trans(OFFSET)))
-    layout.write(str(path))
-    return path
+    return layout_cases.write(layout, cell, case, path)
 
 
 def load(name):
-    return tomllib.loads((CASES / f"{name}.toml").read_text())
+    return layout_cases.load(CASES, name)
 
 
 def run(capsys, *arguments):
