@@ -1,0 +1,38 @@
+# no [input], so no f0
+[supply]
+vdd = 1.2
+
+[stack]
+current_ua = 250
+
+[m1]
+model = "sg13_lv_nmos"
+w_um = 40.0
+finger_w_um = 2.0
+fingers = 20
+l_um = 0.13
+
+[m2]
+model = "sg13_lv_nmos"
+w_um = 20.0
+finger_w_um = 2.0
+fingers = 10
+l_um = 0.13
+
+[m3]
+# the second stage
+model = "sg13_lv_pmos"
+w_um = 20.0  # um, as in the OIP3 study
+finger_w_um = 2.0
+fingers = 10
+l_um = 0.13
+
+[spirals]
+lg = {w_um = 7.0, s_um = 2.1, d_um = 203.53, nr_r = 6}
+ls = {w_um = 24.0, s_um = 2.1, d_um = 208.9, nr_r = 2}
+ld1 = {w_um = 2.5, s_um = 2.1, d_um = 224.43, nr_r = 12}
+# the tank of M3
+ld2 = {w_um = 12.5, s_um = 2.1, d_um = 183.7, nr_r = 5}
+
+[extra]
+note = "kept"
