@@ -2,18 +2,22 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import corners, devices, netlist, spiral, stage, twoport
+from . import corners, devices, divider, netlist, spiral, stage, twoport
 from .corners import CornerError
 from .design import DesignError, load
 from .devices import DeviceError
+from .divider import DividerError
 from .ngspice import NgspiceError
+from .pad import PadError
 from .spiral import SpiralError
 from .stage import StageError
 
 
 def _netlist(arguments):
     design = load(arguments.design)
-    for path in netlist.write_cells(design, arguments.out):
+    written = netlist.write_cells(design, arguments.out)
+    written += netlist.write_benches(design, arguments.bench_out, arguments.benches)
+    for path in written:
         print(f"wrote {path}")
 
 
@@ -58,6 +62,27 @@ def _input(arguments):
         print(f"{name} = {value:.6g}")
     if arguments.write:
         written = stage.write_solution(arguments.design, sized)
+        print(f"grelna: wrote {', '.join(f'{key} = {value}' for key, value in written.items())} "
+              f"into {arguments.design}", file=sys.stderr)
+
+
+def _divider(arguments):
+    design = load(arguments.design)
+    corner = corners.pick(corners.load(arguments.limits), arguments.corner, arguments.limits)
+    matched = divider.size(design, corner, arguments.tables)
+    print(f"grelna: M3 is read at VDS = {matched.m3_vds:g} V, the tables' drain voltage nearest its VGS of "
+          f"{matched.m3['vgs_v']:.4g} V", file=sys.stderr)
+    printed = divider.figures(matched)
+    checked = None
+    if arguments.check:
+        checked = divider.ac_check(matched, Path(arguments.check) / corner.name)
+        printed.update({f"ac_{name}": value for name, value in checked.items()})
+    for name, value in printed.items():
+        print(f"{name} = {value:.6g}")
+    if checked is not None:
+        divider.judge(matched, checked)
+    if arguments.write:
+        written = divider.write_solution(arguments.design, matched)
         print(f"grelna: wrote {', '.join(f'{key} = {value}' for key, value in written.items())} "
               f"into {arguments.design}", file=sys.stderr)
 
@@ -110,6 +135,8 @@ def main(argv=None):
     writer = commands.add_parser("netlist", help="write the cell netlists from the design file")
     writer.add_argument("--design", default="design/lna.toml")
     writer.add_argument("--out", default="build/cells")
+    writer.add_argument("--benches", default="benches", help="folder of the bench templates")
+    writer.add_argument("--bench-out", default="build/benches")
     writer.set_defaults(run=_netlist)
 
     judge = commands.add_parser("twoport", help="worst S parameters in a band and stability over a Touchstone file")
@@ -148,6 +175,19 @@ def main(argv=None):
     matcher.add_argument("--write", action="store_true", help="write the solved ls_nh and cex_ff into the design file")
     matcher.set_defaults(run=_input)
 
+    transformer = commands.add_parser("divider", help="solve the capacitive divider that matches the Ld2 tank to "
+                                                      "50 ohm at f0")
+    transformer.add_argument("--design", default="design/lna.toml")
+    transformer.add_argument("--corner", required=True)
+    transformer.add_argument("--limits", default="signoff/lna.limits.toml",
+                             help="specification that names the corners")
+    transformer.add_argument("--tables", default="build/tables")
+    transformer.add_argument("--check", metavar="FOLDER",
+                             help="also run the ngspice .ac cross-check in FOLDER/CORNER, which must agree")
+    transformer.add_argument("--write", action="store_true", help="write the solved c1_ff and c2_ff into the design "
+                                                                  "file's [output]")
+    transformer.set_defaults(run=_divider)
+
     extractor = commands.add_parser("pi", help="Pi model of a spiral from its Touchstone file")
     extractor.add_argument("file", help="two-port Touchstone file of the spiral, port 1 as side 1")
     extractor.add_argument("--freq", type=float, required=True, help="frequency of a point of the file, Hz")
@@ -177,7 +217,7 @@ def main(argv=None):
     try:
         arguments.run(arguments)
     except (DesignError, twoport.TwoPortError, CornerError, DeviceError, NgspiceError, StageError,
-            SpiralError) as error:
+            SpiralError, PadError, DividerError) as error:
         print(f"grelna: {error}", file=sys.stderr)
         return 1
     return 0

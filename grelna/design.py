@@ -7,7 +7,16 @@ from . import spiral
 
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 DEVICES = ("m1", "m2")
+
+# the second stage's device, which only the output divider needs
+OUTPUT_DEVICE = "m3"
 SPIRALS = ("lg", "ls", "ld1", "ld2")
+BIAS_DEVICES = ("mb1", "mb2", "mc")
+RESISTORS = ("rref", "rc", "rd1", "rb")
+CAPACITORS = ("cc_ff", "cx_ff", "cb_ff")
+
+# the least rppd the kit's PCell draws, in um
+RPPD_LEAST = (0.5, 0.5)
 INPUT_KEYS = {"f0_ghz", "band_ghz", "cp_ff", "cin_ff", "lg_nh", "m1_vds_v", "m2_vds_v", "nqs_gate", "ls_nh", "cex_ff"}
 
 # the PCell's grid of each spiral parameter, in um
@@ -42,6 +51,18 @@ class InputNetwork:
 
 
 @dataclass(frozen=True)
+class Output:
+    c1_ff: float
+    c2_ff: float
+
+
+@dataclass(frozen=True)
+class Resistor:
+    w_um: float
+    l_um: float
+
+
+@dataclass(frozen=True)
 class SpiralSize:
     w_um: float
     s_um: float
@@ -58,6 +79,11 @@ class Design:
     m2: Device
     input: InputNetwork | None
     spirals: dict | None = None
+    m3: Device | None = None
+    bias: dict | None = None
+    resistors: dict | None = None
+    capacitors: dict | None = None
+    output: "Output | None" = None
 
 
 def _number(table, key, where, integer=False):
@@ -145,6 +171,61 @@ def _spirals(table, where):
     return sizes
 
 
+def _table(data, name, where):
+    table = data.get(name)
+    if table is None:
+        return None
+    if not isinstance(table, dict):
+        raise DesignError(f"{where} is not a table")
+    return table
+
+
+def _known(table, names, where):
+    unknown = sorted(set(table) - set(names))
+    if unknown:
+        raise DesignError(f"{where} holds {', '.join(unknown)}, which is none of {', '.join(names)}")
+
+
+def _bias(table, where):
+    if table is None:
+        return None
+    _known(table, BIAS_DEVICES, where)
+    return {name: _device(table.get(name), f"{where}.{name}") for name in BIAS_DEVICES}
+
+
+def _resistors(table, where):
+    if table is None:
+        return None
+    _known(table, RESISTORS, where)
+    found = {}
+    for name in RESISTORS:
+        entry = table.get(name)
+        if not isinstance(entry, dict):
+            raise DesignError(f"{where} has no {name} = {{w_um, l_um}}")
+        resistor = Resistor(*(float(_number(entry, key, f"{where}.{name}")) for key in ("w_um", "l_um")))
+        for key, least in zip(("w_um", "l_um"), RPPD_LEAST):
+            value = getattr(resistor, key)
+            if value < least or abs(value * 200 - round(value * 200)) > 1e-6:
+                raise DesignError(f"{where}.{name}.{key} = {value:g} is under the kit's {least:g} um or off the "
+                                  f"5 nm grid")
+        found[name] = resistor
+    return found
+
+
+def _output(table, where):
+    if table is None:
+        return None
+    _known(table, ("c1_ff", "c2_ff"), where)
+    return Output(*(float(_number(table, key, where)) for key in ("c1_ff", "c2_ff")))
+
+
+def _capacitors(table, where):
+    if table is None:
+        return None
+    _known(table, CAPACITORS, where)
+    return {name: float(_number(table, name, where)) for name in CAPACITORS}
+
+
 def read_toml(path, kind, error):
     try:
         return tomllib.loads(path.read_text())
@@ -162,4 +243,10 @@ def load(path):
     return Design(path, float(_number(supply, "vdd", f"{where} [supply]")),
                   float(_number(stack, "current_ua", f"{where} [stack]")),
                   *(_device(data.get(name), f"{where} [{name}]") for name in DEVICES),
-                  _input(data.get("input"), f"{where} [input]"), _spirals(data.get("spirals"), f"{where} [spirals]"))
+                  _input(data.get("input"), f"{where} [input]"), _spirals(data.get("spirals"), f"{where} [spirals]"),
+                  m3=_device(data[OUTPUT_DEVICE], f"{where} [{OUTPUT_DEVICE}]") if OUTPUT_DEVICE in data else None,
+                  bias=_bias(_table(data, "bias", f"{where} [bias]"), f"{where} [bias]"),
+                  resistors=_resistors(_table(data, "resistors", f"{where} [resistors]"), f"{where} [resistors]"),
+                  capacitors=_capacitors(_table(data, "capacitors", f"{where} [capacitors]"),
+                                         f"{where} [capacitors]"),
+                  output=_output(_table(data, "output", f"{where} [output]"), f"{where} [output]"))

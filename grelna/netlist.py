@@ -1,13 +1,52 @@
+import math
 from pathlib import Path
 
 import jinja2
 
+from . import pad
 from .design import SPIRALS, DesignError
 
-CELLS = ("input_pair", *(f"spiral_{name}" for name in SPIRALS))
+CELLS = ("input_pair", *(f"spiral_{name}" for name in SPIRALS), "second_stage", "bias", "rf_pad", "lna")
+BENCHES = ("sp",)
+
+# cap_cmim of SG13G2: 1.5 fF/um2 of area and 0.04 fF/um of edge (the kit's cmim_core model), drawn square
+CMIM_AREA_FF = 1.5
+CMIM_EDGE_FF = 0.04
+CMIM_GRID_UM = 0.005
 
 templates = jinja2.Environment(loader=jinja2.PackageLoader("grelna", "templates"), undefined=jinja2.StrictUndefined,
                                keep_trailing_newline=True, trim_blocks=True)
+
+
+def cmim_side(capacitance_ff):
+    """The side of a square cap_cmim of the given capacitance, on the kit's 5 nm grid."""
+    side = (-4 * CMIM_EDGE_FF + math.sqrt(16 * CMIM_EDGE_FF ** 2 + 4 * CMIM_AREA_FF * capacitance_ff)) / (2 * CMIM_AREA_FF)
+    return round(side / CMIM_GRID_UM) * CMIM_GRID_UM
+
+
+def cmim_capacitance(side_um):
+    return CMIM_AREA_FF * side_um ** 2 + CMIM_EDGE_FF * 4 * side_um
+
+
+def _need(design, cell, *sections):
+    for section in sections:
+        if getattr(design, section) is None:
+            raise DesignError(f"{design.path} has no [{section}] table, which the cell {cell} needs")
+
+
+def sides(design):
+    """The side of every cap_cmim of the block, by the name the templates give it."""
+    wanted = {"cin": design.input.cin_ff, "cex": design.input.cex_ff, "cc": design.capacitors["cc_ff"],
+              "cx": design.capacitors["cx_ff"], "cb": design.capacitors["cb_ff"], "c1": design.output.c1_ff,
+              "c2": design.output.c2_ff}
+    return {name: cmim_side(value) for name, value in wanted.items()}
+
+
+# the design tables each cell needs beside the devices of [m1] and [m2], and the cells that hold a cap_cmim
+NEEDS = {"input_pair": (), "second_stage": ("m3", "resistors", "input", "capacitors", "output"),
+         "bias": ("bias", "resistors", "input", "capacitors", "output"), "rf_pad": ("input", "capacitors", "output"),
+         "lna": ()}
+SIDED = ("second_stage", "bias", "rf_pad")
 
 
 def render(cell, design):
@@ -19,19 +58,47 @@ def render(cell, design):
             raise DesignError(f"{design.path} has no [spirals] table, which the cell {cell} needs")
         return templates.get_template("spiral.spice.j2").render(design=design, cell=cell, name=name,
                                                                 size=design.spirals[name])
-    return templates.get_template(f"{cell}.spice.j2").render(design=design, m1=design.m1, m2=design.m2)
+    _need(design, cell, *NEEDS[cell])
+    return templates.get_template(f"{cell}.spice.j2").render(design=design, m1=design.m1, m2=design.m2,
+                                                             sides=sides(design) if cell in SIDED else {})
 
 
-def write_cells(design, folder):
-    # Render every cell before writing any, so that a bad design file keeps all earlier netlists.
-    texts = {cell: render(cell, design) for cell in CELLS}
+
+def _write(texts, folder, suffix):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     written = []
-    for cell, text in texts.items():
-        path = folder / f"{cell}.spice"
+    for name, text in texts.items():
+        path = folder / f"{name}{suffix}"
         partial = path.with_name(path.name + ".part")
         partial.write_text(text)
         partial.replace(path)
         written.append(path)
     return written
+
+
+def write_cells(design, folder):
+    # Render every cell before writing any, so that a bad design file keeps all earlier netlists.
+    return _write({cell: render(cell, design) for cell in CELLS}, folder, ".spice")
+
+
+def bench_templates(folder):
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(str(folder)), undefined=jinja2.StrictUndefined,
+                              keep_trailing_newline=True, trim_blocks=True)
+
+
+def render_bench(bench, design, folder, library=None):
+    if bench not in BENCHES:
+        raise ValueError(f"no bench {bench!r}; the benches are {', '.join(BENCHES)}")
+    _need(design, bench, "input")
+    estimate = pad.estimate(design.input.cp_ff * 1e-15, design.vdd, library)
+    try:
+        template = bench_templates(folder).get_template(f"{bench}.sp")
+    except jinja2.TemplateNotFound:
+        raise DesignError(f"no bench template {Path(folder) / (bench + '.sp')}") from None
+    return template.render(design=design, pad_ff=estimate * 1e15, budget_ff=design.input.cp_ff,
+                           diodes_ff=design.input.cp_ff - estimate * 1e15, band=design.input.band_ghz)
+
+
+def write_benches(design, folder, templates_folder="benches", library=None):
+    return _write({bench: render_bench(bench, design, templates_folder, library) for bench in BENCHES}, folder, ".sp")

@@ -1,4 +1,5 @@
 import re
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -45,4 +46,71 @@ def test_bad_design_keeps_what_was_written(tmp_path, capsys):
     garbled = ROOT / "tests" / "cases" / "design" / "garbled.toml"
     assert cli.main(["netlist", "--design", str(garbled), "--out", str(tmp_path)]) == 1
     assert "garbled.toml is not valid TOML" in capsys.readouterr().err
+    assert written.read_text() == "* earlier netlist\n"
+
+
+CASES = ROOT / "tests" / "cases" / "design"
+
+# the block's ports, from the plan's port table, with the register's bus d[4:0] written a bit a port
+BLOCK_PORTS = ["rfin", "rfout", "vdd", "vss", "d[4]", "d[3]", "d[2]", "d[1]", "d[0]", "ld", "rst_n"]
+
+
+def subcircuit_ports(text, cell):
+    line = next(line for line in text.splitlines() if line.startswith(f".subckt {cell} "))
+    return line.split()[2:]
+
+
+def signoff_ports():
+    configuration = tomllib.loads((ROOT / "signoff" / "lna.toml").read_text())
+    return {entry["name"]: entry["ports"].split() for entry in configuration["cell"]}
+
+
+def test_block_has_the_plan_ports():
+    assert subcircuit_ports(netlist.render("lna", load(DESIGN)), "lna") == BLOCK_PORTS
+
+
+@pytest.mark.parametrize("cell", netlist.CELLS)
+def test_every_cell_has_the_ports_that_signoff_names(cell):
+    assert subcircuit_ports(netlist.render(cell, load(DESIGN)), cell) == signoff_ports()[cell]
+
+
+def own_multiples(text):
+    """Instance lines of the project's own subcircuits that carry m=, which ngspice can drop without a word."""
+    own = set(netlist.CELLS) | {"inductor2"}
+    found = []
+    for words in elements(text).values():
+        subcircuit = [word for word in words[1:] if "=" not in word][-1]
+        if subcircuit in own and any(word.lower().startswith("m=") for word in words):
+            found.append(" ".join(words))
+    return found
+
+
+def test_no_own_subcircuit_instance_carries_m():
+    design = load(DESIGN)
+    for cell in netlist.CELLS:
+        assert own_multiples(netlist.render(cell, design)) == [], cell
+    assert own_multiples("XL1 p m vss inductor2 w=2u s=2.1u d=100u nr_r=3 m=2\n")
+    assert own_multiples("XPAD rfin core vdd vss rf_pad M=1\n")
+    assert not own_multiples("XM3 drain gate vdd vdd sg13_lv_pmos w=20u l=0.13u ng=10 m=1\n")
+
+
+def test_block_instances_reach_every_cell_once():
+    text = netlist.render("lna", load(DESIGN))
+    used = [words[-1] for words in elements(text).values()]
+    assert sorted(used) == sorted(cell for cell in netlist.CELLS if cell != "lna")
+
+
+@pytest.mark.parametrize("case, words", [
+    ("block_no_output.toml", "has no [output] table, which the cell second_stage needs"),
+    ("block_no_rd1.toml", "[resistors] has no rd1"),
+    ("block_mb1_text.toml", "[bias].mb1.w_um must be a number, not '4.0'"),
+    ("block_rb_narrow.toml", "[resistors].rb.w_um = 0.495 is under the kit's 0.5 um"),
+])
+def test_bad_block_design_fails_naming_the_entry(tmp_path, capsys, case, words):
+    written = tmp_path / "lna.spice"
+    written.write_text("* earlier netlist\n")
+    assert cli.main(["netlist", "--design", str(CASES / case), "--out", str(tmp_path),
+                     "--bench-out", str(tmp_path / "benches")]) == 1
+    error = capsys.readouterr().err
+    assert words in error and case in error
     assert written.read_text() == "* earlier netlist\n"
