@@ -22,7 +22,7 @@ A case is critical where the block can't work or no row of the specification cou
      - A gate-source capacitor Cex sets the input Q, which brings Lg to between 5 and 27 nH, and the ``stage`` module adds the on-chip form.
      - The ``stage`` input impedance against an ngspice ``.ac`` of the pad, Cin, Lg, Cex and M1 network with resonance within 2 %, and the schematic-level sp bench at tt with s11_max_db at most -10 dB.
      - 4 and 8
-     - equation part closed by ``test_ngspice_network_resonates_where_the_equations_do`` and the run of ``doc/figures/input_network.py`` at ab0b6ba (resonance within 0.04 % at tt and ss_hot); the sp bench part open until step 8
+     - closed, the equation part by ``test_ngspice_network_resonates_where_the_equations_do`` and the run of ``doc/figures/input_network.py`` at ab0b6ba (resonance within 0.04 % at tt and ss_hot), the sp bench part by ``signoff run`` in CI, where s11/schematic holds at all five corners (worst -12.7 dB at ss_hot, ``doc/figures/block.py`` at b492a40)
    * - R2
      - A 50 ohm port at rfin pulls a 0.5 V gate down to 2.5 mV, so M1 is off in every RF bench.
      - critical
@@ -133,8 +133,8 @@ A case is critical where the block can't work or no row of the specification cou
      - major
      - The stand-in carries the budgeted reference and DAC current in a real branch that follows Rref, and the optimiser's current is bound by the budget table.
      - The dc bench at ff_cold with the stand-in, and again with the DAC at transistor level.
-     - 10 and 15
-     - open
+     - 8, 10 and 15
+     - open; the stand-in of step 8 carries 41 uA beside the stack at tt, and an operating point of the schematic at ff_cold draws 370.0 uA in all (``doc/figures/block.py`` at b492a40), until the dc bench judges it
    * - T4
      - The search sat on a self-resonance floor that rested on the substrate's capacitance, which nothing checks, and a 6 GHz floor costs Lg most of its Q.
      - major

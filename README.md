@@ -34,7 +34,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/lna.toml` is signed
 | Target | Result |
 |---|---|
 | `tables` | `build/tables/*.tsv`, the operating-point tables of sg13_lv_nmos and sg13_lv_pmos at the five corners |
-| `netlist` | `build/cells/*.spice` from the templates in `grelna/templates/` |
+| `netlist` | `build/cells/*.spice` from the templates in `grelna/templates/`, and `build/benches/*.sp` from the bench templates in `benches/` |
 | `layout` | `build/gds/*.gds` from the generators in `layout/` |
 | `check-rules` | the guard-ring rule on the input pair, and the LU.b and wide-line space rules on every built layout (`doc/rules.md`) |
 | `signoff` | `signoff run signoff/lna.toml` after the three targets above |
@@ -69,6 +69,10 @@ and prints the current density, gm, the capacitances, fT, the saturation voltage
 
 `grelna input --corner CORNER` solves the on-chip input network of the design file, the pad at rfin, Cin, Lg, Cex at the gate of M1 and Ls, for 50 ohm at f0, with M1 and its cascode read from the device tables and Lg and Ls on the stated model of the `lg` and `ls` spirals at the corner. It prints every element, the input impedance, S11 at f0 and at the band edges, and the effective Gm. `--write` puts the solved Ls and Cex into the design file, and `--check FOLDER` adds an ngspice `.ac` run of the same network. `doc/input_network.md` gives the network, the thesis's forms with the pad at the gate, the cross-check and the study of the match against the pad capacitance, the width of M1 and Lg.
 
+## Block
+
+`doc/block.md` gives the whole block at schematic level, its stand-in bias, its first sizing and the sp bench at the five corners. `grelna divider --corner CORNER` solves the capacitive divider that matches the M3 tank to 50 ohm at f0, with `--write` and an ngspice cross-check by `--check FOLDER`, as `grelna input` does for the input network.
+
 ## Spiral model
 
 The kit's inductor2 spiral has no model in the kit, so `models/inductor2.lib` holds the project's stated Pi model of it, a subcircuit `inductor2` with the PCell parameters w, s, d and nr_r that follows the temperature and the kit's cornerRES section. `grelna inductor-model` writes the file from `grelna/spiral.py`. `grelna spiral --l NH` searches the PCell parameters for the target L with the highest series Q at ss_hot, within an outer width (`--max-outer`) and with the self-resonance above a floor (`--srf-min`, 5 GHz by default), judged with the substrate shorted. `--tune-ff FF` in its place asks for the spiral that resonates a load at f0. `grelna pi DUT.s2p --freq F` extracts the Pi model of any spiral's Touchstone file at one of its points, with open-short de-embedding by `--open` and `--short`, and prints a branch that the data can't resolve as not resolved. `doc/spiral_model.md` gives the equations, the constants and their sources, and the model's limits.
@@ -79,6 +83,10 @@ The kit's inductor2 spiral has no model in the kit, so `models/inductor2.lib` ho
 |---|---|---|
 | `input_pair` | M1 and its cascode M2, sg13_lv_nmos with dummies, inside a closed ptap guard ring | gate, source, cascode, drain, vss |
 | `spiral_lg`, `spiral_ls`, `spiral_ld1`, `spiral_ld2` | the kit's inductor2 PCell at the geometry of `[spirals]` in the design file, with its leads brought out on their own metal, inside a ptap substrate tie that is open at one point | p, m, vss |
+| `second_stage` | M3, Cc, Rd1 and the divider capacitors, schematic only | first, x, gate, drain, rfout, vdd, vss |
+| `bias` | the stand-in bias with the replica, the gate feeds, Cex and the bypass capacitors, schematic only | gate, source, cascode, x, gate3, vdd, vss |
+| `rf_pad` | the ESD diodes and Cin of rfin, schematic only | rfin, core, vdd, vss |
+| `lna` | the whole block, schematic only | rfin, rfout, vdd, vss, d[4:0], ld, rst_n |
 | `spiral_lg`, `spiral_ls`, `spiral_ld1`, `spiral_ld2` | the kit's inductor2 at the size of the design file's `[spirals]`, inside a ptap ring opened at the top | p, m, vss |
 
 Port p of a spiral is the PCell's lead LA and side 1 of `models/inductor2.lib`, and m is LB and side 2. The leads run out past the ring on their own top metal. The ring keeps 0.24 um from the PCell's PWell:block (rule PWB.f) and is cut once, so that it carries no loop current. The kit's LVS deck extracts the spirals, and Magic can't, so their extraction waits for the project's own.
@@ -89,6 +97,7 @@ Port p of a spiral is the PCell's lead LA and side 1 of `models/inductor2.lib`, 
 |---|---|
 | `grelna/` | the Python package and its templates |
 | `design/` | the design file and the device run behind its first sizing |
+| `benches/` | the bench templates that signoff runs once rendered |
 | `models/` | the generated inductor2 subcircuit |
 | `layout/` | KLayout Python generators, one file a cell, and the drawing helpers |
 | `rules/` | the own layout rules: the guard ring, LU.b and the wide-line space |

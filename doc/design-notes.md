@@ -4,7 +4,7 @@ These notes hold the rules that the parts of the LNA must follow beyond the plan
 
 ## Input device model
 
-The kit's nmos model has an RF option, `rfmode=1`. A scratch run of M1 at 40 um and the bias of `design/device_run.sp` gave a gate resistance of 46 ohm and Cgg of 53.2 fF with it, against 2.5 ohm and 46.8 fF without it. Most of the 46 ohm is a fixed term of the model that does not scale with the finger count. The non-quasi-static gate resistance 1/(5 gm) of reference thesis 3.3.2, (3.5), is 54 ohm at the gm of M1, and the default model leaves it out. The netlist template leaves `rfmode` at 0 for now. The schematic-level sp and noise benches (step 8 of the plan) must settle which form of the model they use before the input network is sized on them, since 46 ohm in series with the gate would take most of the 50 ohm match and add roughly 3 dB of noise figure.
+The kit's nmos model has an RF option, `rfmode=1`. A scratch run of M1 at 40 um and the bias of `design/device_run.sp` gave a gate resistance of 46 ohm and Cgg of 53.2 fF with it, against 2.5 ohm and 46.8 fF without it. Most of the 46 ohm is a fixed term of the model that does not scale with the finger count. The non-quasi-static gate resistance 1/(5 gm) of reference thesis 3.3.2, (3.5), is 54 ohm at the gm of M1, and the default model leaves it out. The netlist templates leave `rfmode` at 0 for now, and the sp bench of step 8 runs M1 in that form. The noise bench (step 9 of the plan's order of work) must settle which form of the model the benches use before the optimiser sizes the input network on them, since 46 ohm in series with the gate would take most of the 50 ohm match and add roughly 3 dB of noise figure.
 
 ## Second stage
 
@@ -28,4 +28,4 @@ The first layout of the spirals, searched up to 400 um across, failed drc on GFi
 
 Each spiral is a separate Pi model, and KPEX extracts only R and C, so no netlist holds the magnetic coupling between spirals. With Lg = 15 nH, Ld2 = 10 nH and a coupling factor of 0.02, the mutual inductance is 0.24 nH. At 1 uW available at rfin and S21 of 12 dB, Ld2 carries about 1.4 mA, which induces about 5.3 mV in Lg against a source EMF of 20 mV. That moves the input impedance by about 27 ohm, which turns a perfect match into about -9 dB of S11 in the worse phase, and the path from output to input also lowers K.
 
-The extraction therefore computes the mutual inductance of every pair of placed spirals from their segments, writes it into the extracted netlist for the sp, noise and ip3 benches at every corner, and the placement sets the spacing and orientation of the spirals so that S11 and K hold with the coupling included. A test compares the computed coupling of two placed spirals with a second calculation. signoff's lvs compares devices, so whether it accepts a coupling element in the project's extracted netlist is found in step 7, and a refusal there is a `tool:` row with the smallest own check standing in.
+The extraction therefore computes the mutual inductance of every pair of placed spirals from their segments, writes it into the extracted netlist for the sp, noise and ip3 benches at every corner, and the placement sets the spacing and orientation of the spirals so that S11 and K hold with the coupling included. A test compares the computed coupling of two placed spirals with a second calculation. signoff's lvs compares devices, so whether it accepts a coupling element in the project's extracted netlist is found in step 14, and a refusal there is a `tool:` row with the smallest own check standing in. The benches carry the couplings of the floorplan from step 11 on.

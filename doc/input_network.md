@@ -2,7 +2,7 @@
 
 ## Design
 
-The input of the LNA is the inductively degenerated stage of reference thesis 3.5 with all its parts on chip. The pad and its ESD diodes sit at rfin, on the 50 ohm side of Lg, and not at the gate as in the thesis's 5.2.2, whose Lg was off chip. A gate-source capacitor Cex sets the input Q, so that an Lg of a size that a spiral can give still resonates the input at f0. This is the fix of finding R1 of the plan's design review.
+The input of the LNA is the inductively degenerated stage of reference thesis 3.5 with all its parts on chip. The pad and its ESD diodes sit at rfin, on the 50 ohm side of Lg, and not at the gate as in the thesis's 5.2.2, whose Lg was off chip. A gate-source capacitor Cex sets the input Q, so that an Lg of a size that a spiral can give still resonates the input at f0. This is the fix of finding R1 of the design review.
 
 | Element | Place | Value from |
 |---|---|---|

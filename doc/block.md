@@ -1,0 +1,116 @@
+# Block
+
+## Design
+
+The block is the current-reuse amplifier of reference thesis Figure 5.1 (section 5.2.1), with the on-chip input network of `doc/input_network.md` and a cascode on the input device. The stack current flows from vdd through M3 and Ld2 to node x, and on through Ld1, M2, M1 and Ls to vss. Node x is an AC ground, so M1 and M2 form the first stage with Ld1 as its load, and M3 the second stage with Ld2. Cc couples the M2 drain to the M3 gate, and a capacitive divider matches the M3 tank to 50 ohm at rfout (reference thesis 5.2.6). The schematic holds kit devices only. The layout of the cells beyond the input pair and the spirals is not drawn yet.
+
+| Device | Kind | Size | Value | Role | Cell |
+|---|---|---|---|---|---|
+| ESD diodes | diodevdd_2kv, diodevss_2kv | the kit's smallest | 54.7 fF at the pad at tt | protection of rfin to vdd and vss | `rf_pad` |
+| Cin | cap_cmim | 36.46 um square | 2000 fF | DC block between the pad and Lg | `rf_pad` |
+| Lg | inductor2 | w 7, s 2.1, d 203.53 um, 6 turns | 15.0 nH | gate spiral | `spiral_lg` |
+| M1 | sg13_lv_nmos | 40 um in 20 fingers, L 0.13 um | | input device | `input_pair` |
+| Cex | cap_cmim | 11.99 um square | 217.6 fF | gate-source capacitor that sets the input Q | `bias` |
+| Ls | inductor2 | w 24, s 2.1, d 208.9 um, 2 turns | 1.73 nH | source degeneration | `spiral_ls` |
+| M2 | sg13_lv_nmos | 20 um in 10 fingers, L 0.13 um | | cascode | `input_pair` |
+| Ld1 | inductor2 | w 2.5, s 2.1, d 224.43 um, 12 turns | 66.9 nH | first-stage load from the M2 drain to node x | `spiral_ld1` |
+| Rd1 | rppd | 1 by 8 um | about 2.1 kohm | across Ld1, sets the gain | `second_stage` |
+| Cc | cap_cmim | 25.77 um square | 1000 fF | coupling from the M2 drain to the M3 gate | `second_stage` |
+| M3 | sg13_lv_pmos | 20 um in 10 fingers, L 0.13 um | | second stage | `second_stage` |
+| Ld2 | inductor2 | w 12.5, s 2.1, d 183.7 um, 5 turns | 9.08 nH | second-stage load from the M3 drain to node x | `spiral_ld2` |
+| C2 | cap_cmim | 18.49 um square | 515.4 fF | divider, from the M3 drain to rfout | `second_stage` |
+| C1 | cap_cmim | 31.81 um square | 1522.4 fF | divider, from rfout to vss | `second_stage` |
+| Cx | cap_cmim | 57.68 um square | 5000 fF | bypass of node x | `bias` |
+| CB | cap_cmim | 36.46 um square | 2000 fF | bypass of the cascode gate | `bias` |
+| MB1 | sg13_lv_nmos | 4 um in 2 fingers | | replica of M1 at a tenth | `bias` |
+| MB2 | sg13_lv_nmos | 2 um in 1 finger | | replica of M2 at a tenth | `bias` |
+| MC | sg13_lv_nmos | 0.5 by 2.5 um, diode | | sets the cascode voltage | `bias` |
+| Rref | rppd | 1 by 104 um | about 27 kohm | reference from vdd into the replica | `bias` |
+| Rc | rppd | 1 by 70 um | about 18 kohm | feed of MC | `bias` |
+| Rb | rppd, three | 0.5 by 38 um | about 20 kohm | gate feeds of M1, M2 and M3 | `bias` |
+
+`design/lna.toml` holds every size with its reason, and `grelna netlist` writes the cells from it. A cap_cmim is drawn square, of the side that gives its value with the kit's 1.5 fF/um² and 0.04 fF/um of edge.
+
+| Cell | Ports |
+|---|---|
+| `lna` | rfin, rfout, vdd, vss, d[4] to d[0], ld, rst_n |
+| `rf_pad` | rfin, core, vdd, vss |
+| `input_pair` | gate, source, cascode, drain, vss |
+| `spiral_lg`, `spiral_ls`, `spiral_ld1`, `spiral_ld2` | p, m, vss |
+| `second_stage` | first, x, gate, drain, rfout, vdd, vss |
+| `bias` | gate, source, cascode, x, gate3, vdd, vss |
+
+The block's ports follow the plan's port table. d[4:0], ld and rst_n reach the register, which is not drawn yet, so nothing inside the block uses them.
+
+## Stand-in bias
+
+The DAC and the register are not drawn yet, so Rref feeds the replica directly. MB1 and MB2 copy M1 and M2 at a tenth of their widths. The gate of MB1 is the mirror node, which feeds M1 through an Rb, so that M1 carries ten times the reference current. MC, a long diode fed by Rc, sets the cascode voltage, which reaches MB2 directly and M2 through an Rb with CB to vss. Since MB2's gate sits at the cascode voltage, the drain of MB1 sits at the drain voltage of M1, and the mirror holds at the stack's VDS. The Rc branch is the real branch that follows Rref and carries the part of the budget's 45 uA beside the stack that the reference and the DAC will draw (finding T3 of the design review). M3's gate is fed from node x through an Rb, so M3 is a diode at DC and node x settles where it carries the stack current (finding R10).
+
+`doc/figures/block.py` at commit b492a40 ran an operating point of the schematic at each corner.
+
+| Corner | Supply current | Stack current | Node x | M1 drain | M2 drain |
+|---|---|---|---|---|---|
+| tt | 293.6 uA | 252.6 uA | 0.604 V | 0.305 V | 0.573 V |
+| ss_hot | 232.8 uA | 201.5 uA | 0.525 V | 0.294 V | 0.489 V |
+| ff_cold | 370.0 uA | 316.7 uA | 0.686 V | 0.316 V | 0.661 V |
+| sf_hot | 293.2 uA | 254.6 uA | 0.666 V | 0.345 V | 0.632 V |
+| fs_cold | 296.6 uA | 253.0 uA | 0.551 V | 0.271 V | 0.524 V |
+
+At tt the block draws 293.6 uA, within the budget of 295 uA, and the bias branches take 41 uA of it. The supply current spreads from 0.79 to 1.26 times its tt value, as the rppd reference and the replica let it, and stays under the 400 uA row at ff_cold. The dc bench will judge these figures.
+
+## First sizing
+
+The block is sized at tt by the equations and the commands below, as the reasons in the design file name them. The optimiser sizes it again at the worst corners.
+
+| Part | Sized by |
+|---|---|
+| Ls and Cex | `grelna input --corner tt --write`, for 50 ohm at f0 with the stated models of Lg and Ls |
+| Lg and Ls | `grelna spiral --l`, for 15 nH and for the solved Ls |
+| Ld1 and Ld2 | `grelna spiral --tune-ff`, to resonate the capacitances of the device tables at f0 |
+| C1 and C2 | `grelna divider --corner tt --write`, which matches the Ld2 tank, with M3's gds and Cdd, to 50 ohm at f0 |
+| Rd1 | its length set on the sp bench at tt for S21 between 12 and 13 dB, the budget that keeps the IIP3 row within reach (finding R9) |
+| Cc, Cx, CB and Rb | large beside the impedances they couple, bypass or feed at f0 |
+| bias | the replica at a tenth of the stack and Rref for 25 uA, Rc and MC for the cascode voltage |
+
+The divider of `grelna/divider.py` solves (5.3) and (5.4) of section 5.2.6 in closed form. It writes the wanted admittance at the drain, the tank's own conductance and the opposite of its susceptance, as a series resistance and reactance. The resistance fixes C1, since R_L behind C1 falls as R_L / (1 + (ω R_L C1)²), and the rest of the reactance is C2's. A target whose series resistance is not under R_L, or whose remaining reactance asks for a C2 that is not positive, is refused with the value it would need. (5.5) and (5.6) hold only where [ω R_L (C1 + C2)]² is much greater than 1, which the tests hold against the exact forms.
+
+| Corner | C1 | C2 | Tank resistance | Resonance in ngspice | Re(Zd) at f0, equations | Re(Zd) at f0, ngspice |
+|---|---|---|---|---|---|---|
+| tt | 1522.4 fF | 515.4 fF | 1101.9 ohm | 2.44000 GHz | 550.96 ohm | 550.96 ohm |
+| ss_hot | 1431.9 fF | 520.9 fF | 1016.4 ohm | 2.44000 GHz | 508.22 ohm | 508.22 ohm |
+
+`doc/figures/block.py` at commit b492a40 made the table. The ngspice `.ac` of `grelna divider --check` holds the divider, 50 ohm at rfout, Ld2 as the stated subcircuit at the corner and M3 as its gds and Cdd from the tables. A matched tank shows half its own resistance at the drain, as both columns do. Both sides share the stated spiral model, so the agreement checks the closed form and the deck, not the model. The design file holds the tt solution.
+
+## sp bench
+
+`benches/sp.sp` is a plain ngspice deck that `grelna netlist` renders into `build/benches/sp.sp`. It runs `.sp` from 0.1 to 10 GHz in 10 MHz steps with 50 ohm ports, so that the band edges fall on points, and prints s11_max_db and s21_min_db over 2.40 to 2.48 GHz, k_min and delta_max over the whole sweep, and s22_max_db for information. It writes its S parameters to `sp.s2p` in its run folder. ngspice's `meas` on `.sp` data crashes in version 45, so the deck picks the band with a mask in vector arithmetic. The pad's plate capacitance, which only extraction will find, is an estimate in the deck, 45.33 fF, so that it and the ESD diodes' 54.7 fF at tt make up the 100 fF budget at rfin. `grelna.pad` takes the diodes' capacitance from the kit's `sg13g2_esd.lib`, and a test holds it within 1 % of an ngspice `.ac` of the two diodes.
+
+`doc/figures/block.py` at commit b492a40 ran the bench on the schematic at each corner, in 0.14 to 0.16 s a run on 2 cores.
+
+| Corner | S11 max | S21 min | K min | Determinant max | S22 max |
+|---|---|---|---|---|---|
+| tt | -18.04 dB | 12.73 dB | 37.5 | 0.9950 | -13.54 dB |
+| ss_hot | -12.75 dB | 7.90 dB | 74.3 | 0.9951 | -11.02 dB |
+| ff_cold | -17.05 dB | 15.79 dB | 13.3 | 0.9949 | -7.78 dB |
+| sf_hot | -20.83 dB | 12.41 dB | 40.2 | 0.9949 | -12.29 dB |
+| fs_cold | -15.40 dB | 12.84 dB | 31.9 | 0.9951 | -15.97 dB |
+
+S11, K and the determinant meet their rows at every corner, and S21 meets its row at tt with 2.7 dB to spare. S21 misses at ss_hot by 2.1 dB. There the stack carries 201.5 uA, 20 % less than at tt, and node x falls to 0.525 V, which leaves M2 0.195 V from drain to source at 1.14 V of supply. The first sizing holds tt, and the budget table sizes S21 at the ss_hot current, which is the optimiser's work. The row stays pending with this figure. The S21 spread from 7.9 to 15.8 dB over the corners follows the supply current, whose spread the bias was built to allow. The determinant's greatest value falls at 0.1 GHz, where both ports reflect almost all, and stays under 1 at every corner.
+
+signoff runs the bench on the schematic at the five corners and at 10 mismatch samples at tt, where S21 lies between 10.95 and 13.30 dB.
+
+## Cross-checks
+
+An independent `.ac` run of the same schematic drives rfin from a 1 V source through 50 ohm into the same pad estimate and loads rfout with 50 ohm. S21 is 2 V(rfout)/Vs and S11 comes from the input impedance V(rfin)/I. `doc/figures/block.py` at commit b492a40 gave, at tt:
+
+| Frequency | S11, .sp | S11, .ac | S21, .sp | S21, .ac |
+|---|---|---|---|---|
+| 2.40 GHz | -27.0979 dB | -27.0979 dB | 12.9260 dB | 12.9260 dB |
+| 2.44 GHz | -24.4843 dB | -24.4843 dB | 12.9322 dB | 12.9322 dB |
+| 2.48 GHz | -18.0448 dB | -18.0448 dB | 12.7273 dB | 12.7273 dB |
+
+The test `test_ac_with_a_50_ohm_source_agrees_with_sp` holds both within 0.1 dB. `grelna twoport` on the bench's `sp.s2p` gives k_min of 37.4949 at 1.95 GHz and delta_max of 0.995035 at 0.1 GHz, the deck's figures to every printed digit, which `test_twoport_on_the_bench_touchstone_agrees_with_the_deck` holds within 1e-3.
+
+## Open
+
+The spirals' mutual inductances are not in the bench until the floorplan of step 11, and M1 is simulated without the kit's `rfmode` until the noise bench settles it (design notes). The pad estimate stands until the `rf_pad` cell is drawn and extracted. The Ld1 tank moves with the substrate over the corners (design notes, "Drain tanks"), and the wide span of S21 over the corners is the optimiser's to narrow.
