@@ -1,4 +1,5 @@
 import math
+import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -250,3 +251,71 @@ def load(path):
                   capacitors=_capacitors(_table(data, "capacitors", f"{where} [capacitors]"),
                                          f"{where} [capacitors]"),
                   output=_output(_table(data, "output", f"{where} [output]"), f"{where} [output]"))
+
+
+def write_values(path, table, values, reason=None, reason_start=None, create=False):
+    """Writes values into one table of a design file in place and keeps every other line and comment. A reason
+    line replaces the comments of the table that begin with reason_start, or else goes above the first value.
+    Nothing is written where the file would change anywhere else."""
+    path = Path(path)
+    text = path.read_text()
+    try:
+        before = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"design file {path} is not valid TOML: {error}") from None
+    if not isinstance(before.get(table, {}), dict):
+        raise DesignError(f"design file {path} holds {table} that is not a table, so nothing was written")
+    lines = text.splitlines(keepends=True)
+    heading = re.compile(rf"^\s*\[{table}\]\s*(#.*)?$")
+
+    # the table, or a new one at the end
+    start = next((index for index, line in enumerate(lines) if heading.match(line.rstrip("\n"))), None)
+    if start is None:
+        if not create:
+            raise DesignError(f"design file {path} has no [{table}] line to write the solution under")
+        if lines and not lines[-1].endswith("\n"):
+            lines[-1] += "\n"
+        lines += ["\n", f"[{table}]\n"]
+        start = len(lines) - 1
+    end = next((index for index in range(start + 1, len(lines)) if lines[index].lstrip().startswith("[")), len(lines))
+
+    # replace the keys in place
+    missing = []
+    for key, value in values.items():
+        pattern = re.compile(rf"^(\s*{key}\s*=\s*)([^#\n]*?)(\s*(#.*)?)$")
+        found = False
+        for index in range(start + 1, end):
+            parts = pattern.match(lines[index].rstrip("\n"))
+            if parts:
+                newline = "\n" if lines[index].endswith("\n") else ""
+                lines[index] = f"{parts[1]}{value}{parts[3]}{newline}"
+                found = True
+        if not found:
+            missing.append(f"{key} = {value}\n")
+
+    # the reason, then the keys that were not there
+    reasons = [index for index in range(start + 1, end) if reason and lines[index].startswith(reason_start)]
+    for index in reasons:
+        lines[index] = reason
+    if missing:
+        last = max(index for index in range(start, end) if lines[index].strip())
+        if not lines[last].endswith("\n"):
+            lines[last] += "\n"
+        lines[last + 1:last + 1] = ([reason] if reason and not reasons else []) + missing
+    elif reason and not reasons:
+        keys = re.compile(rf"\s*({'|'.join(map(re.escape, values))})\s*=")
+        lines.insert(min(index for index in range(start + 1, end) if keys.match(lines[index])), reason)
+
+    # the rewritten file must hold the same entries as before but the written ones
+    written = "".join(lines)
+    try:
+        after = tomllib.loads(written)
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"writing into {path} would leave it unreadable ({error}), so nothing was written") from None
+    before.setdefault(table, {}).update(values)
+    if before != after:
+        raise DesignError(f"writing the solution into {path} would change other entries, so nothing was written")
+    partial = path.with_name(path.name + ".part")
+    partial.write_text(written)
+    partial.replace(path)
+    return values

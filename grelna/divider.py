@@ -1,13 +1,11 @@
 import math
-import re
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from . import devices, netlist, ngspice, spiral
-from .design import OUTPUT_DEVICE, DesignError
+from .design import OUTPUT_DEVICE, DesignError, write_values
 
 Z0 = 50.0
 MODEL = Path(__file__).resolve().parent.parent / "models" / "inductor2.lib"
@@ -208,73 +206,13 @@ def figures(match):
     }
 
 
-OUTPUT = re.compile(r"^\s*\[output\]\s*(#.*)?$")
 REASON = "# Solved by grelna divider --corner {corner} --write, which matches the ld2 tank to 50 ohm at f0.\n"
 
 
 def write_solution(path, match):
-    path = Path(path)
-    text = path.read_text()
-    try:
-        before = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise DesignError(f"design file {path} is not valid TOML: {error}") from None
-    if not isinstance(before.get("output", {}), dict):
-        raise DesignError(f"design file {path} holds output that is not a table, so nothing was written")
-    lines = text.splitlines(keepends=True)
     values = {"c1_ff": round(match.c1 * 1e15, 2), "c2_ff": round(match.c2 * 1e15, 2)}
-    reason = REASON.format(corner=match.corner.name)
-
-    # a file without [output] gets the table at its end
-    start = next((index for index, line in enumerate(lines) if OUTPUT.match(line.rstrip("\n"))), None)
-    if start is None:
-        if lines and not lines[-1].endswith("\n"):
-            lines[-1] += "\n"
-        lines += ["\n", "[output]\n"]
-        start = len(lines) - 1
-    end = next((index for index in range(start + 1, len(lines)) if lines[index].lstrip().startswith("[")), len(lines))
-
-    # replace the keys in place
-    missing = []
-    for key, value in values.items():
-        pattern = re.compile(rf"^(\s*{key}\s*=\s*)([^#\n]*?)(\s*(#.*)?)$")
-        found = False
-        for index in range(start + 1, end):
-            parts = pattern.match(lines[index].rstrip("\n"))
-            if parts:
-                newline = "\n" if lines[index].endswith("\n") else ""
-                lines[index] = f"{parts[1]}{value}{parts[3]}{newline}"
-                found = True
-        if not found:
-            missing.append(f"{key} = {value}\n")
-
-    # the reasoning line names the corner of this solution
-    reasons = [index for index in range(start + 1, end) if lines[index].startswith("# Solved by grelna divider")]
-    for index in reasons:
-        lines[index] = reason
-    if missing:
-        last = max(index for index in range(start, end) if lines[index].strip())
-        if not lines[last].endswith("\n"):
-            lines[last] += "\n"
-        lines[last + 1:last + 1] = ([] if reasons else [reason]) + missing
-    elif not reasons:
-        first = min(index for index in range(start + 1, end) if re.match(r"\s*c[12]_ff\s*=", lines[index]))
-        lines.insert(first, reason)
-
-    # the rewritten file must hold the same entries as before but the two solved ones
-    written = "".join(lines)
-    try:
-        after = tomllib.loads(written)
-    except tomllib.TOMLDecodeError as error:
-        raise DesignError(f"writing the divider into {path} would leave it unreadable ({error}), so nothing was "
-                          f"written") from None
-    before.setdefault("output", {}).update(values)
-    if before != after:
-        raise DesignError(f"writing the divider into {path} would change other entries, so nothing was written")
-    partial = path.with_name(path.name + ".part")
-    partial.write_text(written)
-    partial.replace(path)
-    return values
+    return write_values(path, "output", values, REASON.format(corner=match.corner.name), "# Solved by grelna divider",
+                        create=True)
 
 
 def falling_crossing(frequency, values, target, where=""):

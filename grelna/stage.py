@@ -1,6 +1,5 @@
 import math
 import re
-import tomllib
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -8,7 +7,7 @@ import numpy as np
 from scipy.optimize import root
 
 from . import devices, netlist, ngspice, spiral
-from .design import DesignError
+from .design import DesignError, write_values
 
 Z0 = 50.0
 
@@ -359,41 +358,8 @@ def network_from_figures(values):
 
 
 def write_solution(path, stage):
-    path = Path(path)
-    text = path.read_text()
-    lines = text.splitlines(keepends=True)
-    start = next((index for index, line in enumerate(lines) if line.strip() == "[input]"), None)
-    if start is None:
-        raise DesignError(f"design file {path} has no [input] line to write the solution under")
-    end = next((index for index in range(start + 1, len(lines)) if lines[index].lstrip().startswith("[")), len(lines))
     values = {"ls_nh": round(stage.network.ls * 1e9, 4), "cex_ff": round(stage.network.cex * 1e15, 2)}
-
-    for key, value in values.items():
-        pattern = re.compile(rf"^(\s*{key}\s*=\s*)([^#\n]*?)(\s*(#.*)?)$")
-        found = False
-        for index in range(start + 1, end):
-            match = pattern.match(lines[index].rstrip("\n"))
-            if match:
-                newline = "\n" if lines[index].endswith("\n") else ""
-                lines[index] = f"{match[1]}{value}{match[3]}{newline}"
-                found = True
-        if not found:
-            last = max(index for index in range(start, end) if lines[index].strip())
-            if not lines[last].endswith("\n"):
-                lines[last] += "\n"
-            lines.insert(last + 1, f"{key} = {value}\n")
-            end += 1
-
-    # the rewritten file must hold the same entries as before but the two solved ones
-    written = "".join(lines)
-    before, after = tomllib.loads(text), tomllib.loads(written)
-    before["input"].update(values)
-    if before != after:
-        raise DesignError(f"writing the solution into {path} would change other entries, so nothing was written")
-    partial = path.with_name(path.name + ".part")
-    partial.write_text(written)
-    partial.replace(path)
-    return values
+    return write_values(path, "input", values)
 
 
 def crossing_near(frequency, values, target, where=""):
