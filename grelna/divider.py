@@ -242,16 +242,7 @@ def ac_check(match, folder, points=401, span=0.2):
         start=f"{match.frequency * (1 - span):.12g}", stop=f"{match.frequency * (1 + span):.12g}")
     log = ngspice.run(deck, folder, "divider.sp", ["zd.txt"])
     path = Path(folder) / "zd.txt"
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    try:
-        if not lines or lines[0].split() != ["frequency", "zd_re", "zd_im"]:
-            raise ValueError(f"the columns are {lines[0] if lines else 'missing'!r}")
-        data = np.loadtxt(lines[1:], ndmin=2)
-    except ValueError as error:
-        raise DividerError(f"ngspice run {Path(folder) / 'divider.sp'} left {path} unread ({error}). Its last "
-                           f"lines:\n{ngspice.tail(log)}") from None
-    if data.shape != (points, 3) or not np.all(np.isfinite(data)):
-        raise DividerError(f"{path} holds {data.shape[0]} rows, not {points} rows of frequency, Re and Im of Zd")
+    data = ngspice.read_table(path, ("frequency", "zd_re", "zd_im"), points, log, DividerError)
     frequency, impedance = data[:, 0], data[:, 1] + 1j * data[:, 2]
     resonance = falling_crossing(frequency, impedance.imag, match.frequency, f" in {path}")
     centre = complex(np.interp(match.frequency, frequency, impedance.real),

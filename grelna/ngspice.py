@@ -3,6 +3,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 KIT = "ihp-sg13g2"
 TAIL_LINES = 12
 
@@ -57,3 +59,18 @@ def run(deck, folder, name="run.sp", outputs=()):
     if reasons:
         raise NgspiceError(f"ngspice run {path} failed, {'; '.join(reasons)}. Its last lines:\n{tail(log)}")
     return log
+
+
+def read_table(path, columns, rows, log, error=NgspiceError):
+    """The rows of numbers that a deck wrote under a first line of column names, all of them finite."""
+    path = Path(path)
+    lines = [line for line in path.read_text().splitlines() if line.strip()] if path.is_file() else []
+    try:
+        if not lines or lines[0].split() != list(columns):
+            raise ValueError(f"the columns are {lines[0] if lines else 'missing'!r}")
+        data = np.loadtxt(lines[1:], ndmin=2)
+    except ValueError as problem:
+        raise error(f"ngspice left {path} unread ({problem}). Its last lines:\n{tail(log)}") from None
+    if data.shape != (rows, len(columns)) or not np.all(np.isfinite(data)):
+        raise error(f"{path} holds {data.shape[0]} rows, not {rows} finite rows of {', '.join(columns)}")
+    return data

@@ -382,17 +382,12 @@ def ac_check(stage, folder, points=451, span=(2.0e9, 2.9e9)):
     log = ngspice.run(deck, folder, "input_network.sp", ["zin.txt"])
     printed = dict(re.findall(r"^(m1_\w+) = (\S+)$", log, flags=re.MULTILINE))
     path = Path(folder) / "zin.txt"
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    data = ngspice.read_table(path, ("frequency", "zin_re", "zin_im"), points, log, StageError)
     try:
-        if lines[0].split() != ["frequency", "zin_re", "zin_im"]:
-            raise ValueError(f"the columns are {lines[0]!r}")
-        data = np.loadtxt(lines[1:], ndmin=2)
         values = {name: float(printed[name]) for name in ("m1_id_ua", "m1_gm_ms", "m1_vds_v")}
-    except (ValueError, KeyError, IndexError) as error:
-        raise StageError(f"ngspice run {Path(folder) / 'input_network.sp'} left {path} or its output unread "
-                         f"({error}). Its last lines:\n{ngspice.tail(log)}") from None
-    if data.shape != (points, 3) or not np.all(np.isfinite(data)):
-        raise StageError(f"{path} holds {data.shape[0]} rows, not {points} rows of frequency, Re and Im of Zin")
+    except (ValueError, KeyError) as error:
+        raise StageError(f"ngspice run {Path(folder) / 'input_network.sp'} printed no {error} of M1. Its last "
+                         f"lines:\n{ngspice.tail(log)}") from None
     frequency, impedance = data[:, 0], data[:, 1] + 1j * data[:, 2]
 
     resonance_hz = crossing_near(frequency, impedance.imag, stage.frequency, f" in {path}")

@@ -443,5 +443,5 @@ def test_unread_ac_output_fails(tables, known, tmp_path, monkeypatch):
         return "m1_id_ua = 250\n"
 
     monkeypatch.setattr(ngspice, "run", fake)
-    with pytest.raises(StageError, match="zin.txt or its output unread"):
+    with pytest.raises(StageError, match="zin.txt unread"):
         stage.ac_check(sized, tmp_path)
