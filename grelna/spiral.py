@@ -40,6 +40,10 @@ MOBILITY_EXPONENT = 2.2
 KELVIN = 273.15
 
 REFERENCE_C = 27.0
+
+# The written subcircuit holds each resistance exactly at these temperatures, the specification's coldest corner,
+# the reference and its hottest, and follows a quadratic between them.
+FIT_TEMPERATURES = {"cold": -20.0, "room": REFERENCE_C, "hot": 85.0}
 CORNERS = ("typ", "bcs", "wcs")
 
 # current-sheet coefficients of an octagon ("Simple Accurate Expressions for Planar Spiral Inductances", Table II)
@@ -679,7 +683,7 @@ def spice_model(frequency=2.44e9):
     lines = [
         "* inductor2, the stated Pi model of the kit's spiral, written by grelna inductor-model (grelna/spiral.py).",
         "* Do not edit; doc/spiral_model.md gives the equations and constants.",
-        "* The temperature is read through temper when the netlist is parsed, and the resistor corner through",
+        "* The resistors follow the temperature through their tc1 and tc2, and the resistor corner through",
         "* rsh_rsil of the kit's cornerRES section, which must be loaded.",
         f".subckt inductor2 p m sub w=2e-6 s=2.1e-6 d=15.48e-6 nr_r=1 freq={frequency / 1e9:g}g",
         "",
@@ -707,39 +711,57 @@ def spice_model(frequency=2.44e9):
         f".param ind_l = {{{MU0:.12g} * nr_r * nr_r * ind_average * {CURRENT_SHEET[0]} / 2"
         f" * (ln({CURRENT_SHEET[1]} / ind_fill) + {CURRENT_SHEET[2]} * ind_fill + {CURRENT_SHEET[3]} * ind_fill * ind_fill)}}",
         "",
-        "* sheet resistance at the corner and the temperature, and the skin effect at freq",
+        "* sheet resistance at the corner, the skin effect at freq, and the series resistance at each temperature",
+        "* that the written resistor holds exactly",
     ]
-    for name, metal in (("tm2", "TopMetal2"), ("tm1", "TopMetal1")):
-        sheet = corner.format(**{key: f"{value:g}" for key, value in SHEET_OHM[metal].items()})
-        thickness = THICKNESS_UM[metal] * 1e-6
-        lines += [
-            f".param ind_rsh_{name} = {{({sheet}) * (1 + {TEMPERATURE_COEFFICIENT[metal]:g} * (temper - {REFERENCE_C:g}))}}",
-            f".param ind_ratio_{name} = {{{thickness:g} / sqrt(2 * ind_rsh_{name} * {thickness:g} / (freq * {2 * math.pi * MU0:.12g}))}}",
-            f".param ind_skin_{name} = {{ind_ratio_{name} / (1 - exp(-ind_ratio_{name}))}}",
-        ]
     via = corner.format(**{key: f"{value:g}" for key, value in VIA_OHM.items()})
+    lines.append(f".param ind_via_ohm = {{{via}}}")
+    for label, temperature in FIT_TEMPERATURES.items():
+        for name, metal in (("tm2", "TopMetal2"), ("tm1", "TopMetal1")):
+            sheet = corner.format(**{key: f"{value:g}" for key, value in SHEET_OHM[metal].items()})
+            thickness = THICKNESS_UM[metal] * 1e-6
+            lines += [
+                f".param ind_rsh_{name}_{label} = {{({sheet}) * (1 + {TEMPERATURE_COEFFICIENT[metal]:g} * "
+                f"({temperature:g} - {REFERENCE_C:g}))}}",
+                f".param ind_ratio_{name}_{label} = {{{thickness:g} / sqrt(2 * ind_rsh_{name}_{label} * {thickness:g} / "
+                f"(freq * {2 * math.pi * MU0:.12g}))}}",
+                f".param ind_skin_{name}_{label} = {{ind_ratio_{name}_{label} / (1 - exp(-ind_ratio_{name}_{label}))}}",
+            ]
+        lines.append(f".param ind_rs_{label} = {{ind_rsh_tm2_{label} * ind_top / ind_w * ind_skin_tm2_{label} "
+                     f"+ ind_rsh_tm1_{label} * ind_lower / ind_w * ind_skin_tm1_{label} + ind_arrays * ind_via_ohm / "
+                     f"ind_vias}}")
     radius = f"sqrt({2 * (math.sqrt(2) - 1) / math.pi:.12g} * ind_outer * ind_outer * 1e-12)"
     lines += [
-        f".param ind_via_ohm = {{{via}}}",
-        ".param ind_rs = {ind_rsh_tm2 * ind_top / ind_w * ind_skin_tm2 + ind_rsh_tm1 * ind_lower / ind_w * ind_skin_tm1"
-        " + ind_arrays * ind_via_ohm / ind_vias}",
         "",
         "* oxide under both metals, and the substrate as a disc on a uniform half-space, split between the sides,",
         f"* its resistivity rising as T to the {MOBILITY_EXPONENT:g} from {REFERENCE_C:g} C",
         f".param ind_cox = {{{EPSILON0 * OXIDE_PERMITTIVITY:.10g} * ind_w * 1e-6 * (ind_top * 1e-6 / {HEIGHT_UM['TopMetal2'] * 1e-6:.6g}"
         f" + ind_lower * 1e-6 / {HEIGHT_UM['TopMetal1'] * 1e-6:.6g})}}",
-        f".param ind_rho = {{{SUBSTRATE_OHM_CM * 1e-2:g} * pow((temper + {KELVIN:g}) / {REFERENCE_C + KELVIN:g}, "
-        f"{MOBILITY_EXPONENT:g})}}",
-        f".param ind_rsub = {{ind_rho / (4 * {radius})}}",
+        *(f".param ind_rsub_{label} = {{{substrate_resistivity(temperature):.10g} / (4 * {radius})}}"
+          for label, temperature in FIT_TEMPERATURES.items()),
         f".param ind_csub = {{4 * {radius} * {EPSILON0 * SILICON_PERMITTIVITY:.10g}}}",
         "",
+        "* A resistance written with temper turns into a noiseless behavioural resistor in ngspice, so each resistor",
+        f"* is written at {REFERENCE_C:g} C with the tc1 and tc2 that give it exactly at the other two temperatures.",
+    ]
+    (cold, cold_c), (_, room_c), (hot, hot_c) = FIT_TEMPERATURES.items()
+    low, high = cold_c - room_c, hot_c - room_c
+    for name in ("rs", "rsub"):
+        lines += [
+            f".param ind_{name}_tc2 = {{((ind_{name}_{cold} / ind_{name}_room - 1) / ({low:g}) - (ind_{name}_{hot} / "
+            f"ind_{name}_room - 1) / {high:g}) / ({low:g} - {high:g})}}",
+            f".param ind_{name}_tc1 = {{(ind_{name}_{cold} / ind_{name}_room - 1) / ({low:g}) - ind_{name}_tc2 * "
+            f"({low:g})}}",
+        ]
+    lines += [
+        "",
         "lseries p inner {ind_l}",
-        "rseries inner m {ind_rs}",
+        "rseries inner m {ind_rs_room} tc1={ind_rs_tc1} tc2={ind_rs_tc2}",
         "coxide1 p branch1 {ind_cox / 2}",
-        "rsubstrate1 branch1 sub {2 * ind_rsub}",
+        "rsubstrate1 branch1 sub {2 * ind_rsub_room} tc1={ind_rsub_tc1} tc2={ind_rsub_tc2}",
         "csubstrate1 branch1 sub {ind_csub / 2}",
         "coxide2 m branch2 {ind_cox / 2}",
-        "rsubstrate2 branch2 sub {2 * ind_rsub}",
+        "rsubstrate2 branch2 sub {2 * ind_rsub_room} tc1={ind_rsub_tc1} tc2={ind_rsub_tc2}",
         "csubstrate2 branch2 sub {ind_csub / 2}",
         ".ends inductor2",
     ]

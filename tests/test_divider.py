@@ -34,7 +34,7 @@ def circuit(omega, c1, c2, rl=RL):
 def test_thesis_forms_are_the_parallel_form_of_the_circuit(c1, c2):
     admittance = circuit(OMEGA, c1, c2)
     assert divider.load_impedance(OMEGA, c1, c2) == pytest.approx(1 / admittance.real, rel=1e-12)
-    assert divider.equivalent_capacitance(OMEGA, c1, c2) == pytest.approx(admittance.imag / OMEGA, rel=1e-12)
+    assert divider.equivalent_capacitance(OMEGA, c1, c2) == pytest.approx(admittance.imag / OMEGA, rel=1e-12, abs=0)
     assert divider.admittance(F0, c1, c2) == pytest.approx(admittance, rel=1e-12)
 
 
@@ -50,7 +50,7 @@ def test_closed_form_gives_back_its_target_through_5_3_and_5_4(g, b):
 def test_5_3_and_5_4_of_a_divider_solve_back_to_it(c1, c2):
     g = 1 / divider.load_impedance(OMEGA, c1, c2)
     b = OMEGA * divider.equivalent_capacitance(OMEGA, c1, c2)
-    assert divider.solve(g, b, F0) == pytest.approx((c1, c2), rel=1e-10)
+    assert divider.solve(g, b, F0) == pytest.approx((c1, c2), rel=1e-10, abs=0)
 
 
 def square(c1, c2):
@@ -62,7 +62,7 @@ def test_approximations_hold_where_the_square_is_large(c1, c2):
     assert square(c1, c2) > 2e4
     assert divider.approximate_impedance(c1, c2) == pytest.approx(divider.load_impedance(OMEGA, c1, c2), rel=1e-4)
     assert divider.approximate_capacitance(c1, c2) == pytest.approx(
-        divider.equivalent_capacitance(OMEGA, c1, c2), rel=5e-4)
+        divider.equivalent_capacitance(OMEGA, c1, c2), rel=5e-4, abs=0)
 
 
 @pytest.mark.parametrize("c1, c2", [(1.5e-12, 0.5e-12), (0.5e-12, 1.5e-12), (1e-12, 1e-12)])

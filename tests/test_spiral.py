@@ -324,15 +324,15 @@ def test_inductor_model_command_writes_the_file(tmp_path, capsys):
 
 def test_relaxation_time_of_the_substrate():
     stated = spiral.model(8, 2.1, 150, 6, 2.44e9)
-    assert stated.rsub * stated.csub == pytest.approx(0.5 * 8.8541878128e-12 * 11.9, rel=1e-9)
-    assert stated.rsub * stated.csub == pytest.approx(52.7e-12, rel=1e-3)
+    assert stated.rsub * stated.csub == pytest.approx(0.5 * 8.8541878128e-12 * 11.9, rel=1e-9, abs=0)
+    assert stated.rsub * stated.csub == pytest.approx(52.7e-12, rel=1e-3, abs=0)
 
 
 def test_substrate_branch_tends_to_the_bare_resistor_far_below_the_relaxation():
     stated = spiral.model(8, 2.1, 150, 6, 2.44e9)
     folded = stated.pi(1e7)
     assert folded.rp1 == pytest.approx(2 * stated.rsub, rel=1e-4)
-    assert folded.cp1 == pytest.approx(stated.cox / 2, rel=1e-3)
+    assert folded.cp1 == pytest.approx(stated.cox / 2, rel=1e-3, abs=0)
     assert folded.rp1 == folded.rp2 and folded.cp1 == folded.cp2
 
 
@@ -340,7 +340,7 @@ def test_substrate_branch_tends_to_cox_in_series_with_csub_far_above_the_relaxat
     stated = spiral.model(8, 2.1, 150, 6, 2.44e9)
     folded = stated.pi(1e13)
     series = 1 / (2 / stated.cox + 2 / stated.csub)
-    assert folded.cp1 == pytest.approx(series, rel=1e-4)
+    assert folded.cp1 == pytest.approx(series, rel=1e-4, abs=0)
     assert folded.rp1 < 1e-4 * 2 * stated.rsub
 
 
@@ -361,7 +361,7 @@ def test_substrate_resistance_follows_the_mobility_law(temperature, resistivity)
     assert spiral.substrate_resistance(shape, temperature) == pytest.approx(hand * 1e-2 / (4 * radius), rel=1e-9)
     cool = spiral.substrate_resistance(shape)
     assert (spiral.substrate_resistance(shape, temperature) > cool) is (temperature > 27)
-    assert spiral.substrate_capacitance(shape) == pytest.approx(4 * radius * 8.8541878128e-12 * 11.9, rel=1e-9)
+    assert spiral.substrate_capacitance(shape) == pytest.approx(4 * radius * 8.8541878128e-12 * 11.9, rel=1e-9, abs=0)
 
 
 def test_self_resonance_matches_a_hand_calculation_from_l_and_cox():
@@ -556,3 +556,29 @@ def test_outer_width_just_within_and_just_past_the_filler_exclusion_rule():
             spiral.search(15, max_outer_um=outer, grid=grid)
     with pytest.raises(SpiralError, match="GFil.i"):
         spiral.tune(400, max_outer_um=400, grid=grid)
+
+
+@pytest.mark.parametrize("temperature, corner", [(85, "wcs"), (-20, "bcs"), (27, "typ"), (50, "typ")])
+def test_written_model_makes_the_thermal_noise_of_its_real_part(tmp_path, temperature, corner):
+    # A passive one-port at temperature T shows 4 k T Re(Z) of open-circuit noise, so a spiral whose resistors
+    # turned noiseless, as ngspice does to a resistance written with temper, reads low here.
+    library = ngspice.kit_root() / "libs.tech" / "ngspice" / "models" / "cornerRES.lib"
+    deck = "\n".join(["* spiral noise", f".lib {library} res_{corner}", f".include {MODEL}", f".temp {temperature}",
+                      "iprobe 0 one dc 0 ac 1", "xspiral one 0 0 inductor2 w=8e-6 s=2.1e-6 d=150e-6 nr_r=6",
+                      ".control", "pre_set num_threads=1", "noise v(one) iprobe lin 2 2.44e9 2.45e9", "setplot noise1",
+                      "let density = onoise_spectrum[0]^2", "print density", ".endc", ".end", ""])
+    log = ngspice.run(deck, tmp_path, "noise.sp")
+    density = float(re.search(r"^density = (\S+)", log, flags=re.MULTILINE)[1])
+    stated = spiral.model(8, 2.1, 150, 6, 2.44e9, temperature, corner)
+    impedance = 1 / stated.admittance(2.44e9)[0, 0]
+    assert density == pytest.approx(4 * 1.380649e-23 * (temperature + 273.15) * impedance.real, rel=0.01, abs=0)
+
+
+def test_written_model_holds_its_resistances_between_the_fitted_temperatures(tmp_path, capsys):
+    body = "\n".join([PORTS, f".include {MODEL}", ".temp 50",
+                      "xspiral one two 0 inductor2 w=8e-6 s=2.1e-6 d=150e-6 nr_r=6"])
+    path = ngspice_touchstone(tmp_path, body, "between", "1 2.44e9 2.44e9", "typ")
+    status, printed, _ = run(capsys, path, "--freq", 2.44e9)
+    stated = spiral.model(8, 2.1, 150, 6, 2.44e9, 50, "typ")
+    assert printed["rs_ohm"] == pytest.approx(stated.rs, rel=0.01)
+    assert printed["rp1_ohm"] == pytest.approx(stated.pi().rp1, rel=0.01)

@@ -44,7 +44,7 @@ Each side of the spiral holds Cox/2 from its port to an inner node, and from the
 
 At one frequency each shunt branch folds into the series Cp and Rp of reference thesis Figure 4.3, which is what the Pi extraction below returns on the model's Y parameters. Far below the relaxation the branch is Cox/2 in series with 2 Rsub, and far above it is Cox/2 in series with Csub/2.
 
-Rs follows the corner and the temperature. The sheet resistance of each metal and the TopVia2 resistance take the specification's target at `typ`, its maximum at `wcs` and its minimum at `bcs`, and the metals follow their temperature coefficients from 27 C. The skin depth is taken at that sheet resistance, so a hotter or slower corner thins the skin effect's share a little. The subcircuit reads the temperature through `temper` when the netlist is parsed, and the corner through `rsh_rsil` of the kit's cornerRES section, whose values of 6.02, 7.0 and 7.98 ohm mark `bcs`, `typ` and `wcs`. Under the kit's statistical sections, whose `rsh_rsil` spreads a few percent about 7.0 ohm, the model takes the typical metal. A bench that loads the model must load a cornerRES section, and must set its temperature with `.temp` rather than inside a control loop. The subcircuit snaps d down to 10 nm but does not raise it to the PCell's minimum, so at that minimum its d can lie 5 nm below the drawn one.
+Rs follows the corner and the temperature. The sheet resistance of each metal and the TopVia2 resistance take the specification's target at `typ`, its maximum at `wcs` and its minimum at `bcs`, and the metals follow their temperature coefficients from 27 C. The skin depth is taken at that sheet resistance, so a hotter or slower corner thins the skin effect's share a little. The subcircuit reads the corner through `rsh_rsil` of the kit's cornerRES section, whose values of 6.02, 7.0 and 7.98 ohm mark `bcs`, `typ` and `wcs`. Under the kit's statistical sections, whose `rsh_rsil` spreads a few percent about 7.0 ohm, the model takes the typical metal. A bench that loads the model must load a cornerRES section. The subcircuit writes Rs and Rsub at 27 C with the tc1 and tc2 that give them exactly at -20 and 85 C, the specification's coldest and hottest corners, and a quadratic between. ngspice turns a resistor whose value is written with `temper` into a noiseless behavioural one, so the model does not use it. An earlier form of the model did, and its spirals made no noise in any bench; `test_written_model_makes_the_thermal_noise_of_its_real_part` now holds the open-circuit noise of a spiral at 4kT Re(Z) within 1 %. The subcircuit snaps d down to 10 nm but does not raise it to the PCell's minimum, so at that minimum its d can lie 5 nm below the drawn one.
 
 ## Constants
 
@@ -113,6 +113,8 @@ The command also carries the data's precision through. Each printed number of ea
 | a Pi network with unequal sides that ngspice solved and wrote with `wrs2p`, both ways round | `test_pi_network_that_ngspice_wrote_is_recovered` | every element within 1 % |
 | the written subcircuit at w = 8 um, s = 2.1 um, d = 150 um and 6 turns, simulated by ngspice's `.sp` at 2.44 GHz at 27 C with `res_typ`, 85 C with `res_wcs` and -20 C with `res_bcs`, and extracted by `grelna pi` | `test_written_model_gives_back_its_own_elements` | L, Rs and each side's folded Cp and Rp within 2 % of the Python model |
 | the same subcircuit from 0.1 to 10 GHz at 85 C with `res_wcs` and -20 C with `res_bcs` | `test_written_model_matches_the_python_model_from_0_1_to_10_ghz` | all four Y entries within 1 % of the Python model at 34 points |
+| the same subcircuit at 50 C, between the temperatures that its resistors hold exactly | `test_written_model_holds_its_resistances_between_the_fitted_temperatures` | Rs and the folded Rp within 1 % |
+| the open-circuit noise of the subcircuit's one-port at -20, 27, 50 and 85 C | `test_written_model_makes_the_thermal_noise_of_its_real_part` | 4kT Re(Z) within 1 % |
 | a spiral de-embedded from raw, open and short files that ngspice wrote, with pads of 60 and 45 fF and leads of about 0.4 ohm and 0.1 nH | `test_spiral_deembedded_from_ngspice_raw_open_and_short` | L and Rs within 1 % |
 | the same de-embedding, and unequal sides both ways round, on files of `tests/spiral_cases.py` | `test_deembedding_recovers_the_spiral` | every element within 1 % |
 | Rs of one turn at w = 8 um and d = 150 um, at 85 C and `wcs`, against a hand calculation with the specification's 14.5 mohm and 3800 ppm/K, at DC and with the skin effect at 2.44 GHz | `test_series_resistance_at_85_c_and_wcs_matches_a_hand_calculation` | within 0.1 %, 1.29 ohm at DC and 1.609 times its value at 27 C and `typ` |
