@@ -35,6 +35,7 @@ class Device:
     finger_w_um: float
     fingers: int
     l_um: float
+    rfmode: int = 0
 
 
 @dataclass(frozen=True)
@@ -104,8 +105,11 @@ def _device(table, where):
     model = table.get("model")
     if model not in MODELS:
         raise DesignError(f"{where}.model is {model!r}, which is none of {', '.join(MODELS)}")
+    rfmode = table.get("rfmode", 0)
+    if rfmode not in (0, 1) or isinstance(rfmode, bool):
+        raise DesignError(f"{where}.rfmode must be 0 or 1, not {rfmode!r}")
     device = Device(model, float(_number(table, "w_um", where)), float(_number(table, "finger_w_um", where)),
-                    _number(table, "fingers", where, integer=True), float(_number(table, "l_um", where)))
+                    _number(table, "fingers", where, integer=True), float(_number(table, "l_um", where)), rfmode)
     if abs(device.finger_w_um * device.fingers - device.w_um) > 1e-6:
         raise DesignError(f"{where}: {device.fingers} fingers of {device.finger_w_um} um are not w_um = {device.w_um}")
     # the kit's PCell draws no contacts on a finger off the 10 nm grid

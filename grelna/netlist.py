@@ -7,12 +7,15 @@ from . import pad
 from .design import SPIRALS, DesignError
 
 CELLS = ("input_pair", *(f"spiral_{name}" for name in SPIRALS), "second_stage", "bias", "rf_pad", "lna")
-BENCHES = ("sp",)
+BENCHES = ("sp", "noise")
 
 # cap_cmim of SG13G2: 1.5 fF/um2 of area and 0.04 fF/um of edge (the kit's cmim_core model), drawn square
 CMIM_AREA_FF = 1.5
 CMIM_EDGE_FF = 0.04
 CMIM_GRID_UM = 0.005
+
+# the frequency step of the benches, on which the band edges and f0 must fall
+BAND_STEP_GHZ = 0.01
 
 templates = jinja2.Environment(loader=jinja2.PackageLoader("grelna", "templates"), undefined=jinja2.StrictUndefined,
                                keep_trailing_newline=True, trim_blocks=True)
@@ -96,8 +99,15 @@ def render_bench(bench, design, folder, library=None):
         template = bench_templates(folder).get_template(f"{bench}.sp")
     except jinja2.TemplateNotFound:
         raise DesignError(f"no bench template {Path(folder) / (bench + '.sp')}") from None
+    low, high = design.input.band_ghz
+    points = round((high - low) / BAND_STEP_GHZ) + 1
+    centre = round((design.input.f0_ghz - low) / BAND_STEP_GHZ)
+    if abs(low + (points - 1) * BAND_STEP_GHZ - high) > 1e-9 or abs(low + centre * BAND_STEP_GHZ - design.input.f0_ghz) > 1e-9:
+        raise DesignError(f"{design.path}: the band {low:g} to {high:g} GHz and f0 = {design.input.f0_ghz:g} GHz "
+                          f"do not fall on the benches' {BAND_STEP_GHZ * 1e3:g} MHz steps")
     return template.render(design=design, pad_ff=estimate * 1e15, budget_ff=design.input.cp_ff,
-                           diodes_ff=design.input.cp_ff - estimate * 1e15, band=design.input.band_ghz)
+                           diodes_ff=design.input.cp_ff - estimate * 1e15, band=design.input.band_ghz, points=points,
+                           centre=centre)
 
 
 def write_benches(design, folder, templates_folder="benches", library=None):

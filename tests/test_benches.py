@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from conftest import ROOT
-from grelna import bench, netlist, pad, twoport
+from grelna import bench, netlist, ngspice, pad, twoport
 from grelna.design import load
 
 DESIGN = ROOT / "design" / "lna.toml"
@@ -118,3 +118,87 @@ def test_figure_missing_from_a_run_is_refused(tmp_path):
 def test_unknown_bench_is_refused():
     with pytest.raises(ValueError, match="no bench 'nobench'"):
         netlist.render_bench("nobench", load(DESIGN), ROOT / "benches")
+
+
+PORTS = "rfin rfout vdd vss d[4] d[3] d[2] d[1] d[0] ld rst_n"
+
+
+def stand_in(folder, body):
+    """A cells folder whose lna is the given two-port between rfin and rfout, for the benches' own checks."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "lna.spice").write_text(f".subckt lna {PORTS}\n{body}\n.ends lna\n")
+    return folder
+
+
+# a matched 3 dB pad, whose arms of 50 (k - 1) / (k + 1) and whose leg of 100 k / (k^2 - 1) at k = sqrt(2) halve the
+# power into 50 ohm
+PAD = "rfirst rfin middle 8.578644\nrsecond middle rfout 8.578644\nrleg middle vss 141.421356"
+
+
+def pad_noise_figure(loss, temperature_c):
+    return 10 * math.log10(1 + (loss - 1) * (temperature_c + 273.15) / 290)
+
+
+def within_pad(reading, loss, temperature_c):
+    return abs(reading - pad_noise_figure(loss, temperature_c)) <= 0.02
+
+
+@pytest.mark.parametrize("corner, expected", [("ss_hot", 3.49), ("ff_cold", 2.72)])
+def test_noise_bench_on_a_3_db_pad_gives_the_standard_figure(built, known, tmp_path, corner, expected):
+    deck = (built / "benches" / "noise.sp").read_text()
+    cells = stand_in(tmp_path / "cells", PAD)
+    reading = bench.run(deck, known[corner], cells, tmp_path / "run", ["nf_max_db", "nf_f0_db"])["nf_max_db"]
+    assert pad_noise_figure(2, known[corner].temp) == pytest.approx(expected, abs=0.01)
+    assert within_pad(reading, 2, known[corner].temp)
+
+
+def sp_noise_deck(sp_deck):
+    """The sp bench with ngspice's own noise figure at f0, which takes the ports' noise at the circuit temperature."""
+    return sp_deck[:sp_deck.index("sp lin")] + ("sp lin 3 2.43e9 2.45e9 1\nlet nf_sp_db = real(NF[1])\n"
+                                                "print nf_sp_db\n.endc\n.end\n")
+
+
+def test_pad_read_with_the_source_at_the_circuit_temperature_fails(built, known, tmp_path):
+    deck = sp_noise_deck((built / "benches" / "sp.sp").read_text())
+    cells = stand_in(tmp_path / "cells", PAD)
+    reading = bench.run(deck, known["ss_hot"], cells, tmp_path / "run", ["nf_sp_db"])["nf_sp_db"]
+    assert reading == pytest.approx(3.01, abs=0.01)
+    assert not within_pad(reading, 2, 85)
+    assert not within_pad(3.00, 2, 85)
+
+
+# A shunt branch of 20 ohm in series with a tank resonant below the band takes more at its low edge, and one
+# resonant above the band more at its high edge, so the worst point moves from one edge to the other.
+@pytest.mark.parametrize("resonance_ghz, worst", [(2.2, "low"), (2.7, "high")])
+def test_worst_noise_figure_is_taken_at_either_band_edge(built, known, tmp_path, resonance_ghz, worst):
+    capacitance = 1 / ((2 * math.pi * resonance_ghz * 1e9) ** 2 * 10e-9)
+    trap = f"rtrap middle trap 20\nltrap trap tank 10n\nctrap tank vss {capacitance:.6g}"
+    deck = (built / "benches" / "noise.sp").read_text()
+    edges = deck.replace(".endc", "let nf_low_db = nf_db[0]\nlet nf_high_db = nf_db[length(nf_db) - 1]\n"
+                                  "print nf_low_db nf_high_db\n.endc")
+    cells = stand_in(tmp_path / "cells", PAD + "\n" + trap)
+    values = bench.run(edges, known["tt"], cells, tmp_path / "run", ["nf_max_db", "nf_low_db", "nf_high_db"])
+    assert values["nf_max_db"] == pytest.approx(values[f"nf_{worst}_db"], abs=1e-6)
+    other = "high" if worst == "low" else "low"
+    assert values[f"nf_{worst}_db"] > values[f"nf_{other}_db"] + 0.01
+
+
+def test_noise_run_that_ngspice_ends_in_error_names_the_deck(built, known, tmp_path):
+    deck = (built / "benches" / "noise.sp").read_text()
+    cells = stand_in(tmp_path / "cells", "xbroken rfin rfout nomodel")
+    with pytest.raises(ngspice.NgspiceError) as failed:
+        bench.run(deck, known["tt"], cells, tmp_path / "run", ["nf_max_db"])
+    assert str(tmp_path / "run" / "bench.sp") in str(failed.value) and "Its last lines" in str(failed.value)
+
+
+def test_block_noise_figure_agrees_with_the_sp_noise_option(built, known, tmp_path):
+    noise = bench.run((built / "benches" / "noise.sp").read_text(), known["tt"], built / "cells", tmp_path / "noise",
+                      ["nf_f0_db"])["nf_f0_db"]
+
+    # ngspice's .sp takes its ports' noise at the circuit temperature, so its figure is brought to 290 K
+    sp = sp_noise_deck((built / "benches" / "sp.sp").read_text())
+    heated = bench.run(sp, known["tt"], built / "cells", tmp_path / "sp", ["nf_sp_db"])["nf_sp_db"]
+    temperature = known["tt"].temp + 273.15
+    standard = 10 * math.log10(1 + (10 ** (heated / 10) - 1) * temperature / 290)
+    assert standard == pytest.approx(noise, abs=0.1)
+    assert heated < noise - 0.03
