@@ -44,7 +44,7 @@ Each side of the spiral holds Cox/2 from its port to an inner node, and from the
 
 At one frequency each shunt branch folds into the series Cp and Rp of reference thesis Figure 4.3, which is what the Pi extraction below returns on the model's Y parameters. Far below the relaxation the branch is Cox/2 in series with 2 Rsub, and far above it is Cox/2 in series with Csub/2.
 
-Rs follows the corner and the temperature. The sheet resistance of each metal and the TopVia2 resistance take the specification's target at `typ`, its maximum at `wcs` and its minimum at `bcs`, and the metals follow their temperature coefficients from 27 C. The skin depth is taken at that sheet resistance, so a hotter or slower corner thins the skin effect's share a little. The subcircuit reads the corner through `rsh_rsil` of the kit's cornerRES section, whose values of 6.02, 7.0 and 7.98 ohm mark `bcs`, `typ` and `wcs`. Under the kit's statistical sections, whose `rsh_rsil` spreads a few percent about 7.0 ohm, the model takes the typical metal. A bench that loads the model must load a cornerRES section. The subcircuit writes Rs and Rsub at 27 C with the tc1 and tc2 that give them exactly at -20 and 85 C, the specification's coldest and hottest corners, and a quadratic between. ngspice turns a resistor whose value is written with `temper` into a noiseless behavioural one, so the model does not use it. An earlier form of the model did, and its spirals made no noise in any bench; `test_written_model_makes_the_thermal_noise_of_its_real_part` now holds the open-circuit noise of a spiral at 4kT Re(Z) within 1 %. The subcircuit snaps d down to 10 nm but does not raise it to the PCell's minimum, so at that minimum its d can lie 5 nm below the drawn one.
+Rs follows the corner and the temperature. The sheet resistance of each metal and the TopVia2 resistance take the specification's target at `typ`, its maximum at `wcs` and its minimum at `bcs`, and the metals follow their temperature coefficients from 27 C. The skin depth is taken at that sheet resistance, so a hotter or slower corner thins the skin effect's share a little. The subcircuit reads the corner through `rsh_rsil` of the kit's cornerRES section, whose values of 6.02, 7.0 and 7.98 ohm mark `bcs`, `typ` and `wcs`. Under the kit's statistical sections, whose `rsh_rsil` spreads a few percent about 7.0 ohm, the model takes the typical metal. A bench that loads the model must load a cornerRES section. The subcircuit writes Rs and Rsub at 27 C with the tc1 and tc2 that give them exactly at -20 and 85 C, the specification's coldest and hottest corners, and a quadratic between. ngspice turns a resistor whose value is written with `temper` into a noiseless behavioural one, so the model does not use it. An earlier form of the model did, and its spirals made no noise in ngspice; `test_written_model_makes_the_thermal_noise_of_its_real_part` now holds the open-circuit noise of a spiral at 4kT Re(Z) within 1 %. The subcircuit snaps d down to 10 nm but does not raise it to the PCell's minimum, so at that minimum its d can lie 5 nm below the drawn one.
 
 ## Constants
 
