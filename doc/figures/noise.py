@@ -148,6 +148,35 @@ def hand_estimate(design, known, tables):
               f"| {10 * math.log10(factor):.2f} |")
 
 
+PAD = ".subckt lna rfin rfout vdd vss d[4] d[3] d[2] d[1] d[0] ld rst_n\nrfirst rfin middle 8.578644\n" \
+      "rsecond middle rfout 8.578644\nrleg middle vss 141.421356\n.ends lna\n"
+
+
+def sp_noise(sp_deck):
+    return sp_deck[:sp_deck.index("sp lin")] + ("sp lin 3 2.43e9 2.45e9 1\nlet nf_sp_db = real(NF[1])\n"
+                                                "print nf_sp_db\n.endc\n.end\n")
+
+
+def cross_check_table(design, known, runs):
+    decks = build(design, runs / "clean")
+    pad = runs / "pad" / "cells"
+    pad.mkdir(parents=True, exist_ok=True)
+    (pad / "lna.spice").write_text(PAD)
+    print("| Case | Corner | Bench (dB) | 1 + (L - 1) T / 290 K (dB) | ngspice .sp (dB) | .sp brought to 290 K (dB) |")
+    print("|---|---|---|---|---|---|")
+    cases = (("3 dB pad", pad, "ss_hot"), ("3 dB pad", pad, "ff_cold"), ("block at f0", runs / "clean" / "cells", "tt"),
+             ("block at f0", runs / "clean" / "cells", "ss_hot"))
+    for label, cells, name in cases:
+        corner = known[name]
+        folder = runs / "cross" / f"{label.replace(' ', '_')}_{name}"
+        noise = bench.run(decks["noise"], corner, cells, folder / "noise", ["nf_max_db", "nf_f0_db"])
+        heated = bench.run(sp_noise(decks["sp"]), corner, cells, folder / "sp", ["nf_sp_db"])["nf_sp_db"]
+        kelvin = corner.temp + 273.15
+        brought = 10 * math.log10(1 + (10 ** (heated / 10) - 1) * kelvin / T0)
+        hand = f"{10 * math.log10(1 + kelvin / T0):.4f}" if label == "3 dB pad" else ""
+        print(f"| {label} | {name} | {noise['nf_f0_db']:.4f} | {hand} | {heated:.4f} | {brought:.4f} |")
+
+
 def rfmode_table(design, known, runs):
     print("| M1 | Corner | S11 max (dB) | S21 min (dB) | NF max (dB) | Gm (mS) |")
     print("|---|---|---|---|---|---|")
@@ -201,6 +230,8 @@ def main():
     nf_table(design, known, runs)
     print()
     contributions_table(design, known, runs)
+    print()
+    cross_check_table(design, known, runs)
     print()
     hand_estimate(design, known, Path(arguments.tables))
     print()
