@@ -47,10 +47,10 @@ A case is critical where the block can't work or no row of the specification cou
    * - R5
      - ngspice heats the 50 ohm source to the circuit temperature, so a matched 3 dB pad reads 3.00 dB at 85 C against a standard 3.49 dB.
      - major
-     - The noise bench holds the source at 290 K with ``dtemp`` and normalises to 4kT0R.
+     - The noise bench holds the source at 290 K with ``dtemp`` and normalises to 4kT0R. A ``dtemp`` written as an expression of ``temper`` makes the resistor noiseless in ngspice, so the deck sets it after the operating point from the circuit temperature.
      - The noise bench on a 3 dB pad gives 3.49 dB at 85 C and 2.72 dB at -20 C, and a reading of 3.00 dB at 85 C fails the test.
      - 9
-     - open
+     - closed by ``test_noise_bench_on_a_3_db_pad_gives_the_standard_figure`` (3.4939 and 2.7261 dB) and ``test_pad_read_with_the_source_at_the_circuit_temperature_fails``, where ngspice's ``.sp`` reads 3.01 dB
    * - R6
      - Until ``rst_n`` is driven low each latch powers up as mismatch picks, and pd at 0 with trim at 1111 draws 15/8 of the nominal current, near 765 uA at ff_cold.
      - major
@@ -64,7 +64,7 @@ A case is critical where the block can't work or no row of the specification cou
      - The two faults come with the schematic-level sp and noise benches, and a fault that isn't caught stays in as a listed miss, since a design is never weakened to catch a fault.
      - ``signoff run --only spec,faults`` on the sized schematic at all corners, where each fault turns its row from passing to failing or stands as a pending row with its figures.
      - 9
-     - open
+     - open; both faults are planted and neither is caught (``doc/block.md``, "Faults"). The hand estimate for ls_halved, a real part of 37.0 ohm and S11 near -13.5 dB at f0 at tt, agrees with the run, whose worst S11 over the corners is -12.38 dB. input_width_halved halves the stack current through the replica and S21 falls to 1.31 dB at ss_hot, but s21 and nf already miss at ss_hot without it. Rows ``lna:faults:ls_halved`` and ``lna:faults:input_width_halved``
    * - R8
      - The optimiser came before the output divider and the bias, so a tank of about 1.5 kohm sees 50 ohm and idd fails once the bias branches are added.
      - major
@@ -148,4 +148,11 @@ A case is critical where the block can't work or no row of the specification cou
      - The resistivity, and with it the relaxation time, follows T to the 2.2, the temperature law of the hole mobility.
      - ``test_substrate_resistance_follows_the_mobility_law`` against a hand calculation at -20 and 85 C, and ``test_written_model_matches_the_python_model_from_0_1_to_10_ghz`` for the written subcircuit at both temperatures.
      - 6
+     - closed
+   * - rfmode
+     - The kit's ``rfmode=1`` adds about 46 ohm of gate resistance to M1 against 2.5 ohm without it, and the benches had not settled which form of M1 they simulate (found while reviewing the first cell).
+     - major
+     - M1 is drawn with the plain nmos PCell and simulated at ``rfmode`` 0 in the schematic, the layout that LVS matches and the extracted netlist alike, since the RF form's gate network belongs to the rfnmos PCell. The benches at ``rfmode=1`` read NF 0.50 dB higher at tt and 0.57 dB at ss_hot, S11 -15.30 and -11.51 dB against -18.04 and -12.75 dB, and Gm 5.82 and 4.43 mS against 6.29 and 4.80 mS (``doc/design-notes.md``, "Input device model").
+     - The runs of ``doc/figures/noise.py`` at 81496b3 under both forms.
+     - 9
      - closed

@@ -71,7 +71,7 @@ and prints the current density, gm, the capacitances, fT, the saturation voltage
 
 ## Block
 
-`doc/block.md` gives the whole block at schematic level, its stand-in bias, its first sizing and the sp bench at the five corners. `grelna divider --corner CORNER` solves the capacitive divider that matches the M3 tank to 50 ohm at f0, with `--write` and an ngspice cross-check by `--check FOLDER`, as `grelna input` does for the input network.
+`doc/block.md` gives the whole block at schematic level, its stand-in bias, its first sizing, the sp and noise benches at the five corners, the choice of M1's model and the faults on Ls and the input width. `grelna divider --corner CORNER` solves the capacitive divider that matches the M3 tank to 50 ohm at f0, with `--write` and an ngspice cross-check by `--check FOLDER`, as `grelna input` does for the input network.
 
 ## Spiral model
 

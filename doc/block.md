@@ -111,6 +111,106 @@ An independent `.ac` run of the same schematic drives rfin from a 1 V source thr
 
 The test `test_ac_with_a_50_ohm_source_agrees_with_sp` holds both within 0.1 dB. `grelna twoport` on the bench's `sp.s2p` gives k_min of 37.4949 at 1.95 GHz and delta_max of 0.995035 at 0.1 GHz, the deck's figures to every printed digit, which `test_twoport_on_the_bench_touchstone_agrees_with_the_deck` holds within 1e-3.
 
+## Noise bench
+
+`benches/noise.sp` runs `.noise` on the block between a 50 ohm source and a 50 ohm load over the band, in 10 MHz steps, and prints nf_max_db over 2.40 to 2.48 GHz and nf_f0_db for information. The noise figure follows the standard definition of reference thesis 2.5, with the source at 290 K at every corner (finding R5 of the design review). ngspice heats the source resistor to the circuit temperature, and a `dtemp` written as an expression of `temper` turns the resistor into a noiseless behavioural one, so the deck reads the circuit temperature after the operating point and sets the source's `dtemp` to hold it at 290 K. The figure is the input-referred noise over 4kT0R. The load belongs to the measurement, so it is a noiseless controlled source of 20 mS. The pad estimate of the sp bench is in this deck too.
+
+`doc/figures/noise.py` at commit 81496b3 made every table of this section and the next two, and ran the bench on the schematic at each corner in 0.14 to 0.20 s a run on 2 cores.
+
+| Corner | NF max | NF at f0 |
+|---|---|---|
+| tt | 4.64 dB | 4.58 dB |
+| ss_hot | 6.54 dB | 6.42 dB |
+| ff_cold | 3.42 dB | 3.40 dB |
+| sf_hot | 5.26 dB | 5.22 dB |
+| fs_cold | 4.13 dB | 4.05 dB |
+
+NF meets its row of 6 dB at four corners and misses it at ss_hot by 0.54 dB, where the stack carries 20 % less current and Lg is hot and slow. The stretch row of 4 dB holds only at ff_cold. Both rows stay pending with these figures until the optimiser sizes the block at ss_hot.
+
+ngspice's noise summary at f0 splits the output noise power among the devices.
+
+| Part | tt | ss_hot |
+|---|---|---|
+| the source | 34.8 % | 22.8 % |
+| Lg, its series and substrate losses | 22.3 % | 20.8 % |
+| M1 | 19.0 % | 22.7 % |
+| Ld1 and Rd1 | 10.0 % | 13.4 % |
+| M3, Ld2 and the divider | 7.8 % | 13.6 % |
+| M2 | 2.7 % | 3.5 % |
+| the gate feeds and the bias | 2.1 % | 1.9 % |
+| Ls | 1.2 % | 1.2 % |
+| the pad, its ESD diodes and Cin | 0.0 % | 0.0 % |
+
+Lg's loss costs about as much as M1, and the second stage, Ld1 with Rd1 and M3 with its tank, a fifth at tt and more than a quarter at ss_hot. With the kit's model at rfmode 0 the gate resistance of M1 has no noise source of its own, and its share is part of M1's.
+
+An earlier form of the spiral model wrote its resistances with `temper`, which ngspice turned into noiseless behavioural resistors, so no spiral made noise. With that model the bench read 3.15 dB at tt and 4.93 dB at ss_hot. The model now writes them with temperature coefficients (`doc/spiral_model.md`).
+
+### Cross-checks
+
+The bench's deck, unchanged but for a matched 3 dB pad in place of the block, and ngspice's own noise figure from `.sp` on the same circuits:
+
+| Case | Corner | Bench | 1 + (L - 1) T / 290 K | ngspice `.sp` | `.sp` brought to 290 K |
+|---|---|---|---|---|---|
+| 3 dB pad | ss_hot, 85 C | 3.4939 dB | 3.4928 dB | 3.0113 dB | 3.4939 dB |
+| 3 dB pad | ff_cold, -20 C | 2.7261 dB | 2.7252 dB | 3.0113 dB | 2.7261 dB |
+| block at f0 | tt | 4.5806 dB | | 4.4838 dB | 4.5806 dB |
+| block at f0 | ss_hot | 6.4222 dB | | 5.7321 dB | 6.4222 dB |
+
+The bench gives the pad's standard figure within 0.0011 dB, with the pad estimate at rfin, which the deck keeps, mismatching the pad a little. `test_noise_bench_on_a_3_db_pad_gives_the_standard_figure` holds it within 0.02 dB. ngspice's `.sp` takes the ports' noise at the circuit temperature and reads the pad's loss of 3.01 dB at every temperature, which is the error of finding R5, and `test_pad_read_with_the_source_at_the_circuit_temperature_fails` holds that such a reading fails the check. Brought to 290 K by F = 1 + (F_T - 1) T / 290 K, the `.sp` figure of the block matches the bench's to every printed digit, a second formulation by the noise correlation of the two ports, which `test_block_noise_figure_agrees_with_the_sp_noise_option` holds within 0.1 dB. The output noise over the source's share of it gives the same figures again.
+
+The hand estimate of reference thesis (3.35), with (3.34)'s losses Rlg, Rg and Rls over Rs, from the device tables at tt:
+
+| Form | Effective fT | Drain noise term | Gate noise term | (Rlg + Rg + Rls) / Rs | NF |
+|---|---|---|---|---|---|
+| with Cgs of M1 | 21.24 GHz | 0.006 | 1.195 | 0.448 | 4.23 dB |
+| with Cgs and Cex | 2.40 GHz | 0.464 | 1.195 | 0.448 | 4.92 dB |
+
+The thesis's form takes Cgs as the whole input capacitance. Here Cex sets most of it, so the effective fT falls from 21 to 2.4 GHz and the drain noise term grows from a trace to half the source's noise. The gate noise term, with the long-channel δ of 4/3 and |c| of 0.395, is large because gm Rs is only 0.185 at this current, and the kit's model at rfmode 0 holds no induced gate noise of that size, so the form puts M1 at 1.66 of the noise factor against 0.55 in the summary. The hand form leaves out the pad, Cin and the ESD diodes, the substrate branches of the spirals, which are part of Lg's share, and M2, the bias with its gate feeds and the second stage, which together take 22.6 % of the output noise at tt. The hand figure lies 0.34 dB above the simulated 4.58 dB at f0, which is partly the balance of these omissions.
+
+## Input device model
+
+M1 is drawn with the kit's plain nmos PCell and simulated at `rfmode` 0 in the schematic, as the layout that LVS matches and the extracted netlist carry it. The design notes give the reasons, and the same run gave the figures under each option.
+
+| M1 | Corner | S11 max | S21 min | NF max | Gm |
+|---|---|---|---|---|---|
+| rfmode 0, the choice | tt | -18.04 dB | 12.73 dB | 4.64 dB | 6.29 mS |
+| rfmode 0, the choice | ss_hot | -12.75 dB | 7.90 dB | 6.54 dB | 4.80 mS |
+| rfmode 1 | tt | -15.30 dB | 12.03 dB | 5.14 dB | 5.82 mS |
+| rfmode 1 | ss_hot | -11.51 dB | 7.19 dB | 7.11 dB | 4.43 mS |
+
+Gm is the AC current into the cascode per volt of source EMF at f0, through a 0 V probe in the drain of M1 in a copy of the block's netlist.
+
+## Faults
+
+Two faults of the specification are judged on the schematic. Each is a patch in `tests/faults/` that signoff applies to a copy of the project before it rebuilds the netlists.
+
+| Fault | Patch | Row named | Outcome |
+|---|---|---|---|
+| ls_halved | the source spiral swapped for one of half its inductance, 0.862 nH | s11 | not caught |
+| input_width_halved | M1 at 10 of its 20 fingers, 20 um, with the replica as it is | s21 | not caught |
+
+Before planting ls_halved, the hand estimate of finding R7 gave its effect. At tt, gm Ls / (Cgs + Cex) is 26.0 ohm of the input's 50 ohm, so halving Ls takes 13.0 ohm from the real part and 13.2 ohm from the reactance, which leaves about 37.0 - j13.2 ohm and S11 near -13.5 dB at f0, inside the row. The run agrees. Halving M1 halves the mirror ratio of the replica as well, so the stack current halves and S21 falls most. The clean block already misses s21 at ss_hot, so no row that the fault affects can turn from passing to failing, and the fault is not caught either. Both stay listed as misses with their figures in `signoff/pending`, and neither the sizing nor the rows were changed to catch them.
+
+| Fault | Corner | S11 max | S21 min | NF max |
+|---|---|---|---|---|
+| none | tt | -18.04 dB | 12.73 dB | 4.64 dB |
+| none | ss_hot | -12.75 dB | 7.90 dB | 6.54 dB |
+| none | ff_cold | -17.05 dB | 15.79 dB | 3.42 dB |
+| none | sf_hot | -20.83 dB | 12.41 dB | 5.26 dB |
+| none | fs_cold | -15.40 dB | 12.84 dB | 4.13 dB |
+| ls_halved | tt | -17.43 dB | 13.35 dB | 4.58 dB |
+| ls_halved | ss_hot | -17.02 dB | 8.42 dB | 6.41 dB |
+| ls_halved | ff_cold | -12.38 dB | 16.37 dB | 3.44 dB |
+| ls_halved | sf_hot | -15.14 dB | 12.83 dB | 5.23 dB |
+| ls_halved | fs_cold | -20.21 dB | 13.52 dB | 4.05 dB |
+| input_width_halved | tt | -10.83 dB | 5.43 dB | 6.63 dB |
+| input_width_halved | ss_hot | -17.96 dB | 1.31 dB | 8.97 dB |
+| input_width_halved | ff_cold | -7.52 dB | 7.75 dB | 5.17 dB |
+| input_width_halved | sf_hot | -9.81 dB | 4.66 dB | 7.51 dB |
+| input_width_halved | fs_cold | -12.41 dB | 6.16 dB | 5.84 dB |
+
+The benches are the ones that signoff runs, on netlists that the generator writes from the design with each fault's change.
+
 ## Open
 
-The spirals' mutual inductances are not in the bench until the floorplan of step 11, and M1 is simulated without the kit's `rfmode` until the noise bench settles it (design notes). The pad estimate stands until the `rf_pad` cell is drawn and extracted. The Ld1 tank moves with the substrate over the corners (design notes, "Drain tanks"), and the wide span of S21 over the corners is the optimiser's to narrow.
+The spirals' mutual inductances are not in the benches until the floorplan of step 11. The pad estimate stands until the `rf_pad` cell is drawn and extracted. The Ld1 tank moves with the substrate over the corners (design notes, "Drain tanks"), and the spread of S21 and NF over the corners, with the misses at ss_hot, is the optimiser's to settle.

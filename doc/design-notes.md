@@ -4,7 +4,11 @@ These notes hold the rules that the parts of the LNA must follow beyond the plan
 
 ## Input device model
 
-The kit's nmos model has an RF option, `rfmode=1`. A scratch run of M1 at 40 um and the bias of `design/device_run.sp` gave a gate resistance of 46 ohm and Cgg of 53.2 fF with it, against 2.5 ohm and 46.8 fF without it. Most of the 46 ohm is a fixed term of the model that does not scale with the finger count. The non-quasi-static gate resistance 1/(5 gm) of reference thesis 3.3.2, (3.5), is 54 ohm at the gm of M1, and the default model leaves it out. The netlist templates leave `rfmode` at 0 for now, and the sp bench of step 8 runs M1 in that form. The noise bench (step 9 of the plan's order of work) must settle which form of the model the benches use before the optimiser sizes the input network on them, since 46 ohm in series with the gate would take most of the 50 ohm match and add roughly 3 dB of noise figure.
+The kit's nmos model has an RF option, `rfmode=1`, which turns on PSP's non-quasi-static channel (`swnqs` of 5) and adds a gate network of 40 ohm (`rgo`) and 3 ohm per square of gate (`rshg`) that the kit's RF transistor PCell, rfnmos, is built for. A scratch run of M1 at 40 um and the bias of `design/device_run.sp` gave a gate resistance of 46 ohm and Cgg of 53.2 fF with it, against 2.5 ohm and 46.8 fF without it.
+
+M1 is drawn with the plain nmos PCell and simulated at `rfmode` 0 in every view, and `[m1]` of the design file says so. The layout that LVS matches is the plain PCell, which the kit's LVS deck reads as a device at `rfmode` 0, and the extraction carries the same device, so the schematic, the layout and the extracted netlist hold the same device and the same gate resistance. The RF option's 40 ohm belongs to the rfnmos PCell's gate ring, not to the input pair's one-sided poly bar, whose gate resistance is near 1.8 ohm by (3.13). signoff's lvs, which extracts with Magic, passed a schematic of M1 at `rfmode=1` against the same plain layout in a scratch run, so it does not guard this choice, and the design file's line is the record of it.
+
+The non-quasi-static part of (3.5) is then outside the benches, since the kit's model has it only in its RF form and a cell holds no ideal resistor. The benches at `rfmode=1` bound what it and the RF gate network would cost. They read NF 0.50 dB higher at tt and 0.57 dB higher at ss_hot, S21 0.7 dB lower and Gm 7 % lower (`doc/block.md`, "Input device model"). Cex bypasses most of any gate resistance, as the input network study found for (3.5) alone. Drawing M1 as rfnmos instead would change its layout, its gate network and its figures at once, and is left to a study of its own if the NF row asks for it.
 
 ## Second stage
 
