@@ -15,9 +15,7 @@ from .stage import StageError
 
 def _netlist(arguments):
     design = load(arguments.design)
-    written = netlist.write_cells(design, arguments.out)
-    written += netlist.write_benches(design, arguments.bench_out, arguments.benches)
-    for path in written:
+    for path in netlist.write_all(design, arguments.out, arguments.bench_out, arguments.benches):
         print(f"wrote {path}")
 
 

@@ -100,9 +100,10 @@ def render_bench(bench, design, folder, library=None):
     except jinja2.TemplateNotFound:
         raise DesignError(f"no bench template {Path(folder) / (bench + '.sp')}") from None
     low, high = design.input.band_ghz
+    f0 = design.input.f0_ghz
     points = round((high - low) / BAND_STEP_GHZ) + 1
-    centre = round((design.input.f0_ghz - low) / BAND_STEP_GHZ)
-    if abs(low + (points - 1) * BAND_STEP_GHZ - high) > 1e-9 or abs(low + centre * BAND_STEP_GHZ - design.input.f0_ghz) > 1e-9:
+    centre = round((f0 - low) / BAND_STEP_GHZ)
+    if abs(low + (points - 1) * BAND_STEP_GHZ - high) > 1e-9 or abs(low + centre * BAND_STEP_GHZ - f0) > 1e-9:
         raise DesignError(f"{design.path}: the band {low:g} to {high:g} GHz and f0 = {design.input.f0_ghz:g} GHz "
                           f"do not fall on the benches' {BAND_STEP_GHZ * 1e3:g} MHz steps")
     return template.render(design=design, pad_ff=estimate * 1e15, budget_ff=design.input.cp_ff,
@@ -112,3 +113,10 @@ def render_bench(bench, design, folder, library=None):
 
 def write_benches(design, folder, templates_folder="benches", library=None):
     return _write({bench: render_bench(bench, design, templates_folder, library) for bench in BENCHES}, folder, ".sp")
+
+
+def write_all(design, cells_folder, benches_folder, templates_folder="benches", library=None):
+    """Every cell and bench, all rendered before any is written, so that a bad design keeps what was there."""
+    cells = {cell: render(cell, design) for cell in CELLS}
+    benches = {bench: render_bench(bench, design, templates_folder, library) for bench in BENCHES}
+    return _write(cells, cells_folder, ".spice") + _write(benches, benches_folder, ".sp")

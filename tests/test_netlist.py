@@ -105,6 +105,7 @@ def test_block_instances_reach_every_cell_once():
     ("block_no_rd1.toml", "[resistors] has no rd1"),
     ("block_mb1_text.toml", "[bias].mb1.w_um must be a number, not '4.0'"),
     ("block_rb_narrow.toml", "[resistors].rb.w_um = 0.495 is under the kit's 0.5 um"),
+    ("block_band_off_grid.toml", "the band 2.405 to 2.48 GHz and f0 = 2.44 GHz do not fall on the benches' 10 MHz steps"),
 ])
 def test_bad_block_design_fails_naming_the_entry(tmp_path, capsys, case, words):
     written = tmp_path / "lna.spice"
