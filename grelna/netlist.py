@@ -7,7 +7,7 @@ from . import pad
 from .design import SPIRALS, DesignError
 
 CELLS = ("input_pair", *(f"spiral_{name}" for name in SPIRALS), "second_stage", "bias", "rf_pad", "lna")
-BENCHES = ("sp", "noise")
+BENCHES = ("sp", "noise", "dc", "ip3")
 
 # cap_cmim of SG13G2: 1.5 fF/um2 of area and 0.04 fF/um of edge (the kit's cmim_core model), drawn square
 CMIM_AREA_FF = 1.5
@@ -16,6 +16,10 @@ CMIM_GRID_UM = 0.005
 
 # the frequency step of the benches, on which the band edges and f0 must fall
 BAND_STEP_GHZ = 0.01
+
+# The two tones of the ip3 bench sit this far apart about f0, so that both tones and both third-order products
+# fall on a 5 MHz grid and one 200 ns window holds whole periods of all four.
+TONE_SPACING_GHZ = 0.01
 
 templates = jinja2.Environment(loader=jinja2.PackageLoader("grelna", "templates"), undefined=jinja2.StrictUndefined,
                                keep_trailing_newline=True, trim_blocks=True)
@@ -106,9 +110,10 @@ def render_bench(bench, design, folder, library=None):
     if abs(low + (points - 1) * BAND_STEP_GHZ - high) > 1e-9 or abs(low + centre * BAND_STEP_GHZ - f0) > 1e-9:
         raise DesignError(f"{design.path}: the band {low:g} to {high:g} GHz and f0 = {design.input.f0_ghz:g} GHz "
                           f"do not fall on the benches' {BAND_STEP_GHZ * 1e3:g} MHz steps")
+    tones = tuple(f"{round(f0 + side * TONE_SPACING_GHZ / 2, 6):g}" for side in (-1, 1))
     return template.render(design=design, pad_ff=estimate * 1e15, budget_ff=design.input.cp_ff,
                            diodes_ff=design.input.cp_ff - estimate * 1e15, band=design.input.band_ghz, points=points,
-                           centre=centre)
+                           centre=centre, tones=tones)
 
 
 def write_benches(design, folder, templates_folder="benches", library=None):

@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from bench_cases import stand_in
 from conftest import ROOT
 from grelna import bench, netlist, ngspice, pad, twoport
 from grelna.design import load
@@ -118,16 +119,6 @@ def test_figure_missing_from_a_run_is_refused(tmp_path):
 def test_unknown_bench_is_refused():
     with pytest.raises(ValueError, match="no bench 'nobench'"):
         netlist.render_bench("nobench", load(DESIGN), ROOT / "benches")
-
-
-PORTS = "rfin rfout vdd vss d[4] d[3] d[2] d[1] d[0] ld rst_n"
-
-
-def stand_in(folder, body):
-    """A cells folder whose lna is the given two-port between rfin and rfout, for the benches' own checks."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "lna.spice").write_text(f".subckt lna {PORTS}\n{body}\n.ends lna\n")
-    return folder
 
 
 # a matched 3 dB pad, whose arms of 50 (k - 1) / (k + 1) and whose leg of 100 k / (k^2 - 1) at k = sqrt(2) halve the
