@@ -1,0 +1,178 @@
+import argparse
+import importlib.util
+import re
+import shutil
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tests"))
+
+from grelna import bench, corners, devices, netlist, ngspice, twoport  # noqa: E402
+from grelna.design import load  # noqa: E402
+
+import bench_cases  # noqa: E402
+import test_dc_bench  # noqa: E402
+import test_ip3_bench  # noqa: E402
+
+SPEC = importlib.util.spec_from_file_location("ip3", ROOT / "benches" / "ip3.py")
+POST = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(POST)
+
+DC = test_dc_bench.FIGURES
+OUTPUTS = test_ip3_bench.OUTPUTS
+BENCH_TRAN = "tran 5p 220n 20n 5p"
+
+
+def dc_table(known, built, runs):
+    deck = (built / "benches" / "dc.sp").read_text()
+    print("| Corner | Supply (uA) | Stack (uA) | Reference and replica (uA) | DAC branch (uA) | Sum of branches (uA) "
+          "| Node x (V) | M1 gate (V) | M1 margin (mV) | M2 margin (mV) | M3 margin (mV) |")
+    print("|---|---|---|---|---|---|---|---|---|---|---|")
+    points = {}
+    for corner in known.values():
+        point = bench.run(deck, corner, built / "cells", runs / f"dc_{corner.name}", DC)
+        points[corner.name] = point
+        branches = point["stack_ua"] + point["reference_ua"] + point["dac_ua"]
+        print(f"| {corner.name} | {point['idd_ua']:.1f} | {point['stack_ua']:.1f} | {point['reference_ua']:.2f} "
+              f"| {point['dac_ua']:.2f} | {branches:.1f} | {point['x_v']:.3f} | {point['gate_v']:.3f} "
+              f"| {point['m1_margin_mv']:.0f} | {point['m2_margin_mv']:.0f} | {point['m3_margin_mv']:.0f} |")
+    return points
+
+
+def dc_checks(known, built, runs, points, tables):
+    deck = test_dc_bench.opened((built / "benches" / "dc.sp").read_text())
+    opened = bench.run(deck, known["tt"], built / "cells", runs / "dc_open", DC)
+    attached = points["tt"]
+    print("| Ports at tt | Supply (uA) | M1 gate (V) |")
+    print("|---|---|---|")
+    print(f"| attached | {attached['idd_ua']:.3f} | {attached['gate_v']:.5f} |")
+    print(f"| open | {opened['idd_ua']:.3f} | {opened['gate_v']:.5f} |")
+    print()
+    table = devices.load_table(devices.table_path(tables, "sg13_lv_nmos", "tt"))
+    m1 = load(bench_cases.DESIGN).m1
+    expected = test_dc_bench.table_current_ua(table, attached["m1_vgs_v"], attached["m1_vds_v"], m1.w_um)
+    print(f"stack at tt: bench {attached['stack_ua']:.2f} uA, device table {expected:.2f} uA at VGS "
+          f"{attached['m1_vgs_v']:.4f} V and VDS {attached['m1_vds_v']:.4f} V")
+
+
+def ip3_run(deck, corner, cells, folder):
+    started = time.perf_counter()
+    ngspice.run(bench.standalone(deck, corner, cells), folder, "bench.sp", OUTPUTS)
+    return time.perf_counter() - started
+
+
+def ip3_table(known, built, runs):
+    deck = (built / "benches" / "ip3.sp").read_text()
+    sp = (built / "benches" / "sp.sp").read_text()
+
+    # two runs at a time, as signoff runs them on 2 cores
+    with ThreadPoolExecutor(2) as pool:
+        seconds = dict(zip(known, pool.map(
+            lambda corner: ip3_run(deck, corner, built / "cells", runs / f"ip3_{corner.name}"), known.values())))
+    print("| Corner | IIP3, lower (dBm) | IIP3, upper (dBm) | IIP3 (dBm) | OIP3 (dBm) | IM3 slope | Gain (dB) "
+          "| S21 min (dB) | S21 - 20 (dBm) | IIP3 at -40 dBm (dBm) | Run time (s) |")
+    print("|---|---|---|---|---|---|---|---|---|---|---|")
+    for corner in known.values():
+        found = POST.figures(runs / f"ip3_{corner.name}")
+        s21 = bench.run(sp, corner, built / "cells", runs / f"sp_{corner.name}", ["s21_min_db"])["s21_min_db"]
+        print(f"| {corner.name} | {found['iip3_lower_dbm']:.2f} | {found['iip3_upper_dbm']:.2f} "
+              f"| {found['iip3_dbm']:.2f} | {found['oip3_dbm']:.2f} | {found['im3_slope']:.3f} "
+              f"| {found['gain_db']:.2f} | {s21:.2f} | {s21 - 20:.2f} | {found['iip3_large_dbm']:.2f} "
+              f"| {seconds[corner.name]:.1f} |")
+
+
+def polynomial(known, built, runs):
+    cells = bench_cases.stand_in(runs / "polynomial_cells", test_ip3_bench.POLYNOMIAL)
+    ip3_run((built / "benches" / "ip3.sp").read_text(), known["tt"], cells, runs / "polynomial")
+    found = POST.figures(runs / "polynomial")
+    amplitude = twoport.iip3_amplitude(test_ip3_bench.A1, test_ip3_bench.A3)
+    print(f"polynomial: (2.57) {amplitude:.6f} V, twoport {twoport.amplitude_to_dbm(amplitude):.4f} dBm, bench "
+          f"{found['iip3_dbm']:.4f} dBm, OIP3 {found['oip3_dbm']:.4f} dBm, slope {found['im3_slope']:.4f}, "
+          f"gain {found['gain_db']:.4f} dB")
+
+
+def variants(known, built, runs):
+    deck = (built / "benches" / "ip3.sp").read_text()
+    cases = {"bench, 20 ns settling, 5 ps step": deck,
+             "60 ns settling": deck.replace(BENCH_TRAN, "tran 5p 260n 60n 5p"),
+             "2.5 ps step": deck.replace(BENCH_TRAN, "tran 2.5p 220n 20n 2.5p")}
+    print("| Case at tt | IIP3 (dBm) | IM3 slope | Run time (s) |")
+    print("|---|---|---|---|")
+    for index, (name, text) in enumerate(cases.items()):
+        assert text.count("tran ") == 2
+        seconds = ip3_run(text, known["tt"], built / "cells", runs / f"variant_{index}")
+        found = POST.figures(runs / f"variant_{index}")
+        print(f"| {name} | {found['iip3_dbm']:.3f} | {found['im3_slope']:.3f} | {seconds:.1f} |")
+
+
+def levels(folder):
+    tones = POST.read_tones(folder / POST.TONES)
+    period = POST.common_period(*tones)
+    return [POST.measure(folder / name, tones, period) for name in (POST.SMALL, POST.LARGE)]
+
+
+def distortion(known, built, runs):
+    deck = (built / "benches" / "ip3.sp").read_text()
+
+    # the gate of M3 written beside the bench's own files, for the products' share ahead of M3
+    probed = deck.replace("linearize v(source) v(rfout)", "linearize v(source) v(rfout) v(xlna.gate3)")
+    probed = re.sub(r"^wrdata (ip3_(\w+)\.txt) v\(source\) v\(rfout\)$",
+                    r"wrdata \1 v(source) v(rfout)\nwrdata gate3_\2.txt v(xlna.gate3)", probed, flags=re.MULTILINE)
+    folder = runs / "probe"
+    ip3_run(probed, known["tt"], built / "cells", folder)
+    lines = (folder / "gate3_small.txt").read_text().split("\n")[1:]
+    gate3 = [float(line.split()[1]) for line in lines if line.strip()]
+    small, _ = levels(folder)
+    waveform = POST.read_waveform(folder / POST.SMALL)
+    tones = POST.read_tones(folder / POST.TONES)
+    products = (2 * tones[0] - tones[1], 2 * tones[1] - tones[0])
+    at_gate = [POST.amplitude(waveform[0], np.array(gate3), frequency) for frequency in tones + products]
+    at_output = [POST.amplitude(waveform[0], waveform[2], frequency) for frequency in tones + products]
+    for where, values in (("gate of M3", at_gate), ("rfout", at_output)):
+        relative = [20 * np.log10(values[2 + side] / values[side]) for side in range(2)]
+        print(f"products at -50 dBm, {where}: {relative[0]:.1f} and {relative[1]:.1f} dBc")
+
+    # node x held by an ideal 1 uF, in a copy of the cells only
+    cells = runs / "held_cells"
+    shutil.copytree(built / "cells", cells, dirs_exist_ok=True)
+    text = (cells / "bias.spice").read_text().replace(".ends bias", "chold x vss 1u\n.ends bias")
+    (cells / "bias.spice").write_text(text)
+    ip3_run(deck, known["tt"], cells, runs / "held")
+    for name, (clean, held) in zip(("-50 dBm", "-40 dBm"), zip(levels(folder), levels(runs / "held"))):
+        fall = [clean.product[side] - held.product[side] for side in range(2)]
+        print(f"x held at {name}: products fall by {fall[0]:.1f} and {fall[1]:.1f} dB, IIP3 "
+              f"{min(POST.intercepts(held)[0]):.1f} dBm against {min(POST.intercepts(clean)[0]):.1f} dBm")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="the dc and ip3 tables of doc/block.md")
+    parser.add_argument("--runs", default=ROOT / "build" / "figures" / "dc_ip3")
+    parser.add_argument("--tables", default=ROOT / "build" / "tables")
+    arguments = parser.parse_args()
+    runs = Path(arguments.runs)
+    design = load(bench_cases.DESIGN)
+    known = corners.load(ROOT / "signoff" / "lna.limits.toml")
+    built = runs / "built"
+    netlist.write_cells(design, built / "cells")
+    netlist.write_benches(design, built / "benches", ROOT / "benches")
+    points = dc_table(known, built, runs)
+    print()
+    dc_checks(known, built, runs, points, Path(arguments.tables))
+    print()
+    ip3_table(known, built, runs)
+    print()
+    polynomial(known, built, runs)
+    print()
+    variants(known, built, runs)
+    print()
+    distortion(known, built, runs)
+
+
+if __name__ == "__main__":
+    main()
