@@ -29,7 +29,7 @@ A case is critical where the block can't work or no row of the specification cou
      - The DC block Cin in series between the rfin pad and Lg, with its bottom plate counted in the pad capacitance.
      - The dc bench gives the same idd and M1 gate voltage, within 1 %, with the ports attached and open.
      - 10
-     - open
+     - closed by ``test_ports_leave_the_supply_and_the_input_gate_as_they_are_open`` in CI, where both agree to every printed digit at tt (``doc/figures/dc_ip3.py`` at 5da8c29), and ``test_port_at_the_gate_without_cin_pulls_it_down`` shows the gate below 50 mV with Cin shorted
    * - R3
      - KPEX held 0.99 fF against Magic's 10.46 fF on one spiral, so the extracted netlist can't be built and no row is judged after extraction.
      - critical
@@ -78,14 +78,14 @@ A case is critical where the block can't work or no row of the specification cou
      - A gain-setting rppd Rd1 across Ld1 aims S21 at 12 to 13 dB at tt, and the optimiser holds IIP3 at ff_cold and fs_cold and the S21 floor at ss_hot and sf_hot.
      - The ip3 and sp benches at all five corners on the sized schematic meet both rows.
      - 10 and 12
-     - open
+     - open; on the first sizing IIP3 reads -21.7 dBm at tt and -24.74 dBm at ff_cold, and meets its row only at ss_hot (``doc/block.md``, "ip3 bench"), rows ``lna:spec:iip3/schematic`` and ``lna:spec:s21/schematic``
    * - R10
      - With M3's gate at its tt bias, node x fell to 0.16 V at ss_hot and 0.09 V at fs_cold and rose to about 1.1 V at sf_hot.
      - major
      - M3's gate is fed from node x, so that M3 is diode-connected at DC and M1 and M2 keep about 0.11 V of margin at ss_hot and 1.14 V.
      - The dc bench prints node x and each stack device's margin above saturation at all five corners, and a test holds each margin at 50 mV or more.
      - 10
-     - open
+     - open; node x lies between 0.525 and 0.686 V over the corners, and ``test_stack_devices_keep_50_mv_above_saturation`` holds at four corners and lists ss_hot as a miss, where M2 keeps 16 mV (``doc/block.md``, "dc bench")
    * - R11
      - Several planned steps were far larger than one issue, such as the spiral step with about eight deliverables.
      - minor
@@ -99,7 +99,7 @@ A case is critical where the block can't work or no row of the specification cou
      - The case does not hold at tt, where M3 alone gives +0.5 dBm at rfout in the study "OIP3 budget of the second stage", so the tank and degeneration are not changed, and the bound OIP3 at rfout of at least S21 minus 20 dBm at every corner stands as a rule of the second stage.
      - The ip3 bench on the whole schematic at all five corners.
      - 10
-     - open at the other corners until the ip3 bench runs, row ``plan:cell:second_stage:oip3_budget``
+     - open; the ip3 bench on the whole schematic gives OIP3 at rfout between -9.75 and -8.43 dBm over the corners, which misses the bound by 1.3 to 4.6 dB at tt, ff_cold, sf_hot and fs_cold (``doc/block.md``, "ip3 bench"), row ``plan:cell:second_stage:oip3_budget``
    * - S2
      - A coupling factor of 0.02 between Lg and Ld2 moves the input impedance by about 27 ohm, and no netlist holds it.
      - major
@@ -134,7 +134,7 @@ A case is critical where the block can't work or no row of the specification cou
      - The stand-in carries the budgeted reference and DAC current in a real branch that follows Rref, and the optimiser's current is bound by the budget table.
      - The dc bench at ff_cold with the stand-in, and again with the DAC at transistor level.
      - 8, 10 and 15
-     - open; the stand-in of step 8 carries 41 uA beside the stack at tt, and an operating point of the schematic at ff_cold draws 370.0 uA in all (``doc/figures/block.py`` at b492a40), until the dc bench judges it
+     - open; the dc bench with the stand-in draws 370.0 uA at ff_cold, of which 53.3 uA beside the stack (``doc/figures/dc_ip3.py`` at 5da8c29), and the run with the DAC at transistor level waits for step 15
    * - T4
      - The search sat on a self-resonance floor that rested on the substrate's capacitance, which nothing checks, and a 6 GHz floor costs Lg most of its Q.
      - major

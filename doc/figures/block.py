@@ -17,24 +17,6 @@ import test_benches  # noqa: E402
 
 FIGURES = test_benches.FIGURES
 POINT_NAMES = ("low", "centre", "high")
-OPERATING = """* operating point of the block
-vsupply vdd 0 {vdd}
-vport1 rfin 0 0
-vport2 rfout 0 0
-xlna rfin rfout vdd 0 0 0 0 0 0 0 0 lna
-.control
-pre_set num_threads=1
-op
-let idd_ua = -i(vsupply) * 1e6
-let stack_ua = @n.xlna.xpair.xm1.nsg13_lv_nmos[ids] * 1e6
-let x_v = v(xlna.x)
-let m1_drain_v = v(xlna.xpair.mid)
-let m2_drain_v = v(xlna.first)
-print idd_ua stack_ua x_v m1_drain_v m2_drain_v
-.endc
-.end
-"""
-POINT = ["idd_ua", "stack_ua", "x_v", "m1_drain_v", "m2_drain_v"]
 
 
 def sp_table(known, built, runs):
@@ -47,15 +29,6 @@ def sp_table(known, built, runs):
         seconds = time.perf_counter() - started
         print(f"| {corner.name} | {values['s11_max_db']:.2f} | {values['s21_min_db']:.2f} | {values['k_min']:.1f} "
               f"| {values['delta_max']:.4f} | {values['s22_max_db']:.2f} | {seconds:.2f} |")
-
-
-def point_table(known, built, runs):
-    print("| Corner | Supply current (uA) | Stack current (uA) | Node x (V) | M1 drain (V) | M2 drain (V) |")
-    print("|---|---|---|---|---|---|")
-    for corner in known.values():
-        values = bench.run(OPERATING, corner, built / "cells", runs / f"op_{corner.name}", POINT)
-        print(f"| {corner.name} | {values['idd_ua']:.1f} | {values['stack_ua']:.1f} | {values['x_v']:.3f} "
-              f"| {values['m1_drain_v']:.3f} | {values['m2_drain_v']:.3f} |")
 
 
 def cross_check(known, built, runs):
@@ -102,8 +75,6 @@ def main():
     netlist.write_cells(design, built / "cells")
     netlist.write_benches(design, built / "benches", ROOT / "benches")
     sp_table(known, built, runs)
-    print()
-    point_table(known, built, runs)
     print()
     cross_check(known, built, runs)
     print()

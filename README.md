@@ -71,7 +71,7 @@ and prints the current density, gm, the capacitances, fT, the saturation voltage
 
 ## Block
 
-`doc/block.md` gives the whole block at schematic level, its stand-in bias, its first sizing, the sp and noise benches at the five corners, the choice of M1's model and the faults on Ls and the input width. `grelna divider --corner CORNER` solves the capacitive divider that matches the M3 tank to 50 ohm at f0, with `--write` and an ngspice cross-check by `--check FOLDER`, as `grelna input` does for the input network.
+`doc/block.md` gives the whole block at schematic level, its stand-in bias, its first sizing, the sp, noise, dc and ip3 benches at the five corners, the choice of M1's model and the faults on Ls and the input width. `grelna divider --corner CORNER` solves the capacitive divider that matches the M3 tank to 50 ohm at f0, with `--write` and an ngspice cross-check by `--check FOLDER`, as `grelna input` does for the input network.
 
 ## Spiral model
 
@@ -97,7 +97,7 @@ Port p of a spiral is the PCell's lead LA and side 1 of `models/inductor2.lib`, 
 |---|---|
 | `grelna/` | the Python package and its templates |
 | `design/` | the design file and the device run behind its first sizing |
-| `benches/` | the bench templates that signoff runs once rendered |
+| `benches/` | the bench templates that signoff runs once rendered, and `ip3.py`, which signoff runs after the ip3 bench to take the tones and products from its waveforms |
 | `models/` | the generated inductor2 subcircuit |
 | `layout/` | KLayout Python generators, one file a cell, and the drawing helpers |
 | `rules/` | the own layout rules: the guard ring, LU.b and the wide-line space |

@@ -46,17 +46,7 @@ The block's ports follow the plan's port table. d[4:0], ld and rst_n reach the r
 
 The DAC and the register are not drawn yet, so Rref feeds the replica directly. MB1 and MB2 copy M1 and M2 at a tenth of their widths. The gate of MB1 is the mirror node, which feeds M1 through an Rb, so that M1 carries ten times the reference current. MC, a long diode fed by Rc, sets the cascode voltage, which reaches MB2 directly and M2 through an Rb with CB to vss. Since MB2's gate sits at the cascode voltage, the drain of MB1 sits at the drain voltage of M1, and the mirror holds at the stack's VDS. The Rc branch is the real branch that follows Rref and carries the part of the budget's 45 uA beside the stack that the reference and the DAC will draw (finding T3 of the design review). M3's gate is fed from node x through an Rb, so M3 is a diode at DC and node x settles where it carries the stack current (finding R10).
 
-`doc/figures/block.py` at commit b492a40 ran an operating point of the schematic at each corner.
-
-| Corner | Supply current | Stack current | Node x | M1 drain | M2 drain |
-|---|---|---|---|---|---|
-| tt | 293.6 uA | 252.6 uA | 0.604 V | 0.305 V | 0.573 V |
-| ss_hot | 232.8 uA | 201.5 uA | 0.525 V | 0.294 V | 0.489 V |
-| ff_cold | 370.0 uA | 316.7 uA | 0.686 V | 0.316 V | 0.661 V |
-| sf_hot | 293.2 uA | 254.6 uA | 0.666 V | 0.345 V | 0.632 V |
-| fs_cold | 296.6 uA | 253.0 uA | 0.551 V | 0.271 V | 0.524 V |
-
-At tt the block draws 293.6 uA, within the budget of 295 uA, and the bias branches take 41 uA of it. The supply current spreads from 0.79 to 1.26 times its tt value, as the rppd reference and the replica let it, and stays under the 400 uA row at ff_cold. The dc bench will judge these figures.
+The dc bench gives the operating point and every branch current at each corner (section "dc bench").
 
 ## First sizing
 
@@ -167,6 +157,63 @@ The hand estimate of reference thesis (3.35), with (3.34)'s losses Rlg, Rg and R
 
 The thesis's form takes Cgs as the whole input capacitance. Here Cex sets most of it, so the effective fT falls from 21 to 2.4 GHz and the drain noise term grows from a trace to half the source's noise. The gate noise term, with the long-channel δ of 4/3 and |c| of 0.395, is large because gm Rs is only 0.185 at this current, and the kit's model at rfmode 0 holds no induced gate noise of that size, so the form puts M1 at 1.66 of the noise factor against 0.55 in the summary. The hand form leaves out the pad, Cin and the ESD diodes, the substrate branches of the spirals, which are part of Lg's share, and M2, the bias with its gate feeds and the second stage, which together take 22.6 % of the output noise at tt. The hand figure lies 0.34 dB above the simulated 4.58 dB at f0, which is partly the balance of these omissions.
 
+## dc bench
+
+`benches/dc.sp` runs the operating point of the block with 50 ohm ports and prints the supply current idd_ua, the current of each branch, node x, the gate voltage of M1 and the margin of M1, M2 and M3 above saturation, which is VDS minus the model's VDSAT. The stack current is M1's drain current and the DAC branch is MC's. The reference is the current in Rref, from the voltage across it and the model's resistance. Without the DAC, Rref feeds the replica alone, so the reference and the replica are one branch and count once in the sum. The power-down current ipd_ua needs the power-down switches, which come with the DAC, so the stretch row ipd has no figure yet and the row `plan:cell:dac` names it.
+
+`doc/figures/dc_ip3.py` at commit 5da8c29 made every table of this section and the next two.
+
+| Corner | Supply | Stack | Reference and replica | DAC branch | Sum of branches | Node x | M1 gate | M1 margin | M2 margin | M3 margin |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 293.6 uA | 252.6 uA | 25.33 uA | 15.73 uA | 293.6 uA | 0.604 V | 0.521 V | 152 mV | 93 mV | 383 mV |
+| ss_hot | 232.8 uA | 201.5 uA | 20.43 uA | 10.95 uA | 232.8 uA | 0.525 V | 0.531 V | 137 mV | 16 mV | 397 mV |
+| ff_cold | 370.0 uA | 316.7 uA | 31.52 uA | 21.82 uA | 370.0 uA | 0.686 V | 0.505 V | 168 mV | 172 mV | 363 mV |
+| sf_hot | 293.2 uA | 254.6 uA | 25.35 uA | 13.23 uA | 293.2 uA | 0.666 V | 0.513 V | 180 mV | 100 mV | 297 mV |
+| fs_cold | 296.6 uA | 253.0 uA | 25.48 uA | 18.16 uA | 296.6 uA | 0.551 V | 0.522 V | 128 mV | 87 mV | 456 mV |
+
+At tt the block draws 293.6 uA, within the budget of 295 uA, and the bias branches take 41.1 uA of it. The supply current spreads from 0.79 to 1.26 times its tt value, as the rppd reference and the replica let it, and stays under the 400 uA row at every corner. The plan budgets 50 mV of margin for each stack device at every corner. M2 misses it at ss_hot, where node x falls to 0.525 V at 1.14 V of supply and M2 keeps 16 mV, the same corner where S21 misses its row. `test_stack_devices_keep_50_mv_above_saturation` lists ss_hot as a miss, and the optimiser sizes the stack at that corner.
+
+signoff runs the bench on the schematic at the five corners and at 10 mismatch samples at tt, where the kit's mismatch sections move the supply current between 251.2 and 310.6 uA (`signoff run signoff/lna.toml` at commit 04e8ca8). The spread is the stack's, since MB1 mirrors M1 at a tenth of its width.
+
+### Cross-checks
+
+| Ports at tt | Supply | M1 gate |
+|---|---|---|
+| attached | 293.631 uA | 0.52136 V |
+| open | 293.631 uA | 0.52136 V |
+
+Cin blocks the port's 0 V from the gate, so the ports leave the operating point unchanged to every printed digit (finding R2 of the design review). `test_ports_leave_the_supply_and_the_input_gate_as_they_are_open` holds both within 1 %, with each port replaced by 1 Tohm, since a node held only by capacitors leaves the operating point singular. With Cin shorted in a copy of the cells, `test_port_at_the_gate_without_cin_pulls_it_down` finds the gate below 50 mV. The supply current equals the sum of the printed branches at every corner to the table's digits, and `test_supply_current_is_the_sum_of_the_branches` holds it within 0.5 %. At tt the stack carries 252.56 uA, and the tt device table gives 252.77 uA for M1's 40 um at its printed VGS of 0.5209 V and VDS of 0.3042 V, interpolated between the table's drain voltages. The two differ by 0.08 %, and `test_stack_current_agrees_with_the_device_table` holds them within 2 %.
+
+## ip3 bench
+
+`benches/ip3.sp` drives the block from a 50 ohm source with two tones of equal available power at 2.435 and 2.445 GHz and loads rfout with 50 ohm, with the pad estimate of the sp bench at rfin. The bias comes from the operating point, so only the tanks settle, and the transient runs 20 ns of settling and then one window of 200 ns at a 5 ps step. The window is one common period of both tones and both third-order products at 2.425 and 2.455 GHz, all of which lie on a 5 MHz grid. The deck writes the source voltage and rfout over the window at two levels, -50 and -40 dBm a tone, and the post-processing script `benches/ip3.py` takes single-bin DFTs over exactly that window.
+
+The script gives the input level as the source's available power and the output as the power into the load. For each product it takes IIP3 as the input level plus half the distance from the adjacent tone to the product at rfout, the lower product with 2.435 GHz and the upper with 2.445 GHz, and OIP3 as IIP3 plus that tone's gain. It prints the worse of the two as iip3_dbm and oip3_dbm, from the lower level, and the products' rise between the levels in dB per dB as im3_slope, the one farther from 3. It refuses a window that is not a whole common period, levels less than 3 dB apart, a slope outside 2.7 to 3.3 for either product, and a missing, empty, truncated or garbled waveform file, and then prints no figure.
+
+| Corner | IIP3, lower | IIP3, upper | IIP3 | OIP3 | IM3 slope | Gain | S21 min | S21 minus 20 dB | IIP3 at -40 dBm | Run time |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -21.71 dBm | -21.61 dBm | -21.71 dBm | -8.80 dBm | 3.012 | 12.89 dB | 12.73 dB | -7.27 dBm | -21.93 dBm | 10.1 s |
+| ss_hot | -18.10 dBm | -17.73 dBm | -18.10 dBm | -9.75 dBm | 3.065 | 8.31 dB | 7.90 dB | -12.10 dBm | -18.46 dBm | 9.9 s |
+| ff_cold | -24.74 dBm | -24.72 dBm | -24.74 dBm | -8.84 dBm | 2.958 | 15.92 dB | 15.79 dB | -4.21 dBm | -24.87 dBm | 11.2 s |
+| sf_hot | -21.69 dBm | -21.58 dBm | -21.69 dBm | -9.20 dBm | 2.996 | 12.49 dB | 12.41 dB | -7.59 dBm | -21.85 dBm | 12.2 s |
+| fs_cold | -21.60 dBm | -21.52 dBm | -21.60 dBm | -8.43 dBm | 3.029 | 13.14 dB | 12.84 dB | -7.16 dBm | -21.90 dBm | 9.8 s |
+
+The run times are those of one ngspice run for both levels, two runs at a time on 2 cores, well inside the plan's 150 s a corner. IIP3 meets its row of -20 dBm only at ss_hot, where the gain is least, and misses it by 1.6 to 1.7 dB at tt, sf_hot and fs_cold and by 4.7 dB at ff_cold. OIP3 at rfout stays between -9.75 and -8.43 dBm over the corners while the gain spreads over 7.6 dB, so the block's linearity is set at its output. The second stage's bound of the plan, OIP3 at rfout of at least S21 minus 20 dB, holds only at ss_hot (finding S1). Both rows stay pending with these figures.
+
+The products come mostly from the block's low-frequency nodes. At -50 dBm at tt the products at M3's gate lie 66.2 and 66.9 dB below the tones, and at rfout only 56.6 and 56.8 dB. With node x held by an ideal 1 uF in a copy of the cells, the products fall by 21 to 32 dB, so far that the slope check would refuse the run, and IIP3 read at -50 dBm rises from -21.7 to about -11 dBm. Most of the products therefore arise between M3's gate and rfout and depend on node x at the tones' 10 MHz spacing, where Cx of 5 pF is about 3.2 kohm. The study "OIP3 budget of the second stage", which found M3 alone at +0.5 dBm, held node x and the gate bias of M3 with ideal buffers, so it could not see these products. Holding node x at the tone spacing is the optimiser's work with the rest of the IIP3 row.
+
+### Cross-checks
+
+With the block replaced by a known polynomial, a 50 ohm input resistor and a behavioural source of a1 x + a3 x³ of the input voltage behind 50 ohm at rfout, with a1 of 4 and a3 of -533.3 per volt squared, (2.57) of reference thesis 2.6.4 puts IIP3 at an input amplitude of 0.1 V, which the two-port module gives as -10.0000 dBm into 50 ohm. The unchanged bench and script give -9.9829 dBm, with a slope of 2.9994 and a gain of 6.0167 dB against the 6.02 dB of the halved output. `test_polynomial_gives_the_intercept_of_2_57` holds the bench within 0.2 dB of (2.57).
+
+| Case at tt | IIP3 | IM3 slope | Run time |
+|---|---|---|---|
+| the bench, 20 ns of settling and a 5 ps step | -21.708 dBm | 3.012 | 9.8 s |
+| 60 ns of settling | -21.762 dBm | 3.005 | 13.5 s |
+| 2.5 ps step | -21.757 dBm | 2.997 | 17.2 s |
+
+Longer settling or a finer step moves IIP3 by at most 0.054 dB. The script's own tests build waveforms of chosen products and slopes and hold each refusal and each pick of the worse product in both orders.
+
 ## Input device model
 
 M1 is drawn with the kit's plain nmos PCell and simulated at `rfmode` 0 in the schematic, as the layout that LVS matches and the extracted netlist carry it. The design notes give the reasons, and the same run gave the figures under each option.
@@ -213,4 +260,4 @@ The benches are the ones that signoff runs, on netlists that the generator write
 
 ## Open
 
-The spirals' mutual inductances are not in the benches until the floorplan of step 11. The pad estimate stands until the `rf_pad` cell is drawn and extracted. The Ld1 tank moves with the substrate over the corners (design notes, "Drain tanks"), and the spread of S21 and NF over the corners, with the misses at ss_hot, is the optimiser's to settle.
+The spirals' mutual inductances are not in the benches until the floorplan of step 11. The pad estimate stands until the `rf_pad` cell is drawn and extracted. The Ld1 tank moves with the substrate over the corners (design notes, "Drain tanks"), and the spread of S21 and NF over the corners, with the misses at ss_hot, is the optimiser's to settle, as are the IIP3 row, the OIP3 bound and M2's margin at ss_hot. The power-down current waits for the DAC.

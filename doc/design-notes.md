@@ -12,7 +12,7 @@ The non-quasi-static part of (3.5) is then outside the benches, since the kit's 
 
 ## Second stage
 
-The IIP3 of the LNA can't exceed the OIP3 at rfout minus S21. The second stage is therefore budgeted to give an OIP3 at rfout of at least S21 minus 20 dBm at every corner, which is -7.5 dBm at the planned S21 of 12.5 dB. The study `doc/studies/oip3_budget.md` ran M3 alone at tt with ideal tank, divider and bias, and found +0.5 dBm at rfout with the plan's 1.5 kohm tank. A larger tank and source degeneration each lowered that figure, so neither is part of the design. The other corners and the first stage's share of the distortion are judged by the ip3 bench on the whole schematic.
+The IIP3 of the LNA can't exceed the OIP3 at rfout minus S21. The second stage is therefore budgeted to give an OIP3 at rfout of at least S21 minus 20 dBm at every corner, which is -7.5 dBm at the planned S21 of 12.5 dB. The study `doc/studies/oip3_budget.md` ran M3 alone at tt with ideal tank, divider and bias, and found +0.5 dBm at rfout with the plan's 1.5 kohm tank. A larger tank and source degeneration each lowered that figure, so neither is part of the design. The ip3 bench on the whole schematic gives OIP3 at rfout between -9.75 and -8.43 dBm over the corners, which meets the bound only at ss_hot. Most of its products depend on node x at the tones' 10 MHz spacing, where Cx of 5 pF is about 3.2 kohm, since holding x with an ideal 1 uF in a copy of the cells lowers them by 21 to 32 dB (`doc/block.md`, "ip3 bench"). The impedance of node x at the tone spacing is therefore part of the second stage's sizing, beside its tank.
 
 ## Spiral model
 
