@@ -70,7 +70,6 @@ def render(cell, design):
                                                              sides=sides(design) if cell in SIDED else {})
 
 
-
 def _write(texts, folder, suffix):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

@@ -1,11 +1,10 @@
 import math
 import re
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-from bench_cases import stand_in
+from bench_cases import build, stand_in
 from conftest import ROOT
 from grelna import bench, netlist, ngspice, pad, twoport
 from grelna.design import load
@@ -17,11 +16,7 @@ POINTS = (2.40e9, 2.44e9, 2.48e9)
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("built")
-    design = load(DESIGN)
-    netlist.write_cells(design, folder / "cells")
-    netlist.write_benches(design, folder / "benches", ROOT / "benches")
-    return folder
+    return build(tmp_path_factory.mktemp("built"))
 
 
 @pytest.fixture(scope="module")

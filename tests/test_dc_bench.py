@@ -86,7 +86,7 @@ def test_supply_current_at_tt_keeps_the_budget(points):
     assert points["tt"]["idd_ua"] <= 295
 
 
-@pytest.mark.parametrize("corner", [pytest.param(name, marks=pytest.mark.xfail(strict=True, reason="listed miss"))
+@pytest.mark.parametrize("corner", [pytest.param(name, marks=pytest.mark.xfail(strict=True, reason="M2 keeps 16 mV"))
                                     if name in MARGIN_MISSES else name for name in CORNERS])
 def test_stack_devices_keep_50_mv_above_saturation(points, corner):
     margins = [points[corner][f"m{index}_margin_mv"] for index in (1, 2, 3)]

@@ -7,8 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from conftest import LIMITS, ROOT
-from grelna import cli, devices, divider, ngspice, spiral
+from conftest import LIMITS, ROOT, run_command
+from grelna import devices, divider, ngspice, spiral
 from grelna.design import DesignError, load
 from grelna.divider import DividerError
 
@@ -220,14 +220,7 @@ def test_cross_check_of_nan_fails(matched):
 
 
 def run(capsys, *arguments):
-    status = cli.main(["divider", *map(str, arguments)])
-    captured = capsys.readouterr()
-    printed = {}
-    for line in captured.out.splitlines():
-        found = re.fullmatch(r"(\w+) = (\S+)", line)
-        assert found, line
-        printed[found[1]] = float(found[2])
-    return status, printed, captured.err
+    return run_command(capsys, "divider", *arguments)
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss_hot"])

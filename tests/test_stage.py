@@ -1,5 +1,4 @@
 import math
-import re
 import shutil
 from dataclasses import replace
 from pathlib import Path
@@ -8,8 +7,8 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq, minimize_scalar
 
-from conftest import LIMITS, ROOT
-from grelna import cli, devices, ngspice, spiral, stage
+from conftest import LIMITS, ROOT, run_command
+from grelna import devices, ngspice, spiral, stage
 from grelna.design import DesignError, load
 from grelna.stage import StageError
 
@@ -265,14 +264,7 @@ def test_lg_spiral_just_past_the_tolerance_is_refused(tables, known, capsys, cas
 
 
 def run(capsys, *arguments):
-    status = cli.main(["input", *map(str, arguments)])
-    captured = capsys.readouterr()
-    printed = {}
-    for line in captured.out.splitlines():
-        match = re.fullmatch(r"(\w+) = (\S+)", line)
-        assert match, line
-        printed[match[1]] = float(match[2])
-    return status, printed, captured.err
+    return run_command(capsys, "input", *arguments)
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss_hot"])

@@ -128,7 +128,6 @@ def distortion(known, built, runs):
     ip3_run(probed, known["tt"], built / "cells", folder)
     lines = (folder / "gate3_small.txt").read_text().split("\n")[1:]
     gate3 = [float(line.split()[1]) for line in lines if line.strip()]
-    small, _ = levels(folder)
     waveform = POST.read_waveform(folder / POST.SMALL)
     tones = POST.read_tones(folder / POST.TONES)
     products = (2 * tones[0] - tones[1], 2 * tones[1] - tones[0])
