@@ -10,7 +10,7 @@ cpad_estimate rfin 0 {{ "%.2f" | format(pad_ff) }}f
 * The 50 ohm load belongs to the measurement, not to the block, so it is a noiseless controlled source.
 gload rfout 0 rfout 0 20m
 
-* the register's inputs, which nothing inside uses yet, at vss
+* the register's inputs at vss, which holds pd, its bit d[4], low and the block enabled
 xlna rfin rfout vdd 0 0 0 0 0 0 0 0 lna
 
 {% include "couplings.j2" %}

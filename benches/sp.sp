@@ -7,7 +7,7 @@ vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 * {{ "%.1f" | format(diodes_ff) }} fF at tt make up the {{ "%g" | format(budget_ff) }} fF budget at rfin.
 cpad_estimate rfin 0 {{ "%.2f" | format(pad_ff) }}f
 
-* the register's inputs, which nothing inside uses yet, at vss
+* the register's inputs at vss, which holds pd, its bit d[4], low and the block enabled
 xlna rfin rfout vdd 0 0 0 0 0 0 0 0 lna
 
 {% include "couplings.j2" %}

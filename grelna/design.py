@@ -12,8 +12,10 @@ DEVICES = ("m1", "m2")
 # the second stage's device, which only the output divider needs
 OUTPUT_DEVICE = "m3"
 SPIRALS = ("lg", "ls", "ld1", "ld2")
-BIAS_DEVICES = ("mb1", "mb2", "mc")
-RESISTORS = ("rref", "rc", "rd1", "rb")
+REFERENCES = ("constant_gm", "rref")
+BIAS_DEVICES = ("mb1", "mb2", "unit", "mp", "startup_pull", "startup_sense", "startup_inject", "switch_n", "switch_p")
+RREF_DEVICES = ("mb1", "mb2", "mc")
+RESISTORS = ("rs", "rshift", "rref", "rc", "rd1", "rb")
 CAPACITORS = ("cc_ff", "cx_ff", "cb_ff")
 
 # the least rppd the kit's PCell draws, in um
@@ -73,6 +75,20 @@ class SpiralSize:
 
 
 @dataclass(frozen=True)
+class Bias:
+    reference: str
+    k: int
+    devices: dict
+    rref: dict
+
+    @property
+    def degenerated(self):
+        """The beta multiplier's wide device, K fingers of its diode's for each of the diode's."""
+        unit = self.devices["unit"]
+        return Device(unit.model, unit.w_um * self.k, unit.finger_w_um, unit.fingers * self.k, unit.l_um)
+
+
+@dataclass(frozen=True)
 class Design:
     path: Path
     vdd: float
@@ -82,7 +98,7 @@ class Design:
     input: InputNetwork | None
     spirals: dict | None = None
     m3: Device | None = None
-    bias: dict | None = None
+    bias: Bias | None = None
     resistors: dict | None = None
     capacitors: dict | None = None
     output: "Output | None" = None
@@ -204,11 +220,21 @@ def _known(table, names, where):
         raise DesignError(f"{where} holds {', '.join(unknown)}, which is none of {', '.join(names)}")
 
 
-def _bias(table, where):
+def _bias(table, rref, where, rref_where):
     if table is None:
         return None
-    _known(table, BIAS_DEVICES, where)
-    return {name: _device(table.get(name), f"{where}.{name}") for name in BIAS_DEVICES}
+    _known(table, ("reference", "k", *BIAS_DEVICES), where)
+    reference = table.get("reference")
+    if reference not in REFERENCES:
+        raise DesignError(f"{where}.reference is {reference!r}, which is none of {', '.join(REFERENCES)}")
+    k = _number(table, "k", where, integer=True)
+    if k < 2:
+        raise DesignError(f"{where}.k = {k} leaves the beta multiplier no ratio; it must be 2 or more")
+    if rref is None:
+        raise DesignError(f"{rref_where} is missing, which keeps the first sizing's reference buildable")
+    _known(rref, RREF_DEVICES, rref_where)
+    return Bias(reference, k, {name: _device(table.get(name), f"{where}.{name}") for name in BIAS_DEVICES},
+                {name: _device(rref.get(name), f"{rref_where}.{name}") for name in RREF_DEVICES})
 
 
 def _resistors(table, where):
@@ -264,7 +290,8 @@ def load(path):
                   *(_device(data.get(name), f"{where} [{name}]") for name in DEVICES),
                   _input(data.get("input"), f"{where} [input]"), sizes,
                   m3=_device(data[OUTPUT_DEVICE], f"{where} [{OUTPUT_DEVICE}]") if OUTPUT_DEVICE in data else None,
-                  bias=_bias(_table(data, "bias", f"{where} [bias]"), f"{where} [bias]"),
+                  bias=_bias(_table(data, "bias", f"{where} [bias]"), _table(data, "rref", f"{where} [rref]"),
+                             f"{where} [bias]", f"{where} [rref]"),
                   resistors=_resistors(_table(data, "resistors", f"{where} [resistors]"), f"{where} [resistors]"),
                   capacitors=_capacitors(_table(data, "capacitors", f"{where} [capacitors]"),
                                          f"{where} [capacitors]"),

@@ -7,7 +7,7 @@ from . import coupling, pad
 from .design import SPIRALS, DesignError
 
 CELLS = ("input_pair", *(f"spiral_{name}" for name in SPIRALS), "second_stage", "bias", "rf_pad", "lna")
-BENCHES = ("sp", "noise", "dc", "ip3")
+BENCHES = ("sp", "noise", "dc", "ip3", "startup")
 
 # cap_cmim of SG13G2: 1.5 fF/um2 of area and 0.04 fF/um of edge (the kit's cmim_core model), drawn square
 CMIM_AREA_FF = 1.5

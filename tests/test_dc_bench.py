@@ -4,15 +4,18 @@ import pytest
 
 from bench_cases import DESIGN, build
 from conftest import LIMITS
-from grelna import bench, corners, devices
+from grelna import bench, corners, devices, reference
 from grelna.design import load
 
-FIGURES = ["idd_ua", "stack_ua", "replica_ua", "reference_ua", "dac_ua", "x_v", "gate_v", "m1_vgs_v", "m1_vds_v",
-           "m1_margin_mv", "m2_margin_mv", "m3_margin_mv"]
+FIGURES = ["idd_ua", "stack_ua", "replica_ua", "reference_ua", "startup_ua", "x_v", "gate_v", "m1_vgs_v", "m1_vds_v",
+           "replica_vds_v", "m1_margin_mv", "m2_margin_mv", "m3_margin_mv", "gm_rs", "replica_gm_id", "replica_slope",
+           "ipd_ua"]
 CORNERS = list(corners.load(LIMITS))
 
 # M2 keeps too little above saturation where node x falls at 1.14 V, and the optimiser sizes the stack there
-MARGIN_MISSES = {"ss_hot": "M2 keeps 16 mV", "ff_hot_low": "M2 keeps 39 mV", "ss_hot_rlow": "M2 is 5 mV into triode"}
+# MP1 feeds the replica's cascode node, which leaves it the least drain voltage of the three PMOS at 1.14 V
+MIRROR_MISSES = {"ss_hot_rlow": "MP1 is 25 mV into triode, and the replica gets 7.5 % less than each side"}
+MARGIN_MISSES = {"ss_hot": "M2 keeps 22 mV", "ss_hot_rlow": "M2 is 10 mV into triode"}
 
 
 @pytest.fixture(scope="module")
@@ -60,19 +63,37 @@ def test_port_at_the_gate_without_cin_pulls_it_down(built, known, tmp_path):
 @pytest.mark.parametrize("corner", CORNERS)
 def test_supply_current_is_the_sum_of_the_branches(points, corner):
     point = points[corner]
+    branches = point["stack_ua"] + point["replica_ua"] + point["reference_ua"] + point["startup_ua"]
+    assert point["idd_ua"] == pytest.approx(branches, rel=1e-3)
 
-    # without the DAC, Rref feeds the replica alone, so the reference and the replica are one branch
-    assert point["reference_ua"] == pytest.approx(point["replica_ua"], rel=1e-3)
-    assert point["idd_ua"] == pytest.approx(point["stack_ua"] + point["reference_ua"] + point["dac_ua"], rel=5e-3)
+
+@pytest.mark.parametrize("corner", [pytest.param(name, marks=pytest.mark.xfail(strict=True, reason=MIRROR_MISSES[name]))
+                                    if name in MIRROR_MISSES else name for name in CORNERS])
+def test_mirror_feeds_the_replica_as_each_side_of_the_beta_multiplier(points, corner):
+    assert points[corner]["replica_ua"] == pytest.approx(points[corner]["reference_ua"] / 2, rel=0.05)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_reference_and_replica_keep_the_budget(points, corner):
+    point = points[corner]
+    assert point["idd_ua"] - point["stack_ua"] <= point["stack_ua"] / 6
+    assert point["idd_ua"] <= 380
+    assert point["startup_ua"] < 1
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_replica_sits_at_the_drain_voltage_of_m1(points, corner):
+    assert points[corner]["replica_vds_v"] == pytest.approx(points[corner]["m1_vds_v"], abs=0.015)
 
 
 def table_current_ua(table, vgs, vds, width_um):
-    """The table's drain current at the device's gate voltage, linear in VDS between the two grid points about it."""
-    below = table.vds[table.vds <= vds].max()
-    above = table.vds[table.vds > vds].min()
-    low = table.at_vgs(0.13, below, vgs, width_um)["id_ua_per_um"]
-    high = table.at_vgs(0.13, above, vgs, width_um)["id_ua_per_um"]
-    return (low + (high - low) * (vds - below) / (above - below)) * width_um
+    """The table's drain current at the device's gate voltage, linear in VDS through the two grid points above 0 V
+    nearest to it. The device sits above saturation, where the current is nearly linear in VDS, while the table's
+    point at 0 V is not."""
+    points = sorted(table.vds[table.vds > 0], key=lambda point: abs(point - vds))[:2]
+    low, high = sorted(points)
+    current = [table.at_vgs(0.13, point, vgs, width_um)["id_ua_per_um"] for point in (low, high)]
+    return (current[0] + (current[1] - current[0]) * (vds - low) / (high - low)) * width_um
 
 
 def test_stack_current_agrees_with_the_device_table(points, tables):
@@ -93,3 +114,11 @@ def test_stack_devices_keep_50_mv_above_saturation(points, corner):
     margins = [points[corner][f"m{index}_margin_mv"] for index in (1, 2, 3)]
     assert min(margins) >= 50
 
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_gm_of_the_replica_times_rs_follows_the_closed_form(points, known, corner):
+    point = points[corner]
+    coefficient = reference.inversion_coefficient(point["replica_gm_id"], point["replica_slope"], known[corner].temp)
+    _, expected = reference.closed_form(load(DESIGN).bias.k, point["replica_slope"], coefficient)
+    assert point["gm_rs"] == pytest.approx(expected, rel=0.10)

@@ -30,6 +30,35 @@ def test_input_pair_netlist_follows_the_design():
         assert int(values["ng"]) == device.fingers
 
 
+def sizes(words):
+    values = dict(re.match(r"(\w+)=(\S+)", word).groups() for word in words[6:])
+    return words[5], float(values["w"].removesuffix("u")), float(values["l"].removesuffix("u")), int(values["ng"])
+
+
+def test_beta_multiplier_follows_the_design():
+    design = load(DESIGN)
+    devices = elements(netlist.render("bias", design))
+    replica, unit = design.bias.devices["mb1"], design.bias.devices["unit"]
+    assert sizes(devices["XMB1"]) == (replica.model, replica.w_um, replica.l_um, replica.fingers)
+    assert sizes(devices["XMR1"]) == (unit.model, unit.w_um, unit.l_um, unit.fingers)
+    assert sizes(devices["XMK1"]) == (unit.model, unit.w_um * design.bias.k, unit.l_um, unit.fingers * design.bias.k)
+    assert sizes(devices["XMR2"]) == sizes(devices["XMK2"]) == sizes(devices["XMB2"])
+    assert devices["XMK1"][1:5] == ["wide_drain", "diode", "wide_source", "vss"]
+    assert devices["XMR1"][1:5] == ["diode_source", "diode", "vss", "vss"]
+    assert "XRREF" not in devices
+
+
+def test_rref_form_builds_the_first_sizing(tmp_path):
+    case = tmp_path / "lna.toml"
+    case.write_text(DESIGN.read_text().replace('reference = "constant_gm"', 'reference = "rref"'))
+    design = load(case)
+    devices = elements(netlist.render("bias", design))
+    first = design.bias.rref["mb1"]
+    assert sizes(devices["XMB1"]) == (first.model, first.w_um, first.l_um, first.fingers)
+    assert "XRREF" in devices and "XMS1" not in devices
+    assert subcircuit_ports(netlist.render("bias", design), "bias") == signoff_ports()["bias"]
+
+
 def test_unknown_cell():
     with pytest.raises(ValueError, match="no template for the cell 'nocell'"):
         netlist.render("nocell", load(DESIGN))
@@ -103,7 +132,12 @@ def test_block_instances_reach_every_cell_once():
 @pytest.mark.parametrize("case, words", [
     ("block_no_output.toml", "has no [output] table, which the cell second_stage needs"),
     ("block_no_rd1.toml", "[resistors] has no rd1"),
-    ("block_mb1_text.toml", "[bias].mb1.w_um must be a number, not '4.0'"),
+    ("block_mb1_text.toml", "[bias].mb1.w_um must be a number, not '2.0'"),
+    ("block_reference_unknown.toml", "[bias].reference is 'bandgap', which is none of constant_gm, rref"),
+    ("block_k_one.toml", "[bias].k = 1 leaves the beta multiplier no ratio; it must be 2 or more"),
+    ("block_no_rref.toml", "[rref] is missing, which keeps the first sizing's reference buildable"),
+    ("block_no_rs.toml", "[resistors] has no rs"),
+    ("block_startup_unknown.toml", "[bias] holds startup_kick, which is none of"),
     ("block_rb_narrow.toml", "[resistors].rb.w_um = 0.495 is under the kit's 0.5 um"),
     ("block_band_off_grid.toml", "the band 2.405 to 2.48 GHz and f0 = 2.44 GHz do not fall on the benches' 10 MHz steps"),
 ])

@@ -31,17 +31,19 @@ BENCH_TRAN = "tran 5p 220n 20n 5p"
 
 def dc_table(known, built, runs):
     deck = (built / "benches" / "dc.sp").read_text()
-    print("| Corner | Supply (uA) | Stack (uA) | Reference and replica (uA) | DAC branch (uA) | Sum of branches (uA) "
-          "| Node x (V) | M1 gate (V) | M1 margin (mV) | M2 margin (mV) | M3 margin (mV) |")
-    print("|---|---|---|---|---|---|---|---|---|---|---|")
+    print("| Corner | Supply (uA) | Stack (uA) | Replica (uA) | Beta multiplier (uA) | Start-up (uA) "
+          "| Sum of branches (uA) | Node x (V) | M1 gate (V) | M1 margin (mV) | M2 margin (mV) | M3 margin (mV) "
+          "| Powered down (uA) |")
+    print("|---|---|---|---|---|---|---|---|---|---|---|---|---|")
     points = {}
     for corner in known.values():
         point = bench.run(deck, corner, built / "cells", runs / f"dc_{corner.name}", DC)
         points[corner.name] = point
-        branches = point["stack_ua"] + point["reference_ua"] + point["dac_ua"]
-        print(f"| {corner.name} | {point['idd_ua']:.1f} | {point['stack_ua']:.1f} | {point['reference_ua']:.2f} "
-              f"| {point['dac_ua']:.2f} | {branches:.1f} | {point['x_v']:.3f} | {point['gate_v']:.3f} "
-              f"| {point['m1_margin_mv']:.0f} | {point['m2_margin_mv']:.0f} | {point['m3_margin_mv']:.0f} |")
+        branches = point["stack_ua"] + point["replica_ua"] + point["reference_ua"] + point["startup_ua"]
+        print(f"| {corner.name} | {point['idd_ua']:.1f} | {point['stack_ua']:.1f} | {point['replica_ua']:.2f} "
+              f"| {point['reference_ua']:.2f} | {point['startup_ua']:.3f} | {branches:.1f} | {point['x_v']:.3f} "
+              f"| {point['gate_v']:.3f} | {point['m1_margin_mv']:.0f} | {point['m2_margin_mv']:.0f} "
+              f"| {point['m3_margin_mv']:.0f} | {point['ipd_ua']:.2g} |")
     return points
 
 

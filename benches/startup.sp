@@ -1,0 +1,30 @@
+* startup bench of the grelna LNA, pd released at steady vdd from the powered-down state, written by grelna netlist from {{ design.path.name }}
+vsupply vdd 0 {vdd}
+rport1 rfin 0 50
+rport2 rfout 0 50
+
+* pd, the register's bit d[4], held at the supply until it falls in 1 ns at 10 ns; the operating point before the
+* transient takes the dc value, and the transient starts from the state that the power-down switches force
+vpd pd 0 dc 0 pwl(0 {vdd} 10n {vdd} 11n 0)
+xlna rfin rfout vdd 0 pd 0 0 0 0 0 0 lna
+
+{% include "couplings.j2" %}
+
+.control
+pre_set num_threads=1
+
+* The operating point runs before the transient, since ngspice 45 solves an op after a tran from the transient's
+* last state and can miss the circuit's node x.
+op
+let idd_op_ua = -i(vsupply) * 1e6
+print idd_op_ua
+
+tran 0.2n 520n
+meas tran supply_pd find i(vsupply) at=9n
+meas tran supply_release find i(vsupply) at=510n
+let idd_pd_ua = -supply_pd * 1e6
+let idd_release_ua = -supply_release * 1e6
+let release_ratio = idd_release_ua / op1.idd_op_ua
+print idd_pd_ua idd_release_ua release_ratio
+.endc
+.end

@@ -81,7 +81,7 @@ Every bench carries the couplings as ngspice K elements. `doc/block.md`, section
 
 ## Block
 
-`doc/block.md` gives the whole block at schematic level, its stand-in bias, its first sizing, the sp, noise, dc and ip3 benches at the ten corners, the floorplan of the spirals with their couplings, the choice of M1's model and the faults on Ls and the input width. `grelna divider --corner CORNER` solves the capacitive divider that matches the M3 tank to 50 ohm at f0, with `--write` and an ngspice cross-check by `--check FOLDER`, as `grelna input` does for the input network.
+`doc/block.md` gives the whole block at schematic level, its constant-gm reference with the start-up and the power-down switches, the comparison with the first sizing's Rref, its first sizing, the sp, noise, dc, ip3 and startup benches at the ten corners, the floorplan of the spirals with their couplings, the choice of M1's model and the faults on Ls and the input width. `grelna divider --corner CORNER` solves the capacitive divider that matches the M3 tank to 50 ohm at f0, with `--write` and an ngspice cross-check by `--check FOLDER`, as `grelna input` does for the input network.
 
 ## Spiral model
 
@@ -94,7 +94,7 @@ The kit's inductor2 spiral has no model in the kit, so `models/inductor2.lib` ho
 | `input_pair` | M1 and its cascode M2, sg13_lv_nmos with dummies, inside a closed ptap guard ring | gate, source, cascode, drain, vss |
 | `spiral_lg`, `spiral_ls`, `spiral_ld1`, `spiral_ld2` | the kit's inductor2 PCell at the geometry of `[spirals]` in the design file, with its leads brought out on their own metal, inside a ptap substrate tie that is open at one point | p, m, vss |
 | `second_stage` | M3, Cc, Rd1 and the divider capacitors, schematic only | first, x, gate, drain, rfout, vdd, vss |
-| `bias` | the stand-in bias with the replica, the gate feeds, Cex and the bypass capacitors, schematic only | gate, source, cascode, x, gate3, vdd, vss |
+| `bias` | the constant-gm reference with its start-up, the power-down switches that pd drives, the replica, the gate feeds, Cex and the bypass capacitors, schematic only | gate, source, cascode, x, gate3, pd, vdd, vss |
 | `rf_pad` | the ESD diodes and Cin of rfin, schematic only | rfin, core, vdd, vss |
 | `lna` | the whole block, schematic only | rfin, rfout, vdd, vss, d[4:0], ld, rst_n |
 | `spiral_lg`, `spiral_ls`, `spiral_ld1`, `spiral_ld2` | the kit's inductor2 at the size of the design file's `[spirals]`, inside a ptap ring opened at the top | p, m, vss |
@@ -107,7 +107,7 @@ Port p of a spiral is the PCell's lead LA and side 1 of `models/inductor2.lib`, 
 |---|---|
 | `grelna/` | the Python package and its templates |
 | `design/` | the design file and the device run behind its first sizing |
-| `benches/` | the bench templates that signoff runs once rendered, and `ip3.py`, which signoff runs after the ip3 bench to take the tones and products from its waveforms |
+| `benches/` | the bench templates, which signoff runs once rendered but for the startup bench that `tests/test_startup.py` runs, and `ip3.py`, which signoff runs after the ip3 bench to take the tones and products from its waveforms |
 | `models/` | the generated inductor2 subcircuit |
 | `layout/` | KLayout Python generators, one file a cell, and the drawing helpers |
 | `rules/` | the own layout rules: the guard ring, LU.b and the wide-line space |
