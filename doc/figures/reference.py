@@ -57,6 +57,35 @@ def comparison(name, found):
     print()
 
 
+def stage_gains(decks, corner, cells, folder):
+    """The gain of each stage at f0 from an .ac run of the noise bench's circuit, which drives rfin from a 50 ohm
+    source and loads rfout with 50 ohm."""
+    deck = decks["noise"]
+    control = deck.index(".control")
+    probe = (".control\npre_set num_threads=1\nac lin 1 2.44e9 2.44e9\n"
+             "let first_db = db(v(xlna.gate3) / v(source))\nlet second_db = db(v(rfout) / v(xlna.gate3))\n"
+             "print first_db second_db\n.endc\n.end\n")
+    return bench.run(deck[:control] + probe, corner, cells, folder, ["first_db", "second_db"])
+
+
+def gains(known, forms):
+    print("| Corner | First stage, constant-gm (dB) | First stage, Rref (dB) | Second stage, constant-gm (dB) "
+          "| Second stage, Rref (dB) |")
+    print("|---|---|---|---|---|")
+    found = {}
+    for name, (folder, _) in forms.items():
+        decks = {"noise": (folder / "benches" / "noise.sp").read_text()}
+        with ThreadPoolExecutor(8) as pool:
+            found[name] = dict(zip(known, pool.map(
+                lambda corner: stage_gains(decks, corner, folder / "cells", folder / f"gains_{corner.name}"),
+                known.values())))
+    constant, first = found.values()
+    for corner in known:
+        print(f"| {corner} | {constant[corner]['first_db']:.2f} | {first[corner]['first_db']:.2f} "
+              f"| {constant[corner]['second_db']:.2f} | {first[corner]['second_db']:.2f} |")
+    print()
+
+
 def closed_form(known, found, k):
     print("| Corner | gm Rs | gm/ID (1/V) | n | IC | Region | Closed form | Form | Off by |")
     print("|---|---|---|---|---|---|---|---|---|")
@@ -106,6 +135,7 @@ def main():
         with ThreadPoolExecutor(8) as pool:
             found[name] = dict(zip(known, pool.map(lambda corner: figures(folder, corner, dc), known.values())))
         comparison(name, found[name])
+    gains(known, forms)
     closed_form(known, found["constant-gm reference"], design.bias.k)
     startup(runs, found["constant-gm reference"])
 

@@ -86,7 +86,7 @@ reference = "constant_gm"
 k = 1
 # The replica's copy of M1, one of its 20 fingers, so that M1 carries twenty times the current of each branch of the reference, and the reference and MB together draw less than a sixth of the stack.
 mb1 = {model = "sg13_lv_nmos", w_um = 2.0, finger_w_um = 2.0, fingers = 1, l_um = 0.13}
-# The beta multiplier's diode, and k of its fingers its wide device. Four times the length of MB1, since the kit draws each device's length with a spread that does not shrink with its area, and at 0.13 um that spread moves the current of the beta multiplier by about 15 % for one sigma. At half the width over length of MB1 it runs at the gm/ID of MB1 at tt, so that gm of MB1 times Rs keeps the beta multiplier's closed form.
+# The beta multiplier's diode, and k of its fingers its wide device. Four times the length of MB1, since the kit's mismatch model draws each device's length with a sigma of 2 nm whatever its area, which moves the current of a 0.13 um pair far more than that of a 0.52 um one. At half the width over length of MB1 it runs at the gm/ID of MB1 at tt, so that gm of MB1 times Rs keeps the beta multiplier's closed form.
 unit = {model = "sg13_lv_nmos", w_um = 4.0, finger_w_um = 2.0, fingers = 2, l_um = 0.52}
 # The cascode of MB1 and of both sides of the beta multiplier, with its gate on the cascode node of M2. A fifth wider than a twentieth of M2, because it runs nearer triode than M2 at the fast corners, which holds the drain of MB1 within 10 mV of the drain of M1 at every corner.
 mb2 = {model = "sg13_lv_nmos", w_um = 1.2, finger_w_um = 1.2, fingers = 1, l_um = 0.13}
