@@ -1,5 +1,6 @@
 import argparse
 import importlib.util
+import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -103,6 +104,7 @@ def startup(folder, found):
     cells = folder / "built" / "cells"
     with_branch = test_startup.release(folder / "with", cells, (folder / "built" / "benches" / "startup.sp").read_text(),
                                        workers=8)
+    shutil.rmtree(folder / "copy", ignore_errors=True)
     without_cells, deck = test_startup.without_startup(folder / "copy")
     without = test_startup.release(folder / "without", without_cells, deck, workers=8)
     print("| Corner | Operating point (uA) | 500 ns after release (uA) | Ratio | Without start-up (uA) "

@@ -14,7 +14,7 @@ The block is the current-reuse amplifier of reference thesis Figure 5.1 (section
 | Ls | inductor2 | w 23, s 2.1, d 201.65 um, 2 turns | 1.67 nH | source degeneration | `spiral_ls` |
 | M2 | sg13_lv_nmos | 20 um in 10 fingers, L 0.13 um | | cascode | `input_pair` |
 | Ld1 | inductor2 | w 2.5, s 2.1, d 224.43 um, 12 turns | 66.9 nH | first-stage load from the M2 drain to node x | `spiral_ld1` |
-| Rd1 | rppd | 1 by 8 um | about 2.1 kohm | across Ld1, sets the gain | `second_stage` |
+| Rd1 | rppd | 1 by 11 um | about 2.9 kohm | across Ld1, sets the gain | `second_stage` |
 | Cc | cap_cmim | 25.77 um square | 1000 fF | coupling from the M2 drain to the M3 gate | `second_stage` |
 | M3 | sg13_lv_pmos | 20 um in 10 fingers, L 0.13 um | | second stage | `second_stage` |
 | Ld2 | inductor2 | w 12.5, s 2.1, d 183.7 um, 5 turns | 9.08 nH | second-stage load from the M3 drain to node x | `spiral_ld2` |
@@ -22,11 +22,16 @@ The block is the current-reuse amplifier of reference thesis Figure 5.1 (section
 | C1 | cap_cmim | 31.81 um square | 1522.4 fF | divider, from rfout to vss | `second_stage` |
 | Cx | cap_cmim | 57.68 um square | 5000 fF | bypass of node x | `bias` |
 | CB | cap_cmim | 36.46 um square | 2000 fF | bypass of the cascode gate | `bias` |
-| MB1 | sg13_lv_nmos | 4 um in 2 fingers | | replica of M1 at a tenth | `bias` |
-| MB2 | sg13_lv_nmos | 2 um in 1 finger | | replica of M2 at a tenth | `bias` |
-| MC | sg13_lv_nmos | 0.5 by 2.5 um, diode | | sets the cascode voltage | `bias` |
-| Rref | rppd | 1 by 104 um | about 27 kohm | reference from vdd into the replica | `bias` |
-| Rc | rppd | 1 by 70 um | about 18 kohm | feed of MC | `bias` |
+| MB1 | sg13_lv_nmos | 2 um in 1 finger, L 0.13 um | | replica of M1 at a twentieth | `bias` |
+| MB2 | sg13_lv_nmos | 1.2 um in 1 finger, L 0.13 um | | cascode of MB1, the replica of M2 | `bias` |
+| MR1 | sg13_lv_nmos | 4 um in 2 fingers, L 0.52 um, diode | | the beta multiplier's diode | `bias` |
+| MK1 | sg13_lv_nmos | 16 um in 8 fingers, L 0.52 um | | the beta multiplier's wide device, K of 4 | `bias` |
+| MR2, MK2 | sg13_lv_nmos | 1.2 um in 1 finger, L 0.13 um | | cascodes of MR1 and MK1 | `bias` |
+| MP1, MP2, MP3 | sg13_lv_pmos | 8 um in 4 fingers, L 1 um | | the beta multiplier's mirror, MP3 its diode, and MP1 its copy into the replica | `bias` |
+| Rs | rppd | 1 by 21.5 um | about 5.6 kohm | sets gm of MB1, and of M1 through the replica | `bias` |
+| Rshift | rppd | 0.5 by 54 um | about 28 kohm | holds the cascode node above the gate of MB1 | `bias` |
+| MS1, MS2, MS3 | sg13_lv_nmos, sg13_lv_pmos | 0.15 um wide, L 0.5, 0.18 and 20 um | | start-up | `bias` |
+| power-down switches | sg13_lv_nmos, sg13_lv_pmos | 0.15 by 0.13 um, seven | | the inverter of pd and the switches that pd drives | `bias` |
 | Rb | rppd, three | 0.5 by 38 um | about 20 kohm | gate feeds of M1, M2 and M3 | `bias` |
 
 `design/lna.toml` holds every size with its reason and the floorplan of the spirals, and `grelna netlist` writes the cells and the benches from it. A cap_cmim is drawn square, of the side that gives its value with the kit's 1.5 fF/um² and 0.04 fF/um of edge.
@@ -38,9 +43,9 @@ The block is the current-reuse amplifier of reference thesis Figure 5.1 (section
 | `input_pair` | gate, source, cascode, drain, vss |
 | `spiral_lg`, `spiral_ls`, `spiral_ld1`, `spiral_ld2` | p, m, vss |
 | `second_stage` | first, x, gate, drain, rfout, vdd, vss |
-| `bias` | gate, source, cascode, x, gate3, vdd, vss |
+| `bias` | gate, source, cascode, x, gate3, pd, vdd, vss |
 
-The block's ports follow the plan's port table. d[4:0], ld and rst_n reach the register, which is not drawn yet, so nothing inside the block uses them.
+The block's ports follow the plan's port table. The register is not drawn yet, so d[4], its pd bit, drives the bias's pd directly, where 1 powers the block down, and nothing inside the block uses d[3:0], ld and rst_n.
 
 ## Stand-in bias
 
