@@ -13,8 +13,8 @@ xlna rfin rfout vdd 0 pd 0 0 0 0 0 0 lna
 .control
 pre_set num_threads=1
 
-* The operating point runs before the transient, since ngspice 45 solves an op after a tran from the transient's
-* last state and can miss the circuit's node x.
+* The operating point runs before the transient, since an op after the tran put node x several volts off in
+* ngspice 45.
 op
 let idd_op_ua = -i(vsupply) * 1e6
 print idd_op_ua

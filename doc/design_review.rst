@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows the findings R1 to R11 of "Design review of the LNA plan", the cases S1 to S3 of its second review and the cases T1 to T5 of its third review. Each row names the test or run that shows the case mended and the step of the plan's order of work (grelna architecture, "Order of work") that brings it. A row is closed only when its test or run has passed in CI or in a recorded run.
+This table follows the findings R1 to R11 of "Design review of the LNA plan", the cases S1 to S3 of its second review, the cases T1 to T5 of its third review and the cases U1 to U4 and V1 to V3 of its fourth review. Each row names the test or run that shows the case mended and the step of the plan's order of work (grelna architecture, "Order of work") that brings it. A row is closed only when its test or run has passed in CI or in a recorded run.
 
 A case is critical where the block can't work or no row of the specification could be judged, major where a row fails or reads wrong at some corner or in some mode, and minor where only the order or size of the work is affected.
 
@@ -85,7 +85,7 @@ A case is critical where the block can't work or no row of the specification cou
      - M3's gate is fed from node x, so that M3 is diode-connected at DC and M1 and M2 keep about 0.11 V of margin at ss_hot and 1.14 V.
      - The dc bench prints node x and each stack device's margin above saturation at all five corners, and a test holds each margin at 50 mV or more.
      - 10
-     - open; node x lies between 0.525 and 0.686 V over the corners, and ``test_stack_devices_keep_50_mv_above_saturation`` holds at four corners and lists ss_hot as a miss, where M2 keeps 16 mV (``doc/block.md``, "dc bench")
+     - open; with the constant-gm reference node x lies between 0.485 and 0.738 V over the ten corners, and ``test_stack_devices_keep_50_mv_above_saturation`` holds at eight corners and lists ss_hot and ss_hot_rlow as misses, where M2 keeps 22 mV and lies 10 mV into triode (``doc/block.md``, "dc bench")
    * - R11
      - Several planned steps were far larger than one issue, such as the spiral step with about eight deliverables.
      - minor
@@ -134,7 +134,7 @@ A case is critical where the block can't work or no row of the specification cou
      - The stand-in carries the budgeted reference and DAC current in a real branch that follows Rref, and the optimiser's current is bound by the budget table.
      - The dc bench at ff_cold with the stand-in, and again with the DAC at transistor level.
      - 8, 10 and 15
-     - open; the dc bench with the stand-in draws 370.0 uA at ff_cold, of which 53.3 uA beside the stack (``doc/figures/dc_ip3.py`` at 5da8c29), and the run with the DAC at transistor level waits for step 15
+     - open; the constant-gm reference now draws its own branches beside the stack, 35.3 uA at ff_cold and at most 16.2 % of the stack at any corner (``doc/figures/dc_ip3.py`` at e2b7ebd), and the run with the DAC at transistor level waits for step 15
    * - T4
      - The search sat on a self-resonance floor that rested on the substrate's capacitance, which nothing checks, and a 6 GHz floor costs Lg most of its Q.
      - major
@@ -149,6 +149,55 @@ A case is critical where the block can't work or no row of the specification cou
      - ``test_substrate_resistance_follows_the_mobility_law`` against a hand calculation at -20 and 85 C, and ``test_written_model_matches_the_python_model_from_0_1_to_10_ghz`` for the written subcircuit at both temperatures.
      - 6
      - closed
+   * - U1
+     - S21 must stay at least 10 dB and, with OIP3 at rfout near -9 dBm, at most about 11 dB for IIP3 to reach -20 dBm, but the Rref reference spreads S21 over 7.9 dB, so no sizing at one corner holds both rows.
+     - critical
+     - A constant-gm reference in rppd, so that the gm of M1 follows 1/Rs, and the S21 spread budget of 3 dB held by the optimiser.
+     - Both references at every corner in one table, and the spread budget held by the optimiser.
+     - 12 to 14
+     - open; the reference is built and ``doc/figures/reference.py`` at ab57b8c gives both at the ten corners on the same block. The spread is 9.49 dB with the constant-gm reference and 8.51 dB with Rref, since the first stage's gain follows the passives and the temperature of its spirals, which no reference holds (``doc/block.md``, "Constant-gm reference"). The spread budget waits for the optimiser, steps 13 and 14
+   * - U2
+     - Most third-order products come from node x and the other low-frequency nodes at the 10 MHz tone spacing, which no budget named.
+     - major
+     - The impedance of node x, the M1 gate, the cascode gate and the M3 gate at the tone spacing is a budget, and Cx and the cascode bypass are optimiser variables.
+     - The ip3 bench with each node held by an ideal 1 uF in a copy of the cells, at tt and ff_cold.
+     - 14
+     - open; with the constant-gm reference, node x held by 1 uF at tt lifts IIP3 from -23.0 to -13.4 dBm (``doc/figures/dc_ip3.py`` at e2b7ebd), and the other nodes wait for step 14
+   * - U3
+     - M2's margin above saturation was 16 mV at ss_hot with Rref and 3 mV with the reviewer's beta multiplier, because node x falls with M3's source-gate voltage at 1.14 V.
+     - major
+     - The 50 mV margin of M1, M2 and M3 is a constraint of the optimiser at every corner, and M3's width a variable.
+     - The dc bench's margins at every corner after the sizing.
+     - 14
+     - open; with the constant-gm reference M2 keeps 22 mV at ss_hot and lies 10 mV into triode at ss_hot_rlow, listed misses of ``test_stack_devices_keep_50_mv_above_saturation``
+   * - U4
+     - The budget sized NF, S21 and IIP3 at the ss_hot current, but IIP3 is worst at ff_cold, so a sizing at one corner moves the miss.
+     - major
+     - The optimiser's objective is the least margin over every row and every corner at once.
+     - The optimiser's cross-check against ``signoff sim`` at one point.
+     - 13
+     - open, row ``plan:code:optimiser``
+   * - V1
+     - With a constant-gm reference the current follows 1/Rs and rises with temperature, so the five corners, which pair hot with high resistance, no longer bound the block.
+     - major
+     - Five crossing corners in the limits file, so that signoff and the optimiser judge every row there.
+     - Every bench at the ten corners in CI.
+     - 11 and 12
+     - closed by ``signoff run`` in CI, which judges every bench at the ten corners since the lock was copied at 0ac3e3a. With the constant-gm reference the supply current is greatest at ff_hot_low, 374.9 uA, and S21 least at ss_cold, 7.82 dB, both at crossings (``doc/figures/reference.py`` at ab57b8c)
+   * - V2
+     - A vdd ramp can't see a dead reference, since the PMOS diode's node rises with vdd and the block never ramps with the reference enabled.
+     - major
+     - The reference comes with its power-down switches, and the startup bench releases pd at steady vdd from the state that the switches force, with and without the start-up branch.
+     - The startup bench at the ten corners and at slow and cold at 1.14 V, within 5 % of the operating point 500 ns after the release with the start-up, and at the power-down level without it.
+     - 12
+     - closed by ``test_supply_current_settles_after_release`` and ``test_reference_without_startup_stays_dead_after_release`` in CI, with the current within 2.1 % of the operating point with the start-up and at most 0.0069 uA without it (``doc/figures/reference.py`` at ab57b8c), and by signoff's fault ``startup_removed``
+   * - V3
+     - Ten mismatch seeds pass a pd latch whose skew fails on one die in twenty with a probability of 0.6.
+     - minor
+     - The ramp bench puts a dc offset of six sigma of the threshold mismatch in series with one gate of the pd latch, opposing its skew, and holds the power-down current at most 1 uA 10 us after the ramp.
+     - The ramp bench at ss_hot, ff_cold and slow and cold at 1.14 V.
+     - 18
+     - open, row ``plan:cell:trim_reg``
    * - rfmode
      - The kit's ``rfmode=1`` adds about 46 ohm of gate resistance to M1 against 2.5 ohm without it, and the benches had not settled which form of M1 they simulate (found while reviewing the first cell).
      - major

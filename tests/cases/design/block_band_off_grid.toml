@@ -142,7 +142,7 @@ c2_ff = 515.41
 # Each spiral cell's centre in the block, from its lower left corner, with the cells 2 um apart where they face. The four cells fill 766.78 by 781.83 um, within the 0.6 mm2 of core area, and the rest of the block goes in the corners that their octagons leave inside the ties, most of it at the centre of the four.
 # Top left, the farthest corner from Ld2, with the leads south into the 48.13 um channel above Ls, from which p runs west to the rfin pad and m east to the gate of M1 at the centre.
 lg = {x_um = 185.165, y_um = 596.665, orientation = "R0"}
-# Bottom left under Lg and 2 um from Ld2, so that Ls and Ld1 lie nearer each other than Lg and Ld2. Mirrored, so that Ld2 induces in it the opposite of what it induces in Lg round the input loop, which keeps K above 1 at ff_cold, where it falls below 1 with Ls turned R180 (doc/block.md, "Couplings of the spirals"). The leads point north into the same channel, p to the source of M1 at the centre and m to vss.
+# Bottom left under Lg and 2 um from Ld2, so that Ls and Ld1 lie nearer each other than Lg and Ld2. Mirrored, so that Ld2 induces in it the opposite of what it induces in Lg round the input loop, which keeps K above 1 at the hot corners with fast passives, where it falls to 0.74 with Ls turned R180 (doc/block.md, "Couplings of the spirals"). The leads point north into the same channel, p to the source of M1 at the centre and m to vss.
 ls = {x_um = 190.545, y_um = 179.785, orientation = "M0"}
 # Top right, with the leads west towards the centre, p to the drain of M2 and m to node x, so that the right column is only as tall as the two drain spirals across their flats.
 ld1 = {x_um = 570.505, y_um = 585.555, orientation = "R270"}

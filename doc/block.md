@@ -47,11 +47,110 @@ The block is the current-reuse amplifier of reference thesis Figure 5.1 (section
 
 The block's ports follow the plan's port table. The register is not drawn yet, so d[4], its pd bit, drives the bias's pd directly, where 1 powers the block down, and nothing inside the block uses d[3:0], ld and rst_n.
 
-## Stand-in bias
+## Constant-gm reference
 
-The DAC and the register are not drawn yet, so Rref feeds the replica directly. MB1 and MB2 copy M1 and M2 at a tenth of their widths. The gate of MB1 is the mirror node, which feeds M1 through an Rb, so that M1 carries ten times the reference current. MC, a long diode fed by Rc, sets the cascode voltage, which reaches MB2 directly and M2 through an Rb with CB to vss. Since MB2's gate sits at the cascode voltage, the drain of MB1 sits at the drain voltage of M1, and the mirror holds at the stack's VDS. The Rc branch is the real branch that follows Rref and carries the part of the budget's 45 uA beside the stack that the reference and the DAC will draw (finding T3 of the design review). M3's gate is fed from node x through an Rb, so M3 is a diode at DC and node x settles where it carries the stack current (finding R10).
+The bias holds the plan's constant-gm reference (grelna architecture, "The block"), a beta multiplier in rppd whose PMOS mirror also feeds the replica. MR1 is the beta multiplier's diode, and MK1, with four of MR1's fingers for each of its own, carries the same current with Rs in its source. The loop settles where gm of MR1 times Rs is 2 (1 - 1/sqrt(K)), which is 1 for K of 4 in strong inversion. MP3 is the mirror's diode on the side of MK1, MP2 feeds MR1, and MP1 copies the same current into the replica. There MB1, one finger of M1, runs under its cascode MB2, and its gate, the mirror node, feeds M1 through an Rb, so that M1 carries twenty times the current of each side of the beta multiplier. Rshift carries the replica's current from the cascode node down to the mirror node, so that the cascode node stands its drop above the gate of MB1 and follows that gate over the corners. The cascode node feeds MB2 and the cascodes MR2 and MK2 of both sides directly and M2 through an Rb with CB to vss, so that MB1, MR1 and M1 sit at one drain voltage. MR1 runs at the gm/ID of MB1, so gm of MB1, and of M1 beside it, follows 1/Rs. M3's gate is fed from node x through an Rb, so that M3 is a diode at DC and node x settles where it carries the stack current (finding R10).
 
-The dc bench gives the operating point and every branch current at each corner (section "dc bench").
+MR1 and MK1 are four times as long as MB1, since the kit's mismatch model draws each device's length with a sigma of 2 nm whatever its area, and at half MB1's width over length MR1 runs at MB1's gm/ID. The DAC is not drawn yet, so MP1 feeds the replica at the ratio of the nominal code. The reference and the replica draw three branches beside the stack, 35.2 uA at tt and at most 16.2 % of the stack at any corner, within the plan's sixth. A constant-gm reference draws more current where the mobility is low, so the supply current is largest at the hot corners with fast passives, and Rs is sized for at most 380 uA there. That leaves the stack 227.4 uA at tt, 25 uA less than with Rref, so Rd1 is raised from the first sizing's 8 um to 11 um, where S21 at tt is 12.86 dB and the mismatch samples keep it at 10.44 dB or more (`signoff run signoff/lna.toml --only spec` at commit ab57b8c).
+
+| Switch | Gate | Pulls | So that |
+|---|---|---|---|
+| MINVP, MINVN | pd | enable to the inverse of pd | the PMOS switches have their gate drive |
+| MOFFP | enable | the PMOS gates to vdd | MP1, MP2 and MP3 are off and every branch of the reference is cut |
+| MOFFD | pd | the gate of MR1 and MK1 to vss | both sides of the beta multiplier are off |
+| MOFFM | pd | the mirror node to vss | MB1 is off, and M1 through its Rb |
+| MOFFS | pd | the start-up's node to vss | the start-up is cut, with its pull-up MS3, whose gate is pd |
+| MOFFX | enable | node x to vdd | M3 is off through its Rb, with no voltage across it |
+
+The switches hold the state that the plan asks of power-down. A beta multiplier also has a state with no current, which the operating point, found by stepping gmin, does not show. The start-up is MS3, a long PMOS that pulls the start-up's node up while pd is low, MS2, which pulls it down once the gate of M1 has risen, and MS1, which pulls the PMOS gates down while the node is high. MS2 senses the gate of M1, behind its Rb, rather than the beta multiplier, so that the start-up also charges Cin, Cex and CB through the gate feeds, which the reference's own current does slowly at the slow corners. Once the reference runs, the start-up branch draws its pull-up's current, between 0.176 and 0.441 uA, under the plan's 1 uA.
+
+The startup bench, `benches/startup.sp`, holds vdd steady and pd at vdd, so that its transient starts from the state that the switches force. It releases pd in 1 ns at 10 ns and prints the supply current idd_release_ua at 510 ns, 500 ns after the release, beside the operating point's idd_op_ua, taken before the transient, and the powered-down current idd_pd_ua at 9 ns. The operating point runs first, since an operating point after the transient put node x several volts off in ngspice 45. signoff has no row for the bench, so `tests/test_startup.py` runs it at the ten corners and at ss, -20 C and 1.14 V with typical passives, and holds the current within 5 % of the operating point. It also applies `tests/faults/startup_removed.patch`, which removes MS1, MS2, MS3 and MOFFS, to a copy of the project, renders the cells with the copy's package and holds the current 500 ns after the release under 1 uA at the same corners. signoff's fault `startup_removed` plants the same patch and runs the first of these tests, which must then fail. `doc/figures/reference.py` at commit ab57b8c made every table of this section.
+
+| Corner | Operating point (uA) | 500 ns after release (uA) | Ratio | Without start-up (uA) | Powered down (uA) | Start-up branch (uA) |
+|---|---|---|---|---|---|---|
+| tt | 262.6 | 263.0 | 1.0014 | 9e-05 | 0.00037 | 0.288 |
+| ss_hot | 263.9 | 258.6 | 0.9798 | 0.00044 | 0.00079 | 0.176 |
+| ff_cold | 266.9 | 267.6 | 1.0023 | 9.7e-05 | 0.00032 | 0.441 |
+| sf_hot | 318.4 | 316.9 | 0.9953 | 0.0017 | 0.003 | 0.265 |
+| fs_cold | 222.7 | 224.0 | 1.0057 | 4.2e-05 | 9.5e-05 | 0.315 |
+| ss_cold | 187.4 | 190.4 | 1.0163 | 6.2e-06 | 1e-05 | 0.247 |
+| ff_hot_low | 374.9 | 373.5 | 0.9962 | 0.0069 | 0.025 | 0.254 |
+| ss_hot_rlow | 336.9 | 335.9 | 0.9972 | 0.00044 | 0.00079 | 0.176 |
+| sf_hot_rlow | 373.3 | 372.9 | 0.9989 | 0.0017 | 0.003 | 0.298 |
+| ff_cold_rhigh | 206.7 | 209.9 | 1.0156 | 8.8e-05 | 0.00032 | 0.441 |
+| ss_cold_typical | 211.9 | 213.6 | 1.0078 | 6.2e-06 | 1e-05 | |
+
+With the start-up the supply current lies within 2.1 % of its operating point 500 ns after the release at every corner, and without it the block stays powered down, at most 0.0069 uA.
+
+### Both references
+
+`[bias] reference = "rref"` builds the first sizing's stand-in, Rref from vdd into a replica at a tenth of M1, with the cascode diode MC fed by Rc, from `[rref]` and `[resistors]`. The study builds both on the same block, with Rd1 of 11 um, and runs the dc, sp, noise and ip3 benches at the ten corners.
+
+Constant-gm reference:
+
+| Corner | S11 (dB) | S21 (dB) | NF (dB) | IIP3 (dBm) | Supply (uA) | Stack (uA) | M1 margin (mV) | M2 margin (mV) | M3 margin (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -18.68 | 12.86 | 4.70 | -22.98 | 262.6 | 227.4 | 93 | 173 | 379 |
+| ss_hot | -12.89 | 9.94 | 6.11 | -20.12 | 263.9 | 227.7 | 106 | 22 | 402 |
+| ff_cold | -14.00 | 14.37 | 3.73 | -25.86 | 266.9 | 231.6 | 85 | 314 | 351 |
+| sf_hot | -20.21 | 14.43 | 4.97 | -23.94 | 318.4 | 275.6 | 129 | 134 | 301 |
+| fs_cold | -15.33 | 11.26 | 4.50 | -21.96 | 222.7 | 192.8 | 70 | 195 | 446 |
+| ss_cold | -10.67 | 7.82 | 5.43 | -18.69 | 187.4 | 161.8 | 67 | 140 | 475 |
+| ff_hot_low | -11.27 | 17.13 | 4.26 | -27.71 | 374.9 | 324.8 | 128 | 71 | 275 |
+| ss_hot_rlow | -11.29 | 15.33 | 4.42 | -27.28 | 336.9 | 289.8 | 107 | -10 | 415 |
+| sf_hot_rlow | -10.32 | 17.32 | 4.26 | -27.76 | 373.3 | 323.3 | 142 | 159 | 309 |
+| ff_cold_rhigh | -10.24 | 8.27 | 5.35 | -18.58 | 206.7 | 179.3 | 81 | 346 | 341 |
+
+Rref:
+
+| Corner | S11 (dB) | S21 (dB) | NF (dB) | IIP3 (dBm) | Supply (uA) | Stack (uA) | M1 margin (mV) | M2 margin (mV) | M3 margin (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -19.07 | 13.79 | 4.52 | -23.38 | 293.6 | 252.5 | 152 | 93 | 383 |
+| ss_hot | -13.05 | 8.78 | 6.40 | -19.52 | 232.8 | 201.4 | 137 | 16 | 397 |
+| ff_cold | -14.88 | 17.29 | 3.32 | -26.77 | 370.0 | 316.7 | 168 | 171 | 363 |
+| sf_hot | -19.75 | 13.63 | 5.13 | -23.62 | 293.2 | 254.6 | 180 | 99 | 297 |
+| fs_cold | -15.68 | 13.70 | 4.02 | -22.87 | 296.6 | 252.9 | 128 | 87 | 456 |
+| ss_cold | -10.81 | 9.05 | 5.11 | -19.25 | 216.9 | 184.7 | 91 | 93 | 480 |
+| ff_hot_low | -11.18 | 15.94 | 4.43 | -27.28 | 339.0 | 295.5 | 180 | 39 | 270 |
+| ss_hot_rlow | -10.69 | 13.41 | 4.75 | -26.45 | 277.7 | 241.5 | 141 | -5 | 406 |
+| sf_hot_rlow | -10.29 | 16.54 | 4.38 | -27.43 | 349.9 | 304.6 | 211 | 103 | 307 |
+| ff_cold_rhigh | -10.56 | 11.87 | 4.55 | -19.87 | 308.7 | 262.8 | 155 | 201 | 355 |
+
+The gain of each stage at f0, from an `.ac` run of the noise bench's circuit, the first stage from the source's EMF to the gate of M3 and the second from there to rfout:
+
+| Corner | First stage, constant-gm (dB) | First stage, Rref (dB) | Second stage, constant-gm (dB) | Second stage, Rref (dB) |
+|---|---|---|---|---|
+| tt | 19.77 | 20.25 | -12.52 | -12.04 |
+| ss_hot | 17.54 | 16.91 | -13.02 | -13.58 |
+| ff_cold | 21.31 | 22.94 | -12.81 | -11.36 |
+| sf_hot | 20.96 | 20.49 | -12.15 | -12.52 |
+| fs_cold | 18.49 | 19.80 | -12.76 | -11.56 |
+| ss_cold | 15.97 | 16.63 | -13.48 | -12.89 |
+| ff_hot_low | 23.72 | 23.02 | -12.32 | -12.77 |
+| ss_hot_rlow | 22.80 | 21.79 | -13.09 | -13.92 |
+| sf_hot_rlow | 24.08 | 23.60 | -12.43 | -12.71 |
+| ff_cold_rhigh | 15.98 | 17.84 | -13.01 | -11.23 |
+
+The constant-gm reference moves the rows that follow the stack current. At ss_hot the stack rises from 201.4 to 227.7 uA, which lifts S21 by 1.16 dB to 9.94 dB and lowers NF by 0.29 dB to 6.11 dB, and at the hot corners with fast passives it rises to 325 uA, which costs IIP3 up to 0.83 dB. At the cold corners the reference needs less current for the same gm, since the mobility is high, and S21 falls by 1.23 dB at ss_cold and by 3.60 dB at ff_cold_rhigh. The S21 spread over the ten corners is 9.49 dB with the constant-gm reference and 8.51 dB with Rref, so the reference alone does not narrow it. The stage gains show why. The second stage spreads over 1.33 dB with the constant-gm reference and over 2.69 dB with Rref, while the first stage spreads over 8.11 dB and 6.97 dB. With the constant-gm reference its gain is least at ss_cold and ff_cold_rhigh, the cold corners with slow passives, and greatest at the three hot corners with fast passives. The reference holds gm of MB1 times Rs within 9.3 % of its closed form (below), so this spread lies in the input network and in the load of M2's drain, whose spirals follow the metal's corner and the temperature, and not in the reference. S11 moves by at most 0.88 dB, at ff_cold, and meets its row with both. M2 keeps 22 mV at ss_hot and lies 10 mV into triode at ss_hot_rlow, against 16 mV and 5 mV into triode with Rref, since node x falls with M3's source-gate voltage at 1.14 V. The spread, NF and IIP3 are the optimiser's to size.
+
+### gm times Rs
+
+The dc bench prints gm of MB1 times Rs, with the model's resistance of Rs, and MB1's gm/ID and slope factor n, which it takes as 1 plus gmb over gm. The inversion coefficient IC follows from the EKV form gm n UT / ID = (1 - exp(-sqrt(IC))) / sqrt(IC), which is 1 in weak and 1/sqrt(IC) in strong inversion, and `grelna.reference` solves it. MB1 lies in moderate inversion at every corner, with IC from 2.57 to 5.25, above the middle of moderate inversion at IC of 1. There the strong-inversion form 2 (1 - 1/sqrt(K)) applies, and the weak-inversion form ln K / n would give 1.22 to 1.24.
+
+| Corner | gm Rs | gm/ID (1/V) | n | IC | Region | Closed form | Form | Off by |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.973 | 15.20 | 1.125 | 3.74 | moderate | 1.000 | strong | -2.7 % |
+| ss_hot | 1.038 | 14.37 | 1.124 | 2.57 | moderate | 1.000 | strong | +3.8 % |
+| ff_cold | 0.924 | 16.00 | 1.123 | 5.25 | moderate | 1.000 | strong | -7.6 % |
+| sf_hot | 1.054 | 13.47 | 1.127 | 3.14 | moderate | 1.000 | strong | +5.4 % |
+| fs_cold | 0.907 | 16.81 | 1.122 | 4.60 | moderate | 1.000 | strong | -9.3 % |
+| ss_cold | 0.922 | 18.34 | 1.115 | 3.65 | moderate | 1.000 | strong | -7.8 % |
+| ff_hot_low | 1.050 | 12.73 | 1.133 | 3.67 | moderate | 1.000 | strong | +5.0 % |
+| ss_hot_rlow | 1.011 | 13.39 | 1.124 | 3.22 | moderate | 1.000 | strong | +1.1 % |
+| sf_hot_rlow | 1.061 | 12.87 | 1.127 | 3.61 | moderate | 1.000 | strong | +6.1 % |
+| ff_cold_rhigh | 0.936 | 17.21 | 1.123 | 4.29 | moderate | 1.000 | strong | -6.4 % |
+
+The product lies within 9.3 % of the strong-inversion form at every corner, and `test_gm_of_the_replica_times_rs_follows_the_closed_form` holds it within 10 %. MK1's source stands I Rs above its bulk, which lowers the strong-inversion form to 2 (1 - 1/sqrt(K)) / n, 0.89, while moderate inversion raises the product toward the weak-inversion form, and the two nearly cancel.
 
 ## First sizing
 
@@ -64,9 +163,9 @@ The block is sized at tt by the equations and the commands below, as the reasons
 | floorplan | by hand, with Lg and Ld2 in opposite corners and Ls mirrored for K (section "Couplings of the spirals") |
 | Ld1 and Ld2 | `grelna spiral --tune-ff`, to resonate the capacitances of the device tables at f0 |
 | C1 and C2 | `grelna divider --corner tt --write`, which matches the Ld2 tank, with M3's gds and Cdd, to 50 ohm at f0 |
-| Rd1 | its length set on the sp bench at tt for S21 between 12 and 13 dB, the budget that keeps the IIP3 row within reach (finding R9) |
+| Rd1 | its length set on the sp bench at tt for S21 between 12 and 13 dB, the budget that keeps the IIP3 row within reach (finding R9), 8 um with Rref and 11 um with the constant-gm reference (section "Constant-gm reference") |
 | Cc, Cx, CB and Rb | large beside the impedances they couple, bypass or feed at f0 |
-| bias | the replica at a tenth of the stack and Rref for 25 uA, Rc and MC for the cascode voltage |
+| bias | the replica at a twentieth of M1, the beta multiplier's K of 4, Rs for a supply current of at most 380 uA at the ten corners and Rshift for the margin of M1 (section "Constant-gm reference") |
 
 The divider of `grelna/divider.py` solves (5.3) and (5.4) of section 5.2.6 in closed form. It writes the wanted admittance at the drain, the tank's own conductance and the opposite of its susceptance, as a series resistance and reactance. The resistance fixes C1, since R_L behind C1 falls as R_L / (1 + (ω R_L C1)²), and the rest of the reactance is C2's. A target whose series resistance is not under R_L, or whose remaining reactance asks for a C2 that is not positive, is refused with the value it would need. (5.5) and (5.6) hold only where [ω R_L (C1 + C2)]² is much greater than 1, which the tests hold against the exact forms.
 
@@ -85,7 +184,7 @@ The four spirals couple to each other, and the coupling from the drain spirals b
 
 The `[floorplan]` table of the design file places each spiral cell by the centre of its outline, the octagon of the PCell's PWell:block, and by one of KLayout's eight fixed orientations, in which R0 leads the ports out to the south. The layout will place the spiral cells there, so the floorplan is the layout's too. The design file refuses a missing or unknown spiral, an unknown key, a centre that is not a number or lies off the kit's 5 nm grid, an orientation outside the eight, and two cells that overlap, and names the entry.
 
-`doc/figures/coupling.py` at commit 0ac3e3a made every table of this section.
+`doc/figures/coupling.py` at commit e2b7ebd made every table of this section.
 
 | Spiral | Centre | Orientation | Leads | Cell |
 |---|---|---|---|---|
@@ -136,18 +235,18 @@ The template `grelna/templates/couplings.j2`, which every bench template include
 
 ### Resizing
 
-With Ls placed as R180, the couplings of Lg and Ls to Ld2 add round the input loop, which runs through both spirals from p to m, and K falls to 0.55 at ff_cold. Mirroring Ls reverses its couplings, so that Ld2 induces opposite voltages in Lg and Ls, and K stays at 7.4 or more at every corner.
+With Ls placed as R180, the couplings of Lg and Ls to Ld2 add round the input loop, which runs through both spirals from p to m, and K falls to 0.74 at sf_hot_rlow and 0.75 at ff_hot_low. Mirroring Ls reverses its couplings, so that Ld2 induces opposite voltages in Lg and Ls, and K stays at 7.4 or more at every corner.
 
-`grelna input` stamps Lg and Ls as a coupled pair into the input network, with their mutual inductance at the floorplan, and `--check` puts the same K element into its ngspice deck. `test_mutual_of_lg_and_ls_enters_the_nodal_network_as_the_loop_gives` holds the nodal network against the loop's closed form for M of either sign, and `test_ngspice_moves_with_the_mutual_as_the_equations_do` holds the change of Zin in ngspice, when M changes sign, within 10 % of the equations'. The solution at tt asks for 1.6674 nH of Ls and 216.93 fF of Cex, and `grelna spiral --l 1.6674` gives 23 um by 2 turns, searched again with the input until the two agreed. With the solved Cex, S11 misses at ss_hot_rlow and sf_hot_rlow, since the other couplings, which the equations don't hold, and the capacitors' corner move the match. The design file takes the Cex of the least worst S11 over the ten corners.
+`grelna input` stamps Lg and Ls as a coupled pair into the input network, with their mutual inductance at the floorplan, and `--check` puts the same K element into its ngspice deck. `test_mutual_of_lg_and_ls_enters_the_nodal_network_as_the_loop_gives` holds the nodal network against the loop's closed form for M of either sign, and `test_ngspice_moves_with_the_mutual_as_the_equations_do` holds the change of Zin in ngspice, when M changes sign, within 10 % of the equations'. The solution at tt asks for 1.6674 nH of Ls and 216.93 fF of Cex, and `grelna spiral --l 1.6674` gives 23 um by 2 turns, searched again with the input until the two agreed. With the solved Cex, S11 misses at sf_hot_rlow, since the other couplings, which the equations don't hold, and the capacitors' corner move the match. The design file takes the Cex of the least worst S11 over the ten corners.
 
 | Cex | tt | ss_hot | ff_cold | sf_hot | fs_cold | ss_cold | ff_hot_low | ss_hot_rlow | sf_hot_rlow | ff_cold_rhigh | Worst |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 216.93 fF, the tt solution | -20.73 | -14.45 | -13.49 | -17.23 | -17.89 | -11.85 | -10.29 | -9.82 | -9.59 | -11.50 | -9.59 dB at sf_hot_rlow |
-| 219 fF | -21.24 | -13.89 | -14.00 | -18.15 | -17.04 | -11.45 | -10.64 | -10.15 | -9.91 | -11.14 | -9.91 dB at sf_hot_rlow |
-| 221 fF | -19.97 | -13.38 | -14.53 | -19.19 | -16.28 | -11.07 | -11.01 | -10.50 | -10.25 | -10.80 | -10.25 dB at sf_hot_rlow |
-| 222.6 fF, the choice | -19.05 | -12.98 | -14.99 | -20.14 | -15.70 | -10.78 | -11.32 | -10.79 | -10.53 | -10.54 | -10.53 dB at sf_hot_rlow |
-| 224 fF | -18.40 | -12.68 | -15.37 | -20.96 | -15.28 | -10.56 | -11.57 | -11.03 | -10.76 | -10.34 | -10.34 dB at ff_cold_rhigh |
-| 226 fF | -17.48 | -12.24 | -15.99 | -20.69 | -14.66 | -10.23 | -11.99 | -11.42 | -11.14 | -10.04 | -10.04 dB at ff_cold_rhigh |
+| 216.93 fF, the tt solution | -20.18 | -14.30 | -12.70 | -17.30 | -17.52 | -11.75 | -10.26 | -10.27 | -9.42 | -11.22 | -9.42 dB at sf_hot_rlow |
+| 219 fF | -20.82 | -13.77 | -13.14 | -18.23 | -16.67 | -11.35 | -10.60 | -10.62 | -9.73 | -10.85 | -9.73 dB at sf_hot_rlow |
+| 221 fF | -19.58 | -13.27 | -13.61 | -19.26 | -15.90 | -10.97 | -10.96 | -10.98 | -10.05 | -10.51 | -10.05 dB at sf_hot_rlow |
+| 222.6 fF, the choice | -18.68 | -12.89 | -14.00 | -20.21 | -15.33 | -10.67 | -11.27 | -11.29 | -10.32 | -10.24 | -10.24 dB at ff_cold_rhigh |
+| 224 fF | -18.04 | -12.60 | -14.32 | -21.01 | -14.91 | -10.45 | -11.52 | -11.54 | -10.55 | -10.03 | -10.03 dB at ff_cold_rhigh |
+| 226 fF | -17.14 | -12.17 | -14.83 | -20.27 | -14.29 | -10.12 | -11.92 | -11.95 | -10.91 | -9.73 | -9.73 dB at ff_cold_rhigh |
 
 The figures are S11 max in dB over the band, with the couplings in.
 
@@ -155,92 +254,92 @@ The figures are S11 max in dB over the band, with the couplings in.
 
 The same design with the K elements taken out of the decks, and with Ls turned R180:
 
-| Corner | S11 max, with / without | S21 min, with / without | NF max, with / without | K min, with / without | K min with Ls turned R180 |
+| Corner | S11 max with / without | S21 min with / without | NF max with / without | K min with / without | K min with Ls turned R180 |
 |---|---|---|---|---|---|
-| tt | -19.05 / -16.54 dB | 12.74 / 12.65 dB | 4.68 / 4.68 dB | 20.44 / 37.74 | 2.77 |
-| ss_hot | -12.98 / -11.92 dB | 7.78 / 7.77 dB | 6.64 / 6.63 dB | 48.01 / 75.48 | 6.10 |
-| ff_cold | -14.99 / -18.85 dB | 16.24 / 15.81 dB | 3.43 / 3.43 dB | 7.40 / 13.25 | 0.55 |
-| sf_hot | -20.14 / -18.89 dB | 12.48 / 12.34 dB | 5.31 / 5.30 dB | 22.65 / 40.61 | 3.12 |
-| fs_cold | -15.70 / -14.28 dB | 12.78 / 12.76 dB | 4.16 / 4.16 dB | 17.35 / 31.99 | 2.30 |
-| ss_cold | -10.78 / -10.16 dB | 8.16 / 8.21 dB | 5.31 / 5.31 dB | 32.93 / 84.69 | 4.99 |
-| ff_hot_low | -11.32 / -14.32 dB | 14.22 / 13.71 dB | 4.59 / 4.58 dB | 13.58 / 15.93 | 1.52 |
-| ss_hot_rlow | -10.79 / -13.23 dB | 11.74 / 11.31 dB | 4.94 / 4.93 dB | 19.41 / 19.57 | 2.26 |
-| sf_hot_rlow | -10.53 / -13.44 dB | 14.75 / 14.22 dB | 4.53 / 4.52 dB | 12.18 / 18.54 | 1.40 |
-| ff_cold_rhigh | -10.54 / -9.83 dB | 11.05 / 11.17 dB | 4.69 / 4.68 dB | 21.04 / 55.52 | 3.15 |
+| tt | -18.68 / -16.44 dB | 12.86 / 12.77 dB | 4.70 / 4.69 dB | 16.79 / 36.51 | 2.62 |
+| ss_hot | -12.89 / -11.62 dB | 9.94 / 9.96 dB | 6.11 / 6.09 dB | 32.39 / 51.39 | 4.53 |
+| ff_cold | -14.00 / -18.31 dB | 14.37 / 13.93 dB | 3.73 / 3.73 dB | 9.04 / 19.26 | 1.08 |
+| sf_hot | -20.21 / -18.03 dB | 14.43 / 14.30 dB | 4.97 / 4.96 dB | 14.83 / 28.96 | 2.20 |
+| fs_cold | -15.33 / -14.35 dB | 11.26 / 11.24 dB | 4.50 / 4.50 dB | 17.85 / 41.16 | 2.90 |
+| ss_cold | -10.67 / -10.10 dB | 7.82 / 7.89 dB | 5.43 / 5.42 dB | 29.14 / 84.37 | 5.10 |
+| ff_hot_low | -11.27 / -15.36 dB | 17.13 / 16.46 dB | 4.26 / 4.25 dB | 8.16 / 10.76 | 0.75 |
+| ss_hot_rlow | -11.29 / -14.93 dB | 15.33 / 14.75 dB | 4.42 / 4.41 dB | 11.32 / 10.84 | 1.17 |
+| sf_hot_rlow | -10.32 / -14.21 dB | 17.32 / 16.63 dB | 4.26 / 4.25 dB | 7.43 / 13.16 | 0.74 |
+| ff_cold_rhigh | -10.24 / -9.73 dB | 8.27 / 8.36 dB | 5.35 / 5.34 dB | 25.55 / 79.63 | 4.65 |
 
-The couplings lower K at every corner, to between 0.38 and 0.99 of its value without them, and leave NF within 0.01 dB. They move S21 by -0.12 to +0.53 dB and S11 by up to 3.9 dB, which is why the match was set with them in. Without them this sizing would miss S11 at ff_cold_rhigh. Every row that the schematic met before still holds at all ten corners.
+The couplings lower K at nine corners, to between 0.32 and 0.76 of its value without them, raise it from 10.84 to 11.32 at ss_hot_rlow, and leave NF within 0.02 dB. They move S21 by -0.09 to +0.69 dB and S11 by up to 4.3 dB, which is why the match was set with them in. Without them this sizing would miss S11 at ff_cold_rhigh. Every row that the schematic met before still holds at all ten corners.
 
 ## sp bench
 
 `benches/sp.sp` is a plain ngspice deck that `grelna netlist` renders into `build/benches/sp.sp`. It runs `.sp` from 0.1 to 10 GHz in 10 MHz steps with 50 ohm ports, so that the band edges fall on points, and prints s11_max_db and s21_min_db over 2.40 to 2.48 GHz, k_min and delta_max over the whole sweep, and s22_max_db for information. It writes its S parameters to `sp.s2p` in its run folder. ngspice's `meas` on `.sp` data crashes in version 45, so the deck picks the band with a mask in vector arithmetic. The pad's plate capacitance, which only extraction will find, is an estimate in the deck, 45.33 fF, so that it and the ESD diodes' 54.7 fF at tt make up the 100 fF budget at rfin. `grelna.pad` takes the diodes' capacitance from the kit's `sg13g2_esd.lib`, and a test holds it within 1 % of an ngspice `.ac` of the two diodes.
 
-The deck carries the spirals' couplings of the floorplan (section "Couplings of the spirals"). `doc/figures/block.py` at commit 0ac3e3a ran it on the schematic at each corner of the limits file, in 0.13 to 0.18 s a run with one ngspice thread.
+The deck carries the spirals' couplings of the floorplan (section "Couplings of the spirals"). `doc/figures/block.py` at commit e2b7ebd ran it on the schematic at each corner of the limits file, in 0.18 to 0.40 s a run with one ngspice thread.
 
-| Corner | S11 max | S21 min | K min | Determinant max | S22 max |
-|---|---|---|---|---|---|
-| tt | -19.05 dB | 12.74 dB | 20.4 | 0.9950 | -15.97 dB |
-| ss_hot | -12.98 dB | 7.78 dB | 48.0 | 0.9951 | -9.17 dB |
-| ff_cold | -14.99 dB | 16.24 dB | 7.4 | 0.9949 | -10.59 dB |
-| sf_hot | -20.14 dB | 12.48 dB | 22.6 | 0.9949 | -16.57 dB |
-| fs_cold | -15.70 dB | 12.78 dB | 17.3 | 0.9951 | -13.15 dB |
-| ss_cold | -10.78 dB | 8.16 dB | 32.9 | 0.9953 | -7.89 dB |
-| ff_hot_low | -11.32 dB | 14.22 dB | 13.6 | 0.9948 | -6.69 dB |
-| ss_hot_rlow | -10.79 dB | 11.74 dB | 19.4 | 0.9949 | -5.63 dB |
-| sf_hot_rlow | -10.53 dB | 14.75 dB | 12.2 | 0.9948 | -6.51 dB |
-| ff_cold_rhigh | -10.54 dB | 11.05 dB | 21.0 | 0.9951 | -6.74 dB |
+| Corner | S11 max (dB) | S21 min (dB) | K min | Determinant max | S22 max (dB) | Run time (s) |
+|---|---|---|---|---|---|---|
+| tt | -18.68 | 12.86 | 16.8 | 0.9954 | -13.98 | 0.40 |
+| ss_hot | -12.89 | 9.94 | 32.4 | 0.9953 | -7.94 | 0.21 |
+| ff_cold | -14.00 | 14.37 | 9.0 | 0.9954 | -10.41 | 0.33 |
+| sf_hot | -20.21 | 14.43 | 14.8 | 0.9952 | -13.21 | 0.34 |
+| fs_cold | -15.33 | 11.26 | 17.8 | 0.9956 | -13.04 | 0.22 |
+| ss_cold | -10.67 | 7.82 | 29.1 | 0.9957 | -7.63 | 0.18 |
+| ff_hot_low | -11.27 | 17.13 | 8.2 | 0.9951 | -8.88 | 0.20 |
+| ss_hot_rlow | -11.29 | 15.33 | 11.3 | 0.9951 | -7.43 | 0.19 |
+| sf_hot_rlow | -10.32 | 17.32 | 7.4 | 0.9951 | -8.32 | 0.21 |
+| ff_cold_rhigh | -10.24 | 8.27 | 25.6 | 0.9957 | -7.21 | 0.37 |
 
-S11, K and the determinant meet their rows at every corner, S11 with 0.53 dB to spare at sf_hot_rlow. S21 meets its row at eight corners and misses it at ss_hot by 2.2 dB and at ss_cold by 1.8 dB, the slow corners at 1.14 V. At ss_hot the stack carries 201.4 uA, 20 % less than at tt, and node x falls to 0.525 V, which leaves M2 0.195 V from drain to source. The first sizing holds tt, and the budget table sizes S21 at the slow current, which is the optimiser's work. The row stays pending with these figures. The S21 spread from 7.8 to 16.2 dB over the corners follows the supply current, whose spread the bias was built to allow. The determinant's greatest value falls at 0.1 GHz, where both ports reflect almost all, and stays under 1 at every corner.
+S11, K and the determinant meet their rows at every corner, S11 with 0.24 dB to spare at ff_cold_rhigh. S21 meets its row at seven corners and misses it at ss_cold by 2.18 dB, at ff_cold_rhigh by 1.73 dB and at ss_hot by 0.06 dB, where the constant-gm reference's current is least and the first stage's gain falls with the passives (section "Constant-gm reference"). The S21 spread from 7.8 to 17.3 dB over the corners is the optimiser's to size. The row stays pending with these figures. The determinant's greatest value falls at 0.1 GHz, where both ports reflect almost all, and stays under 1 at every corner.
 
-signoff runs the bench on the schematic at the ten corners and at 10 mismatch samples at tt, where S21 lies between 10.97 and 13.31 dB (`signoff run signoff/lna.toml` at commit 0ac3e3a).
+signoff runs the bench on the schematic at the ten corners and at 10 mismatch samples at tt, where S21 lies between 10.44 and 14.03 dB (`signoff run signoff/lna.toml --only spec` at commit ab57b8c).
 
 ## Cross-checks
 
-An independent `.ac` run of the same schematic drives rfin from a 1 V source through 50 ohm into the same pad estimate and loads rfout with 50 ohm. S21 is 2 V(rfout)/Vs and S11 comes from the input impedance V(rfin)/I. `doc/figures/block.py` at commit 0ac3e3a gave, at tt, with the couplings of the sp deck in both:
+An independent `.ac` run of the same schematic drives rfin from a 1 V source through 50 ohm into the same pad estimate and loads rfout with 50 ohm. S21 is 2 V(rfout)/Vs and S11 comes from the input impedance V(rfin)/I. `doc/figures/block.py` at commit e2b7ebd gave, at tt, with the couplings of the sp deck in both:
 
-| Frequency | S11, .sp | S11, .ac | S21, .sp | S21, .ac |
+| Frequency | S11, .sp (dB) | S11, .ac (dB) | S21, .sp (dB) | S21, .ac (dB) |
 |---|---|---|---|---|
-| 2.40 GHz | -25.3108 dB | -25.3108 dB | 13.1963 dB | 13.1963 dB |
-| 2.44 GHz | -30.0079 dB | -30.0079 dB | 13.0787 dB | 13.0787 dB |
-| 2.48 GHz | -19.0516 dB | -19.0516 dB | 12.7444 dB | 12.7444 dB |
+| 2.40 GHz | -23.9874 | -23.9874 | 13.4681 | 13.4681 |
+| 2.44 GHz | -27.6939 | -27.6939 | 13.2702 | 13.2703 |
+| 2.48 GHz | -18.6797 | -18.6797 | 12.8616 | 12.8616 |
 
-The test `test_ac_with_a_50_ohm_source_agrees_with_sp` holds both within 0.1 dB. `grelna twoport` on the bench's `sp.s2p` gives k_min of 20.4417 at 2.28 GHz and delta_max of 0.995028 at 0.1 GHz, the deck's figures to every printed digit, which `test_twoport_on_the_bench_touchstone_agrees_with_the_deck` holds within 1e-3.
+The test `test_ac_with_a_50_ohm_source_agrees_with_sp` holds both within 0.1 dB. `grelna twoport` on the bench's `sp.s2p` gives k_min of 16.7931 at 2.28 GHz and delta_max of 0.995411 at 0.1 GHz, the deck's figures to every printed digit, which `test_twoport_on_the_bench_touchstone_agrees_with_the_deck` holds within 1e-3.
 
 ## Noise bench
 
 `benches/noise.sp` runs `.noise` on the block between a 50 ohm source and a 50 ohm load over the band, in 10 MHz steps, and prints nf_max_db over 2.40 to 2.48 GHz and nf_f0_db for information. The noise figure follows the standard definition of reference thesis 2.5, with the source at 290 K at every corner (finding R5 of the design review). ngspice heats the source resistor to the circuit temperature, and a `dtemp` written as an expression of `temper` turns the resistor into a noiseless behavioural one, so the deck reads the circuit temperature after the operating point and sets the source's `dtemp` to hold it at 290 K. The figure is the input-referred noise over 4kT0R. The load belongs to the measurement, so it is a noiseless controlled source of 20 mS. The pad estimate of the sp bench is in this deck too.
 
-The deck carries the spirals' couplings too. `doc/figures/noise.py` at commit 0ac3e3a made every table of this section and the next two, and ran the bench on the schematic at each corner in 0.12 to 0.14 s a run with one ngspice thread.
+The deck carries the spirals' couplings too. `doc/figures/noise.py` at commit e2b7ebd made every table of this section and the next two, and ran the bench on the schematic at each corner in 0.16 to 0.46 s a run with one ngspice thread.
 
-| Corner | NF max | NF at f0 |
-|---|---|---|
-| tt | 4.68 dB | 4.61 dB |
-| ss_hot | 6.64 dB | 6.51 dB |
-| ff_cold | 3.43 dB | 3.40 dB |
-| sf_hot | 5.31 dB | 5.26 dB |
-| fs_cold | 4.16 dB | 4.08 dB |
-| ss_cold | 5.31 dB | 5.16 dB |
-| ff_hot_low | 4.59 dB | 4.54 dB |
-| ss_hot_rlow | 4.94 dB | 4.89 dB |
-| sf_hot_rlow | 4.53 dB | 4.48 dB |
-| ff_cold_rhigh | 4.69 dB | 4.55 dB |
+| Corner | NF max (dB) | NF at f0 (dB) | Run time (s) |
+|---|---|---|---|
+| tt | 4.70 | 4.63 | 0.28 |
+| ss_hot | 6.11 | 5.98 | 0.26 |
+| ff_cold | 3.73 | 3.70 | 0.26 |
+| sf_hot | 4.97 | 4.92 | 0.16 |
+| fs_cold | 4.50 | 4.40 | 0.16 |
+| ss_cold | 5.43 | 5.27 | 0.16 |
+| ff_hot_low | 4.26 | 4.22 | 0.24 |
+| ss_hot_rlow | 4.42 | 4.37 | 0.19 |
+| sf_hot_rlow | 4.26 | 4.22 | 0.23 |
+| ff_cold_rhigh | 5.35 | 5.19 | 0.46 |
 
-NF meets its row of 6 dB at nine corners and misses it at ss_hot by 0.64 dB, where the stack carries 20 % less current and Lg is hot and slow. The stretch row of 4 dB holds only at ff_cold. Both rows stay pending with these figures until the optimiser sizes the block at ss_hot.
+NF meets its row of 6 dB at nine corners and misses it at ss_hot by 0.11 dB, where Lg is hot and slow. The stretch row of 4 dB holds only at ff_cold. Both rows stay pending with these figures until the optimiser sizes the block at ss_hot.
 
 ngspice's noise summary at f0 splits the output noise power among the devices.
 
 | Part | tt | ss_hot |
 |---|---|---|
-| the source | 34.6 % | 22.4 % |
-| Lg, its series and substrate losses | 22.1 % | 20.4 % |
-| M1 | 19.4 % | 23.6 % |
-| Ld1 and Rd1 | 10.3 % | 13.9 % |
-| M3, Ld2 and the divider | 7.5 % | 13.0 % |
-| M2 | 2.7 % | 3.6 % |
-| the gate feeds and the bias | 2.1 % | 1.9 % |
-| Ls | 1.2 % | 1.2 % |
-| the pad, its ESD diodes and Cin | 0.0 % | 0.0 % |
+| source | 34.4 % | 25.2 % |
+| pad and Cin | 0.0 % | 0.0 % |
+| Lg | 22.0 % | 23.0 % |
+| M1 | 20.5 % | 24.5 % |
+| M2 | 3.2 % | 3.5 % |
+| Ls | 1.2 % | 1.4 % |
+| gate feeds and bias | 2.1 % | 1.9 % |
+| Ld1 and Rd1 | 10.0 % | 11.6 % |
+| M3, Ld2 and the divider | 6.6 % | 8.8 % |
 
-Lg's loss costs about as much as M1, and the second stage, Ld1 with Rd1 and M3 with its tank, a fifth at tt and more than a quarter at ss_hot. With the kit's model at rfmode 0 the gate resistance of M1 has no noise source of its own, and its share is part of M1's.
+Lg's loss costs about as much as M1, and the second stage, Ld1 with Rd1 and M3 with its tank, a sixth at tt and a fifth at ss_hot. With the kit's model at rfmode 0 the gate resistance of M1 has no noise source of its own, and its share is part of M1's.
 
 An earlier form of the spiral model wrote its resistances with `temper`, which ngspice turned into noiseless behavioural resistors, so no spiral made noise. With that model the bench read 3.15 dB at tt and 4.93 dB at ss_hot. The model now writes them with temperature coefficients (`doc/spiral_model.md`).
 
@@ -248,55 +347,55 @@ An earlier form of the spiral model wrote its resistances with `temper`, which n
 
 The bench's deck, unchanged but for a matched 3 dB pad in place of the block and without the couplings, which name the block's spirals, and ngspice's own noise figure from `.sp` on the same circuits:
 
-| Case | Corner | Bench | 1 + (L - 1) T / 290 K | ngspice `.sp` | `.sp` brought to 290 K |
+| Case | Corner | Bench (dB) | 1 + (L - 1) T / 290 K (dB) | ngspice .sp (dB) | .sp brought to 290 K (dB) |
 |---|---|---|---|---|---|
-| 3 dB pad | ss_hot, 85 C | 3.4939 dB | 3.4928 dB | 3.0113 dB | 3.4939 dB |
-| 3 dB pad | ff_cold, -20 C | 2.7261 dB | 2.7252 dB | 3.0113 dB | 2.7261 dB |
-| block at f0 | tt | 4.6150 dB | | 4.5178 dB | 4.6150 dB |
-| block at f0 | ss_hot | 6.5057 dB | | 5.8114 dB | 6.5057 dB |
+| 3 dB pad | ss_hot | 3.4939 | 3.4928 | 3.0113 | 3.4939 |
+| 3 dB pad | ff_cold | 2.7261 | 2.7252 | 3.0113 | 2.7261 |
+| block at f0 | tt | 4.6329 |  | 4.5355 | 4.6329 |
+| block at f0 | ss_hot | 5.9841 |  | 5.3174 | 5.9841 |
 
 The bench gives the pad's standard figure within 0.0011 dB, with the pad estimate at rfin, which the deck keeps, mismatching the pad a little. `test_noise_bench_on_a_3_db_pad_gives_the_standard_figure` holds it within 0.02 dB. ngspice's `.sp` takes the ports' noise at the circuit temperature and reads the pad's loss of 3.01 dB at every temperature, which is the error of finding R5, and `test_pad_read_with_the_source_at_the_circuit_temperature_fails` holds that such a reading fails the check. Brought to 290 K by F = 1 + (F_T - 1) T / 290 K, the `.sp` figure of the block matches the bench's to every printed digit, a second formulation by the noise correlation of the two ports, which `test_block_noise_figure_agrees_with_the_sp_noise_option` holds within 0.1 dB. The output noise over the source's share of it gives the same figures again.
 
 The hand estimate of reference thesis (3.35), with (3.34)'s losses Rlg, Rg and Rls over Rs, from the device tables at tt:
 
-| Form | Effective fT | Drain noise term | Gate noise term | (Rlg + Rg + Rls) / Rs | NF |
+| Form | Effective fT (GHz) | Drain noise term | Gate noise term | (Rlg + Rg + Rls) / Rs | NF (dB) |
 |---|---|---|---|---|---|
-| with Cgs of M1 | 21.24 GHz | 0.006 | 1.195 | 0.449 | 4.23 dB |
-| with Cgs and Cex | 2.41 GHz | 0.461 | 1.195 | 0.449 | 4.92 dB |
+| (3.35) with Cgs of M1 | 21.24 | 0.006 | 1.195 | 0.449 | 4.23 |
+| (3.35) with Cgs and Cex | 2.41 | 0.461 | 1.195 | 0.449 | 4.92 |
 
-The thesis's form takes Cgs as the whole input capacitance. Here Cex sets most of it, so the effective fT falls from 21 to 2.4 GHz and the drain noise term grows from a trace to half the source's noise. The gate noise term, with the long-channel δ of 4/3 and |c| of 0.395, is large because gm Rs is only 0.185 at this current, and the kit's model at rfmode 0 holds no induced gate noise of that size, so the form puts M1 at 1.66 of the noise factor against 0.56 in the summary. The hand form leaves out the pad, Cin and the ESD diodes, the substrate branches of the spirals, which are part of Lg's share, and M2, the bias with its gate feeds and the second stage, which together take 22.6 % of the output noise at tt. The hand figure lies 0.31 dB above the simulated 4.61 dB at f0, which is partly the balance of these omissions.
+The thesis's form takes Cgs as the whole input capacitance. Here Cex sets most of it, so the effective fT falls from 21 to 2.4 GHz and the drain noise term grows from a trace to half the source's noise. The gate noise term, with the long-channel δ of 4/3 and |c| of 0.395, is large because gm Rs is only 0.185 at this current, and the kit's model at rfmode 0 holds no induced gate noise of that size, so the form puts M1 at 1.66 of the noise factor against 0.60 in the summary. The hand form leaves out the pad, Cin and the ESD diodes, the substrate branches of the spirals, which are part of Lg's share, and M2, the bias with its gate feeds and the second stage, which together take 21.9 % of the output noise at tt. The hand figure lies 0.29 dB above the simulated 4.63 dB at f0, which is partly the balance of these omissions.
 
 ## dc bench
 
-`benches/dc.sp` runs the operating point of the block with 50 ohm ports and prints the supply current idd_ua, the current of each branch, node x, the gate voltage of M1 and the margin of M1, M2 and M3 above saturation, which is VDS minus the model's VDSAT. The stack current is M1's drain current and the DAC branch is MC's. The reference is the current in Rref, from the voltage across it and the model's resistance. Without the DAC, Rref feeds the replica alone, so the reference and the replica are one branch and count once in the sum. The power-down current ipd_ua needs the power-down switches, which come with the DAC, so the stretch row ipd has no figure yet and the row `plan:cell:dac` names it.
+`benches/dc.sp` runs the operating point of the block with 50 ohm ports and pd low, and prints the supply current idd_ua, the current of each branch, node x, the gate voltage of M1, the drain voltages of M1 and MB1 and the margin of M1, M2 and M3 above saturation, which is VDS minus the model's VDSAT. The stack current is M1's drain current, the replica's is MB1's, the beta multiplier's is that of MR1 and MK1 together, and the start-up's is MS3's. It also prints gm of MB1 times Rs with MB1's gm/ID and slope factor (section "Constant-gm reference"). It then sets pd to the supply, runs the operating point again and prints the powered-down supply current ipd_ua, the stretch row ipd's figure. With `[bias] reference = "rref"` the deck prints the current in Rref and in MC in place of the beta multiplier's and the start-up's.
 
-`doc/figures/dc_ip3.py` at commit 0ac3e3a made every table of this section and the next two. The couplings of the benches change nothing at DC.
+`doc/figures/dc_ip3.py` at commit e2b7ebd made every table of this section and the next two. The couplings of the benches change nothing at DC.
 
-| Corner | Supply | Stack | Reference and replica | DAC branch | Sum of branches | Node x | M1 gate | M1 margin | M2 margin | M3 margin |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 293.6 uA | 252.5 uA | 25.33 uA | 15.73 uA | 293.6 uA | 0.604 V | 0.521 V | 152 mV | 93 mV | 383 mV |
-| ss_hot | 232.8 uA | 201.4 uA | 20.43 uA | 10.95 uA | 232.8 uA | 0.525 V | 0.531 V | 137 mV | 16 mV | 397 mV |
-| ff_cold | 370.0 uA | 316.7 uA | 31.52 uA | 21.82 uA | 370.0 uA | 0.686 V | 0.505 V | 168 mV | 172 mV | 363 mV |
-| sf_hot | 293.2 uA | 254.6 uA | 25.35 uA | 13.23 uA | 293.2 uA | 0.666 V | 0.513 V | 180 mV | 100 mV | 297 mV |
-| fs_cold | 296.6 uA | 252.9 uA | 25.48 uA | 18.16 uA | 296.6 uA | 0.551 V | 0.522 V | 128 mV | 87 mV | 456 mV |
-| ss_cold | 216.9 uA | 184.7 uA | 18.79 uA | 13.46 uA | 216.9 uA | 0.487 V | 0.590 V | 91 mV | 94 mV | 480 mV |
-| ff_hot_low | 339.0 uA | 295.5 uA | 28.93 uA | 14.51 uA | 339.0 uA | 0.623 V | 0.435 V | 180 mV | 39 mV | 270 mV |
-| ss_hot_rlow | 277.8 uA | 241.5 uA | 24.48 uA | 11.78 uA | 277.8 uA | 0.506 V | 0.543 V | 141 mV | -5 mV | 406 mV |
-| sf_hot_rlow | 349.9 uA | 304.6 uA | 30.19 uA | 15.11 uA | 349.9 uA | 0.706 V | 0.524 V | 211 mV | 103 mV | 307 mV |
-| ff_cold_rhigh | 308.7 uA | 262.8 uA | 26.18 uA | 19.71 uA | 308.7 uA | 0.704 V | 0.494 V | 155 mV | 202 mV | 355 mV |
+| Corner | Supply (uA) | Stack (uA) | Replica (uA) | Beta multiplier (uA) | Start-up (uA) | Sum of branches (uA) | Node x (V) | M1 gate (V) | M1 margin (mV) | M2 margin (mV) | M3 margin (mV) | Powered down (uA) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 262.6 | 227.4 | 11.44 | 23.49 | 0.288 | 262.6 | 0.614 | 0.519 | 93 | 173 | 379 | 0.00035 |
+| ss_hot | 263.9 | 227.7 | 11.63 | 24.44 | 0.176 | 263.9 | 0.512 | 0.542 | 106 | 22 | 402 | 0.00079 |
+| ff_cold | 266.9 | 231.6 | 11.53 | 23.41 | 0.441 | 266.9 | 0.716 | 0.491 | 85 | 314 | 351 | 0.00032 |
+| sf_hot | 318.4 | 275.6 | 13.85 | 28.70 | 0.265 | 318.4 | 0.657 | 0.523 | 129 | 134 | 301 | 0.003 |
+| fs_cold | 222.7 | 192.8 | 9.71 | 19.87 | 0.315 | 222.7 | 0.576 | 0.511 | 70 | 195 | 446 | 9.5e-05 |
+| ss_cold | 187.4 | 161.8 | 8.23 | 17.08 | 0.247 | 187.4 | 0.498 | 0.585 | 67 | 140 | 475 | 1e-05 |
+| ff_hot_low | 374.9 | 324.8 | 16.20 | 33.65 | 0.254 | 374.9 | 0.612 | 0.446 | 128 | 71 | 275 | 0.025 |
+| ss_hot_rlow | 336.9 | 289.8 | 14.82 | 32.04 | 0.176 | 336.9 | 0.485 | 0.559 | 107 | -10 | 415 | 0.00079 |
+| sf_hot_rlow | 373.3 | 323.3 | 16.19 | 33.44 | 0.298 | 373.3 | 0.698 | 0.534 | 142 | 159 | 309 | 0.003 |
+| ff_cold_rhigh | 206.7 | 179.3 | 8.91 | 18.02 | 0.441 | 206.7 | 0.738 | 0.477 | 81 | 346 | 341 | 0.00032 |
 
-At tt the block draws 293.6 uA, within the budget of 295 uA, and the bias branches take 41.1 uA of it. The supply current spreads from 0.74 to 1.26 times its tt value, as the rppd reference and the replica let it, and stays under the 400 uA row at every corner. The plan budgets 50 mV of margin for each stack device at every corner. M2 misses it at the three hot corners at 1.14 V, where node x falls to 0.506 to 0.623 V. It keeps 16 mV at ss_hot and 39 mV at ff_hot_low, and lies 5 mV into triode at ss_hot_rlow, where the low-resistance corner raises the stack current to 241.5 uA. `test_stack_devices_keep_50_mv_above_saturation` lists the three as misses, and the optimiser sizes the stack at those corners.
+At tt the block draws 262.6 uA, within the budget of 295 uA, and the bias branches take 35.2 uA of it. The supply current spreads from 0.71 to 1.43 times its tt value, least at ss_cold and greatest at ff_hot_low, as a constant-gm reference lets it, and stays under the budget's 380 uA at every corner. Powered down, the block draws at most 0.025 uA, at ff_hot_low, within the stretch row ipd's 1 uA. The plan budgets 50 mV of margin for each stack device at every corner. M2 misses it at ss_hot, where it keeps 22 mV, and at ss_hot_rlow, where it lies 10 mV into triode, since node x falls to 0.512 and 0.485 V there. `test_stack_devices_keep_50_mv_above_saturation` lists both as misses, and the optimiser sizes the stack at those corners. MP1 feeds the replica 7.5 % less than each side of the beta multiplier at ss_hot_rlow, where it lies 25 mV into triode under the replica's cascode node at 1.14 V, and `test_mirror_feeds_the_replica_as_each_side_of_the_beta_multiplier` lists that corner as a miss.
 
-signoff runs the bench on the schematic at the ten corners and at 10 mismatch samples at tt, where the kit's mismatch sections move the supply current between 251.2 and 310.6 uA (`signoff run signoff/lna.toml` at commit 0ac3e3a). The spread is the stack's, since MB1 mirrors M1 at a tenth of its width.
+signoff runs the bench on the schematic at the ten corners and at 10 mismatch samples at tt, where the kit's mismatch sections move the supply current between 213.9 and 293.2 uA (`signoff run signoff/lna.toml --only spec` at commit ab57b8c). The spread is that of the stack's mirror from MB1 and of the beta multiplier's pair.
 
 ### Cross-checks
 
-| Ports at tt | Supply | M1 gate |
+| Ports at tt | Supply (uA) | M1 gate (V) |
 |---|---|---|
-| attached | 293.611 uA | 0.52136 V |
-| open | 293.611 uA | 0.52136 V |
+| attached | 262.625 | 0.51944 |
+| open | 262.624 | 0.51945 |
 
-Cin blocks the port's 0 V from the gate, so the ports leave the operating point unchanged to every printed digit (finding R2 of the design review). `test_ports_leave_the_supply_and_the_input_gate_as_they_are_open` holds both within 1 %, with each port replaced by 1 Tohm, since a node held only by capacitors leaves the operating point singular. With Cin shorted in a copy of the cells, `test_port_at_the_gate_without_cin_pulls_it_down` finds the gate below 50 mV. The supply current equals the sum of the printed branches at every corner to the table's digits, and `test_supply_current_is_the_sum_of_the_branches` holds it within 0.5 %. At tt the stack carries 252.54 uA, and the tt device table gives 252.75 uA for M1's 40 um at its printed VGS of 0.5209 V and VDS of 0.3042 V, interpolated between the table's drain voltages. The two differ by 0.08 %, and `test_stack_current_agrees_with_the_device_table` holds them within 2 %.
+Cin blocks the port's 0 V from the gate, so the ports leave the supply current within 0.001 uA and the gate within 0.01 mV (finding R2 of the design review). `test_ports_leave_the_supply_and_the_input_gate_as_they_are_open` holds both within 1 %, with each port replaced by 1 Tohm, since a node held only by capacitors leaves the operating point singular. With Cin shorted in a copy of the cells, `test_port_at_the_gate_without_cin_pulls_it_down` finds the gate below 50 mV. The supply current equals the sum of the printed branches at every corner to the table's digits, and `test_supply_current_is_the_sum_of_the_branches` holds it within 0.1 %. At tt the stack carries 227.41 uA, and the tt device table gives 227.56 uA for M1's 40 um at its printed VGS of 0.5190 V and VDS of 0.2446 V, linear in VDS through the table's two drain voltages above 0 V nearest to it, since M1 sits above saturation and the table's point at 0 V does not. The two differ by 0.07 %, and `test_stack_current_agrees_with_the_device_table` holds them within 2 %. `test_replica_sits_at_the_drain_voltage_of_m1` holds the drain of MB1 within 15 mV of the drain of M1 at every corner.
 
 ## ip3 bench
 
@@ -304,96 +403,97 @@ Cin blocks the port's 0 V from the gate, so the ports leave the operating point 
 
 The script gives the input level as the source's available power and the output as the power into the load. For each product it takes IIP3 as the input level plus half the distance from the adjacent tone to the product at rfout, the lower product with 2.435 GHz and the upper with 2.445 GHz, and OIP3 as IIP3 plus that tone's gain. It prints the worse of the two as iip3_dbm and oip3_dbm, from the lower level, and the products' rise between the levels in dB per dB as im3_slope, the one farther from 3. It refuses a window that is not a whole common period, levels less than 3 dB apart, a slope outside 2.7 to 3.3 for either product, and a missing, empty, truncated or garbled waveform file, and then prints no figure.
 
-| Corner | IIP3, lower | IIP3, upper | IIP3 | OIP3 | IM3 slope | Gain | S21 min | S21 minus 20 dB | IIP3 at -40 dBm | Run time |
+| Corner | IIP3, lower (dBm) | IIP3, upper (dBm) | IIP3 (dBm) | OIP3 (dBm) | IM3 slope | Gain (dB) | S21 min (dB) | S21 - 20 (dBm) | IIP3 at -40 dBm (dBm) | Run time (s) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | -21.81 dBm | -21.68 dBm | -21.81 dBm | -8.75 dBm | 3.014 | 13.03 dB | 12.74 dB | -7.26 dBm | -22.03 dBm | 8.5 s |
-| ss_hot | -17.67 dBm | -17.25 dBm | -17.67 dBm | -9.35 dBm | 3.082 | 8.27 dB | 7.78 dB | -12.22 dBm | -18.03 dBm | 8.5 s |
-| ff_cold | -25.33 dBm | -25.25 dBm | -25.33 dBm | -9.02 dBm | 2.950 | 16.30 dB | 16.24 dB | -3.76 dBm | -25.45 dBm | 9.4 s |
-| sf_hot | -21.89 dBm | -21.74 dBm | -21.89 dBm | -9.19 dBm | 2.994 | 12.68 dB | 12.48 dB | -7.52 dBm | -22.03 dBm | 8.7 s |
-| fs_cold | -21.52 dBm | -21.41 dBm | -21.52 dBm | -8.28 dBm | 3.040 | 13.20 dB | 12.78 dB | -7.22 dBm | -21.86 dBm | 8.5 s |
-| ss_cold | -17.61 dBm | -17.60 dBm | -17.61 dBm | -8.88 dBm | 3.117 | 8.80 dB | 8.16 dB | -11.84 dBm | -18.25 dBm | 8.4 s |
-| ff_hot_low | -25.28 dBm | -25.14 dBm | -25.28 dBm | -10.70 dBm | 2.881 | 14.63 dB | 14.22 dB | -5.78 dBm | -25.06 dBm | 8.8 s |
-| ss_hot_rlow | -24.29 dBm | -24.05 dBm | -24.29 dBm | -12.07 dBm | 2.883 | 12.28 dB | 11.74 dB | -8.26 dBm | -24.00 dBm | 9.9 s |
-| sf_hot_rlow | -25.34 dBm | -25.27 dBm | -25.34 dBm | -10.19 dBm | 2.887 | 15.20 dB | 14.75 dB | -5.25 dBm | -25.15 dBm | 8.9 s |
-| ff_cold_rhigh | -18.70 dBm | -18.65 dBm | -18.70 dBm | -7.00 dBm | 3.078 | 11.74 dB | 11.05 dB | -8.95 dBm | -19.12 dBm | 9.0 s |
+| tt | -22.98 | -22.88 | -22.98 | -9.72 | 3.024 | 13.21 | 12.86 | -7.14 | -23.27 | 30.2 |
+| ss_hot | -20.12 | -19.73 | -20.12 | -9.56 | 3.027 | 10.50 | 9.94 | -10.06 | -20.34 | 37.5 |
+| ff_cold | -25.86 | -25.83 | -25.86 | -11.43 | 2.947 | 14.43 | 14.37 | -5.63 | -26.04 | 30.1 |
+| sf_hot | -23.94 | -23.72 | -23.94 | -9.14 | 2.980 | 14.76 | 14.43 | -5.57 | -24.12 | 30.1 |
+| fs_cold | -21.96 | -21.96 | -21.96 | -10.31 | 3.071 | 11.70 | 11.26 | -8.74 | -22.49 | 26.0 |
+| ss_cold | -18.61 | -18.69 | -18.69 | -10.28 | 3.119 | 8.48 | 7.82 | -12.18 | -19.37 | 27.6 |
+| ff_hot_low | -27.71 | -27.51 | -27.71 | -10.45 | 2.805 | 17.28 | 17.13 | -2.87 | -27.35 | 32.6 |
+| ss_hot_rlow | -27.28 | -26.98 | -27.28 | -11.72 | 2.763 | 15.60 | 15.33 | -4.67 | -26.64 | 33.5 |
+| sf_hot_rlow | -27.76 | -27.64 | -27.76 | -10.25 | 2.808 | 17.53 | 17.32 | -2.68 | -27.42 | 28.0 |
+| ff_cold_rhigh | -18.38 | -18.58 | -18.58 | -9.70 | 3.111 | 8.96 | 8.27 | -11.73 | -19.21 | 31.6 |
 
-The deck carries the spirals' couplings. The run times are those of one ngspice run for both levels, with one ngspice thread, well inside the plan's 150 s a corner. IIP3 meets its row of -20 dBm at ss_hot, ss_cold and ff_cold_rhigh, where the gain is least, and misses it by 1.5 to 1.9 dB at tt, sf_hot and fs_cold, by 4.3 dB at ss_hot_rlow and by 5.3 dB at ff_cold, ff_hot_low and sf_hot_rlow. OIP3 at rfout stays between -12.07 and -7.00 dBm over the corners while the gain spreads over 8.0 dB, so the block's linearity is set at its output. The second stage's bound of the plan, OIP3 at rfout of at least S21 minus 20 dB, holds only at ss_hot, ss_cold and ff_cold_rhigh (finding S1). Both rows stay pending with these figures.
+The deck carries the spirals' couplings. The run times are those of one ngspice run for both levels, with one ngspice thread, well inside the plan's 150 s a corner. They rose from 8.4 to 9.9 s with Rref to 26 to 38 s with the constant-gm reference, whose high-impedance nodes the transient must follow. IIP3 meets its row of -20 dBm only at ss_cold and ff_cold_rhigh, where the gain is least, misses it by 0.12 dB at ss_hot and by 1.96 to 3.94 dB at tt, sf_hot and fs_cold, and by 5.86 to 7.76 dB at ff_cold and at the three hot corners with fast passives. OIP3 at rfout stays between -11.72 and -9.14 dBm over the corners while the gain spreads over 9.1 dB, so the block's linearity is set at its output. The second stage's bound of the plan, OIP3 at rfout of at least S21 minus 20 dB, holds only at ss_hot, ss_cold and ff_cold_rhigh (finding S1). Both rows stay pending with these figures.
 
-The products come mostly from the block's low-frequency nodes. At -50 dBm at tt the products at M3's gate lie 63.4 and 64.0 dB below the tones, and at rfout only 56.4 and 56.6 dB. With node x held by an ideal 1 uF in a copy of the cells, the products fall by 21.6 and 22.4 dB, so far that the slope check would refuse the run, and IIP3 read at -50 dBm rises from -21.8 to -11.1 dBm. Most of the products therefore arise between M3's gate and rfout and depend on node x at the tones' 10 MHz spacing, where Cx of 5 pF is about 3.2 kohm. The study "OIP3 budget of the second stage", which found M3 alone at +0.5 dBm, held node x and the gate bias of M3 with ideal buffers, so it could not see these products. Holding node x at the tone spacing is the optimiser's work with the rest of the IIP3 row.
+The products come mostly from the block's low-frequency nodes. At -50 dBm at tt the products at M3's gate lie 59.8 and 60.0 dB below the tones, and at rfout only 54.1 and 54.2 dB. With node x held by an ideal 1 uF in a copy of the cells, the products fall by 19.6 and 20.4 dB, and IIP3 read at -50 dBm rises from -23.0 to -13.4 dBm. Most of the products therefore arise between M3's gate and rfout and depend on node x at the tones' 10 MHz spacing, where Cx of 5 pF is about 3.2 kohm. The study "OIP3 budget of the second stage", which found M3 alone at +0.5 dBm, held node x and the gate bias of M3 with ideal buffers, so it could not see these products. Holding node x at the tone spacing is the optimiser's work with the rest of the IIP3 row.
 
 ### Cross-checks
 
 With the block replaced by a known polynomial, and the couplings, which name the block's spirals, taken out of the deck, a 50 ohm input resistor and a behavioural source of a1 x + a3 x³ of the input voltage behind 50 ohm at rfout, with a1 of 4 and a3 of -533.3 per volt squared, (2.57) of reference thesis 2.6.4 puts IIP3 at an input amplitude of 0.1 V, which the two-port module gives as -10.0000 dBm into 50 ohm. The unchanged bench and script give -9.9829 dBm, with a slope of 2.9994 and a gain of 6.0167 dB against the 6.02 dB of the halved output. `test_polynomial_gives_the_intercept_of_2_57` holds the bench within 0.2 dB of (2.57).
 
-| Case at tt | IIP3 | IM3 slope | Run time |
+| Case at tt | IIP3 (dBm) | IM3 slope | Run time (s) |
 |---|---|---|---|
-| the bench, 20 ns of settling and a 5 ps step | -21.814 dBm | 3.014 | 8.6 s |
-| 60 ns of settling | -21.871 dBm | 3.009 | 10.0 s |
-| 2.5 ps step | -21.863 dBm | 3.005 | 15.6 s |
+| bench, 20 ns settling, 5 ps step | -22.978 | 3.024 | 35.0 |
+| 60 ns settling | -23.049 | 3.018 | 40.2 |
+| 2.5 ps step | -23.050 | 3.006 | 58.0 |
 
-Longer settling or a finer step moves IIP3 by at most 0.057 dB. The script's own tests build waveforms of chosen products and slopes and hold each refusal and each pick of the worse product in both orders.
+Longer settling or a finer step moves IIP3 by at most 0.072 dB. The script's own tests build waveforms of chosen products and slopes and hold each refusal and each pick of the worse product in both orders.
 
 ## Input device model
 
 M1 is drawn with the kit's plain nmos PCell and simulated at `rfmode` 0 in the schematic, as the layout that LVS matches and the extracted netlist carry it. The design notes give the reasons, and the same run gave the figures under each option.
 
-| M1 | Corner | S11 max | S21 min | NF max | Gm |
+| M1 | Corner | S11 max (dB) | S21 min (dB) | NF max (dB) | Gm (mS) |
 |---|---|---|---|---|---|
-| rfmode 0, the choice | tt | -19.05 dB | 12.74 dB | 4.68 dB | 6.25 mS |
-| rfmode 0, the choice | ss_hot | -12.98 dB | 7.78 dB | 6.64 dB | 4.74 mS |
-| rfmode 1 | tt | -15.87 dB | 12.05 dB | 5.19 dB | 5.78 mS |
-| rfmode 1 | ss_hot | -11.63 dB | 7.07 dB | 7.22 dB | 4.37 mS |
+| rfmode=0 | tt | -18.68 | 12.86 | 4.70 | 5.72 |
+| rfmode=0 | ss_hot | -12.89 | 9.94 | 6.11 | 4.91 |
+| rfmode=1 | tt | -15.73 | 12.14 | 5.22 | 5.28 |
+| rfmode=1 | ss_hot | -11.56 | 9.22 | 6.69 | 4.53 |
 
 Gm is the AC current into the cascode per volt of source EMF at f0, through a 0 V probe in the drain of M1 in a copy of the block's netlist.
 
 ## Faults
 
-Two faults of the specification are judged on the schematic. Each is a patch in `tests/faults/` that signoff applies to a copy of the project before it rebuilds the netlists.
+Three faults are judged on the schematic. Each is a patch in `tests/faults/` that signoff applies to a copy of the project before it rebuilds the netlists.
 
 | Fault | Patch | Row named | Outcome |
 |---|---|---|---|
-| ls_halved | the source spiral swapped for one of half its inductance, 0.834 nH, its larger cell moved 20.745 um left to stay clear of Ld2 | s11 | caught at the three hot corners with fast passives, worst -7.74 dB at sf_hot_rlow |
+| ls_halved | the source spiral swapped for one of half its inductance, 0.834 nH, its larger cell moved 20.745 um left to stay clear of Ld2 | s11 | caught at ff_cold and at the three hot corners with fast passives, worst -7.56 dB at sf_hot_rlow |
 | input_width_halved | M1 at 10 of its 20 fingers, 20 um, with the replica as it is | s21 | not caught |
+| startup_removed | the start-up branch, MS1, MS2 and MS3, and its switch MOFFS removed from the bias template | the startup test | caught at every corner of the test (section "Constant-gm reference") |
 
-Before planting ls_halved, the hand estimate of finding R7 gave its effect. At tt, gm Ls / (Cgs + Cex) is 25.2 ohm of the input's 50 ohm, so halving Ls takes 12.6 ohm from the real part and 12.8 ohm from the reactance, which leaves about 37.4 - j12.8 ohm and S11 near -13.8 dB at f0, inside the row. The run agrees at tt. The crossings with fast passives shift the match, as they do for the clean block, and there the fault takes S11 past the row. Halving M1 halves the mirror ratio of the replica as well, so the stack current halves and S21 falls most. The clean block already misses s21 at ss_hot, so no row that the fault affects can turn from passing to failing, and the fault is not caught. Under it S11 also misses at seven corners, but the plan names s21 or nf for this fault. It stays listed as a miss with its figures in `signoff/pending`, and neither the sizing nor the rows were changed to catch it.
+Before planting ls_halved, the hand estimate of finding R7 gave its effect. At tt, gm Ls / (Cgs + Cex) is 25.2 ohm of the input's 50 ohm, so halving Ls takes 12.6 ohm from the real part and 12.8 ohm from the reactance, which leaves about 37.4 - j12.8 ohm and S11 near -13.8 dB at f0, inside the row. The run agrees at tt. The crossings with fast passives shift the match, as they do for the clean block, and there the fault takes S11 past the row. Halving M1 halves the mirror ratio of the replica as well, so the stack current halves and S21 falls most. The clean block already misses s21 at ss_cold, ff_cold_rhigh and ss_hot and nf at ss_hot, so no row that the fault affects can turn from passing to failing, and the fault is not caught. Under it S11 also misses at five corners, but the plan names s21 or nf for this fault. It stays listed as a miss with its figures in `signoff/pending`, and neither the sizing nor the rows were changed to catch it.
 
-`doc/figures/noise.py` at commit 0ac3e3a gave, with the couplings in:
+`doc/figures/noise.py` at commit e2b7ebd gave, with the couplings in:
 
-| Fault | Corner | S11 max | S21 min | NF max |
+| Fault | Corner | S11 max (dB) | S21 min (dB) | NF max (dB) |
 |---|---|---|---|---|
-| none | tt | -19.05 dB | 12.74 dB | 4.68 dB |
-| none | ss_hot | -12.98 dB | 7.78 dB | 6.64 dB |
-| none | ff_cold | -14.99 dB | 16.24 dB | 3.43 dB |
-| none | sf_hot | -20.14 dB | 12.48 dB | 5.31 dB |
-| none | fs_cold | -15.70 dB | 12.78 dB | 4.16 dB |
-| none | ss_cold | -10.78 dB | 8.16 dB | 5.31 dB |
-| none | ff_hot_low | -11.32 dB | 14.22 dB | 4.59 dB |
-| none | ss_hot_rlow | -10.79 dB | 11.74 dB | 4.94 dB |
-| none | sf_hot_rlow | -10.53 dB | 14.75 dB | 4.53 dB |
-| none | ff_cold_rhigh | -10.54 dB | 11.05 dB | 4.69 dB |
-| ls_halved | tt | -15.56 dB | 13.31 dB | 4.60 dB |
-| ls_halved | ss_hot | -16.70 dB | 8.26 dB | 6.48 dB |
-| ls_halved | ff_cold | -10.65 dB | 16.93 dB | 3.42 dB |
-| ls_halved | sf_hot | -13.75 dB | 13.01 dB | 5.24 dB |
-| ls_halved | fs_cold | -18.11 dB | 13.38 dB | 4.07 dB |
-| ls_halved | ss_cold | -12.88 dB | 8.70 dB | 5.15 dB |
-| ls_halved | ff_hot_low | -8.31 dB | 14.65 dB | 4.66 dB |
-| ls_halved | ss_hot_rlow | -7.96 dB | 12.04 dB | 5.03 dB |
-| ls_halved | sf_hot_rlow | -7.74 dB | 15.20 dB | 4.60 dB |
-| ls_halved | ff_cold_rhigh | -12.39 dB | 11.68 dB | 4.54 dB |
-| input_width_halved | tt | -10.62 dB | 5.60 dB | 6.63 dB |
-| input_width_halved | ss_hot | -18.65 dB | 1.19 dB | 9.06 dB |
-| input_width_halved | ff_cold | -7.08 dB | 8.03 dB | 5.13 dB |
-| input_width_halved | sf_hot | -9.66 dB | 4.86 dB | 7.51 dB |
-| input_width_halved | fs_cold | -12.14 dB | 6.26 dB | 5.84 dB |
-| input_width_halved | ss_cold | -17.33 dB | 1.68 dB | 7.45 dB |
-| input_width_halved | ff_hot_low | -5.61 dB | 5.63 dB | 6.89 dB |
-| input_width_halved | ss_hot_rlow | -5.43 dB | 3.43 dB | 7.54 dB |
-| input_width_halved | sf_hot_rlow | -5.49 dB | 6.04 dB | 6.80 dB |
-| input_width_halved | ff_cold_rhigh | -17.26 dB | 4.70 dB | 6.37 dB |
+| none | tt | -18.68 | 12.86 | 4.70 |
+| none | ss_hot | -12.89 | 9.94 | 6.11 |
+| none | ff_cold | -14.00 | 14.37 | 3.73 |
+| none | sf_hot | -20.21 | 14.43 | 4.97 |
+| none | fs_cold | -15.33 | 11.26 | 4.50 |
+| none | ss_cold | -10.67 | 7.82 | 5.43 |
+| none | ff_hot_low | -11.27 | 17.13 | 4.26 |
+| none | ss_hot_rlow | -11.29 | 15.33 | 4.42 |
+| none | sf_hot_rlow | -10.32 | 17.32 | 4.26 |
+| none | ff_cold_rhigh | -10.24 | 8.27 | 5.35 |
+| ls_halved | tt | -15.01 | 13.37 | 4.64 |
+| ls_halved | ss_hot | -16.48 | 10.45 | 5.97 |
+| ls_halved | ff_cold | -9.97 | 14.85 | 3.76 |
+| ls_halved | sf_hot | -13.77 | 14.97 | 4.92 |
+| ls_halved | fs_cold | -16.76 | 11.75 | 4.42 |
+| ls_halved | ss_cold | -12.77 | 8.32 | 5.28 |
+| ls_halved | ff_hot_low | -8.25 | 17.62 | 4.34 |
+| ls_halved | ss_hot_rlow | -8.32 | 15.74 | 4.51 |
+| ls_halved | sf_hot_rlow | -7.56 | 17.81 | 4.34 |
+| ls_halved | ff_cold_rhigh | -12.13 | 8.77 | 5.20 |
+| input_width_halved | tt | -10.47 | 5.85 | 6.59 |
+| input_width_halved | ss_hot | -18.59 | 3.65 | 8.10 |
+| input_width_halved | ff_cold | -6.84 | 6.03 | 5.68 |
+| input_width_halved | sf_hot | -9.58 | 7.28 | 6.84 |
+| input_width_halved | fs_cold | -11.83 | 4.61 | 6.36 |
+| input_width_halved | ss_cold | -16.92 | 1.34 | 7.58 |
+| input_width_halved | ff_hot_low | -5.52 | 8.58 | 6.21 |
+| input_width_halved | ss_hot_rlow | -5.40 | 7.32 | 6.48 |
+| input_width_halved | sf_hot_rlow | -5.39 | 8.58 | 6.22 |
+| input_width_halved | ff_cold_rhigh | -16.37 | 1.75 | 7.41 |
 
-The benches are the ones that signoff runs, on netlists that the generator writes from the design with each fault's change. `signoff run signoff/lna.toml --only faults` at commit 0ac3e3a gives -7.74 dB at sf_hot_rlow for ls_halved, as the table does.
+The benches are the ones that signoff runs, on netlists that the generator writes from the design with each fault's change. `signoff run signoff/lna.toml --only spec,faults` on the same design as commit e2b7ebd gave -7.56 dB at sf_hot_rlow for ls_halved, as the table does, and the startup test's failure for startup_removed.
 
 ## Open
 
-The couplings in the benches are those of the floorplan until the own extraction writes those of the placed layout. The pad estimate stands until the `rf_pad` cell is drawn and extracted. The Ld1 tank moves with the substrate over the corners (design notes, "Drain tanks"), and the spread of S21 and NF over the corners, with the misses at the slow corners, is the optimiser's to settle, as are the IIP3 row, the OIP3 bound and M2's margin at the hot corners at 1.14 V. The power-down current waits for the DAC.
+The couplings in the benches are those of the floorplan until the own extraction writes those of the placed layout. The pad estimate stands until the `rf_pad` cell is drawn and extracted. The Ld1 tank moves with the substrate over the corners (design notes, "Drain tanks"), and the spread of S21 and NF over the corners, with the misses at the slow corners, is the optimiser's to settle, as are the IIP3 row, the OIP3 bound and M2's margin at ss_hot and ss_hot_rlow. The DAC will scale MP1, and the register will drive pd.

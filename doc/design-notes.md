@@ -36,6 +36,6 @@ The extraction therefore computes the mutual inductance of every pair of placed 
 
 ## Floorplan
 
-The spirals sit in a square of four, Lg and Ld2 in opposite corners, and with the cells 2 um apart they fill 0.5995 of the 0.6 mm² of core area that the stretch row allows. Spreading them further would cost area that the row does not have, so the floorplan sets the couplings' signs rather than their sizes. Each spiral's winding sense is a choice of the floorplan, since a mirrored spiral couples with the other sign. Ls is mirrored, so that the output spiral Ld2 induces opposite voltages in Lg and Ls round the input loop. With Ls turned R180 instead, K fell to 0.55 at ff_cold (`doc/block.md`, "Couplings of the spirals"). Any later move of a spiral, in the optimiser or in the layout, keeps K judged at every corner with the couplings in.
+The spirals sit in a square of four, Lg and Ld2 in opposite corners, and with the cells 2 um apart they fill 0.5995 of the 0.6 mm² of core area that the stretch row allows. Spreading them further would cost area that the row does not have, so the floorplan sets the couplings' signs rather than their sizes. Each spiral's winding sense is a choice of the floorplan, since a mirrored spiral couples with the other sign. Ls is mirrored, so that the output spiral Ld2 induces opposite voltages in Lg and Ls round the input loop. With Ls turned R180 instead, K falls to 0.74 at sf_hot_rlow (`doc/block.md`, "Couplings of the spirals"). Any later move of a spiral, in the optimiser or in the layout, keeps K judged at every corner with the couplings in.
 
 The equations of the input network hold the coupling of Lg and Ls, but not the loop through the drain spirals, which moves the match by up to 3.9 dB of S11 over the corners. Cex is therefore set on the sp bench for the least worst S11 over the ten corners, after `grelna input` has solved Ls with the coupling in.
