@@ -1,5 +1,4 @@
 import argparse
-import importlib.util
 import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -16,10 +15,7 @@ import bench_cases  # noqa: E402
 import test_dc_bench  # noqa: E402
 import test_ip3_bench  # noqa: E402
 import test_startup  # noqa: E402
-
-SPEC = importlib.util.spec_from_file_location("ip3", ROOT / "benches" / "ip3.py")
-POST = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(POST)
+from dc_ip3 import POST  # noqa: E402
 
 RREF_DC = ["idd_ua", "stack_ua", "m1_margin_mv", "m2_margin_mv", "m3_margin_mv"]
 
