@@ -18,6 +18,12 @@ MIRROR_MISSES = {"ss_hot_rlow": "MP1 is 25 mV into triode, and the replica gets 
 MARGIN_MISSES = {"ss_hot": "M2 keeps 22 mV", "ss_hot_rlow": "M2 is 10 mV into triode"}
 
 
+def listed(misses):
+    """The corners, with those of the misses kept in as strict expected failures."""
+    return [pytest.param(name, marks=pytest.mark.xfail(strict=True, reason=misses[name])) if name in misses else name
+            for name in CORNERS]
+
+
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     return build(tmp_path_factory.mktemp("built"))
@@ -67,8 +73,7 @@ def test_supply_current_is_the_sum_of_the_branches(points, corner):
     assert point["idd_ua"] == pytest.approx(branches, rel=1e-3)
 
 
-@pytest.mark.parametrize("corner", [pytest.param(name, marks=pytest.mark.xfail(strict=True, reason=MIRROR_MISSES[name]))
-                                    if name in MIRROR_MISSES else name for name in CORNERS])
+@pytest.mark.parametrize("corner", listed(MIRROR_MISSES))
 def test_mirror_feeds_the_replica_as_each_side_of_the_beta_multiplier(points, corner):
     assert points[corner]["replica_ua"] == pytest.approx(points[corner]["reference_ua"] / 2, rel=0.05)
 
@@ -108,8 +113,7 @@ def test_supply_current_at_tt_keeps_the_budget(points):
     assert points["tt"]["idd_ua"] <= 295
 
 
-@pytest.mark.parametrize("corner", [pytest.param(name, marks=pytest.mark.xfail(strict=True, reason=MARGIN_MISSES[name]))
-                                    if name in MARGIN_MISSES else name for name in CORNERS])
+@pytest.mark.parametrize("corner", listed(MARGIN_MISSES))
 def test_stack_devices_keep_50_mv_above_saturation(points, corner):
     margins = [points[corner][f"m{index}_margin_mv"] for index in (1, 2, 3)]
     assert min(margins) >= 50

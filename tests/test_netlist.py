@@ -48,6 +48,13 @@ def test_beta_multiplier_follows_the_design():
     assert "XRREF" not in devices
 
 
+def test_beta_multiplier_of_the_least_ratio_is_taken(tmp_path):
+    case = tmp_path / "lna.toml"
+    case.write_text(DESIGN.read_text().replace("\nk = 4\n", "\nk = 2\n"))
+    design = load(case)
+    assert design.bias.degenerated.fingers == 2 * design.bias.devices["unit"].fingers
+
+
 def test_rref_form_builds_the_first_sizing(tmp_path):
     case = tmp_path / "lna.toml"
     case.write_text(DESIGN.read_text().replace('reference = "constant_gm"', 'reference = "rref"'))
