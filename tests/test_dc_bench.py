@@ -119,7 +119,6 @@ def test_stack_devices_keep_50_mv_above_saturation(points, corner):
     assert min(margins) >= 50
 
 
-
 @pytest.mark.parametrize("corner", CORNERS)
 def test_gm_of_the_replica_times_rs_follows_the_closed_form(points, known, corner):
     point = points[corner]

@@ -107,12 +107,11 @@ def startup(folder, found):
           "| Powered down (uA) | Start-up branch (uA) |")
     print("|---|---|---|---|---|---|---|")
     for corner, point in with_branch.items():
-        dc = found.get(corner)
+
+        # the dc bench runs at the limits file's corners only
+        branch = f"{found[corner]['startup_ua']:.3f}" if corner in found else ""
         print(f"| {corner} | {point['idd_op_ua']:.1f} | {point['idd_release_ua']:.1f} | {point['release_ratio']:.4f} "
-              f"| {without[corner]['idd_release_ua']:.2g} | {point['idd_pd_ua']:.2g} "
-              f"| {dc['startup_ua']:.3f} |" if dc else
-              f"| {corner} | {point['idd_op_ua']:.1f} | {point['idd_release_ua']:.1f} | {point['release_ratio']:.4f} "
-              f"| {without[corner]['idd_release_ua']:.2g} | {point['idd_pd_ua']:.2g} | |")
+              f"| {without[corner]['idd_release_ua']:.2g} | {point['idd_pd_ua']:.2g} | {branch} |")
     print()
 
 

@@ -4,7 +4,13 @@
 {% if bias.reference == "constant_gm" %}
 * bias of the grelna LNA, a constant-gm reference with its start-up and power-down switches, written by grelna netlist from {{ design.path.name }}
 * The DAC is not drawn yet, so MP1 feeds the replica at the ratio of the nominal code.
+{% else %}
+* bias of the grelna LNA, the first sizing's stand-in with Rref, written by grelna netlist from {{ design.path.name }}
+* Rref feeds the replica directly, and the cascode branch carries the current that the first sizing's budget left
+* the reference and the DAC. This stand-in has no power-down, so pd reaches nothing.
+{% endif %}
 .subckt bias gate source cascode x gate3 pd vdd vss
+{% if bias.reference == "constant_gm" %}
 
 * beta multiplier
 {{ kit.mos("MP2", "diode", "pgate", "vdd", "vdd", bias.devices.mp) }}
@@ -35,6 +41,13 @@
 {{ kit.mos("MOFFM", "mirror", "pd", "vss", "vss", bias.devices.switch_n) }}
 {{ kit.mos("MOFFS", "start", "pd", "vss", "vss", bias.devices.switch_n) }}
 {{ kit.mos("MOFFX", "x", "enable", "vdd", "vdd", bias.devices.switch_p) }}
+{% else %}
+{{ kit.rppd("RREF", "vdd", "mirror", "vss", resistors.rref) }}
+{{ kit.mos("MB2", "mirror", "bias_cascode", "replica", "vss", bias.rref.mb2) }}
+{{ kit.mos("MB1", "replica", "mirror", "vss", "vss", bias.rref.mb1) }}
+{{ kit.rppd("RC", "vdd", "bias_cascode", "vss", resistors.rc) }}
+{{ kit.mos("MC", "bias_cascode", "bias_cascode", "vss", "vss", bias.rref.mc) }}
+{% endif %}
 
 * gate feeds and bypasses
 {{ kit.rppd("RB1", "mirror", "gate", "vss", resistors.rb) }}
@@ -44,21 +57,3 @@
 {{ kit.cmim("CB", "cascode", "vss", sides.cb) }}
 {{ kit.cmim("CX", "x", "vss", sides.cx) }}
 .ends bias
-{% else %}
-* bias of the grelna LNA, the first sizing's stand-in with Rref, written by grelna netlist from {{ design.path.name }}
-* Rref feeds the replica directly, and the cascode branch carries the current that the first sizing's budget left
-* the reference and the DAC. This stand-in has no power-down, so pd reaches nothing.
-.subckt bias gate source cascode x gate3 pd vdd vss
-{{ kit.rppd("RREF", "vdd", "mirror", "vss", resistors.rref) }}
-{{ kit.mos("MB2", "mirror", "bias_cascode", "replica", "vss", bias.rref.mb2) }}
-{{ kit.mos("MB1", "replica", "mirror", "vss", "vss", bias.rref.mb1) }}
-{{ kit.rppd("RC", "vdd", "bias_cascode", "vss", resistors.rc) }}
-{{ kit.mos("MC", "bias_cascode", "bias_cascode", "vss", "vss", bias.rref.mc) }}
-{{ kit.rppd("RB1", "mirror", "gate", "vss", resistors.rb) }}
-{{ kit.rppd("RB2", "bias_cascode", "cascode", "vss", resistors.rb) }}
-{{ kit.rppd("RB3", "x", "gate3", "vss", resistors.rb) }}
-{{ kit.cmim("CEX", "gate", "source", sides.cex) }}
-{{ kit.cmim("CB", "cascode", "vss", sides.cb) }}
-{{ kit.cmim("CX", "x", "vss", sides.cx) }}
-.ends bias
-{% endif %}
