@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import corners, coupling, devices, divider, netlist, spiral, stage, twoport
+from . import corners, coupling, devices, divider, netlist, optimise, spiral, stage, twoport
 from .corners import CornerError
 from .design import DesignError, load
 from .devices import DeviceError
@@ -131,6 +131,24 @@ def _inductor_model(arguments):
     print(f"wrote {spiral.write_spice_model(arguments.out)}")
 
 
+def _optimise(arguments):
+    search = optimise.Search(arguments.design, arguments.limits, arguments.tables, arguments.runs, arguments.benches,
+                             arguments.trials, arguments.seed, arguments.jobs, arguments.storage,
+                             ip3_count=arguments.ip3_corners)
+    search.run()
+    best = search.best()
+    judged = search.final(best)
+    for line in optimise.report(search, best, judged):
+        print(line)
+    if arguments.write:
+        _, data = optimise.build(arguments.design, search.point_of(best), search.known, arguments.tables,
+                                 Path(arguments.runs) / "best")
+        command = " ".join(["grelna optimise", f"--trials {arguments.trials}", f"--seed {arguments.seed}",
+                            f"--jobs {arguments.jobs}", f"--ip3-corners {arguments.ip3_corners}"])
+        optimise.write_point(arguments.design, data, command)
+        print(f"grelna: wrote trial {best.number} into {arguments.design}", file=sys.stderr)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="grelna",
                                      description="Sizing of inductively degenerated CMOS LNAs on IHP SG13G2.")
@@ -222,11 +240,27 @@ def main(argv=None):
     modeller.add_argument("--out", default="models/inductor2.lib")
     modeller.set_defaults(run=_inductor_model)
 
+    optimiser = commands.add_parser("optimise", help="search the variables of [bounds] for the least margin over "
+                                                    "every binding row and budget at the ten corners")
+    optimiser.add_argument("--trials", type=int, required=True, help="trials of the study, counting those it holds")
+    optimiser.add_argument("--seed", type=int, required=True, help="seed of the sampler")
+    optimiser.add_argument("--jobs", type=int, default=1, help="trials at once, each in its own run folder")
+    optimiser.add_argument("--storage", help="optuna storage URL; SQLite in the run folder when left out")
+    optimiser.add_argument("--write", action="store_true", help="write the best point into the design file")
+    optimiser.add_argument("--ip3-corners", type=int, default=2,
+                           help="corners of highest S21 at which each trial runs the ip3 bench")
+    optimiser.add_argument("--design", default="design/lna.toml")
+    optimiser.add_argument("--limits", default="signoff/lna.limits.toml", help="specification that names the corners")
+    optimiser.add_argument("--tables", default="build/tables")
+    optimiser.add_argument("--benches", default="benches", help="folder of the bench templates and ip3.py")
+    optimiser.add_argument("--runs", default="build/optimise", help="folder of the trials and the default storage")
+    optimiser.set_defaults(run=_optimise)
+
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
     except (DesignError, twoport.TwoPortError, CornerError, DeviceError, NgspiceError, StageError,
-            SpiralError, PadError, DividerError, coupling.CouplingError) as error:
+            SpiralError, PadError, DividerError, coupling.CouplingError, optimise.OptimiseError) as error:
         print(f"grelna: {error}", file=sys.stderr)
         return 1
     return 0

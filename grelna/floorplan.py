@@ -113,3 +113,31 @@ def parse(table, where, shapes):
             if shared > 0:
                 raise FloorplanError(f"{where}: the cells of {first} and {second} overlap by {shared:.4g} um2")
     return placements
+
+
+# the block's two columns, Lg over Ls at the left and Ld1 over Ld2 at the right, and the space between facing cells
+COLUMNS = (("lg", "ls"), ("ld1", "ld2"))
+SPACE_UM = 2.0
+
+
+def _on_grid(value):
+    return round(round(value / GRID_UM) * GRID_UM, 3)
+
+
+def arrange(shapes, orientations):
+    """Places the four spirals in two columns, the left column against the right's and both bottoms at y = 0, with
+    the upper cells' tops level, SPACE_UM between facing cells and the rest of any height between Lg and Ls."""
+    origin = {name: box(shapes[name], Placement(0.0, 0.0, orientations[name])) for name in shapes}
+    width = {name: origin[name][2] - origin[name][0] for name in shapes}
+    height = {name: origin[name][3] - origin[name][1] for name in shapes}
+    top = max(height[upper] + SPACE_UM + height[lower] for upper, lower in COLUMNS)
+    left_edge = max(width[name] for name in COLUMNS[0])
+    right_edge = left_edge + SPACE_UM + max(width[name] for name in COLUMNS[1])
+
+    placements = {}
+    for column, (upper, lower) in enumerate(COLUMNS):
+        for name, bottom in ((upper, top - height[upper]), (lower, 0.0)):
+            right = left_edge if column == 0 else right_edge
+            placements[name] = Placement(_on_grid(right - origin[name][2]), _on_grid(bottom - origin[name][1]),
+                                         orientations[name])
+    return placements

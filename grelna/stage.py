@@ -369,6 +369,25 @@ def figures(stage):
     return values
 
 
+# the long-channel gate noise factor and correlation of the reference thesis's (3.33)
+GATE_NOISE_DELTA = 4 / 3
+GATE_CORRELATION = 0.395
+
+
+def noise_factor(stage, capacitance, rs=Z0):
+    """(3.34) with (3.33) and (3.35) of the reference thesis: M1's drain and gate noise at the effective fT of gm over
+    the given input capacitance, and the losses Rlg, Rg and Rls over Rs."""
+    network, point = stage.network, stage.m1
+    omega = 2 * math.pi * stage.frequency
+    omega_t = network.gm / capacitance
+    gamma, alpha = point["gamma"], point["alpha"]
+    drain = gamma / alpha * (omega / omega_t) ** 2 * (network.gm * rs + 2 / 5)
+    gate = alpha * GATE_NOISE_DELTA / (5 * network.gm * rs) * (1 - GATE_CORRELATION ** 2)
+    losses = (network.rlg + network.rg + network.rls) / rs
+    return {"ft_hz": omega_t / (2 * math.pi), "drain": drain, "gate": gate, "losses": losses,
+            "factor": 1 + drain + gate + losses}
+
+
 def network_from_figures(values):
     frequency = values["f0_ghz"] * 1e9
     omega = 2 * math.pi * frequency

@@ -4,13 +4,14 @@ import pytest
 
 from bench_cases import DESIGN, build
 from conftest import LIMITS
-from grelna import bench, corners, devices, reference
+from grelna import bench, corners, devices, optimise, reference
 from grelna.design import load
 
 FIGURES = ["idd_ua", "stack_ua", "replica_ua", "reference_ua", "startup_ua", "x_v", "gate_v", "m1_vgs_v", "m1_vds_v",
            "replica_vds_v", "m1_margin_mv", "m2_margin_mv", "m3_margin_mv", "gm_rs", "replica_gm_id", "replica_slope",
            "ipd_ua"]
 CORNERS = list(corners.load(LIMITS))
+BUDGET = optimise.read_budget(DESIGN)
 
 # M2 keeps too little above saturation where node x falls at 1.14 V, and the optimiser sizes the stack there
 # MP1 feeds the replica's cascode node, which leaves it the least drain voltage of the three PMOS at 1.14 V
@@ -82,7 +83,7 @@ def test_mirror_feeds_the_replica_as_each_side_of_the_beta_multiplier(points, co
 def test_reference_and_replica_keep_the_budget(points, corner):
     point = points[corner]
     assert point["idd_ua"] - point["stack_ua"] <= point["stack_ua"] / 6
-    assert point["idd_ua"] <= 380
+    assert point["idd_ua"] <= BUDGET["supply_ua"]
     assert point["startup_ua"] < 1
 
 
@@ -116,7 +117,7 @@ def test_supply_current_at_tt_keeps_the_budget(points):
 @pytest.mark.parametrize("corner", listed(MARGIN_MISSES))
 def test_stack_devices_keep_50_mv_above_saturation(points, corner):
     margins = [points[corner][f"m{index}_margin_mv"] for index in (1, 2, 3)]
-    assert min(margins) >= 50
+    assert min(margins) >= BUDGET["saturation_mv"]
 
 
 @pytest.mark.parametrize("corner", CORNERS)

@@ -131,24 +131,15 @@ def contributions_table(design, known, runs):
 
 def hand_estimate(design, known, tables):
     """(3.34) with (3.33) and (3.35) of the reference thesis from the device tables at tt, with and without Cex."""
-    corner = known["tt"]
-    sized = stage.size(design, corner, tables)
-    network, point = sized.network, sized.m1
-    omega = 2 * math.pi * sized.frequency
-    rs = 50.0
-    gm_value, cgs = network.gm, network.cgs
-    gamma, alpha = point["gamma"], point["alpha"]
-    delta, correlation = 4 / 3, 0.395
+    sized = stage.size(design, known["tt"], tables)
+    network = sized.network
     print("| Form | Effective fT (GHz) | Drain noise term | Gate noise term | (Rlg + Rg + Rls) / Rs | NF (dB) |")
     print("|---|---|---|---|---|---|")
-    for label, capacitance in (("(3.35) with Cgs of M1", cgs), ("(3.35) with Cgs and Cex", cgs + network.cex)):
-        omega_t = gm_value / capacitance
-        drain = gamma / alpha * (omega / omega_t) ** 2 * (gm_value * rs + 2 / 5)
-        gate = alpha * delta / (5 * gm_value * rs) * (1 - correlation ** 2)
-        losses = (network.rlg + network.rg + network.rls) / rs
-        factor = 1 + drain + gate + losses
-        print(f"| {label} | {omega_t / 2 / math.pi / 1e9:.2f} | {drain:.3f} | {gate:.3f} | {losses:.3f} "
-              f"| {10 * math.log10(factor):.2f} |")
+    for label, capacitance in (("(3.35) with Cgs of M1", network.cgs),
+                               ("(3.35) with Cgs and Cex", network.cgs + network.cex)):
+        terms = stage.noise_factor(sized, capacitance)
+        print(f"| {label} | {terms['ft_hz'] / 1e9:.2f} | {terms['drain']:.3f} | {terms['gate']:.3f} "
+              f"| {terms['losses']:.3f} | {10 * math.log10(terms['factor']):.2f} |")
 
 
 PAD = ".subckt lna rfin rfout vdd vss d[4] d[3] d[2] d[1] d[0] ld rst_n\nrfirst rfin middle 8.578644\n" \
