@@ -484,15 +484,19 @@ def predicted(design, known, tables, sized_tt=None):
                             tuple(edge * 1e9 for edge in design.input.band_ghz), m1, m2, spirals)
         band = [frequency, *sized.band]
         figures[f"{name}_s11_max_db"] = max(stage.reflection_db(network.zin(point)) for point in band)
-        figures[f"{name}_s21_db"] = 20 * math.log10(abs(transducer_gain(sized_design, sized, corner, tables)))
+        first, second = stage_gains(sized_design, sized, corner, tables)
+        figures[f"{name}_s21_db"] = 20 * math.log10(abs(2 * first * second))
+        figures[f"{name}_first_db"] = 20 * math.log10(abs(first))
+        figures[f"{name}_second_db"] = 20 * math.log10(abs(second))
         figures[f"{name}_nf_db"] = 10 * math.log10(stage.noise_factor(sized, network.cgs + network.cex)["factor"])
         figures[f"{name}_stack_ua"] = current
     return figures
 
 
-def transducer_gain(design, sized, corner, tables):
-    """S21 at f0, the current of M1 into the M2 drain's node, Rd1 and the real part of Ld1's admittance, Cc into the
-    gate of M3, and the drain of M3 into the divider of [output]."""
+def stage_gains(design, sized, corner, tables):
+    """The voltage gains at f0 of the first stage, from the source's EMF to the gate of M3, and of the second, from
+    there to rfout: the current of M1 into the M2 drain's node over Rd1 and the real part of Ld1's admittance, Cc into
+    the gate of M3, and the drain current of M3 into the divider of [output]."""
     frequency = sized.frequency
     omega = 2 * math.pi * frequency
     drain_current = sized.network.transconductance(frequency)
@@ -502,13 +506,12 @@ def transducer_gain(design, sized, corner, tables):
     gate = m3["cgg_ff_per_um"] * design.m3.w_um * 1e-15
     coupling_f = design.capacitors["cc_ff"] * 1e-15
     conductance = complex(ld1.admittance(frequency)[0, 0]).real + 1 / rppd_ohm(design.resistors["rd1"])
-    first = drain_current / conductance
-    gate_voltage = first * coupling_f / (coupling_f + gate)
+    first = drain_current / conductance * coupling_f / (coupling_f + gate)
     match = divider.size(design, corner, tables)
     match = replace(match, c1=design.output.c1_ff * 1e-15, c2=design.output.c2_ff * 1e-15)
-    drain = m3["gm_ms_per_um"] * design.m3.w_um * 1e-3 * gate_voltage * match.drain_impedance()
+    drain = m3["gm_ms_per_um"] * design.m3.w_um * 1e-3 * match.drain_impedance()
     load = 1 / (1 / divider.Z0 + 1j * omega * match.c1)
-    return 2 * drain * load / (load + 1 / (1j * omega * match.c2))
+    return first, drain * load / (load + 1 / (1j * omega * match.c2))
 
 
 def _continuous(design, variables):
@@ -823,7 +826,7 @@ def write_point(path, data, command):
             lines[index - 1] = None
         lines[index] = reason + lines[index]
     lines = [line for line in lines if line is not None]
-    first = f"# Sized by {command}, which wrote the values that name it below.\n"
+    first = f"# Sized by {command}, which wrote each value whose reason names the optimiser.\n"
     if lines and lines[0].startswith("#"):
         lines[0] = first
     else:

@@ -312,7 +312,7 @@ def test_write_point_changes_only_the_point(tmp_path):
 
     assert tomllib.loads(path.read_text()) == data
     expected = list(lines)
-    expected[0] = f"# Sized by {COMMAND}, which wrote the values that name it below."
+    expected[0] = f"# Sized by {COMMAND}, which wrote each value whose reason names the optimiser."
     rd1 = data["resistors"]["rd1"]
     for table, key, value in (("input", "lg_nh", repr(data["input"]["lg_nh"])),
                               ("resistors", "rd1", f"{{w_um = {rd1['w_um']!r}, l_um = {rd1['l_um']!r}}}")):
@@ -414,5 +414,5 @@ def test_first_sizing_gives_a_point_on_the_grid_of_the_bounds(tmp_path, known, t
     # the equations' figures at the point as the search builds it
     figures = optimise.predict_point(DESIGN, point, known, tables, tmp_path)
     assert set(figures) == {f"{corner}_{name}" for corner in optimise.EQUATION_CORNERS
-                            for name in ("s11_max_db", "s21_db", "nf_db", "stack_ua")}
+                            for name in ("s11_max_db", "s21_db", "first_db", "second_db", "nf_db", "stack_ua")}
     assert all(math.isfinite(value) for value in figures.values())
