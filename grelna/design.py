@@ -361,7 +361,12 @@ def write_values(path, table, values, reason=None, reason_start=None, create=Fal
     before.setdefault(table, {}).update(values)
     if before != after:
         raise DesignError(f"writing the solution into {path} would change other entries, so nothing was written")
-    partial = path.with_name(path.name + ".part")
-    partial.write_text(written)
-    partial.replace(path)
+    replace_text(path, written)
     return values
+
+
+def replace_text(path, text):
+    """Writes the file through a temporary file beside it, so that a failed write leaves the old file whole."""
+    partial = path.with_name(path.name + ".part")
+    partial.write_text(text)
+    partial.replace(path)

@@ -15,7 +15,7 @@ import optuna
 from scipy.optimize import minimize
 
 from . import bench, corners, devices, divider, floorplan, netlist, ngspice, reference, spiral, stage
-from .design import DesignError, load, read_toml
+from .design import DesignError, load, read_toml, replace_text
 
 # the benches that the objective runs, in the order it runs them, and the ip3 bench's post-processing
 BENCHES = ("sp", "noise", "dc", "ip3")
@@ -134,15 +134,21 @@ def binding_rows(path):
     return rows
 
 
+def _design_table(path, name, keys, what):
+    """A table of the design file that holds none but the given keys."""
+    table = read_toml(path, "design file", DesignError).get(name)
+    if not isinstance(table, dict):
+        raise DesignError(f"design file {path} has no [{name}] table {what}")
+    unknown = sorted(set(table) - set(keys))
+    if unknown:
+        raise DesignError(f"design file {path} [{name}] holds {', '.join(unknown)}, which is none of "
+                          f"{', '.join(keys)}")
+    return table
+
+
 def read_budget(path):
     path = Path(path)
-    table = read_toml(path, "design file", DesignError).get("budget")
-    if not isinstance(table, dict):
-        raise DesignError(f"design file {path} has no [budget] table")
-    unknown = sorted(set(table) - set(BUDGET_KEYS))
-    if unknown:
-        raise DesignError(f"design file {path} [budget] holds {', '.join(unknown)}, which is none of "
-                          f"{', '.join(BUDGET_KEYS)}")
+    table = _design_table(path, "budget", BUDGET_KEYS, "of the design's budgets")
     found = {}
     for key in BUDGET_KEYS:
         value = table.get(key)
@@ -222,13 +228,7 @@ def worst_by_row(judged):
 
 def read_bounds(path):
     path = Path(path)
-    table = read_toml(path, "design file", DesignError).get("bounds")
-    if not isinstance(table, dict):
-        raise DesignError(f"design file {path} has no [bounds] table of the optimiser's variables")
-    unknown = sorted(set(table) - set(VARIABLES))
-    if unknown:
-        raise DesignError(f"design file {path} [bounds] holds {', '.join(unknown)}, which is no variable of the "
-                          f"optimiser; they are {', '.join(VARIABLES)}")
+    table = _design_table(path, "bounds", VARIABLES, "of the optimiser's variables")
     found = {}
     for name, (integer, grid) in VARIABLES.items():
         where = f"design file {path} [bounds].{name}"
@@ -839,7 +839,5 @@ def write_point(path, data, command):
             expected[table].update({key: value for key, value in entries.items() if key in expected[table]})
     if after != expected:
         raise OptimiseError(f"writing the point into {path} would change other entries, so nothing was written")
-    partial = path.with_name(path.name + ".part")
-    partial.write_text(written)
-    partial.replace(path)
+    replace_text(path, written)
     return path

@@ -235,7 +235,7 @@ def test_resumed_study_keeps_its_trials_and_draws_as_one_without_a_stop(tmp_path
 
 
 @pytest.mark.parametrize("case, words", [
-    ("bounds_unknown.toml", "[bounds] holds ld1_nh, which is no variable of the optimiser"),
+    ("bounds_unknown.toml", "[bounds] holds ld1_nh, which is none of m1_fingers"),
     ("bounds_low_above_high.toml", "[bounds].rs_l_um has low = 30.5 above high = 30"),
     ("bounds_step.toml", "[bounds].rs_l_um: 30 - 15 is not a whole number of steps of 4"),
     ("bounds_off_grid.toml", "[bounds].rd1_l_um.low = 5.002 is off the grid of 0.005"),
