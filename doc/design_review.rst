@@ -71,7 +71,7 @@ A case is critical where the block can't work or no row of the specification cou
      - The divider and a stand-in bias come with the schematic-level benches, and the optimiser runs the bench templates that signoff runs.
      - The last optimiser trial and ``signoff sim ... --schematic`` on the written design agree on every spec figure.
      - 8 and 12
-     - open
+     - closed by the recorded run of ``doc/figures/optimise.py`` at 9899f49 on the design that ``grelna optimise --trials 20 --seed 1 --jobs 2 --write`` wrote into a copy, where the worst figure of every binding row and budget agrees with ``signoff sim ... --schematic`` at its corner to the digits that signoff prints (``doc/optimiser.md``, "Cross-check against signoff")
    * - R9
      - With both tanks tuned for peak gain, S21 was 24.5 to 28 dB and IIP3 was -38.5 dBm.
      - major
@@ -176,7 +176,7 @@ A case is critical where the block can't work or no row of the specification cou
      - The optimiser's objective is the least margin over every row and every corner at once.
      - The optimiser's cross-check against ``signoff sim`` at one point.
      - 13
-     - open, row ``plan:code:optimiser``
+     - closed by the recorded run of ``doc/figures/optimise.py`` at 9899f49 on the design that ``grelna optimise --trials 20 --seed 1 --jobs 2 --write`` wrote into a copy, where the worst figure of every binding row and budget agrees with ``signoff sim ... --schematic`` at its corner to the digits that signoff prints (``doc/optimiser.md``, "Cross-check against signoff"). The sizing that meets the rows is step 14
    * - V1
      - With a constant-gm reference the current follows 1/Rs and rises with temperature, so the five corners, which pair hot with high resistance, no longer bound the block.
      - major

@@ -83,6 +83,10 @@ Every bench carries the couplings as ngspice K elements. `doc/block.md`, section
 
 `doc/block.md` gives the whole block at schematic level, its constant-gm reference with the start-up and the power-down switches, the comparison with the first sizing's Rref, its first sizing, the sp, noise, dc, ip3 and startup benches at the ten corners, the floorplan of the spirals with their couplings, the choice of M1's model and the faults on Ls and the input width. `grelna divider --corner CORNER` solves the capacitive divider that matches the M3 tank to 50 ohm at f0, with `--write` and an ngspice cross-check by `--check FOLDER`, as `grelna input` does for the input network.
 
+## Optimiser
+
+`grelna optimise --trials N --seed S` searches the variables of the design file's `[bounds]` table for the least margin over every binding row of the limits file and the design's `[budget]` at the ten corners, running the benches that signoff runs. The equations of the input network and the divider give its start point, and optuna's TPE sampler, seeded, takes it from there. `--jobs J` runs J trials at once, each in its own run folder under `build/optimise`, and the study lives in SQLite there, or in the optuna storage that `--storage URL` names, so that a stopped run resumes. It prints the best point's variables and every row's worst figure and corner, and `--write` puts the point into the design file. `doc/optimiser.md` gives the rows, the variables, the search and its benchmark against random search.
+
 ## Spiral model
 
 The kit's inductor2 spiral has no model in the kit, so `models/inductor2.lib` holds the project's stated Pi model of it, a subcircuit `inductor2` with the PCell parameters w, s, d and nr_r that follows the temperature and the kit's cornerRES section. `grelna inductor-model` writes the file from `grelna/spiral.py`. `grelna spiral --l NH` searches the PCell parameters for the target L with the highest series Q at ss_hot, within an outer width (`--max-outer`) and with the self-resonance above a floor (`--srf-min`, 5 GHz by default), judged with the substrate shorted. `--tune-ff FF` in its place asks for the spiral that resonates a load at f0. `grelna pi DUT.s2p --freq F` extracts the Pi model of any spiral's Touchstone file at one of its points, with open-short de-embedding by `--open` and `--short`, and prints a branch that the data can't resolve as not resolved. `doc/spiral_model.md` gives the equations, the constants and their sources, and the model's limits.
