@@ -6,7 +6,7 @@ GUARDED := build/gds/input_pair.gds
 
 .PHONY: all tables netlist layout check-rules signoff test
 
-all: signoff
+all: tables signoff
 
 $(VENV): pyproject.toml
 	python3 -m venv .venv
@@ -21,14 +21,14 @@ netlist: $(VENV)
 	$(PYTHON) -m grelna.cli netlist --design design/lna.toml --out build/cells
 
 layout: $(VENV)
-	$(PYTHON) layout/input_pair.py --design design/lna.toml --out build/gds/input_pair.gds
-	for spiral in $(SPIRALS); do $(PYTHON) layout/spiral.py --design design/lna.toml --cell $$spiral --out build/gds/spiral_$$spiral.gds || exit 1; done
+	$(PYTHON) -m grelna.layout.input_pair --design design/lna.toml --out build/gds/input_pair.gds
+	for spiral in $(SPIRALS); do $(PYTHON) -m grelna.layout.spiral --design design/lna.toml --cell $$spiral --out build/gds/spiral_$$spiral.gds || exit 1; done
 
 check-rules: layout
-	$(PYTHON) rules/guard_ring.py $(GUARDED)
+	$(PYTHON) -m grelna.rules.guard_ring $(GUARDED)
 	status=0; for cell in $(CELLS); do \
-	  $(PYTHON) rules/latchup_tie.py build/gds/$$cell.gds || status=1; \
-	  $(PYTHON) rules/wide_line_space.py build/gds/$$cell.gds || status=1; \
+	  $(PYTHON) -m grelna.rules.latchup_tie build/gds/$$cell.gds || status=1; \
+	  $(PYTHON) -m grelna.rules.wide_line_space build/gds/$$cell.gds || status=1; \
 	done; exit $$status
 
 signoff: netlist layout check-rules

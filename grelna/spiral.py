@@ -156,7 +156,7 @@ def geometry(w_um, s_um, d_um, turns):
     return Geometry(w, s, d, turns, pitch, via_x, outer, top, lower, arrays, vias)
 
 
-# The spiral cell's substrate tie round the PCell's PWell:block (layout/spiral.py), the tie's implant overhang, and
+# The spiral cell's substrate tie round the PCell's PWell:block (grelna/layout/spiral.py), the tie's implant overhang, and
 # how far the leads run past the tie.
 TIE_SPACE_UM = 0.24
 TIE_WIDTH_UM = 0.5

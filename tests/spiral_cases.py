@@ -1,12 +1,10 @@
-import sys
 from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+from grelna import spiral, twoport
 
-from grelna import spiral, twoport  # noqa: E402
+ROOT = Path(__file__).resolve().parent.parent
 
 CASES = ROOT / "tests" / "cases" / "spiral"
 COMMENT = "written by tests/spiral_cases.py, do not edit"

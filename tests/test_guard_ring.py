@@ -6,14 +6,11 @@ import klayout.db as db
 import pytest
 
 import layout_cases
+from grelna.rules import guard_ring
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "guard_ring"
-RULE = ROOT / "rules" / "guard_ring.py"
-
-sys.path.insert(0, str(RULE.parent))
-
-import guard_ring  # noqa: E402
+RULE = "grelna.rules.guard_ring"
 
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0)}
 GRID = 5
@@ -109,7 +106,7 @@ def run(capsys, *arguments):
 @pytest.fixture(scope="module")
 def real_layout(tmp_path_factory):
     out = tmp_path_factory.mktemp("real") / "input_pair.gds"
-    done = subprocess.run([sys.executable, str(ROOT / "layout" / "input_pair.py"), "--out", str(out)],
+    done = subprocess.run([sys.executable, "-m", "grelna.layout.input_pair", "--out", str(out)],
                           cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     return out
@@ -183,7 +180,7 @@ def test_exit_code_is_the_worst_in_either_order(tmp_path, capsys, missing_first)
 
 
 def test_real_layout_passes(real_layout):
-    done = subprocess.run([sys.executable, str(RULE), str(real_layout)], cwd=ROOT, capture_output=True, text=True)
+    done = subprocess.run([sys.executable, "-m", RULE, str(real_layout)], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     assert done.stdout.startswith(f"input_pair in {real_layout}: closed ptap ring round 6 transistor areas")
     assert "guard ring" not in done.stdout + done.stderr

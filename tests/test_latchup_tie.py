@@ -7,14 +7,11 @@ import klayout.db as db
 import pytest
 
 import layout_cases
+from grelna.rules import latchup_tie
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "latchup_tie"
-RULE = ROOT / "rules" / "latchup_tie.py"
-
-sys.path.insert(0, str(RULE.parent))
-
-import latchup_tie  # noqa: E402
+RULE = "grelna.rules.latchup_tie"
 
 LAYERS = {"Activ": (1, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0)}
 CONTACT = 0.16
@@ -207,6 +204,6 @@ def test_cell_too_wide_for_the_fine_grid_fails(tmp_path, capsys):
 
 def test_script_runs_on_its_own(tmp_path):
     gds = draw_case(load("one_end_tie_30um"), tmp_path / "one_end_tie_30um.gds")
-    done = subprocess.run([sys.executable, str(RULE), str(gds)], cwd=ROOT, capture_output=True, text=True)
+    done = subprocess.run([sys.executable, "-m", RULE, str(gds)], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 1 and done.stderr == ""
     assert parse(done.stdout)["worst_distance_um"] == "30.500"

@@ -12,7 +12,7 @@ LABELS = {"gate", "source", "cascode", "drain", "vss"}
 
 def draw(tmp_path, design, environment=None):
     out = tmp_path / "input_pair.gds"
-    done = subprocess.run([sys.executable, str(ROOT / "layout" / "input_pair.py"), "--design", str(design), "--out", str(out)],
+    done = subprocess.run([sys.executable, "-m", "grelna.layout.input_pair", "--design", str(design), "--out", str(out)],
                           cwd=ROOT, capture_output=True, text=True, env=environment)
     return done, out
 

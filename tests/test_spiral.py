@@ -1,6 +1,5 @@
 import math
 import re
-import sys
 from dataclasses import replace
 from pathlib import Path
 
@@ -11,16 +10,13 @@ import pytest
 import spiral_cases as cases
 from conftest import ROOT
 from grelna import cli, ngspice, spiral
+from grelna.layout import draw
 from grelna.spiral import SpiralError
 
 CASES = ROOT / "tests" / "cases" / "spiral"
 MODEL = ROOT / "models" / "inductor2.lib"
 F = 2.4e9
 NAMES = ["l_nh", "rs_ohm", "q", "cp1_ff", "rp1_ohm", "cp2_ff", "rp2_ohm"]
-
-sys.path.insert(0, str(ROOT / "layout"))
-
-import draw  # noqa: E402
 
 
 def run(capsys, *arguments):
@@ -49,10 +45,23 @@ def assert_close(printed, values, tolerance):
         assert printed[name] == pytest.approx(values[name], rel=tolerance), name
 
 
+def same_touchstone(written, committed):
+    written_lines, committed_lines = written.splitlines(), committed.splitlines()
+    assert len(written_lines) == len(committed_lines)
+    for new_line, old_line in zip(written_lines, committed_lines):
+        try:
+            new_numbers, old_numbers = np.array(new_line.split(), float), np.array(old_line.split(), float)
+        except ValueError:
+            assert new_line == old_line
+        else:
+            assert np.allclose(new_numbers, old_numbers, rtol=1e-12, atol=0), new_line
+
+
+# Compare the numbers at 1e-12, since numpy releases differ in the last digit of the model's complex arithmetic.
 def test_committed_cases_match_their_generator(tmp_path):
     cases.write(tmp_path)
     for path in sorted(CASES.glob("*.s2p")):
-        assert (tmp_path / path.name).read_text() == path.read_text(), path.name
+        same_touchstone((tmp_path / path.name).read_text(), path.read_text())
     assert sorted(path.name for path in tmp_path.iterdir()) == sorted(path.name for path in CASES.glob("*.s2p"))
 
 

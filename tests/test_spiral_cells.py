@@ -10,20 +10,18 @@ import pytest
 
 from grelna import cli, netlist, spiral
 from grelna.design import SPIRALS, load
+from grelna.layout import draw
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "design"
 DESIGNS = {"design": ROOT / "design" / "lna.toml", "other": CASES / "spirals_other.toml"}
-
-sys.path.insert(0, str(ROOT / "layout"))
-import draw  # noqa: E402
 
 # PWB.f of the SG13G2 Layout Rules (section 5.2)
 BLOCK_TO_TIE = 0.24
 
 
 def draw_spiral(out, design, cell, environment=None):
-    return subprocess.run([sys.executable, str(ROOT / "layout" / "spiral.py"), "--design", str(design), "--cell", cell,
+    return subprocess.run([sys.executable, "-m", "grelna.layout.spiral", "--design", str(design), "--cell", cell,
                            "--out", str(out)], cwd=ROOT, capture_output=True, text=True, env=environment)
 
 

@@ -8,15 +8,11 @@ import klayout.db as db
 import pytest
 
 import layout_cases
+from grelna.rules import gds, wide_line_space
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "wide_line_space"
-RULE = ROOT / "rules" / "wide_line_space.py"
-
-sys.path.insert(0, str(RULE.parent))
-
-import gds  # noqa: E402
-import wide_line_space  # noqa: E402
+RULE = "grelna.rules.wide_line_space"
 
 LAYERS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
           "TopMetal2": (134, 0), "IND": (27, 0)}
@@ -124,7 +120,7 @@ def test_layer_map_is_read_from_the_path_given(tmp_path, capsys, kit_layers):
 
 def test_command_line_exits_with_the_verdict(tmp_path):
     gds_file = draw_case(load("metal1_e_past"), tmp_path / "past.gds")
-    done = subprocess.run([sys.executable, str(RULE), str(gds_file)], cwd=ROOT, capture_output=True, text=True)
+    done = subprocess.run([sys.executable, "-m", RULE, str(gds_file)], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 1 and done.stderr == ""
     assert "metal1_worst_space_um = 0.215\n" in done.stdout
 

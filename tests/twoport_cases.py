@@ -1,13 +1,11 @@
-import sys
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import brentq
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+from grelna import twoport
 
-from grelna import twoport  # noqa: E402
+ROOT = Path(__file__).resolve().parent.parent
 
 CASES = ROOT / "tests" / "cases" / "twoport"
 COMMENT = "written by tests/twoport_cases.py, do not edit"

@@ -10,7 +10,6 @@ import numpy as np
 from scipy.special import ellipe, ellipk
 
 ROOT = Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tests"))
 
 from bench_cases import uncoupled  # noqa: E402

@@ -38,7 +38,7 @@ def deck(gds, top, tables, folder):
 
 def script(name, gds):
     started = time.perf_counter()
-    done = subprocess.run([sys.executable, str(ROOT / "rules" / f"{name}.py"), str(gds)], capture_output=True,
+    done = subprocess.run([sys.executable, "-m", f"grelna.rules.{name}", str(gds)], capture_output=True,
                           text=True)
     values = dict(line.split(" = ", 1) for line in done.stdout.splitlines())
     return done.returncode, values, time.perf_counter() - started

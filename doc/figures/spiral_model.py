@@ -2,17 +2,16 @@ import argparse
 import os
 import re
 import subprocess
-import sys
 from dataclasses import replace
 from pathlib import Path
 
 import klayout.db as db
 
-ROOT = Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT / "layout"))
+from grelna import spiral
+from grelna.layout import draw
 
-import draw  # noqa: E402
-from grelna import spiral  # noqa: E402
+ROOT = Path(__file__).resolve().parents[2]
+
 
 SIZES = ((8, 2.1, 150, 3), (8, 2.1, 150, 6), (10, 2.1, 200, 5), (6, 2.5, 120, 7), (12, 2.1, 250, 6))
 CORNERS = (("tt", 27, "typ"), ("ss_hot", 85, "wcs"), ("ff_cold", -20, "bcs"))

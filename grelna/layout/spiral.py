@@ -1,15 +1,11 @@
 import argparse
 import sys
-from pathlib import Path
 
 import klayout.db as db
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-
-import draw  # noqa: E402
-from grelna import spiral  # noqa: E402
-from grelna.design import SPIRALS, DesignError, load  # noqa: E402
+from . import draw
+from .. import spiral
+from ..design import SPIRALS, DesignError, load
 
 # P+Activ keeps 0.24 um from PWell:block by PWB.f of the SG13G2 Layout Rules, section 5.2. The floorplan takes the
 # cell's extent from the same figures.

@@ -5,9 +5,7 @@ from typing import NamedTuple
 
 import klayout.db as db
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-
-import gds  # noqa: E402
+from . import gds
 
 PASS, FAIL, UNREADABLE = gds.PASS, gds.FAIL, gds.UNREADABLE
 

@@ -1,15 +1,11 @@
 import argparse
 import sys
 from dataclasses import replace
-from pathlib import Path
 
 import klayout.db as db
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-
-import draw  # noqa: E402
-from grelna.design import DesignError, load  # noqa: E402
+from . import draw
+from ..design import DesignError, load
 
 STRIP = 0.29
 DUMMY_GAP = 0.3

@@ -1,13 +1,10 @@
 import argparse
 import math
 import sys
-from pathlib import Path
 
 import klayout.db as db
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-
-import gds  # noqa: E402
+from . import gds
 
 ACTIV = (1, 0)
 GATPOLY = (5, 0)

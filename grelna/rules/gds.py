@@ -8,6 +8,11 @@ PASS, FAIL, UNREADABLE = 0, 1, 2
 
 GDS_HEADER = b"\x00\x06\x00\x02"
 
+# The rules count distances on grids up to 100 times finer than the database unit in 32-bit coordinates, so a
+# unit finer than 0.01 nm is refused with one coarser than 1 um, and a zeroed or negative UNITS record as well.
+DBU_MIN_UM = 1e-5
+DBU_MAX_UM = 1.0
+
 
 class Unreadable(Exception):
     pass
@@ -68,6 +73,9 @@ def read(path, name=None):
         layout.read(str(path))
     except RuntimeError as error:
         raise Unreadable(f"{path}: not a readable GDS file ({str(error).split(', in file')[0]})") from None
+    if not DBU_MIN_UM <= layout.dbu <= DBU_MAX_UM:
+        raise Unreadable(f"{path}: the UNITS record gives a database unit of {layout.dbu:g} um, outside "
+                         f"{DBU_MIN_UM:g} to {DBU_MAX_UM:g} um")
     if name is None:
         tops = [cell.name for cell in layout.top_cells()]
         if len(tops) != 1:

@@ -1,3 +1,5 @@
+import importlib.machinery
+import importlib.util
 import math
 import os
 import sys
@@ -46,6 +48,22 @@ def snap(value):
     return round(round(value / GRID) * GRID, 6)
 
 
+def kit_package(name, folder):
+    if name in sys.modules:
+        return sys.modules[name]
+    spec = importlib.machinery.PathFinder.find_spec(name, [str(folder)])
+    if spec is None:
+        raise LayoutError(f"no package {name} of the kit under {folder}")
+    module = importlib.util.module_from_spec(spec)
+    sys.modules[name] = module
+    try:
+        spec.loader.exec_module(module)
+    except BaseException:
+        del sys.modules[name]
+        raise
+    return module
+
+
 def kit_library():
     root = os.environ.get("PDK_ROOT")
     if not root:
@@ -53,9 +71,11 @@ def kit_library():
     klayout_tech = Path(root) / "ihp-sg13g2" / "libs.tech" / "klayout"
     if not (klayout_tech / "python" / "sg13g2_pycell_lib").is_dir():
         raise LayoutError(f"no ihp-sg13g2 PCell library under {klayout_tech}")
-    for folder in (klayout_tech / "python", klayout_tech / "python" / "pycell4klayout-api" / "source" / "python"):
-        if str(folder) not in sys.path:
-            sys.path.append(str(folder))
+    # The kit's package imports cni and pypreprocessor by their top-level names, so each of the three is loaded
+    # from its folder by its spec and entered under that name before the kit's package runs.
+    for name, folder in (("cni", klayout_tech / "python" / "pycell4klayout-api" / "source" / "python"),
+                         ("pypreprocessor", klayout_tech / "python")):
+        kit_package(name, folder)
 
     # Import the kit's package with a temp folder of its own. It writes each preprocessed PCell
     # module under a fixed name in the temp folder and deletes it after, so two imports at once
@@ -64,7 +84,7 @@ def kit_library():
     with tempfile.TemporaryDirectory(prefix="grelna-pycell-") as folder:
         tempfile.tempdir = folder
         try:
-            import sg13g2_pycell_lib  # noqa: F401
+            kit_package("sg13g2_pycell_lib", klayout_tech / "python")
         finally:
             tempfile.tempdir = earlier
 

@@ -5,9 +5,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-
-import gds  # noqa: E402
+from . import gds
 
 ACTIV, PSD, NWELL, CONT = "Activ.drawing", "pSD.drawing", "NWell.drawing", "Cont.drawing"
 

@@ -113,8 +113,8 @@ Port p of a spiral is the PCell's lead LA and side 1 of `models/inductor2.lib`, 
 | `design/` | the design file and the device run behind its first sizing |
 | `benches/` | the bench templates, which signoff runs once rendered but for the startup bench that `tests/test_startup.py` runs, and `ip3.py`, which signoff runs after the ip3 bench to take the tones and products from its waveforms |
 | `models/` | the generated inductor2 subcircuit |
-| `layout/` | KLayout Python generators, one file a cell, and the drawing helpers |
-| `rules/` | the own layout rules: the guard ring, LU.b and the wide-line space |
+| `grelna/layout/` | KLayout Python generators, one module a cell, and the drawing helpers, run as `python -m grelna.layout.CELL` |
+| `grelna/rules/` | the own layout rules, the guard ring, LU.b and the wide-line space, run as `python -m grelna.rules.RULE` |
 | `signoff/` | `lna.toml`, the locked `lna.limits.toml` and the pending list |
 | `doc/` | the review table `design_review.rst`, studies and design notes |
 | `tests/` | pytest tests, `tests/cases/` for inputs the tests write, `tests/fixtures/` for files from elsewhere, `tests/faults/` for planted faults, `tests/benchmarks/` for benchmark scripts that no test runs |

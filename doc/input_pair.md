@@ -32,7 +32,7 @@ The model's operating-point value `cgg` holds only the intrinsic part, 12.0 fF f
 
 ## Layout
 
-`layout/input_pair.py` draws the cell from the design file with the kit's `nmos` PCells. M1 lies in the lower row and M2 in the upper row, on one centre line. Each row has a one-finger dummy at each end, whose gate, source and drain lie on one Metal1 plate that runs to the guard ring, so that both end fingers of each device see poly on both sides.
+`python -m grelna.layout.input_pair` draws the cell from the design file with the kit's `nmos` PCells. M1 lies in the lower row and M2 in the upper row, on one centre line. Each row has a one-finger dummy at each end, whose gate, source and drain lie on one Metal1 plate that runs to the guard ring, so that both end fingers of each device see poly on both sides.
 
 The gate fingers of each device join in a contacted GatPoly bar, below the row for M1 and above it for M2. The sources of M1 go down on Metal2 to the source bus, the drains of M2 go up on Metal2 to the drain bus, and the drains of M1 and the sources of M2 meet on a Metal1 bus between the rows. The ports leave over the ring on Metal2, and a closed ptap ring of 0.5 um with one contact row and Metal1 all the way round encloses both rows.
 

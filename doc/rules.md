@@ -2,7 +2,7 @@
 
 ## Design
 
-Three scripts in `rules/` measure what the kit's KLayout deck, which signoff runs, does not measure or measures loosely. Each reads a GDS file, works on the flattened cell and judges one rule.
+Three modules in `grelna/rules/` measure what the kit's KLayout deck, which signoff runs, does not measure or measures loosely. Each reads a GDS file, works on the flattened cell and judges one rule.
 
 | Script | Rule | What it measures |
 |---|---|---|
@@ -14,9 +14,9 @@ The guard-ring rule exists because neither DRC nor LVS notices a missing ring wh
 
 ## Use
 
-    rules/latchup_tie.py GDS [--cell CELL] [--layers LYP]
-    rules/wide_line_space.py GDS [--cell CELL] [--layers LYP]
-    rules/guard_ring.py GDS ... [--cell CELL]
+    python -m grelna.rules.latchup_tie GDS [--cell CELL] [--layers LYP]
+    python -m grelna.rules.wide_line_space GDS [--cell CELL] [--layers LYP]
+    python -m grelna.rules.guard_ring GDS ... [--cell CELL]
 
 `--cell` defaults to the only top cell, and to `input_pair` for the guard-ring rule. `--layers` names a KLayout layer properties file and defaults to the kit's `sg13g2.lyp`, from which the two kit rules take their layer numbers by name. `make check-rules` runs the guard-ring rule on the input pair and the other two on every built layout, and `.ci/run` fails when any of them fails.
 
@@ -24,7 +24,7 @@ The guard-ring rule exists because neither DRC nor LVS notices a missing ring wh
 |---|---|
 | 0 | the rule holds, or the cell holds nothing that the rule measures, which a `note` line says |
 | 1 | the rule is broken |
-| 2 | the script can't run: a missing or unreadable GDS, a missing cell, several top cells without `--cell`, or a layer map that can't be read or lacks a layer, named on stderr |
+| 2 | the script can't run: a missing or unreadable GDS, a GDS whose units record gives a database unit outside 1e-05 to 1 um, a missing cell, several top cells without `--cell`, or a layer map that can't be read or lacks a layer, named on stderr |
 
 The two kit rules print one `name = value` a line, with `gds`, `cell` and `verdict` in every report.
 
