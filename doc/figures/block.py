@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT / "tests"))
 
 from grelna import bench, corners, divider, netlist, twoport  # noqa: E402
 from grelna.design import load  # noqa: E402
+from grelna.devices import DeviceError  # noqa: E402
 
 import test_benches  # noqa: E402
 
@@ -81,4 +82,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except DeviceError as error:
+        raise SystemExit(f"doc/figures/block.py: {error}")

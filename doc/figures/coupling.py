@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT / "tests"))
 from bench_cases import uncoupled  # noqa: E402
 from grelna import bench, corners, coupling, floorplan, netlist, spiral, stage  # noqa: E402
 from grelna.design import load  # noqa: E402
+from grelna.devices import DeviceError  # noqa: E402
 
 MU0 = 4e-7 * math.pi
 SIDES = 256
@@ -174,4 +175,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except DeviceError as error:
+        raise SystemExit(f"doc/figures/coupling.py: {error}")

@@ -175,4 +175,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except devices.DeviceError as error:
+        raise SystemExit(f"doc/figures/dc_ip3.py: {error}")

@@ -188,4 +188,7 @@ def main():
     cross_check(chosen, known, arguments.tables, arguments.runs)
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except devices.DeviceError as error:
+        raise SystemExit(f"doc/figures/input_network.py: {error}")

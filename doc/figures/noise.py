@@ -240,4 +240,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except devices.DeviceError as error:
+        raise SystemExit(f"doc/figures/noise.py: {error}")

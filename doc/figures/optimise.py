@@ -6,6 +6,7 @@ from pathlib import Path
 
 from grelna import corners, netlist, optimise
 from grelna.design import load
+from grelna.devices import DeviceError
 
 ROOT = Path(__file__).resolve().parents[2]
 PRINTED = re.compile(r"^(\w+) (\w+): (.*)$")
@@ -89,4 +90,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except DeviceError as error:
+        raise SystemExit(f"doc/figures/optimise.py: {error}")

@@ -6,7 +6,7 @@ The design file `design/lna.toml` holds every device size. The netlists, layouts
 
 ## Set-up
 
-On a fresh machine with the tools below, one command installs the Python environment, builds the netlists and layouts, runs the project's own layout rules and runs sign-off:
+On a fresh machine with the tools below, one command installs the Python environment, builds the device tables, the netlists and the layouts, runs the project's own layout rules and runs sign-off:
 
     make all
 
@@ -14,7 +14,14 @@ and one command installs the Python environment and runs the tests:
 
     make test
 
-Both create the virtual environment `.venv` with Python 3.11 and the packages of `pyproject.toml` on their first run.
+Both create the virtual environment `.venv` with Python 3.11 and the packages of `pyproject.toml` on their first run. The command `grelna` lies in that environment and is not on PATH until the environment is activated:
+
+    source .venv/bin/activate
+    grelna --help
+
+The examples below assume the activated environment. Without it, call `.venv/bin/grelna` or `.venv/bin/python -m grelna`.
+
+While the pending list holds rows, a first `make all` ends with the line `SIGNOFF OPEN` after the pending rows it printed. Sign-off writes its figures and each check's items to `build/signoff/lna/report.json`, beside each tool's script, command line and log.
 
 ## Tools
 
@@ -35,11 +42,11 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/lna.toml` is signed
 |---|---|
 | `tables` | `build/tables/*.tsv`, the operating-point tables of sg13_lv_nmos and sg13_lv_pmos at the ten corners of the limits file |
 | `netlist` | `build/cells/*.spice` from the templates in `grelna/templates/`, and `build/benches/*.sp` from the bench templates in `benches/` |
-| `layout` | `build/gds/*.gds` from the generators in `layout/` |
+| `layout` | `build/gds/*.gds` from the generators in `grelna/layout/` |
 | `check-rules` | the guard-ring rule on the input pair, and the LU.b and wide-line space rules on every built layout (`doc/rules.md`) |
 | `signoff` | `signoff run signoff/lna.toml` after the three targets above |
 | `test` | the pytest tests |
-| `all` | `signoff` and everything before it |
+| `all` | `tables`, then `signoff` and everything before it |
 
 Built files stay under `build/`. GDS, waveforms and extraction output are never committed.
 
@@ -81,7 +88,7 @@ Every bench carries the couplings as ngspice K elements. `doc/block.md`, section
 
 ## Block
 
-`doc/block.md` gives the whole block at schematic level, its constant-gm reference with the start-up and the power-down switches, the comparison with the first sizing's Rref, its first sizing, the sp, noise, dc, ip3 and startup benches at the ten corners, the floorplan of the spirals with their couplings, the choice of M1's model and the faults on Ls and the input width. `grelna divider --corner CORNER` solves the capacitive divider that matches the M3 tank to 50 ohm at f0, with `--write` and an ngspice cross-check by `--check FOLDER`, as `grelna input` does for the input network.
+`doc/block.md` gives the whole block at schematic level, its constant-gm reference with the start-up and the power-down switches, the comparison with the first sizing's Rref, its first sizing, the sp, noise, dc, ip3 and startup benches at the ten corners, the floorplan of the spirals with their couplings, the choice of M1's model and the faults on Ls and the input width. `grelna divider --corner CORNER` solves the capacitive divider that matches the Ld2 tank at the drain of M3 to 50 ohm at f0, with `--write` and an ngspice cross-check by `--check FOLDER`, as `grelna input` does for the input network.
 
 ## Optimiser
 
@@ -101,7 +108,6 @@ The kit's inductor2 spiral has no model in the kit, so `models/inductor2.lib` ho
 | `bias` | the constant-gm reference with its start-up, the power-down switches that pd drives, the replica, the gate feeds, Cex and the bypass capacitors, schematic only | gate, source, cascode, x, gate3, pd, vdd, vss |
 | `rf_pad` | the ESD diodes and Cin of rfin, schematic only | rfin, core, vdd, vss |
 | `lna` | the whole block, schematic only | rfin, rfout, vdd, vss, d[4:0], ld, rst_n |
-| `spiral_lg`, `spiral_ls`, `spiral_ld1`, `spiral_ld2` | the kit's inductor2 at the size of the design file's `[spirals]`, inside a ptap ring opened at the top | p, m, vss |
 
 Port p of a spiral is the PCell's lead LA and side 1 of `models/inductor2.lib`, and m is LB and side 2. The leads run out past the ring on their own top metal. The ring keeps 0.24 um from the PCell's PWell:block (rule PWB.f) and is cut once, so that it carries no loop current. The kit's LVS deck extracts the spirals, and Magic can't, so their extraction waits for the project's own.
 
