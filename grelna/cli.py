@@ -48,6 +48,14 @@ def _device(arguments):
         print(f"{name} = {value:.6g}")
 
 
+def _written(path, values, changed):
+    listed = ", ".join(f"{key} = {value}" for key, value in values.items())
+    if changed:
+        print(f"grelna: wrote {listed} into {path}", file=sys.stderr)
+    else:
+        print(f"grelna: design file {path} already holds {listed}, so it is unchanged", file=sys.stderr)
+
+
 def _input(arguments):
     design = load(arguments.design)
     corner = corners.pick(corners.load(arguments.limits), arguments.corner, arguments.limits)
@@ -59,9 +67,7 @@ def _input(arguments):
     for name, value in printed.items():
         print(f"{name} = {value:.6g}")
     if arguments.write:
-        written = stage.write_solution(arguments.design, sized)
-        print(f"grelna: wrote {', '.join(f'{key} = {value}' for key, value in written.items())} "
-              f"into {arguments.design}", file=sys.stderr)
+        _written(arguments.design, *stage.write_solution(arguments.design, sized))
 
 
 def _divider(arguments):
@@ -80,9 +86,7 @@ def _divider(arguments):
     if checked is not None:
         divider.judge(matched, checked)
     if arguments.write:
-        written = divider.write_solution(arguments.design, matched)
-        print(f"grelna: wrote {', '.join(f'{key} = {value}' for key, value in written.items())} "
-              f"into {arguments.design}", file=sys.stderr)
+        _written(arguments.design, *divider.write_solution(arguments.design, matched))
 
 
 def _pi(arguments):

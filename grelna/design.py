@@ -8,6 +8,9 @@ from . import floorplan, spiral
 
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 DEVICES = ("m1", "m2")
+DEVICE_KEYS = ("model", "w_um", "finger_w_um", "fingers", "l_um", "rfmode")
+SUPPLY_KEYS = ("vdd",)
+STACK_KEYS = ("current_ua",)
 
 # the second stage's device, which only the output divider needs
 OUTPUT_DEVICE = "m3"
@@ -24,6 +27,7 @@ INPUT_KEYS = {"f0_ghz", "band_ghz", "cp_ff", "cin_ff", "lg_nh", "m1_vds_v", "m2_
 
 # the PCell's grid of each spiral parameter, in um
 SPIRAL_GRID = {"w_um": 0.01, "s_um": 0.005, "d_um": 0.01}
+SPIRAL_KEYS = (*SPIRAL_GRID, "nr_r")
 
 
 class DesignError(Exception):
@@ -119,6 +123,7 @@ def _number(table, key, where, integer=False):
 def _device(table, where):
     if not isinstance(table, dict):
         raise DesignError(f"{where} is missing")
+    _known(table, DEVICE_KEYS, where)
     model = table.get("model")
     if model not in MODELS:
         raise DesignError(f"{where}.model is {model!r}, which is none of {', '.join(MODELS)}")
@@ -135,6 +140,13 @@ def _device(table, where):
     if device.l_um < 0.13:
         raise DesignError(f"{where}.l_um = {device.l_um} is under the kit's 0.13 um")
     return device
+
+
+def check_pair(device, where):
+    """Refuses a device of the input pair that grelna/layout/input_pair.py can't draw."""
+    if device.fingers % 2:
+        raise DesignError(f"{where} has {device.fingers} fingers; the input pair is drawn with sources at both ends, "
+                          f"so it needs an even count")
 
 
 def _input(table, where):
@@ -173,6 +185,7 @@ def _spirals(table, where):
         if not isinstance(entry, dict):
             raise DesignError(f"{where} has no {name} = {{w_um, s_um, d_um, nr_r}}")
         inner = f"{where}.{name}"
+        _known(entry, SPIRAL_KEYS, inner)
         size = SpiralSize(*(float(_number(entry, key, inner)) for key in SPIRAL_GRID),
                           _number(entry, "nr_r", inner, integer=True))
         for key, grid in SPIRAL_GRID.items():
@@ -246,6 +259,7 @@ def _resistors(table, where):
         entry = table.get(name)
         if not isinstance(entry, dict):
             raise DesignError(f"{where} has no {name} = {{w_um, l_um}}")
+        _known(entry, ("w_um", "l_um"), f"{where}.{name}")
         resistor = Resistor(*(float(_number(entry, key, f"{where}.{name}")) for key in ("w_um", "l_um")))
         for key, least in zip(("w_um", "l_um"), RPPD_LEAST):
             value = getattr(resistor, key)
@@ -283,11 +297,16 @@ def load(path):
     path = Path(path)
     data = read_toml(path, "design file", DesignError)
     where = str(path)
-    supply, stack = data.get("supply", {}), data.get("stack", {})
+    supply, stack = (_table(data, name, f"{where} [{name}]") or {} for name in ("supply", "stack"))
+    _known(supply, SUPPLY_KEYS, f"{where} [supply]")
+    _known(stack, STACK_KEYS, f"{where} [stack]")
     sizes = _spirals(data.get("spirals"), f"{where} [spirals]")
-    return Design(path, float(_number(supply, "vdd", f"{where} [supply]")),
-                  float(_number(stack, "current_ua", f"{where} [stack]")),
-                  *(_device(data.get(name), f"{where} [{name}]") for name in DEVICES),
+    vdd = float(_number(supply, "vdd", f"{where} [supply]"))
+    current = float(_number(stack, "current_ua", f"{where} [stack]"))
+    pair = [_device(data.get(name), f"{where} [{name}]") for name in DEVICES]
+    for name, device in zip(DEVICES, pair):
+        check_pair(device, f"{where} [{name}]")
+    return Design(path, vdd, current, *pair,
                   _input(data.get("input"), f"{where} [input]"), sizes,
                   m3=_device(data[OUTPUT_DEVICE], f"{where} [{OUTPUT_DEVICE}]") if OUTPUT_DEVICE in data else None,
                   bias=_bias(_table(data, "bias", f"{where} [bias]"), _table(data, "rref", f"{where} [rref]"),
@@ -302,15 +321,19 @@ def load(path):
 def write_values(path, table, values, reason=None, reason_start=None, create=False):
     """Writes values into one table of a design file in place and keeps every other line and comment. A reason
     line replaces the comments of the table that begin with reason_start, or else goes above the first value.
-    Nothing is written where the file would change anywhere else."""
+    Nothing is written where the file would change anywhere else, or where the table already holds the values, and
+    the answer says whether the file was rewritten."""
     path = Path(path)
     text = path.read_text()
     try:
         before = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise DesignError(f"design file {path} is not valid TOML: {error}") from None
-    if not isinstance(before.get(table, {}), dict):
+    held = before.get(table, {})
+    if not isinstance(held, dict):
         raise DesignError(f"design file {path} holds {table} that is not a table, so nothing was written")
+    if all(key in held and held[key] == value for key, value in values.items()):
+        return False
     lines = text.splitlines(keepends=True)
     heading = re.compile(rf"^\s*\[{table}\]\s*(#.*)?$")
 
@@ -362,7 +385,7 @@ def write_values(path, table, values, reason=None, reason_start=None, create=Fal
     if before != after:
         raise DesignError(f"writing the solution into {path} would change other entries, so nothing was written")
     replace_text(path, written)
-    return values
+    return True
 
 
 def replace_text(path, text):

@@ -403,10 +403,18 @@ class Table:
 
 def load_table(path, model=None, corner=None):
     path = Path(path)
+    folder = path.parent
     try:
         text = path.read_text()
-    except FileNotFoundError:
-        raise DeviceError(f"device table {path} does not exist; make tables writes it") from None
+    except (FileNotFoundError, NotADirectoryError):
+        if folder.is_dir():
+            raise DeviceError(f"device table {path} does not exist; run make tables to write it") from None
+        state = "is not a folder" if folder.exists() else "does not exist"
+        raise DeviceError(f"device tables folder {folder} {state}; run make tables to write them") from None
+    except IsADirectoryError:
+        raise DeviceError(f"device table {path} is a folder, not a table") from None
+    except OSError as error:
+        raise DeviceError(f"device table {path} can't be read ({error.strerror or error})") from None
     except UnicodeDecodeError:
         raise DeviceError(f"device table {path} is not text") from None
     lines = text.splitlines()

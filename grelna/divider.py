@@ -211,8 +211,8 @@ REASON = "# Solved by grelna divider --corner {corner} --write, which matches th
 
 def write_solution(path, match):
     values = {"c1_ff": round(match.c1 * 1e15, 2), "c2_ff": round(match.c2 * 1e15, 2)}
-    return write_values(path, "output", values, REASON.format(corner=match.corner.name), "# Solved by grelna divider",
-                        create=True)
+    return values, write_values(path, "output", values, REASON.format(corner=match.corner.name),
+                                "# Solved by grelna divider", create=True)
 
 
 def falling_crossing(frequency, values, target, where=""):

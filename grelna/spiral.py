@@ -869,8 +869,19 @@ def spice_model(frequency=2.44e9):
 
 def write_spice_model(path, frequency=2.44e9):
     path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
+    if path.is_dir():
+        raise SpiralError(f"{path} is a folder, so the model was not written")
+    if not path.parent.is_dir():
+        state = "is not a folder" if path.parent.exists() else "does not exist"
+        raise SpiralError(f"the folder {path.parent} of {path} {state}, so the model was not written")
+    text = spice_model(frequency)
     partial = path.with_name(path.name + ".part")
-    partial.write_text(spice_model(frequency))
-    partial.replace(path)
+    try:
+        partial.write_text(text)
+        partial.replace(path)
+    except OSError as error:
+        raise SpiralError(f"{path} could not be written ({error.strerror or error})") from None
+    finally:
+        if partial.is_file():
+            partial.unlink()
     return path

@@ -405,7 +405,7 @@ def network_from_figures(values):
 
 def write_solution(path, stage):
     values = {"ls_nh": round(stage.network.ls * 1e9, 4), "cex_ff": round(stage.network.cex * 1e15, 2)}
-    return write_values(path, "input", values)
+    return values, write_values(path, "input", values)
 
 
 def crossing_near(frequency, values, target, where=""):

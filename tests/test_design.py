@@ -31,6 +31,12 @@ def test_limits_just_met():
     ("garbled.toml", "is not valid TOML"),
     ("text_width.toml", "must be a number"),
     ("zero_current.toml", "must be positive"),
+    ("odd_fingers.toml", "[m1] has 21 fingers; the input pair is drawn with sources at both ends, so it needs an even "
+                         "count"),
+    ("block_m2_odd.toml", "[m2] has 21 fingers; the input pair is drawn with sources at both ends"),
+    ("block_m1_unknown_key.toml", "[m1] holds m, which is none of model, w_um, finger_w_um, fingers, l_um, rfmode"),
+    ("block_supply_unknown_key.toml", "[supply] holds vdd_io, which is none of vdd"),
+    ("block_spiral_unknown_key.toml", "[spirals].ld2 holds q, which is none of w_um, s_um, d_um, nr_r"),
 ])
 def test_bad_design_fails_naming_the_file(case, words):
     with pytest.raises(DesignError) as error:

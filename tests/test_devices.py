@@ -265,11 +265,20 @@ def test_garbled_table_fails_naming_the_file(tables, tmp_path, case):
 
 
 def test_missing_and_binary_tables_fail(tmp_path):
-    with pytest.raises(DeviceError, match="does not exist; make tables writes it"):
+    table = tmp_path / "sg13_lv_nmos.tt.tsv"
+    with pytest.raises(DeviceError) as error:
         devices.open_table(tmp_path, "sg13_lv_nmos", "tt")
-    (tmp_path / "sg13_lv_nmos.tt.tsv").write_bytes(b"\xff\xfe\x00garbage")
+    assert str(error.value) == f"device table {table} does not exist; run make tables to write it"
+    with pytest.raises(DeviceError) as error:
+        devices.open_table(tmp_path / "none", "sg13_lv_nmos", "tt")
+    assert str(error.value) == f"device tables folder {tmp_path / 'none'} does not exist; run make tables to write them"
+    table.write_bytes(b"\xff\xfe\x00garbage")
     with pytest.raises(DeviceError, match="is not text"):
         devices.open_table(tmp_path, "sg13_lv_nmos", "tt")
+    (tmp_path / "sg13_lv_pmos.tt.tsv").mkdir()
+    with pytest.raises(DeviceError) as error:
+        devices.open_table(tmp_path, "sg13_lv_pmos", "tt")
+    assert str(error.value) == f"device table {tmp_path / 'sg13_lv_pmos.tt.tsv'} is a folder, not a table"
 
 
 def test_table_of_another_corner_or_model_is_refused(tables, tmp_path):
@@ -424,13 +433,20 @@ def test_device_command_prints_the_figures(tables, capsys):
 @pytest.mark.parametrize("arguments, words", [
     (["nokit_nmos", "--corner", "tt"], "model 'nokit_nmos' is none of"),
     (["sg13_lv_nmos", "--corner", "nokit"], "corner 'nokit' is not in"),
-    (["sg13_lv_nmos", "--corner", "ff_cold"], "sg13_lv_nmos.ff_cold.tsv does not exist"),
+    (["sg13_lv_nmos", "--corner", "ff_cold"], "sg13_lv_nmos.ff_cold.tsv does not exist; run make tables to write it"),
 ])
 def test_device_command_fails_with_a_message(tables, capsys, arguments, words):
     status, out, error = command(capsys, *arguments, "--l", 0.13, "--vds", 0.6, "--vgs", 0.5, "--tables", tables,
                                  "--limits", LIMITS)
     assert status == 1 and out == ""
-    assert words in error
+    assert words in error and error.count("\n") == 1
+
+
+def test_device_command_on_tables_that_are_no_folder_fails(capsys):
+    status, out, error = command(capsys, "sg13_lv_nmos", "--corner", "tt", "--l", 0.13, "--vds", 0.6, "--vgs", 0.5,
+                                 "--tables", "/dev/null", "--limits", LIMITS)
+    assert status == 1 and out == ""
+    assert error == "grelna: device tables folder /dev/null is not a folder; run make tables to write them\n"
 
 
 def test_device_command_takes_one_bias(tables, capsys):

@@ -1,4 +1,5 @@
 import math
+import os
 import re
 import shutil
 import tomllib
@@ -389,6 +390,25 @@ def test_write_adds_output_and_keeps_every_other_line(tables, tmp_path, capsys):
     assert tomllib.loads(again)["output"]["c2_ff"] == pytest.approx(printed["c2_ff"], rel=1e-5)
 
 
+def test_write_of_values_that_already_hold_leaves_the_file(tables, tmp_path, capsys):
+    path = tmp_path / "design.toml"
+    shutil.copy(CASES / "divider_full.toml", path)
+    status, _, _ = run(capsys, "--design", path, "--corner", "tt", "--tables", tables, "--limits", LIMITS, "--write")
+    assert status == 0
+    written = path.read_text()
+    solved = tomllib.loads(written)["output"]
+    earlier = 1_000_000_000 * 10**9
+    os.utime(path, ns=(earlier, earlier))
+
+    status, _, error = run(capsys, "--design", path, "--corner", "tt", "--tables", tables, "--limits", LIMITS,
+                           "--write")
+    assert status == 0
+    assert error.splitlines()[-1] == (f"grelna: design file {path} already holds c1_ff = {solved['c1_ff']}, c2_ff = "
+                                      f"{solved['c2_ff']}, so it is unchanged")
+    assert path.read_text() == written and path.stat().st_mtime_ns == earlier
+    assert list(tmp_path.iterdir()) == [path]
+
+
 def test_write_into_an_output_table_keeps_its_other_entries(tables, tmp_path, capsys):
     path = tmp_path / "design.toml"
     shutil.copy(CASES / "divider_output.toml", path)
@@ -443,4 +463,32 @@ def test_missing_tables_fail_naming_them(tmp_path, capsys):
     status, printed, error = run(capsys, "--design", DESIGN, "--corner", "tt", "--tables", tmp_path / "none",
                                  "--limits", LIMITS)
     assert status == 1 and printed == {}
-    assert "sg13_lv_pmos.tt.tsv does not exist" in error
+    assert error == f"grelna: device tables folder {tmp_path / 'none'} does not exist; run make tables to write them\n"
+
+
+def test_tables_that_are_no_folder_fail_naming_them(tmp_path, capsys):
+    path = tmp_path / "design.toml"
+    shutil.copy(CASES / "divider_full.toml", path)
+    before = path.read_text()
+    status, printed, error = run(capsys, "--design", path, "--corner", "tt", "--tables", "/dev/null", "--limits",
+                                 LIMITS, "--write")
+    assert status == 1 and printed == {}
+    assert error == "grelna: device tables folder /dev/null is not a folder; run make tables to write them\n"
+    assert path.read_text() == before and list(tmp_path.iterdir()) == [path]
+
+
+@pytest.mark.parametrize("case, words", [
+    ("block_m2_odd.toml", "[m2] has 21 fingers; the input pair is drawn with sources at both ends"),
+    ("block_m1_unknown_key.toml", "[m1] holds m, which is none of"),
+    ("block_supply_unknown_key.toml", "[supply] holds vdd_io, which is none of vdd"),
+    ("block_spiral_unknown_key.toml", "[spirals].ld2 holds q, which is none of"),
+])
+def test_design_that_the_reader_refuses_is_not_written(tables, tmp_path, capsys, case, words):
+    path = tmp_path / case
+    shutil.copy(CASES / case, path)
+    before = path.read_text()
+    status, printed, error = run(capsys, "--design", path, "--corner", "tt", "--tables", tables, "--limits", LIMITS,
+                                 "--write")
+    assert status == 1 and printed == {}
+    assert words in error and case in error and error.count("\n") == 1
+    assert path.read_text() == before and list(tmp_path.iterdir()) == [path]

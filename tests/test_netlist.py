@@ -147,6 +147,10 @@ def test_block_instances_reach_every_cell_once():
     ("block_startup_unknown.toml", "[bias] holds startup_kick, which is none of"),
     ("block_rb_narrow.toml", "[resistors].rb.w_um = 0.495 is under the kit's 0.5 um"),
     ("block_band_off_grid.toml", "the band 2.405 to 2.48 GHz and f0 = 2.44 GHz do not fall on the benches' 10 MHz steps"),
+    ("block_m2_odd.toml", "[m2] has 21 fingers; the input pair is drawn with sources at both ends"),
+    ("block_m1_unknown_key.toml", "[m1] holds m, which is none of"),
+    ("block_supply_unknown_key.toml", "[supply] holds vdd_io, which is none of vdd"),
+    ("block_spiral_unknown_key.toml", "[spirals].ld2 holds q, which is none of"),
 ])
 def test_bad_block_design_fails_naming_the_entry(tmp_path, capsys, case, words):
     written = tmp_path / "lna.spice"
@@ -154,5 +158,6 @@ def test_bad_block_design_fails_naming_the_entry(tmp_path, capsys, case, words):
     assert cli.main(["netlist", "--design", str(CASES / case), "--out", str(tmp_path),
                      "--bench-out", str(tmp_path / "benches")]) == 1
     error = capsys.readouterr().err
-    assert words in error and case in error
+    assert words in error and case in error and error.count("\n") == 1
     assert written.read_text() == "* earlier netlist\n"
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["lna.spice"]

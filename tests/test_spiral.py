@@ -1,3 +1,4 @@
+import errno
 import math
 import re
 from dataclasses import replace
@@ -329,6 +330,35 @@ def test_bad_input_fails_with_a_message(capsys, arguments, words):
 def test_inductor_model_command_writes_the_file(tmp_path, capsys):
     assert cli.main(["inductor-model", "--out", str(tmp_path / "inductor2.lib")]) == 0
     assert (tmp_path / "inductor2.lib").read_text() == MODEL.read_text()
+
+
+def test_inductor_model_into_a_folder_is_refused(tmp_path, capsys):
+    out = tmp_path / "inductor2.lib"
+    out.mkdir()
+    assert cli.main(["inductor-model", "--out", str(out)]) == 1
+    assert capsys.readouterr().err == f"grelna: {out} is a folder, so the model was not written\n"
+    assert list(tmp_path.iterdir()) == [out] and list(out.iterdir()) == []
+
+
+def test_inductor_model_into_a_missing_folder_is_refused(tmp_path, capsys):
+    out = tmp_path / "none" / "inductor2.lib"
+    assert cli.main(["inductor-model", "--out", str(out)]) == 1
+    assert capsys.readouterr().err == (f"grelna: the folder {tmp_path / 'none'} of {out} does not exist, so the model "
+                                       f"was not written\n")
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_failed_model_write_keeps_the_earlier_file_and_leaves_no_part(tmp_path, capsys, monkeypatch):
+    out = tmp_path / "inductor2.lib"
+    out.write_text("* earlier model\n")
+
+    def full(self, target):
+        raise OSError(errno.ENOSPC, "No space left on device")
+
+    monkeypatch.setattr(Path, "replace", full)
+    assert cli.main(["inductor-model", "--out", str(out)]) == 1
+    assert capsys.readouterr().err == f"grelna: {out} could not be written (No space left on device)\n"
+    assert list(tmp_path.iterdir()) == [out] and out.read_text() == "* earlier model\n"
 
 
 def test_relaxation_time_of_the_substrate():

@@ -5,7 +5,7 @@ from dataclasses import replace
 import klayout.db as db
 
 from . import draw
-from ..design import DesignError, load
+from ..design import DesignError, check_pair, load
 
 STRIP = 0.29
 DUMMY_GAP = 0.3
@@ -87,8 +87,7 @@ def strips_to_metal2(cell, strips, bus_edge):
 def build(design):
     m1, m2 = design.m1, design.m2
     for name, device in (("m1", m1), ("m2", m2)):
-        if device.fingers % 2:
-            raise draw.LayoutError(f"{name} has {device.fingers} fingers; the input pair is drawn with sources at both ends, so it needs an even count")
+        check_pair(device, f"{design.path} [{name}]")
     library = draw.kit_library()
     layout, top = draw.new_layout("input_pair")
 
