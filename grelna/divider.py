@@ -201,8 +201,8 @@ def figures(match):
         "r_tank_ohm": 1 / tank.real,
         "c1_ff": match.c1 * 1e15,
         "c2_ff": match.c2 * 1e15,
-        "zd_re_ohm": drain.real,
-        "zd_im_ohm": drain.imag,
+        "m3_drain_load_re_ohm": drain.real,
+        "m3_drain_load_im_ohm": drain.imag,
     }
 
 
@@ -247,13 +247,14 @@ def ac_check(match, folder, points=401, span=0.2):
     resonance = falling_crossing(frequency, impedance.imag, match.frequency, f" in {path}")
     centre = complex(np.interp(match.frequency, frequency, impedance.real),
                      np.interp(match.frequency, frequency, impedance.imag))
-    return {"resonance_ghz": resonance / 1e9, "zd_re_ohm": centre.real, "zd_im_ohm": centre.imag}
+    return {"resonance_ghz": resonance / 1e9, "m3_drain_load_re_ohm": centre.real,
+            "m3_drain_load_im_ohm": centre.imag}
 
 
 def judge(match, checked):
     """Refuses a cross-check whose resonance or real part at f0 lies beyond its tolerance."""
     expected = {"resonance_ghz": (match.frequency / 1e9, RESONANCE_TOLERANCE),
-                "zd_re_ohm": (1 / (2 * match.tank().real), REAL_TOLERANCE)}
+                "m3_drain_load_re_ohm": (1 / (2 * match.tank().real), REAL_TOLERANCE)}
     misses = []
     for name, (wanted, tolerance) in expected.items():
         offset = checked[name] / wanted - 1

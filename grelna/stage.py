@@ -353,8 +353,8 @@ def figures(stage):
         "ls_rsub_ohm": network.ls_rsub,
         "ls_csub_ff": network.ls_csub * 1e15,
         "m_lg_ls_ph": network.m_lg_ls * 1e12,
-        "zd_re_ohm": drain.real,
-        "zd_im_ohm": drain.imag,
+        "m1_drain_load_re_ohm": drain.real,
+        "m1_drain_load_im_ohm": drain.imag,
         "zin_re_ohm": impedance.real,
         "zin_im_ohm": impedance.imag,
         "s11_f0_db": reflection_db(impedance),
@@ -391,7 +391,7 @@ def noise_factor(stage, capacitance, rs=Z0):
 def network_from_figures(values):
     frequency = values["f0_ghz"] * 1e9
     omega = 2 * math.pi * frequency
-    load = 1 / complex(values["zd_re_ohm"], values["zd_im_ohm"])
+    load = 1 / complex(values["m1_drain_load_re_ohm"], values["m1_drain_load_im_ohm"])
     return Network(
         cp=values["cp_ff"] * 1e-15, cin=values["cin_ff"] * 1e-15, lg=values["lg_nh"] * 1e-9, rlg=values["rlg_ohm"],
         rg=values["rg_ohm"], cex=values["cex_ff"] * 1e-15, cgs=values["cgs_ff"] * 1e-15,

@@ -23,7 +23,7 @@ RL = 50.0
 TARGETS = [(907.5e-6, 6484e-6), (5e-3, 30e-3), (15e-3, 12e-3)]
 DIVIDERS = [(1.5e-12, 0.5e-12), (0.5e-12, 1.5e-12), (3e-12, 3e-12)]
 PRINTED = ["c1_ff", "c2_ff", "g_us", "b_us", "m3_gds_us", "m3_cdd_ff", "ld2_l_nh", "ld2_q", "r_tank_ohm", "m3_vds_v",
-           "m3_vgs_v", "zd_re_ohm", "zd_im_ohm"]
+           "m3_vgs_v", "m3_drain_load_re_ohm", "m3_drain_load_im_ohm"]
 
 
 def circuit(omega, c1, c2, rl=RL):
@@ -202,11 +202,11 @@ def matched(tables, known):
 @pytest.mark.parametrize("figure, offset, passes", [
     ("resonance_ghz", 0.0099, True), ("resonance_ghz", -0.0099, True),
     ("resonance_ghz", 0.0101, False), ("resonance_ghz", -0.0101, False),
-    ("zd_re_ohm", 0.0199, True), ("zd_re_ohm", -0.0199, True),
-    ("zd_re_ohm", 0.0201, False), ("zd_re_ohm", -0.0201, False),
+    ("m3_drain_load_re_ohm", 0.0199, True), ("m3_drain_load_re_ohm", -0.0199, True),
+    ("m3_drain_load_re_ohm", 0.0201, False), ("m3_drain_load_re_ohm", -0.0201, False),
 ])
 def test_cross_check_tolerance(matched, figure, offset, passes):
-    checked = {"resonance_ghz": 2.44, "zd_re_ohm": 1 / (2 * matched.tank().real)}
+    checked = {"resonance_ghz": 2.44, "m3_drain_load_re_ohm": 1 / (2 * matched.tank().real)}
     checked[figure] *= 1 + offset
     if passes:
         divider.judge(matched, checked)
@@ -216,8 +216,8 @@ def test_cross_check_tolerance(matched, figure, offset, passes):
 
 
 def test_cross_check_of_nan_fails(matched):
-    with pytest.raises(DividerError, match="zd_re_ohm = nan"):
-        divider.judge(matched, {"resonance_ghz": 2.44, "zd_re_ohm": math.nan})
+    with pytest.raises(DividerError, match="m3_drain_load_re_ohm = nan"):
+        divider.judge(matched, {"resonance_ghz": 2.44, "m3_drain_load_re_ohm": math.nan})
 
 
 def run(capsys, *arguments):
@@ -258,7 +258,7 @@ def test_command_on_the_design_file(tables, known, capsys, corner):
     drain = 1 / (tank + circuit(OMEGA, c1, c2))
     assert drain.real == pytest.approx(printed["r_tank_ohm"] / 2, rel=1e-4)
     assert abs(drain.imag) < 1e-3 * drain.real
-    assert printed["zd_re_ohm"] == pytest.approx(printed["r_tank_ohm"] / 2, rel=1e-5)
+    assert printed["m3_drain_load_re_ohm"] == pytest.approx(printed["r_tank_ohm"] / 2, rel=1e-5)
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss_hot"])
@@ -267,7 +267,7 @@ def test_ngspice_cross_check_agrees(tables, known, tmp_path, capsys, corner):
                                  "--limits", LIMITS, "--check", tmp_path)
     assert status == 0, error
     assert printed["ac_resonance_ghz"] == pytest.approx(2.44, rel=0.01)
-    assert printed["ac_zd_re_ohm"] == pytest.approx(printed["r_tank_ohm"] / 2, rel=0.02)
+    assert printed["ac_m3_drain_load_re_ohm"] == pytest.approx(printed["r_tank_ohm"] / 2, rel=0.02)
     assert (tmp_path / corner / "divider.sp").is_file()
 
 
@@ -351,7 +351,8 @@ def test_disagreeing_check_fails_and_writes_nothing(tables, tmp_path, capsys, mo
     shutil.copy(CASES / "divider_full.toml", path)
     before = path.read_text()
     monkeypatch.setattr(divider, "ac_check", lambda solution, folder: {
-        "resonance_ghz": 2.44 * 1.02, "zd_re_ohm": 1 / (2 * solution.tank().real), "zd_im_ohm": 0.0})
+        "resonance_ghz": 2.44 * 1.02, "m3_drain_load_re_ohm": 1 / (2 * solution.tank().real),
+        "m3_drain_load_im_ohm": 0.0})
     status, printed, error = run(capsys, "--design", path, "--corner", "tt", "--tables", tables, "--limits", LIMITS,
                                  "--check", tmp_path, "--write")
     assert status == 1

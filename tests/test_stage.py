@@ -20,7 +20,7 @@ GM, CGS, RG, RS = 3.7e-3, 47e-15, 1.8, 50.0
 OMEGA = 2 * math.pi * 2.44e9
 F0 = 2.44e9
 PRINTED = ["f0_ghz", "cp_ff", "cin_ff", "lg_nh", "rlg_ohm", "cex_ff", "cgs_ff", "gm_ms", "ls_nh", "rls_ohm", "rg_ohm",
-           "cgd_ff", "zd_re_ohm", "zd_im_ohm", "zin_re_ohm", "zin_im_ohm", "s11_f0_db", "s11_band_low_db",
+           "cgd_ff", "m1_drain_load_re_ohm", "m1_drain_load_im_ohm", "zin_re_ohm", "zin_im_ohm", "s11_f0_db", "s11_band_low_db",
            "s11_band_high_db", "gm_eff_ms", "lg_q", "ls_q", "lg_cox_ff", "lg_rsub_ohm", "lg_csub_ff", "ls_cox_ff",
            "ls_rsub_ohm", "ls_csub_ff"]
 

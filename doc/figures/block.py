@@ -60,7 +60,7 @@ def divider_table(known, design, tables, runs):
         checked = divider.ac_check(match, runs / f"divider_{name}")
         values = divider.figures(match)
         print(f"| {name} | {match.c1 * 1e15:.1f} | {match.c2 * 1e15:.1f} | {values['r_tank_ohm']:.1f} "
-              f"| {checked['resonance_ghz']:.5f} | {match.drain_impedance().real:.2f} | {checked['zd_re_ohm']:.2f} |")
+              f"| {checked['resonance_ghz']:.5f} | {match.drain_impedance().real:.2f} | {checked['m3_drain_load_re_ohm']:.2f} |")
 
 
 def main():

@@ -174,7 +174,7 @@ The divider of `grelna/divider.py` solves (5.3) and (5.4) of section 5.2.6 in cl
 | tt | 1522.4 fF | 515.4 fF | 1101.9 ohm | 2.44000 GHz | 550.96 ohm | 550.96 ohm |
 | ss_hot | 1431.9 fF | 520.9 fF | 1016.4 ohm | 2.44000 GHz | 508.22 ohm | 508.22 ohm |
 
-`doc/figures/block.py` at commit b492a40 made the table. The ngspice `.ac` of `grelna divider --check` holds the divider, 50 ohm at rfout, Ld2 as the stated subcircuit at the corner and M3 as its gds and Cdd from the tables. A matched tank shows half its own resistance at the drain, as both columns do. Both sides share the stated spiral model, so the agreement checks the closed form and the deck, not the model. The design file holds the tt solution.
+`doc/figures/block.py` at commit b492a40 made the table. Zd is the impedance that the tank and the divider present at the drain of M3, which `grelna divider` prints as `m3_drain_load_re_ohm` and `m3_drain_load_im_ohm`. The ngspice `.ac` of `grelna divider --check` holds the divider, 50 ohm at rfout, Ld2 as the stated subcircuit at the corner and M3 as its gds and Cdd from the tables. A matched tank shows half its own resistance at the drain, as both columns do. Both sides share the stated spiral model, so the agreement checks the closed form and the deck, not the model. The design file holds the tt solution.
 
 ## Couplings of the spirals
 

@@ -44,7 +44,7 @@ The module also holds the forms of the thesis, for the case with Cp at the gate.
 
 ## Command
 
-`grelna input --design design/lna.toml --corner CORNER` prints every element of the solved network, the series Q of both spirals, the input impedance and S11 at f0, S11 at both band edges, the effective Gm as the current into the cascode per volt of source EMF, and the gate voltages of M1 and M2. Where the design file holds a floorplan, Lg and Ls are a coupled pair in the network, with their mutual inductance there, which the command prints as `m_lg_ls_ph` and the cross-check writes as a K element (`doc/block.md`, "Couplings of the spirals"). The table below predates the floorplan. `--write` writes the solved `ls_nh` and `cex_ff` into the design file and keeps every other line as it was. `--check FOLDER` adds the ngspice cross-check below. At commit 6e515f9, with the tables of `make tables` at the same commit and the spirals of the design file, the command gave
+`grelna input --design design/lna.toml --corner CORNER` prints every element of the solved network, the series Q of both spirals, the input impedance and S11 at f0, S11 at both band edges, the effective Gm as the current into the cascode per volt of source EMF, and the gate voltages of M1 and M2. `m1_drain_load_re_ohm` and `m1_drain_load_im_ohm` give Zd, the impedance that the source of M2 presents at the drain of M1. Where the design file holds a floorplan, Lg and Ls are a coupled pair in the network, with their mutual inductance there, which the command prints as `m_lg_ls_ph` and the cross-check writes as a K element (`doc/block.md`, "Couplings of the spirals"). The table below predates the floorplan. `--write` writes the solved `ls_nh` and `cex_ff` into the design file and keeps every other line as it was. `--check FOLDER` adds the ngspice cross-check below. At commit 6e515f9, with the tables of `make tables` at the same commit and the spirals of the design file, the command gave
 
 | Figure | tt | ss_hot |
 |---|---|---|
