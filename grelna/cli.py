@@ -153,34 +153,65 @@ def _optimise(arguments):
         print(f"grelna: wrote trial {best.number} into {arguments.design}", file=sys.stderr)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="grelna",
-                                     description="Sizing of inductively degenerated CMOS LNAs on IHP SG13G2.")
-    commands = parser.add_subparsers(dest="command", required=True)
+LIMITS = "signoff/lna.limits.toml"
 
-    writer = commands.add_parser("netlist", help="write the cell netlists from the design file")
-    writer.add_argument("--design", default="design/lna.toml")
-    writer.add_argument("--out", default="build/cells")
+
+class Formatter(argparse.HelpFormatter):
+    def _get_help_string(self, action):
+        text = action.help or ""
+        if action.default in (None, False, argparse.SUPPRESS) or "%(default)" in text:
+            return text
+        shown = f"{action.default:g}" if isinstance(action.default, float) else "%(default)s"
+        return f"{text} (default: {shown})"
+
+
+def _corner_names(limits):
+    try:
+        return ", ".join(corners.load(limits))
+    except CornerError:
+        return f"the corners of the file that --limits names, since {limits} can't be read here"
+
+
+def build_parser():
+    parser = argparse.ArgumentParser(prog="grelna", formatter_class=Formatter,
+                                     description="Sizing of inductively degenerated CMOS LNAs on IHP SG13G2. "
+                                                 "Run it as grelna or as python -m grelna.")
+    commands = parser.add_subparsers(dest="command", required=True)
+    corner_help = f"corner of the limits file, one of {_corner_names(LIMITS)}"
+
+    def command(name, summary, description):
+        return commands.add_parser(name, help=summary, description=description, formatter_class=Formatter)
+
+    writer = command("netlist", "write the cell netlists from the design file",
+                     "Write the cell netlists and the rendered benches from the design file.")
+    writer.add_argument("--design", default="design/lna.toml", help="design file")
+    writer.add_argument("--out", default="build/cells", help="folder of the cell netlists")
     writer.add_argument("--benches", default="benches", help="folder of the bench templates")
-    writer.add_argument("--bench-out", default="build/benches")
+    writer.add_argument("--bench-out", default="build/benches", help="folder of the rendered benches")
     writer.set_defaults(run=_netlist)
 
-    judge = commands.add_parser("twoport", help="worst S parameters in a band and stability over a Touchstone file")
+    judge = command("twoport", "worst S parameters in a band and stability over a Touchstone file",
+                    "Print the worst S11, S21 and S22 in a band in dB, and the least K and mu and the greatest "
+                    "magnitude of the S determinant over the whole file, each with its frequency in Hz.")
     judge.add_argument("file", help="two-port Touchstone file")
-    judge.add_argument("--band", nargs=2, type=float, required=True, metavar=("LOW", "HIGH"), help="band in hertz")
+    judge.add_argument("--band", nargs=2, type=float, required=True, metavar=("LOW", "HIGH"), help="band, Hz")
     judge.add_argument("--z0", type=float, default=50.0, help="reference impedance of the figures, ohm")
     judge.set_defaults(run=_twoport)
 
-    sweeper = commands.add_parser("tables", help="sweep the thin-oxide devices into operating-point tables")
-    sweeper.add_argument("--limits", default="signoff/lna.limits.toml", help="specification that names the corners")
-    sweeper.add_argument("--corner", action="append", help="one corner, repeated for more; all when left out")
-    sweeper.add_argument("--out", default="build/tables")
+    sweeper = command("tables", "sweep the thin-oxide devices into operating-point tables",
+                      "Sweep sg13_lv_nmos and sg13_lv_pmos in ngspice into one operating-point table a model and "
+                      "corner.")
+    sweeper.add_argument("--limits", default=LIMITS, help="specification that names the corners")
+    sweeper.add_argument("--corner", action="append", help=f"{corner_help}, repeated for more; all when left out")
+    sweeper.add_argument("--out", default="build/tables", help="folder of the tables")
     sweeper.add_argument("--jobs", type=int, help="ngspice runs at once; the free cores when left out")
     sweeper.set_defaults(run=_tables)
 
-    reader = commands.add_parser("device", help="one operating point read from the tables")
+    reader = command("device", "one operating point read from the tables",
+                     "Read one operating point from the tables by gate voltage, gm/ID or current density, and print "
+                     "its figures per um of width.")
     reader.add_argument("model", help=" or ".join(devices.MODELS))
-    reader.add_argument("--corner", required=True)
+    reader.add_argument("--corner", required=True, help=corner_help)
     reader.add_argument("--l", type=float, required=True, help="length on the table's grid, um")
     reader.add_argument("--vds", type=float, required=True, help="drain voltage on the table's grid, V")
     reader.add_argument("--w", type=float, help="width for the capacitances per width, um; the table's when left out")
@@ -188,64 +219,77 @@ def main(argv=None):
     bias.add_argument("--vgs", type=float, help="gate voltage, V")
     bias.add_argument("--gm-id", type=float, help="gm/ID, 1/V")
     bias.add_argument("--id-per-um", type=float, help="drain current density, uA/um")
-    reader.add_argument("--limits", default="signoff/lna.limits.toml", help="specification that names the corners")
-    reader.add_argument("--tables", default="build/tables")
+    reader.add_argument("--limits", default=LIMITS, help="specification that names the corners")
+    reader.add_argument("--tables", default="build/tables", help="folder of the tables that make tables writes")
     reader.set_defaults(run=_device)
 
-    matcher = commands.add_parser("input", help="solve the on-chip input network for 50 ohm at f0")
-    matcher.add_argument("--design", default="design/lna.toml")
-    matcher.add_argument("--corner", required=True)
-    matcher.add_argument("--limits", default="signoff/lna.limits.toml", help="specification that names the corners")
-    matcher.add_argument("--tables", default="build/tables")
+    matcher = command("input", "solve the on-chip input network for 50 ohm at f0",
+                      "Solve Ls and Cex of the input network for 50 ohm at the design file's f0, with M1 and M2 "
+                      "from the tables and Lg and Ls on the stated spiral model at the corner.")
+    matcher.add_argument("--design", default="design/lna.toml", help="design file")
+    matcher.add_argument("--corner", required=True, help=corner_help)
+    matcher.add_argument("--limits", default=LIMITS, help="specification that names the corners")
+    matcher.add_argument("--tables", default="build/tables", help="folder of the tables that make tables writes")
     matcher.add_argument("--check", metavar="FOLDER", help="also run the ngspice .ac cross-check in FOLDER/CORNER")
     matcher.add_argument("--write", action="store_true", help="write the solved ls_nh and cex_ff into the design file")
     matcher.set_defaults(run=_input)
 
-    transformer = commands.add_parser("divider", help="solve the capacitive divider that matches the Ld2 tank to "
-                                                      "50 ohm at f0")
-    transformer.add_argument("--design", default="design/lna.toml")
-    transformer.add_argument("--corner", required=True)
-    transformer.add_argument("--limits", default="signoff/lna.limits.toml",
-                             help="specification that names the corners")
-    transformer.add_argument("--tables", default="build/tables")
+    transformer = command("divider", "solve the capacitive divider that matches the Ld2 tank to 50 ohm at f0",
+                          "Solve C1 and C2 of the divider that matches the Ld2 tank at the drain of M3 to 50 ohm at "
+                          "the design file's f0, with M3's gds and Cdd from the tables at the corner.")
+    transformer.add_argument("--design", default="design/lna.toml", help="design file")
+    transformer.add_argument("--corner", required=True, help=corner_help)
+    transformer.add_argument("--limits", default=LIMITS, help="specification that names the corners")
+    transformer.add_argument("--tables", default="build/tables", help="folder of the tables that make tables writes")
     transformer.add_argument("--check", metavar="FOLDER",
                              help="also run the ngspice .ac cross-check in FOLDER/CORNER, which must agree")
     transformer.add_argument("--write", action="store_true", help="write the solved c1_ff and c2_ff into the design "
                                                                   "file's [output]")
     transformer.set_defaults(run=_divider)
 
-    extractor = commands.add_parser("pi", help="Pi model of a spiral from its Touchstone file")
+    extractor = command("pi", "Pi model of a spiral from its Touchstone file",
+                        "Extract the Pi model of a spiral at one point of its Touchstone file, with open-short "
+                        "de-embedding, and print a branch that the data can't resolve as not resolved.")
     extractor.add_argument("file", help="two-port Touchstone file of the spiral, port 1 as side 1")
     extractor.add_argument("--freq", type=float, required=True, help="frequency of a point of the file, Hz")
-    extractor.add_argument("--open", help="open structure for the de-embedding")
-    extractor.add_argument("--short", help="short structure for the de-embedding")
+    extractor.add_argument("--open", help="Touchstone file of the open structure for the de-embedding")
+    extractor.add_argument("--short", help="Touchstone file of the short structure for the de-embedding")
     extractor.set_defaults(run=_pi)
 
-    searcher = commands.add_parser("spiral", help="inductor2 geometry of a target L with the highest Q at a corner")
+    searcher = command("spiral", "inductor2 geometry of a target L with the highest Q at a corner",
+                       "Search the inductor2 PCell's w, s, d and nr_r for a target L, or for the spiral that "
+                       "resonates a load, with the highest series Q at the corner.")
     target = searcher.add_mutually_exclusive_group(required=True)
     target.add_argument("--l", type=float, help="target inductance, nH")
     target.add_argument("--tune-ff", type=float, metavar="FF",
-                        help="load at port 1, with port 2 grounded, that the spiral resonates at the frequency")
+                        help="load at port 1 that the spiral resonates at the frequency, with port 2 grounded, fF")
     searcher.add_argument("--freq", type=float, default=2.44e9, help="frequency of use, Hz")
     searcher.add_argument("--max-outer", type=float, default=spiral.OUTER_MAX_UM,
                           help="greatest outer width across the flats, um")
     searcher.add_argument("--srf-min", type=float, default=spiral.SRF_FLOOR_HZ,
                           help="least self-resonance with port 2 grounded and the substrate shorted, Hz")
-    searcher.add_argument("--corner", default="ss_hot", help="corner at which Q is judged")
-    searcher.add_argument("--limits", default="signoff/lna.limits.toml", help="specification that names the corners")
+    searcher.add_argument("--corner", default="ss_hot", help=f"corner at which Q is judged, one of "
+                                                            f"{_corner_names(LIMITS)}")
+    searcher.add_argument("--limits", default=LIMITS, help="specification that names the corners")
     searcher.set_defaults(run=_spiral)
 
-    coupler = commands.add_parser("coupling", help="mutual inductance and coupling factor of every pair of spirals at "
-                                                   "the design file's floorplan")
-    coupler.add_argument("--design", default="design/lna.toml")
+    coupler = command("coupling", "mutual inductance and coupling factor of every pair of spirals at the design "
+                                  "file's floorplan",
+                      "Print the mutual inductance in pH and the coupling factor of every pair of spirals placed by "
+                      "the design file's [floorplan].")
+    coupler.add_argument("--design", default="design/lna.toml", help="design file")
     coupler.set_defaults(run=_coupling)
 
-    modeller = commands.add_parser("inductor-model", help="write the stated inductor2 subcircuit")
-    modeller.add_argument("--out", default="models/inductor2.lib")
+    modeller = command("inductor-model", "write the stated inductor2 subcircuit",
+                       "Write the stated Pi model of the kit's inductor2 spiral as the ngspice subcircuit inductor2.")
+    modeller.add_argument("--out", default="models/inductor2.lib", help="model file")
     modeller.set_defaults(run=_inductor_model)
 
-    optimiser = commands.add_parser("optimise", help="search the variables of [bounds] for the least margin over "
-                                                    "every binding row and budget at the ten corners")
+    optimiser = command("optimise", "search the variables of [bounds] for the least margin over every binding row "
+                                    "and budget at the ten corners",
+                        "Search the variables of the design file's [bounds] for the greatest least margin over every "
+                        "binding row of the limits file and every budget of the design at all corners, with the "
+                        "benches that signoff runs.")
     optimiser.add_argument("--trials", type=int, required=True, help="trials of the study, counting those it holds")
     optimiser.add_argument("--seed", type=int, required=True, help="seed of the sampler")
     optimiser.add_argument("--jobs", type=int, default=1, help="trials at once, each in its own run folder")
@@ -253,14 +297,17 @@ def main(argv=None):
     optimiser.add_argument("--write", action="store_true", help="write the best point into the design file")
     optimiser.add_argument("--ip3-corners", type=int, default=2,
                            help="corners of highest S21 at which each trial runs the ip3 bench")
-    optimiser.add_argument("--design", default="design/lna.toml")
-    optimiser.add_argument("--limits", default="signoff/lna.limits.toml", help="specification that names the corners")
-    optimiser.add_argument("--tables", default="build/tables")
+    optimiser.add_argument("--design", default="design/lna.toml", help="design file")
+    optimiser.add_argument("--limits", default=LIMITS, help="specification that names the corners and the rows")
+    optimiser.add_argument("--tables", default="build/tables", help="folder of the tables that make tables writes")
     optimiser.add_argument("--benches", default="benches", help="folder of the bench templates and ip3.py")
     optimiser.add_argument("--runs", default="build/optimise", help="folder of the trials and the default storage")
     optimiser.set_defaults(run=_optimise)
+    return parser
 
-    arguments = parser.parse_args(argv)
+
+def main(argv=None):
+    arguments = build_parser().parse_args(argv)
     try:
         arguments.run(arguments)
     except (DesignError, twoport.TwoPortError, CornerError, DeviceError, NgspiceError, StageError,
