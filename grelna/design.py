@@ -4,7 +4,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import floorplan, spiral
+from . import files, floorplan, spiral
 
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 DEVICES = ("m1", "m2")
@@ -389,7 +389,4 @@ def write_values(path, table, values, reason=None, reason_start=None, create=Fal
 
 
 def replace_text(path, text):
-    """Writes the file through a temporary file beside it, so that a failed write leaves the old file whole."""
-    partial = path.with_name(path.name + ".part")
-    partial.write_text(text)
-    partial.replace(path)
+    files.replace_file(path, text, DesignError, "the design file")

@@ -9,7 +9,7 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 
-from . import netlist, ngspice
+from . import files, netlist, ngspice
 from .ngspice import NgspiceError
 
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -168,13 +168,17 @@ def _write_table(path, model, corner, rows):
              " ".join(COLUMNS)]
     for row in rows:
         lines.append(" ".join([f"{value:.9g}" for value in row[:3]] + [f"{value:.8e}" for value in row[3:]]))
-    partial = path.with_name(path.name + ".part")
-    partial.write_text("\n".join(lines) + "\n")
-    partial.replace(path)
+    files.replace_file(path, "\n".join(lines) + "\n", DeviceError, "the table")
 
 
 def sweep(corner, out, grid=Grid()):
     out = Path(out)
+
+    # tables in the way, before the sweep
+    if out.is_dir():
+        for model in MODELS:
+            files.check_target(table_path(out, model, corner.name), DeviceError, "the table")
+
     kit = ngspice.kit_root()
     deck, devices = sweep_deck(corner, grid, kit)
     folder = out / "run" / corner.name
@@ -203,7 +207,7 @@ def free_cores():
 
 
 def sweep_corners(corners, out, grid=Grid(), jobs=None):
-    Path(out).mkdir(parents=True, exist_ok=True)
+    files.make_folder(out, DeviceError, "no table")
     jobs = max(1, min(jobs or free_cores(), len(corners)))
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {corner.name: pool.submit(sweep, corner, out, grid) for corner in corners}

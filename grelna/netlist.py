@@ -3,7 +3,7 @@ from pathlib import Path
 
 import jinja2
 
-from . import coupling, pad
+from . import coupling, files, pad
 from .design import SPIRALS, DesignError
 
 CELLS = ("input_pair", *(f"spiral_{name}" for name in SPIRALS), "second_stage", "bias", "rf_pad", "lna")
@@ -70,22 +70,28 @@ def render(cell, design):
                                                              sides=sides(design) if cell in SIDED else {})
 
 
-def _write(texts, folder, suffix):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    written = []
-    for name, text in texts.items():
-        path = folder / f"{name}{suffix}"
-        partial = path.with_name(path.name + ".part")
-        partial.write_text(text)
-        partial.replace(path)
-        written.append(path)
-    return written
+def _write(*groups):
+    """Writes each group of texts, folder and suffix, once every folder and file of them is known to be writable, so
+    that a refusal makes no folder and keeps all earlier netlists."""
+    folders = [folder for _, folder, _ in groups]
+    targets = {Path(folder) / f"{name}{suffix}": text
+               for texts, folder, suffix in groups for name, text in texts.items()}
+    for folder in folders:
+        files.check_folder(folder, DesignError, "no netlist")
+
+    # a folder still to be made holds nothing in the way
+    for path in targets:
+        if path.parent.is_dir():
+            files.check_target(path, DesignError, "the netlist")
+
+    for folder in folders:
+        files.make_folder(folder, DesignError, "no netlist")
+    return [files.replace_file(path, text, DesignError, "the netlist") for path, text in targets.items()]
 
 
 def write_cells(design, folder):
     # Render every cell before writing any, so that a bad design file keeps all earlier netlists.
-    return _write({cell: render(cell, design) for cell in CELLS}, folder, ".spice")
+    return _write(({cell: render(cell, design) for cell in CELLS}, folder, ".spice"))
 
 
 def bench_templates(folder):
@@ -120,11 +126,12 @@ def render_bench(bench, design, folder, library=None):
 
 
 def write_benches(design, folder, templates_folder="benches", library=None):
-    return _write({bench: render_bench(bench, design, templates_folder, library) for bench in BENCHES}, folder, ".sp")
+    benches = {bench: render_bench(bench, design, templates_folder, library) for bench in BENCHES}
+    return _write((benches, folder, ".sp"))
 
 
 def write_all(design, cells_folder, benches_folder, templates_folder="benches", library=None):
     """Every cell and bench, all rendered before any is written, so that a bad design keeps what was there."""
     cells = {cell: render(cell, design) for cell in CELLS}
     benches = {bench: render_bench(bench, design, templates_folder, library) for bench in BENCHES}
-    return _write(cells, cells_folder, ".spice") + _write(benches, benches_folder, ".sp")
+    return _write((cells, cells_folder, ".spice"), (benches, benches_folder, ".sp"))

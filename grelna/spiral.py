@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import twoport
+from . import files, twoport
 
 MU0 = 4e-7 * math.pi
 EPSILON0 = 8.8541878128e-12
@@ -868,20 +868,4 @@ def spice_model(frequency=2.44e9):
 
 
 def write_spice_model(path, frequency=2.44e9):
-    path = Path(path)
-    if path.is_dir():
-        raise SpiralError(f"{path} is a folder, so the model was not written")
-    if not path.parent.is_dir():
-        state = "is not a folder" if path.parent.exists() else "does not exist"
-        raise SpiralError(f"the folder {path.parent} of {path} {state}, so the model was not written")
-    text = spice_model(frequency)
-    partial = path.with_name(path.name + ".part")
-    try:
-        partial.write_text(text)
-        partial.replace(path)
-    except OSError as error:
-        raise SpiralError(f"{path} could not be written ({error.strerror or error})") from None
-    finally:
-        if partial.is_file():
-            partial.unlink()
-    return path
+    return files.replace_file(path, spice_model(frequency), SpiralError, "the model")

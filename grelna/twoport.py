@@ -1,12 +1,13 @@
 import math
 import numbers
-import os
 import re
 import warnings
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+
+from . import files
 
 # the reference thesis rounds this to 0.11 in (2.56), and the exact value gives 1 dB
 COMPRESSION = 1 - 10 ** (-1 / 20)
@@ -344,11 +345,7 @@ def write_touchstone(twoport, path, comment=""):
     network.comments = comment
     text = network.write_touchstone(return_string=True, skrf_comment=False)
 
-    # write beside and rename, so that a failed write leaves the old file whole
-    partial = path.with_name(path.name + ".part")
-    partial.write_text(text)
-    os.replace(partial, path)
-    return path
+    return files.replace_file(path, text, TouchstoneError, "the Touchstone file")
 
 
 def band(twoport, low, high):

@@ -1,8 +1,11 @@
+import errno
+import shutil
 from pathlib import Path
 
 import pytest
 
-from grelna.design import DesignError, load
+from conftest import LIMITS, run_command
+from grelna.design import DesignError, load, replace_text
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "design"
@@ -74,3 +77,36 @@ def test_bad_spirals_fail_naming_the_file(case, words):
         load(CASES / case)
     assert words in str(error.value)
     assert case in str(error.value)
+
+
+@pytest.mark.parametrize("target, words", [
+    ("design.toml", "{path} is a folder, so the design file was not written"),
+    ("none/design.toml", "the folder {folder} of {path} does not exist, so the design file was not written"),
+    ("file/design.toml", "the folder {folder} of {path} is not a folder, so the design file was not written"),
+])
+def test_design_write_into_a_bad_place_is_refused(tmp_path, target, words):
+    (tmp_path / "design.toml").mkdir()
+    (tmp_path / "file").write_text("earlier\n")
+    before = sorted(tmp_path.iterdir())
+    path = tmp_path / target
+    with pytest.raises(DesignError) as error:
+        replace_text(path, "[supply]\nvdd = 1.2\n")
+    assert str(error.value) == words.format(path=path, folder=path.parent)
+    assert sorted(tmp_path.iterdir()) == before and list((tmp_path / "design.toml").iterdir()) == []
+    assert (tmp_path / "file").read_text() == "earlier\n"
+
+
+def test_failed_design_write_keeps_the_earlier_file_and_leaves_no_part(tables, tmp_path, capsys, monkeypatch):
+    path = tmp_path / "design.toml"
+    shutil.copy(CASES / "input_full.toml", path)
+    before = path.read_text()
+
+    def full(self, target):
+        raise OSError(errno.ENOSPC, "No space left on device")
+
+    monkeypatch.setattr(Path, "replace", full)
+    status, printed, error = run_command(capsys, "input", "--design", path, "--corner", "tt", "--tables", tables,
+                                         "--limits", LIMITS, "--write")
+    assert status == 1
+    assert error == f"grelna: {path} could not be written (No space left on device)\n"
+    assert list(tmp_path.iterdir()) == [path] and path.read_text() == before

@@ -1,3 +1,4 @@
+import errno
 import math
 import os
 import re
@@ -453,3 +454,47 @@ def test_device_command_takes_one_bias(tables, capsys):
     with pytest.raises(SystemExit):
         command(capsys, "sg13_lv_nmos", "--corner", "tt", "--l", 0.13, "--vds", 0.6, "--vgs", 0.5, "--gm-id", 10,
                 "--tables", tables)
+
+
+@pytest.mark.parametrize("out, words", [
+    ("table.tsv", "{out} is not a folder, so no table was written"),
+    ("/dev/null", "/dev/null is not a folder, so no table was written"),
+    ("table.tsv/tables", "the folder {file} of {out} is not a folder, so no table was written"),
+])
+def test_tables_into_a_file_are_refused(tmp_path, capsys, out, words):
+    file = tmp_path / "table.tsv"
+    file.write_text("earlier\n")
+    out = out if out.startswith("/") else tmp_path / out
+    assert cli.main(["tables", "--corner", "tt", "--limits", str(LIMITS), "--out", str(out)]) == 1
+    assert capsys.readouterr().err == f"grelna: {words.format(out=out, file=file)}\n"
+    assert list(tmp_path.iterdir()) == [file] and file.read_text() == "earlier\n"
+    assert Path("/dev/null").is_char_device()
+
+
+def test_table_that_is_a_folder_is_refused_before_the_sweep(tmp_path, capsys, monkeypatch):
+    folder = devices.table_path(tmp_path, "sg13_lv_pmos", "tt")
+    folder.mkdir()
+
+    def sweep(*arguments):
+        raise AssertionError("the sweep ran")
+
+    monkeypatch.setattr(ngspice, "run", sweep)
+    assert cli.main(["tables", "--corner", "tt", "--limits", str(LIMITS), "--out", str(tmp_path)]) == 1
+    assert capsys.readouterr().err == f"grelna: corner tt: {folder} is a folder, so the table was not written\n"
+    assert list(tmp_path.iterdir()) == [folder] and list(folder.iterdir()) == []
+
+
+def test_failed_table_write_keeps_the_earlier_table_and_leaves_no_part(tmp_path, known, monkeypatch):
+    out = tmp_path / "tables"
+    out.mkdir()
+    earlier = devices.table_path(out, "sg13_lv_nmos", "tt")
+    earlier.write_text("earlier\n")
+
+    def full(self, target):
+        raise OSError(errno.ENOSPC, "No space left on device")
+
+    monkeypatch.setattr(Path, "replace", full)
+    with pytest.raises(DeviceError) as error:
+        devices.sweep_corners([known["tt"]], out, SMALL, jobs=1)
+    assert str(error.value) == f"corner tt: {earlier} could not be written (No space left on device)"
+    assert sorted(path.name for path in out.iterdir()) == ["run", earlier.name] and earlier.read_text() == "earlier\n"

@@ -1,3 +1,4 @@
+import errno
 import re
 import tomllib
 from pathlib import Path
@@ -161,3 +162,39 @@ def test_bad_block_design_fails_naming_the_entry(tmp_path, capsys, case, words):
     assert words in error and case in error and error.count("\n") == 1
     assert written.read_text() == "* earlier netlist\n"
     assert sorted(path.name for path in tmp_path.iterdir()) == ["lna.spice"]
+
+
+@pytest.mark.parametrize("option", ["--out", "--bench-out"])
+def test_netlist_into_a_file_is_refused_before_any_is_written(tmp_path, capsys, option):
+    folders = {"--out": tmp_path / "cells", "--bench-out": tmp_path / "benches"}
+    folders[option].write_text("earlier\n")
+    arguments = [word for pair in folders.items() for word in pair]
+    assert cli.main(["netlist", "--design", str(DESIGN), *map(str, arguments)]) == 1
+    assert capsys.readouterr().err == f"grelna: {folders[option]} is not a folder, so no netlist was written\n"
+    assert list(tmp_path.iterdir()) == [folders[option]] and folders[option].read_text() == "earlier\n"
+
+
+def test_netlist_that_is_a_folder_is_refused_before_any_is_written(tmp_path, capsys):
+    earlier = tmp_path / "input_pair.spice"
+    earlier.write_text("* earlier netlist\n")
+    folder = tmp_path / "lna.spice"
+    folder.mkdir()
+    assert cli.main(["netlist", "--design", str(DESIGN), "--out", str(tmp_path),
+                     "--bench-out", str(tmp_path / "benches")]) == 1
+    assert capsys.readouterr().err == f"grelna: {folder} is a folder, so the netlist was not written\n"
+    assert sorted(tmp_path.iterdir()) == [earlier, folder] and earlier.read_text() == "* earlier netlist\n"
+
+
+def test_failed_netlist_write_keeps_the_earlier_file_and_leaves_no_part(tmp_path, capsys, monkeypatch):
+    earlier = tmp_path / "input_pair.spice"
+    earlier.write_text("* earlier netlist\n")
+
+    def full(self, target):
+        raise OSError(errno.ENOSPC, "No space left on device")
+
+    monkeypatch.setattr(Path, "replace", full)
+    assert cli.main(["netlist", "--design", str(DESIGN), "--out", str(tmp_path),
+                     "--bench-out", str(tmp_path / "benches")]) == 1
+    assert capsys.readouterr().err == f"grelna: {earlier} could not be written (No space left on device)\n"
+    assert sorted(tmp_path.iterdir()) == [tmp_path / "benches", earlier]
+    assert earlier.read_text() == "* earlier netlist\n" and list((tmp_path / "benches").iterdir()) == []

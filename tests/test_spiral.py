@@ -1,5 +1,6 @@
 import errno
 import math
+import os
 import re
 from dataclasses import replace
 from pathlib import Path
@@ -346,6 +347,14 @@ def test_inductor_model_into_a_missing_folder_is_refused(tmp_path, capsys):
     assert capsys.readouterr().err == (f"grelna: the folder {tmp_path / 'none'} of {out} does not exist, so the model "
                                        f"was not written\n")
     assert list(tmp_path.iterdir()) == []
+
+
+def test_inductor_model_into_a_pipe_is_refused(tmp_path, capsys):
+    out = tmp_path / "inductor2.lib"
+    os.mkfifo(out)
+    assert cli.main(["inductor-model", "--out", str(out)]) == 1
+    assert capsys.readouterr().err == f"grelna: {out} is not a file, so the model was not written\n"
+    assert list(tmp_path.iterdir()) == [out] and out.is_fifo()
 
 
 def test_failed_model_write_keeps_the_earlier_file_and_leaves_no_part(tmp_path, capsys, monkeypatch):

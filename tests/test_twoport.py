@@ -1,3 +1,4 @@
+import errno
 import math
 import re
 from pathlib import Path
@@ -346,6 +347,31 @@ def test_failed_write_keeps_the_file_already_written(tmp_path):
     with pytest.raises(twoport.TwoPortError, match="reference impedance"):
         twoport.write_touchstone(twoport.TwoPort(frequency, s, -50.0, "t"), path)
     assert path.read_text() == before
+
+
+def test_touchstone_write_into_a_folder_leaves_no_part(tmp_path):
+    frequency, s = cases.passive_reciprocal()
+    path = tmp_path / "t.s2p"
+    path.mkdir()
+    with pytest.raises(twoport.TouchstoneError) as error:
+        twoport.write_touchstone(twoport.TwoPort(frequency, s, 50.0, "t"), path)
+    assert str(error.value) == f"{path} is a folder, so the Touchstone file was not written"
+    assert list(tmp_path.iterdir()) == [path] and list(path.iterdir()) == []
+
+
+def test_failed_touchstone_write_keeps_the_earlier_file_and_leaves_no_part(tmp_path, monkeypatch):
+    frequency, s = cases.passive_reciprocal()
+    path = tmp_path / "t.s2p"
+    path.write_text("! earlier\n")
+
+    def full(source, target):
+        raise OSError(errno.ENOSPC, "No space left on device")
+
+    monkeypatch.setattr(Path, "replace", full)
+    with pytest.raises(twoport.TouchstoneError) as error:
+        twoport.write_touchstone(twoport.TwoPort(frequency, s, 50.0, "t"), path)
+    assert str(error.value) == f"{path} could not be written (No space left on device)"
+    assert list(tmp_path.iterdir()) == [path] and path.read_text() == "! earlier\n"
 
 
 @pytest.mark.parametrize("case, words", [
