@@ -19,6 +19,10 @@ LEAST_RISE_DB = 3.0
 SLOPE_RANGE = (2.7, 3.3)
 SIDES = ("lower", "upper")
 
+# a tone's power is the square of its amplitude, which is at most twice the greatest sample
+LEAST_AMPLITUDE = math.sqrt(np.finfo(float).tiny)
+GREATEST_SAMPLE = math.sqrt(np.finfo(float).max) / 2
+
 
 class Ip3Error(Exception):
     pass
@@ -75,13 +79,16 @@ def read_waveform(path):
         if len(words) != len(HEADER):
             raise Ip3Error(f"{path}: line {number} holds {len(words)} fields, not 3")
         values = []
-        for word in words:
+        for column, word in enumerate(words):
             try:
                 value = float(word)
             except ValueError:
                 raise Ip3Error(f"{path}: line {number} holds '{word}', which is not a number") from None
             if not math.isfinite(value):
                 raise Ip3Error(f"{path}: line {number} holds '{word}', which is not finite")
+            if column and abs(value) > GREATEST_SAMPLE:
+                raise Ip3Error(f"{path}: line {number} holds '{word}', so large that a tone's power overflows, where "
+                               f"the greatest sample is {GREATEST_SAMPLE:.3g} V")
             values.append(value)
         rows.append(values)
     if len(rows) < LEAST_SAMPLES:
@@ -134,6 +141,9 @@ def measure(path, tones, period):
         for frequency, value in zip(frequencies, amplitudes):
             if value == 0:
                 raise Ip3Error(f"{path}: {where} holds nothing at {frequency:.9g} Hz")
+            if value < LEAST_AMPLITUDE:
+                raise Ip3Error(f"{path}: {where} holds {value:.3g} V at {frequency:.9g} Hz, so little that its power "
+                               f"underflows, where the least amplitude is {LEAST_AMPLITUDE:.3g} V")
 
     # the source is the open-circuit voltage, so its available power has 8 R below it
     return Level(path=path,

@@ -117,6 +117,7 @@ def _spiral(arguments):
     if arguments.tune_ff is not None:
         printed["resonance_ghz"] = spiral.resonance(judged_model, arguments.tune_ff * 1e-15) / 1e9
     print(f"corner = {judged.name}")
+    print(f"freq_ghz = {arguments.freq / 1e9:.6g}")
     for name, value in printed.items():
         print(f"{name} = {value}" if name == "nr_r" else f"{name} = {value:.6g}")
 

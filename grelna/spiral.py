@@ -471,15 +471,24 @@ def search_grid():
     return [(w_um, s_um, turns) for w_um in SEARCH_WIDTHS_UM for s_um in SEARCH_SPACES_UM for turns in SEARCH_TURNS]
 
 
+def _floor(frequency, srf_min_hz):
+    """The least self-resonance allowed, which lies above the frequency of use, and its words for a refusal."""
+    if srf_min_hz > frequency:
+        return srf_min_hz, f"a self-resonance above {srf_min_hz / 1e9:g} GHz"
+    return math.nextafter(frequency, math.inf), f"a self-resonance above the frequency of use, {frequency / 1e9:g} GHz"
+
+
 def candidates(target_h, frequency, max_outer_um=OUTER_MAX_UM, srf_min_hz=SRF_FLOOR_HZ, temp_c=REFERENCE_C,
                res="typ", grid=None):
-    """Every geometry of the grid whose L lies within L_TOLERANCE of the target, with the nearest reachable L."""
+    """Every geometry of the grid whose L lies within L_TOLERANCE of the target and whose self-resonance lies above
+    the floor and the frequency, with the nearest reachable L."""
     grid = search_grid() if grid is None else grid
     if len(grid) > SEARCH_CANDIDATES:
         raise SpiralError(f"the search grid holds {len(grid)} candidates, more than its bound of {SEARCH_CANDIDATES}")
+    floor, _ = _floor(frequency, srf_min_hz)
     found, nearest = [], None
     for w_um, s_um, turns in grid:
-        reach = _reach(w_um, s_um, turns, frequency, max_outer_um, srf_min_hz, temp_c, res)
+        reach = _reach(w_um, s_um, turns, frequency, max_outer_um, floor, temp_c, res)
         if reach is None:
             continue
         low, high = reach
@@ -509,11 +518,32 @@ def _check_outer(max_outer_um):
                           f"the PCell, not {max_outer_um!r}")
 
 
+def _positive(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise SpiralError(f"the {name} must be a positive number, not {value!r}")
+
+
+def _check_frequency(frequency, grid):
+    """Refuse a frequency at or above every self-resonance of the grid, and return the grid's least inductance.
+    Both come from each spiral at its least d, where L and Cox are least, and the self-resonance without Rs bounds
+    the one with it from above."""
+    _positive("frequency", frequency)
+    least, highest = math.inf, 0.0
+    for w_um, s_um, turns in search_grid() if grid is None else grid:
+        shape = geometry(w_um, s_um, _on_grid(minimum_diameter(w_um, s_um, turns), upward=True), turns)
+        value = inductance(shape)
+        least = min(least, value)
+        highest = max(highest, 1 / (2 * math.pi * math.sqrt(value * oxide_capacitance(shape) / 2)))
+    if frequency >= highest:
+        raise SpiralError(f"the frequency of use of {frequency:g} Hz is not below {highest:.4g} Hz, the highest "
+                          "self-resonance of the search grid")
+    return least
+
+
 def search(target_nh, frequency=2.44e9, max_outer_um=OUTER_MAX_UM, srf_min_hz=SRF_FLOOR_HZ, temp_c=REFERENCE_C,
            res="typ", grid=None):
-    for name, value in (("target L", target_nh), ("frequency", frequency)):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-            raise SpiralError(f"the {name} must be a positive number, not {value!r}")
+    _positive("target L", target_nh)
+    _check_frequency(frequency, grid)
     _check_outer(max_outer_um)
     if isinstance(srf_min_hz, bool) or not isinstance(srf_min_hz, (int, float)) or not math.isfinite(srf_min_hz) \
             or srf_min_hz < 0:
@@ -521,8 +551,8 @@ def search(target_nh, frequency=2.44e9, max_outer_um=OUTER_MAX_UM, srf_min_hz=SR
     _check_corner(res, temp_c)
     found, nearest = candidates(target_nh * 1e-9, frequency, max_outer_um, srf_min_hz, temp_c, res, grid)
     if not found:
-        where = (f"within {L_TOLERANCE:.1%} with an outer width of at most {max_outer_um:g} um and a self-resonance "
-                 f"above {srf_min_hz / 1e9:g} GHz")
+        where = (f"within {L_TOLERANCE:.1%} with an outer width of at most {max_outer_um:g} um and "
+                 f"{_floor(frequency, srf_min_hz)[1]}")
         if nearest is None:
             raise SpiralError(f"no inductor2 geometry reaches {target_nh:g} nH {where}, and none meets those bounds")
         raise SpiralError(f"no inductor2 geometry reaches {target_nh:g} nH {where}; the nearest L that one reaches "
@@ -548,8 +578,15 @@ def tune(load_ff, frequency=2.44e9, max_outer_um=OUTER_MAX_UM, srf_min_hz=0.0, t
     found by halving the target L a fixed count of times."""
     _check_corner(res, temp_c)
     _check_outer(max_outer_um)
+    least = _check_frequency(frequency, grid)
     if isinstance(load_ff, bool) or not isinstance(load_ff, (int, float)) or not math.isfinite(load_ff) or load_ff < 0:
         raise SpiralError(f"the load capacitance must be a number of 0 or more, not {load_ff!r}")
+
+    # the spiral's own capacitance only lowers the resonance, so no spiral resonates more than this
+    largest_ff = 1 / ((2 * math.pi * frequency) ** 2 * least) * 1e15
+    if load_ff > largest_ff:
+        raise SpiralError(f"the load of {load_ff:g} fF is past the {largest_ff:.4g} fF that the least inductance of "
+                          f"the search grid, {least * 1e9:.3g} nH, resonates at {frequency / 1e9:g} GHz")
     load = load_ff * 1e-15
     low, high = 0.0, 1 / ((2 * math.pi * frequency) ** 2 * load) if load else 1e-6
     chosen = None
@@ -557,8 +594,8 @@ def tune(load_ff, frequency=2.44e9, max_outer_um=OUTER_MAX_UM, srf_min_hz=0.0, t
         middle = (low + high) / 2
         found, nearest = candidates(middle, frequency, max_outer_um, srf_min_hz, temp_c, res, grid)
         if nearest is None:
-            raise SpiralError(f"no inductor2 geometry meets an outer width of at most {max_outer_um:g} um and a "
-                              f"self-resonance above {srf_min_hz / 1e9:g} GHz")
+            raise SpiralError(f"no inductor2 geometry meets an outer width of at most {max_outer_um:g} um and "
+                              f"{_floor(frequency, srf_min_hz)[1]}")
         if not found:
             if nearest < middle:
                 high = middle

@@ -14,6 +14,15 @@ COMPRESSION = 1 - 10 ** (-1 / 20)
 # a conversion whose matrix has a larger condition number than this is taken as singular
 SINGULAR = 1e12
 
+# K divides sums of up to fourth powers of the S parameters by a product of two, so each magnitude that is not 0
+# stays within this factor either way of 1, where the sixth power fits in a float and every figure is finite
+MAGNITUDE = (np.finfo(float).max / 8) ** (1 / 6)
+
+# A change of reference by a ratio r leaves the network in 1 - |S|^2 at about 1/r, and K and mu take differences of
+# such terms, so they lose about r^2 of the arithmetic's precision. Within eps^(-1/4), 8192, they keep half their
+# digits.
+REFERENCE_RATIO = np.finfo(float).eps ** -0.25
+
 # band edges are compared with this relative slack, so that 2.4 GHz read from a file in GHz counts as 2.4e9 Hz
 EDGE = 1e-9
 
@@ -161,9 +170,11 @@ def delta(s):
 def rollet_k(s):
     s = _matrices(s, "S")
     numerator = 1 - abs(s[..., 0, 0]) ** 2 - abs(s[..., 1, 1]) ** 2 + abs(delta(s)) ** 2
-    # a unilateral network whose input is lossless gives 0/0, which stays nan for the caller to refuse
+    # A unilateral network whose input is lossless gives 0/0, and one with no transmission either way has no loop for K
+    # to measure. Both stay nan for the caller to refuse.
+    apart = (s[..., 0, 1] == 0) & (s[..., 1, 0] == 0)
     with np.errstate(divide="ignore", invalid="ignore"):
-        return numerator / (2 * abs(s[..., 0, 1] * s[..., 1, 0]))
+        return np.where(apart, np.nan, numerator / (2 * abs(s[..., 0, 1] * s[..., 1, 0])))[()]
 
 
 def mu(s):
@@ -370,22 +381,46 @@ def _decibels(values):
         return 20 * np.log10(abs(values))
 
 
-def _pick(name, values, frequency, greatest):
-    if np.any(np.isnan(values)):
-        raise TwoPortError(f"{name} is undefined at {frequency[np.flatnonzero(np.isnan(values))[0]]:.10g} Hz")
+def _carried(twoport, s, where=""):
+    magnitude = abs(_matrices(s, "S"))
+    outside = (magnitude != 0) & ~((magnitude >= 1 / MAGNITUDE) & (magnitude <= MAGNITUDE))
+    if outside.any():
+        point, row, column = np.argwhere(outside)[0]
+        value = magnitude[point, row, column]
+        raise TwoPortError(f"Touchstone file {twoport.name}: |S{row + 1}{column + 1}| = {value:.3g} at "
+                           f"{twoport.frequency[point]:.10g} Hz{where} {'under' if value < 1 else 'over'}flows the "
+                           f"stability figures, which need each |S| to be 0 or within {1 / MAGNITUDE:.3g} to "
+                           f"{MAGNITUDE:.3g}")
+
+
+def _pick(twoport, name, values, frequency, greatest, finite=True):
+    """The worst value, refused as undefined where it is nan anywhere, or where the worst is not finite."""
     index = int(np.argmax(values) if greatest else np.argmin(values))
+    undefined = np.flatnonzero(np.isnan(values))
+    if undefined.size or (finite and not np.isfinite(values[index])):
+        at = frequency[undefined[0] if undefined.size else index]
+        raise TwoPortError(f"Touchstone file {twoport.name}: {name} is undefined at {at:.10g} Hz")
     return Figure(name, float(values[index]), float(frequency[index]))
 
 
 def figures(twoport, low, high, z0=50.0):
     inside = band(twoport, low, high)
+    z0 = reference(z0)
+    _carried(twoport, twoport.s)
+    if not 1 / REFERENCE_RATIO <= z0 / twoport.z0 <= REFERENCE_RATIO:
+        raise TwoPortError(f"--z0 {z0:g} ohm differs by more than a factor of {REFERENCE_RATIO:g} from the "
+                           f"{twoport.z0:g} ohm of Touchstone file {twoport.name}, past which the change of reference "
+                           "leaves K and mu less than half their digits")
     s = renormalise(twoport.s, twoport.z0, z0, twoport.frequency)
+    _carried(twoport, s, f" at the reference of {z0:g} ohm")
     frequency = twoport.frequency
+
+    # K of a unilateral network is printed as inf
     return [
-        _pick("s11_max_db", _decibels(s[inside, 0, 0]), frequency[inside], greatest=True),
-        _pick("s21_min_db", _decibels(s[inside, 1, 0]), frequency[inside], greatest=False),
-        _pick("s22_max_db", _decibels(s[inside, 1, 1]), frequency[inside], greatest=True),
-        _pick("k_min", rollet_k(s), frequency, greatest=False),
-        _pick("mu_min", mu(s), frequency, greatest=False),
-        _pick("delta_max", abs(delta(s)), frequency, greatest=True),
+        _pick(twoport, "s11_max_db", _decibels(s[inside, 0, 0]), frequency[inside], greatest=True),
+        _pick(twoport, "s21_min_db", _decibels(s[inside, 1, 0]), frequency[inside], greatest=False),
+        _pick(twoport, "s22_max_db", _decibels(s[inside, 1, 1]), frequency[inside], greatest=True),
+        _pick(twoport, "k_min", rollet_k(s), frequency, greatest=False, finite=False),
+        _pick(twoport, "mu_min", mu(s), frequency, greatest=False),
+        _pick(twoport, "delta_max", abs(delta(s)), frequency, greatest=True),
     ]

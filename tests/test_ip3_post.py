@@ -249,3 +249,39 @@ def test_script_runs_on_its_own(tmp_path):
     done = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path)], capture_output=True, text=True)
     assert done.returncode == 0 and done.stderr == ""
     assert [line.split(" = ")[0] for line in done.stdout.splitlines()] == NAMES
+
+
+def scaled(scale):
+    plain = tones_response()
+    return lambda source, level, time: scale * plain(source / scale, level / scale, time)
+
+
+@pytest.mark.filterwarnings("error")
+@pytest.mark.parametrize("scale, reason", [
+    (1e-300, "v(source) holds 1e-302 V at 2.435e+09 Hz, so little that its power underflows, where the least "
+             "amplitude is 1.49e-154 V"),
+    (1e300, "line 2 holds '5.000000000000e+297', so large that a tone's power overflows, where the greatest sample "
+            "is 6.7e+153 V"),
+])
+def test_waveforms_past_the_range_of_a_float_are_refused(tmp_path, capsys, scale, reason):
+    write_bench(tmp_path, scaled(scale), (SMALL * scale, LARGE * scale))
+    assert reason in refused(tmp_path, capsys, "ip3_small.txt")
+
+
+@pytest.mark.filterwarnings("error")
+@pytest.mark.parametrize("margin, taken", [(1.01, True), (0.99, False)])
+def test_product_just_above_and_just_below_the_least_amplitude(tmp_path, capsys, margin, taken):
+    # the products are 1e-5 V at the small level
+    scale = math.sqrt(np.finfo(float).tiny) / 1e-5 * margin
+    write_bench(tmp_path, scaled(scale), (SMALL * scale, LARGE * scale))
+    taken_or_refused(tmp_path, capsys, taken, "ip3_small.txt", "underflows")
+
+
+@pytest.mark.filterwarnings("error")
+@pytest.mark.parametrize("margin, taken", [(0.99, True), (1.01, False)])
+def test_sample_just_below_and_just_above_the_greatest_value(tmp_path, capsys, margin, taken):
+    write_bench(tmp_path, tones_response())
+    peak = np.abs(np.loadtxt(tmp_path / "ip3_large.txt", skiprows=1)[:, 1:]).max()
+    scale = math.sqrt(np.finfo(float).max) / 2 / peak * margin
+    write_bench(tmp_path, scaled(scale), (SMALL * scale, LARGE * scale))
+    taken_or_refused(tmp_path, capsys, taken, "ip3_large.txt", "overflows")

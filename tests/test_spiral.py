@@ -497,10 +497,10 @@ def test_unknown_corner_fails_naming_it(capsys):
 def test_spiral_command_gives_15_nh_in_ngspice_above_the_floor(tmp_path, capsys):
     status, printed, _ = spiral_command(capsys, "--l", 15)
     assert status == 0
-    names = ["corner", "w_um", "s_um", "d_um", "nr_r", "l_nh", "rs_ohm", "q_tt", "q_ss_hot", "cox_ff", "cp1_ff",
-             "rp1_ohm", "srf_ghz", "outer_um"]
+    names = ["corner", "freq_ghz", "w_um", "s_um", "d_um", "nr_r", "l_nh", "rs_ohm", "q_tt", "q_ss_hot", "cox_ff",
+             "cp1_ff", "rp1_ohm", "srf_ghz", "outer_um"]
     assert list(printed) == names
-    assert printed["corner"] == "ss_hot"
+    assert printed["corner"] == "ss_hot" and printed["freq_ghz"] == "2.44"
     assert float(printed["srf_ghz"]) > 5
     assert float(printed["q_ss_hot"]) < float(printed["q_tt"])
     hand = 1 / (2 * math.pi * math.sqrt(float(printed["l_nh"]) * 1e-9 * float(printed["cox_ff"]) * 1e-15 / 2))
@@ -551,9 +551,59 @@ def test_tune_with_no_allowed_geometry_is_refused():
 def test_spiral_command_tunes_a_load(capsys):
     status, printed, _ = spiral_command(capsys, "--tune-ff", 434, "--corner", "tt")
     assert status == 0
-    assert list(printed)[-1] == "resonance_ghz" and printed["corner"] == "tt"
+    assert list(printed)[-1] == "resonance_ghz" and printed["corner"] == "tt" and printed["freq_ghz"] == "2.44"
     assert float(printed["resonance_ghz"]) == pytest.approx(2.44, rel=0.005)
     assert float(printed["outer_um"]) <= 339.98 and float(printed["srf_ghz"]) > 5
+
+
+def test_spiral_command_keeps_the_self_resonance_above_the_frequency_of_use(capsys):
+    status, printed, error = spiral_command(capsys, "--l", 15, "--freq", 5.8e9)
+    assert status == 0 and error == ""
+    assert printed["freq_ghz"] == "5.8" and float(printed["srf_ghz"]) > 5.8
+    assert float(printed["l_nh"]) == pytest.approx(15, rel=0.005)
+
+
+def test_spiral_command_with_no_spiral_above_the_frequency_of_use_fails(capsys):
+    status, printed, error = spiral_command(capsys, "--l", 15, "--freq", 12e9)
+    assert status == 1 and printed == {}
+    assert error == ("grelna: no inductor2 geometry reaches 15 nH within 0.5% with an outer width of at most 339.98 um "
+                     "and a self-resonance above the frequency of use, 12 GHz; the nearest L that one reaches is "
+                     "13.62 nH\n")
+
+
+def test_search_and_tune_refuse_a_self_resonance_below_the_frequency_of_use():
+    grid = [(7.0, 2.1, 6), (5.5, 2.1, 6)]
+    assert spiral.search(15, 2.44e9, srf_min_hz=0, grid=grid).srf < 5.8e9
+    assert spiral.search(15, 5.8e9, srf_min_hz=0, grid=grid).srf > 5.8e9
+    with pytest.raises(SpiralError, match="a self-resonance above the frequency of use, 9 GHz"):
+        spiral.search(15, 9e9, srf_min_hz=0, grid=grid)
+
+    # 12 turns resonate 10 fF at 4 GHz with their self-resonance at 2.43 GHz, and one turn reaches no lower than 37 GHz
+    with pytest.raises(SpiralError, match="resonates with 10 fF within 0.5% of 4 GHz"):
+        spiral.tune(10, 4e9, srf_min_hz=0, grid=[(6.5, 2.1, 12), (2.0, 2.1, 1)])
+
+
+@pytest.mark.parametrize("arguments, words", [
+    (("--tune-ff", 1e308), "the load of 1e+308 fF is past the 1.277e+05 fF that the least inductance of the search "
+                           "grid, 0.0333 nH, resonates at 2.44 GHz"),
+    (("--tune-ff", 400, "--freq", 0), "the frequency must be a positive number, not 0.0"),
+    (("--l", 15, "--freq", 1e308), "the frequency of use of 1e+308 Hz is not below 1.427e+12 Hz, the highest "
+                                   "self-resonance of the search grid"),
+])
+def test_spiral_command_refuses_a_load_or_frequency_that_no_spiral_can_meet(capsys, arguments, words):
+    status, printed, error = spiral_command(capsys, *arguments)
+    assert status == 1 and printed == {}
+    assert error == f"grelna: {words}\n"
+
+
+@pytest.mark.parametrize("margin, past", [(0.999, False), (1.001, True)])
+def test_load_just_within_and_just_past_what_the_least_inductance_resonates(margin, past):
+    grid = [(8.0, 2.1, 4)]
+    shape = spiral.geometry(8.0, 2.1, spiral.minimum_diameter(8.0, 2.1, 4), 4)
+    largest = 1 / ((2 * math.pi * 2.44e9) ** 2 * spiral.inductance(shape)) * 1e15
+    with pytest.raises(SpiralError) as refused:
+        spiral.tune(largest * margin, grid=grid)
+    assert ("least inductance of the search grid" in str(refused.value)) == past
 
 
 def test_outer_width_just_within_and_just_past_the_filler_exclusion_rule():

@@ -465,3 +465,83 @@ def test_command_fails_on_a_bad_file_and_prints_no_figure(capsys, case):
     assert status == 1
     assert captured.out == ""
     assert captured.err.startswith(f"grelna: Touchstone file {CASES / case}")
+
+
+def refused(capsys, *arguments):
+    status = cli.main(["twoport", *map(str, arguments)])
+    captured = capsys.readouterr()
+    assert status == 1
+    assert captured.out == ""
+    assert captured.err.count("\n") == 1
+    return captured.err
+
+
+@pytest.mark.filterwarnings("error")
+@pytest.mark.parametrize("case, words", [
+    ("zero.s2p", "s11_max_db is undefined at 2400000000 Hz"),
+    ("tiny.s2p", "|S11| = 1.41e-320 at 2400000000 Hz underflows the stability figures, which need each |S| to be 0 "
+                 "or within 5.95e-52 to 1.68e+51"),
+    ("huge.s2p", "|S22| = 1e+308 at 2440000000 Hz overflows the stability figures"),
+])
+def test_command_refuses_values_that_the_figures_cannot_carry(capsys, case, words):
+    error = refused(capsys, CASES / case, "--band", 2.40e9, 2.48e9)
+    assert error.startswith(f"grelna: Touchstone file {CASES / case}: ")
+    assert words in error
+
+
+@pytest.mark.filterwarnings("error")
+def test_command_refuses_k_where_the_ports_are_apart(capsys):
+    error = refused(capsys, CASES / "apart.s2p", "--band", 2.41e9, 2.48e9)
+    assert error == f"grelna: Touchstone file {CASES / 'apart.s2p'}: k_min is undefined at 2400000000 Hz\n"
+
+
+@pytest.mark.filterwarnings("error")
+@pytest.mark.parametrize("z0, taken", [(1e308, False), (50 * 8192, True), (50 * 8192 * 1.001, False),
+                                       (50 / 8192, True), (50 / 8192 / 1.001, False), (1e-300, False)])
+def test_command_refuses_a_reference_too_far_from_the_file(capsys, z0, taken):
+    arguments = (CASES / "worst_first.s2p", "--band", 2.40e9, 2.48e9, "--z0", repr(z0))
+    if taken:
+        status, printed, error = run(capsys, *arguments)
+        assert status == 0 and error == "" and all(math.isfinite(value) for value, _ in printed.values())
+        assert printed["k_min"][0] == pytest.approx(run(capsys, *arguments[:-2])[1]["k_min"][0], rel=1e-7)
+    else:
+        error = refused(capsys, *arguments)
+        assert error.startswith(f"grelna: --z0 {z0:g} ohm differs by more than a factor of 8192 from the 50 ohm of "
+                                f"Touchstone file {CASES / 'worst_first.s2p'}")
+
+
+@pytest.mark.filterwarnings("error")
+@pytest.mark.parametrize("entry, power, factor, taken", [
+    ((1, 1), 1, 0.999, True), ((1, 1), 1, 1.001, False), ((0, 1), -1, 1.001, True), ((0, 1), -1, 0.999, False),
+])
+def test_magnitudes_just_within_and_just_past_the_figures_range(entry, power, factor, taken):
+    frequency, s = cases.worst_first()
+    s = s.copy()
+    s[4][entry] = twoport.MAGNITUDE ** power * factor
+    network = twoport.TwoPort(frequency, s, 50.0, "edge")
+    if taken:
+        assert all(math.isfinite(figure.value) for figure in twoport.figures(network, 2.40e9, 2.48e9))
+    else:
+        with pytest.raises(twoport.TwoPortError, match=rf"edge: \|S{entry[0] + 1}{entry[1] + 1}\| = \S+ at "
+                                                       rf"{frequency[4]:.10g} Hz (over|under)flows"):
+            twoport.figures(network, 2.40e9, 2.48e9)
+
+
+@pytest.mark.filterwarnings("error")
+def test_magnitude_that_the_change_of_reference_pushes_out_of_range_names_the_reference():
+    frequency, s = cases.worst_first()
+    s = s.copy()
+    s[2] = [[0.5, 1e-51], [2.0, 0.5]]
+    network = twoport.TwoPort(frequency, s, 50.0, "spread")
+    assert all(math.isfinite(figure.value) for figure in twoport.figures(network, 2.40e9, 2.48e9))
+    with pytest.raises(twoport.TwoPortError, match=rf"\|S12\| = 1.95e-54 at {frequency[2]:.10g} Hz at the reference "
+                                                   "of 409600 ohm underflows"):
+        twoport.figures(network, 2.40e9, 2.48e9, 50.0 * 8192)
+
+
+def test_k_of_a_network_with_no_transmission_either_way_is_undefined():
+    frequency, s = cases.passive_reciprocal()
+    s = s.copy()
+    s[:, 0, 1] = s[:, 1, 0] = 0
+    assert np.all(np.isnan(twoport.rollet_k(s)))
+    assert np.isnan(twoport.rollet_k(s[0]))

@@ -113,6 +113,15 @@ def _edit(text, old, new):
     return text.replace(old, new, 1)
 
 
+def _records(lines, data, change):
+    """The lines with each record's eight S values replaced by change(point, values)."""
+    changed = list(lines)
+    for point, index in enumerate(data):
+        words = lines[index].split()
+        changed[index] = " ".join([words[0], *change(point, words[1:])]) + "\n"
+    return "".join(changed)
+
+
 def _bad_cases(folder):
     good = (folder / "worst_first.s2p").read_text()
     lines = good.splitlines(keepends=True)
@@ -140,6 +149,14 @@ def _bad_cases(folder):
     cases["zero_reference.s2p"] = _edit(good, " R 50.0", " R 0")
     cases["bad_option.s2p"] = _edit(good, " S RI ", " Q RI ")
     cases["admittance.s2p"] = _edit(good, " S RI ", " Y RI ")
+
+    # values that the stability figures can't carry, and a first point with no transmission either way
+    cases["zero.s2p"] = _records(lines, data, lambda point, values: ["0"] * 8)
+    cases["tiny.s2p"] = _records(lines, data, lambda point, values: ["1e-320"] * 8)
+    cases["huge.s2p"] = _records(lines, data, lambda point, values: values[:6] + ["1e308", "0"] if point == 4
+                                 else values)
+    cases["apart.s2p"] = _records(lines, data, lambda point, values: values[:2] + ["0"] * 4 + values[6:]
+                                  if point == 0 else values)
 
     one_port = "".join(f"{line.split()[0]} {line.split()[1]} {line.split()[2]}\n" for line in lines
                        if line[:1].isdigit())

@@ -63,7 +63,7 @@ Rs follows the corner and the temperature. The sheet resistance of each metal an
 
 ## Search
 
-`grelna spiral --l NH` inverts the model. It walks a grid of 3420 candidates, w from 2 to 30 um in steps of 0.5 um, s of 2.1, 3.1, 4.1, 5.1 and 6.1 um, and 1 to 12 turns. For each it halves its way to the d on the PCell's 10 nm grid that gives the target L, a fixed count of halvings and no time limit. It keeps the candidates whose L lies within 0.5 % of the target, whose outer width across the flats is at most `--max-outer`, and whose self-resonance lies above `--srf-min`, and returns the one of the highest series Q at `--corner`. The PCell draws its filler exclusion 30.01 um beyond the outer turn, and GFil.i allows 400 um of it (SG13G2 Layout Rules, section 5.9), so no drawn spiral may be wider than 339.98 um, and the design file refuses one that is. Where several share that Q, the smallest outline wins. A target that no candidate reaches is refused with the nearest L that one reaches.
+`grelna spiral --l NH` inverts the model. It walks a grid of 3420 candidates, w from 2 to 30 um in steps of 0.5 um, s of 2.1, 3.1, 4.1, 5.1 and 6.1 um, and 1 to 12 turns. For each it halves its way to the d on the PCell's 10 nm grid that gives the target L, a fixed count of halvings and no time limit. It keeps the candidates whose L lies within 0.5 % of the target, whose outer width across the flats is at most `--max-outer`, and whose self-resonance lies above `--srf-min`, and returns the one of the highest series Q at `--corner`. A candidate whose self-resonance does not lie above `--freq` is refused whatever the floor, in the search and in the tune, and the command prints the frequency it judged at as `freq_ghz`. The PCell draws its filler exclusion 30.01 um beyond the outer turn, and GFil.i allows 400 um of it (SG13G2 Layout Rules, section 5.9), so no drawn spiral may be wider than 339.98 um, and the design file refuses one that is. Where several share that Q, the smallest outline wins. A target that no candidate reaches is refused with the nearest L that one reaches.
 
 The self-resonance is that of the one-port with port 2 grounded and the substrate shorted, Cox/2 across L and Rs, so that it rests on the oxide capacitance alone, which is compared with Magic's below. The substrate's capacitance still counts in every loss and Q.
 
