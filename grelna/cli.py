@@ -1,4 +1,5 @@
 import argparse
+import math
 import sys
 from pathlib import Path
 
@@ -23,7 +24,10 @@ def _twoport(arguments):
     network = twoport.read_touchstone(arguments.file)
     low, high = arguments.band
     for figure in twoport.figures(network, low, high, arguments.z0):
-        print(f"{figure.name} = {figure.value:.10g} at {figure.frequency:.10g} Hz")
+        if figure.name == "k_min" and math.isinf(figure.value):
+            print("k_min = unbounded, since S12 is 0 at every point")
+        else:
+            print(f"{figure.name} = {figure.value:.10g} at {figure.frequency:.10g} Hz")
 
 
 def _tables(arguments):

@@ -48,7 +48,7 @@ RPPD_SHEET_OHM = 260.0
 SPIRAL_CORNER = "ss_hot"
 TUNE_CORNER = "tt"
 
-# Ld1 stays inductive through the band with its substrate shorted, and Ld2 has no floor, as the first sizing's
+# Ld1 stays inductive through the band with its substrate shorted, and Ld2 keeps only the tune's floor at f0
 LD1_SRF_MIN_HZ = 2.48e9
 LD2_ITERATIONS = 6
 

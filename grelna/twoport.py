@@ -412,7 +412,7 @@ def figures(twoport, low, high, z0=50.0):
     _carried(twoport, s, f" at the reference of {z0:g} ohm")
     frequency = twoport.frequency
 
-    # K of a unilateral network is printed as inf
+    # K of a file that is unilateral at every point stays inf
     return [
         _pick(twoport, "s11_max_db", _decibels(s[inside, 0, 0]), frequency[inside], greatest=True),
         _pick(twoport, "s21_min_db", _decibels(s[inside, 1, 0]), frequency[inside], greatest=False),

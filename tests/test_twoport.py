@@ -571,3 +571,12 @@ def test_k_of_a_network_with_no_transmission_either_way_is_undefined():
     s[:, 0, 1] = s[:, 1, 0] = 0
     assert np.all(np.isnan(twoport.rollet_k(s)))
     assert np.isnan(twoport.rollet_k(s[0]))
+
+
+def test_command_prints_k_of_a_unilateral_file_as_unbounded(capsys):
+    status = cli.main(["twoport", str(CASES / "unilateral_amplifier.s2p"), "--band", "2.40e9", "2.48e9"])
+    captured = capsys.readouterr()
+    assert status == 0 and captured.err == ""
+    lines = captured.out.splitlines()
+    assert "k_min = unbounded, since S12 is 0 at every point" in lines
+    assert not any(re.search(r"\binf\b|\bnan\b", line) for line in lines)

@@ -83,6 +83,7 @@ The command prints one `name = value` a line.
 | Name | Meaning |
 |---|---|
 | corner | the corner of `rs_ohm`, `cox_ff`, `cp1_ff`, `rp1_ohm` and `srf_ghz` |
+| freq_ghz | the frequency of use, at which Rs, Q and the folded shunt branch are taken and which the self-resonance must exceed |
 | w_um, s_um, d_um, nr_r | the PCell parameters |
 | l_nh | L of the series branch |
 | rs_ohm | Rs at the corner and the frequency |

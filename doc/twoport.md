@@ -60,7 +60,9 @@ A file is written beside its name and then renamed, so that a failed write leave
 | `mu_min` | least mu | the whole file |
 | `delta_max` | greatest \|Δ\| | the whole file |
 
-The band includes its edges with a relative slack of 1e-9, so that 2.4 GHz read from a file in GHz counts as 2.4e9 Hz. A point 1 MHz outside the band does not count. A file that does not reach both edges, or that has no point inside the band, is refused, and the command then prints nothing on its output and ends with status 1. Where two points share the worst value, the lower frequency is printed. K of a unilateral network is printed as inf.
+The band includes its edges with a relative slack of 1e-9, so that 2.4 GHz read from a file in GHz counts as 2.4e9 Hz. A point 1 MHz outside the band does not count. A file that does not reach both edges, or that has no point inside the band, is refused, and the command then prints nothing on its output and ends with status 1. Where two points share the worst value, the lower frequency is printed. K of a file that is unilateral at every point has no bound, and the command prints `k_min = unbounded, since S12 is 0 at every point`.
+
+The command refuses a file or a reference that the figures can't carry, with one line naming the file, and prints no figure. A non-zero |S| must lie within 5.95e-52 to 1.68e+51 at the file's reference and at the reference of `--z0`, since K divides fourth powers of S by a product of two. `--z0` may differ from the file's reference by a factor of at most 8192, the fourth root of the float's relative precision, since a change of reference by a ratio r costs K and mu about r² of their precision. K is undefined at a point where S12 and S21 are both 0, and a figure that is not finite at its worst point is undefined too. Each undefined figure is refused with its name and frequency.
 
 ## Cross-checks
 
