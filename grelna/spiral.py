@@ -1,5 +1,6 @@
 import math
 import re
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -270,6 +271,9 @@ def skin_factor(sheet_ohm, thickness_um, frequency):
     thickness = thickness_um * 1e-6
     depth = math.sqrt(2 * sheet_ohm * thickness / (2 * math.pi * frequency * MU0))
     ratio = thickness / depth
+    # Take the series below a ratio of 1e-8, where 1 - exp(-ratio) loses its digits and reaches 0.
+    if ratio < 1e-8:
+        return 1 + ratio / 2
     return ratio / (1 - math.exp(-ratio))
 
 
@@ -528,6 +532,9 @@ def _check_frequency(frequency, grid):
     Both come from each spiral at its least d, where L and Cox are least, and the self-resonance without Rs bounds
     the one with it from above."""
     _positive("frequency", frequency)
+    if (2 * math.pi * frequency) ** 2 < sys.float_info.min:
+        raise SpiralError(f"the frequency of use of {frequency:g} Hz is so low that the square of its angular "
+                          "frequency underflows")
     least, highest = math.inf, 0.0
     for w_um, s_um, turns in search_grid() if grid is None else grid:
         shape = geometry(w_um, s_um, _on_grid(minimum_diameter(w_um, s_um, turns), upward=True), turns)

@@ -628,6 +628,10 @@ def test_search_and_tune_refuse_a_self_resonance_below_the_frequency_of_use():
     (("--tune-ff", 400, "--freq", 0), "the frequency must be a positive number, not 0.0"),
     (("--l", 15, "--freq", 1e308), "the frequency of use of 1e+308 Hz is not below 1.427e+12 Hz, the highest "
                                    "self-resonance of the search grid"),
+    (("--l", 15, "--freq", 1e-300), "the frequency of use of 1e-300 Hz is so low that the square of its angular "
+                                    "frequency underflows"),
+    (("--tune-ff", 400, "--freq", 1e-300), "the frequency of use of 1e-300 Hz is so low that the square of its "
+                                           "angular frequency underflows"),
 ])
 def test_spiral_command_refuses_a_load_or_frequency_that_no_spiral_can_meet(capsys, arguments, words):
     status, printed, error = spiral_command(capsys, *arguments)
@@ -680,3 +684,16 @@ def test_written_model_holds_its_resistances_between_the_fitted_temperatures(tmp
     stated = spiral.model(8, 2.1, 150, 6, 2.44e9, 50, "typ")
     assert printed["rs_ohm"] == pytest.approx(stated.rs, rel=0.01)
     assert printed["rp1_ohm"] == pytest.approx(stated.pi().rp1, rel=0.01)
+
+
+@pytest.mark.parametrize("frequency", [1e-100, 1.0])
+def test_skin_factor_at_a_low_frequency_is_finite_and_near_one(frequency):
+    factor = spiral.skin_factor(0.01, 3.0, frequency)
+    assert math.isfinite(factor) and factor == pytest.approx(1.0, abs=1e-3)
+
+
+def test_skin_factor_keeps_its_exact_form_at_the_frequency_of_use():
+    thickness = 3e-6
+    depth = math.sqrt(2 * 0.01 * thickness / (2 * math.pi * 2.44e9 * spiral.MU0))
+    ratio = thickness / depth
+    assert spiral.skin_factor(0.01, 3.0, 2.44e9) == ratio / (1 - math.exp(-ratio))
