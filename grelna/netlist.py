@@ -14,6 +14,9 @@ CMIM_AREA_FF = 1.5
 CMIM_EDGE_FF = 0.04
 CMIM_GRID_UM = 0.005
 
+# The kit's cap_cmim PCell draws at most 8 pF (cmim_maxC), so a larger capacitor is drawn as equal instances.
+CMIM_MAX_FF = 8000.0
+
 # the frequency step of the benches, on which the band edges and f0 must fall
 BAND_STEP_GHZ = 0.01
 
@@ -41,12 +44,23 @@ def _need(design, cell, *sections):
             raise DesignError(f"{design.path} has no [{section}] table, which the cell {cell} needs")
 
 
+def cmim_parts(capacitance_ff):
+    """The count of equal square instances that draw the capacitance within the PCell's largest value, and their
+    side."""
+    count = max(1, math.ceil(capacitance_ff / CMIM_MAX_FF))
+    side = cmim_side(capacitance_ff / count)
+    if cmim_capacitance(side) > CMIM_MAX_FF:
+        side -= CMIM_GRID_UM
+    return count, side
+
+
 def sides(design):
-    """The side of every cap_cmim of the block, by the name the templates give it."""
+    """The count and side of the cap_cmim instances of every capacitor of the block, by the name the templates give
+    it."""
     wanted = {"cin": design.input.cin_ff, "cex": design.input.cex_ff, "cc": design.capacitors["cc_ff"],
               "cx": design.capacitors["cx_ff"], "cb": design.capacitors["cb_ff"], "c1": design.output.c1_ff,
               "c2": design.output.c2_ff}
-    return {name: cmim_side(value) for name, value in wanted.items()}
+    return {name: cmim_parts(value) for name, value in wanted.items()}
 
 
 # the design tables each cell needs beside the devices of [m1] and [m2], and the cells that hold a cap_cmim

@@ -198,3 +198,19 @@ def test_failed_netlist_write_keeps_the_earlier_file_and_leaves_no_part(tmp_path
     assert capsys.readouterr().err == f"grelna: {earlier} could not be written (No space left on device)\n"
     assert sorted(tmp_path.iterdir()) == [tmp_path / "benches", earlier]
     assert earlier.read_text() == "* earlier netlist\n" and list((tmp_path / "benches").iterdir()) == []
+
+
+@pytest.mark.parametrize("value, count", [(8000.0, 1), (8000.5, 2), (18500.0, 3), (24000.0, 3), (24000.5, 4)])
+def test_capacitor_past_the_pcell_largest_value_is_drawn_as_equal_instances(tmp_path, value, count):
+    path = tmp_path / "design.toml"
+    path.write_text(re.sub(r"(?m)^cx_ff = [0-9.]+$", f"cx_ff = {value}", DESIGN.read_text(), count=1))
+    text = netlist.render("bias", load(path))
+    found = re.findall(r"(?m)^(XCX\d*) x vss cap_cmim w=([0-9.]+)u l=([0-9.]+)u$", text)
+    names = ["XCX"] if count == 1 else [f"XCX{index}" for index in range(1, count + 1)]
+    assert [name for name, _, _ in found] == names
+    assert len({(w, l) for _, w, l in found}) == 1
+    side = float(found[0][1])
+    assert float(found[0][2]) == side
+    assert netlist.cmim_capacitance(side) <= netlist.CMIM_MAX_FF
+    grid_ff = netlist.cmim_capacitance(side + netlist.CMIM_GRID_UM) - netlist.cmim_capacitance(side)
+    assert count * netlist.cmim_capacitance(side) == pytest.approx(value, abs=count * grid_ff)
