@@ -43,7 +43,7 @@ def test_every_rule_refuses_garbled_units(plain, tmp_path, capsys, rule, units):
     garbled = layout_cases.with_units(plain, tmp_path / "garbled.gds", *units)
     code = RULES[rule].main([str(garbled)])
     captured = capsys.readouterr()
-    said = captured.out + captured.err
-    assert code == gds.UNREADABLE
+    said = captured.err
+    assert code == gds.UNREADABLE and captured.out == ""
     assert f"{garbled}: the UNITS record gives a database unit of" in said
     assert "verdict" not in said and len(said.splitlines()) == 1

@@ -100,7 +100,8 @@ def load(name):
 
 def run(capsys, *arguments):
     code = guard_ring.main([str(argument) for argument in arguments])
-    return code, capsys.readouterr().out
+    captured = capsys.readouterr()
+    return code, captured.out + captured.err
 
 
 @pytest.fixture(scope="module")

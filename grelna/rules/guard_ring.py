@@ -145,7 +145,7 @@ def main(argv=None):
     worst = PASS
     for path in arguments.gds:
         verdict, text = check(path, arguments.cell)
-        print(text, flush=True)
+        print(text, file=sys.stderr if verdict == UNREADABLE else sys.stdout, flush=True)
         worst = max(worst, verdict)
     return worst
 
