@@ -22,6 +22,9 @@ pre_set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
+* The products at -50 dBm of a corner with a high IIP3 lie near -110 dBm, within the error that the default
+* reltol of 1e-3 leaves, so the bench tightens it to 1e-5 for about 7 % more time.
+option reltol=1e-5
 echo "{{ tones[0] }}e9 {{ tones[1] }}e9" > ip3_tones.txt
 
 * The bias comes from the operating point, so 20 ns settles the tanks. The 200 ns window is one common period

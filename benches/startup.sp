@@ -13,6 +13,11 @@ xlna rfin rfout vdd 0 pd 0 0 0 0 0 0 lna
 .control
 pre_set num_threads=1
 
+* The 200 pF of MCX, at zero bias while pd holds node x at vdd, stopped the transient on a time step too small at
+* several corners with the default abstol of 1 pA. 100 pA lies four decades below the 1 uA that the bench tells
+* the dead reference by.
+option abstol=1e-10
+
 * The operating point runs before the transient, since an op after the tran put node x several volts off in
 * ngspice 45.
 op

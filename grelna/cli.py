@@ -146,8 +146,8 @@ def _optimise(arguments):
                              ip3_count=arguments.ip3_corners)
     search.run()
     best = search.best()
-    judged = search.final(best)
-    for line in optimise.report(search, best, judged):
+    judged, failed = search.final(best)
+    for line in optimise.report(search, best, judged, failed):
         print(line)
     if arguments.write:
         _, data = optimise.build(arguments.design, search.point_of(best), search.known, arguments.tables,

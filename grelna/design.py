@@ -16,7 +16,7 @@ STACK_KEYS = ("current_ua",)
 OUTPUT_DEVICE = "m3"
 SPIRALS = ("lg", "ls", "ld1", "ld2")
 REFERENCES = ("constant_gm", "rref")
-BIAS_DEVICES = ("mb1", "mb2", "unit", "mp", "startup_pull", "startup_sense", "startup_inject", "switch_n", "switch_p")
+BIAS_DEVICES = ("mb1", "mb2", "unit", "mp", "startup_pull", "startup_sense", "startup_inject", "switch_n", "switch_p", "bypass_x")
 RREF_DEVICES = ("mb1", "mb2", "mc")
 RESISTORS = ("rs", "rshift", "rref", "rc", "rd1", "rb")
 CAPACITORS = ("cc_ff", "cx_ff", "cb_ff")
@@ -84,6 +84,7 @@ class Bias:
     k: int
     devices: dict
     rref: dict
+    bypass_x_copies: int = 1
 
     @property
     def degenerated(self):
@@ -236,7 +237,7 @@ def _known(table, names, where):
 def _bias(table, rref, where, rref_where):
     if table is None:
         return None
-    _known(table, ("reference", "k", *BIAS_DEVICES), where)
+    _known(table, ("reference", "k", "bypass_x_copies", *BIAS_DEVICES), where)
     reference = table.get("reference")
     if reference not in REFERENCES:
         raise DesignError(f"{where}.reference is {reference!r}, which is none of {', '.join(REFERENCES)}")
@@ -247,7 +248,8 @@ def _bias(table, rref, where, rref_where):
         raise DesignError(f"{rref_where} is missing, which keeps the first sizing's reference buildable")
     _known(rref, RREF_DEVICES, rref_where)
     return Bias(reference, k, {name: _device(table.get(name), f"{where}.{name}") for name in BIAS_DEVICES},
-                {name: _device(rref.get(name), f"{rref_where}.{name}") for name in RREF_DEVICES})
+                {name: _device(rref.get(name), f"{rref_where}.{name}") for name in RREF_DEVICES},
+                _number(table, "bypass_x_copies", where, integer=True))
 
 
 def _resistors(table, where):

@@ -37,6 +37,7 @@ VARIABLES = {
     "ls_nh": (False, None),
     "m3_fingers": (True, 2),
     "rd1_l_um": (False, 0.005),
+    "rshift_l_um": (False, 0.005),
     "cx_ff": (False, None),
     "cb_ff": (False, None),
 }
@@ -260,7 +261,7 @@ def current_point(design, variables):
         "m1_fingers": design.m1.fingers, "m1_finger_w_um": design.m1.finger_w_um,
         "rs_l_um": design.resistors["rs"].l_um, "cex_ff": design.input.cex_ff, "lg_nh": design.input.lg_nh,
         "ls_nh": design.input.ls_nh, "m3_fingers": design.m3.fingers, "rd1_l_um": design.resistors["rd1"].l_um,
-        "cx_ff": design.capacitors["cx_ff"], "cb_ff": design.capacitors["cb_ff"],
+        "rshift_l_um": design.resistors["rshift"].l_um, "cx_ff": design.capacitors["cx_ff"], "cb_ff": design.capacitors["cb_ff"],
     }
     return {name: values[name] for name in variables}
 
@@ -316,6 +317,7 @@ def build(base, point, known, tables, folder):
     data["m3"].update(fingers=point["m3_fingers"], w_um=round(point["m3_fingers"] * data["m3"]["finger_w_um"], 6))
     data["resistors"]["rs"]["l_um"] = point["rs_l_um"]
     data["resistors"]["rd1"]["l_um"] = point["rd1_l_um"]
+    data["resistors"]["rshift"]["l_um"] = point["rshift_l_um"]
     data["capacitors"].update(cx_ff=point["cx_ff"], cb_ff=point["cb_ff"])
     data["input"].update(cex_ff=point["cex_ff"], lg_nh=point["lg_nh"], ls_nh=point["ls_nh"])
 
@@ -555,14 +557,17 @@ def first_sizing(design, known, tables, variables, rows):
     the stack at tt held to the design's stack budget."""
     limits = {row.name: row for row in rows}
     bounds = _continuous(design, variables)
-    names = list(bounds)
+    names = [name for name, (low, high) in bounds.items() if high > low]
     start = current_point(design, variables)
     origin = {"m1_w_um": design.m1.w_um, "rs_l_um": start["rs_l_um"], "lg_nh": start["lg_nh"],
               "rd1_l_um": start["rd1_l_um"], "m3_w_um": design.m3.w_um}
 
+    # a variable held by its bounds keeps its one value
     def unpack(unit):
-        return {name: bounds[name][0] + min(max(value, 0.0), 1.0) * (bounds[name][1] - bounds[name][0])
-                for name, value in zip(names, unit)}
+        values = {name: low for name, (low, high) in bounds.items()}
+        values.update({name: bounds[name][0] + min(max(value, 0.0), 1.0) * (bounds[name][1] - bounds[name][0])
+                       for name, value in zip(names, unit)})
+        return values
 
     def solved(values):
         trial = _equation_design(design, values, variables, known)
@@ -652,6 +657,7 @@ class Search:
     out: object = print
     progress: object = None
     task: object = run_task
+    ip3: object = run_ip3
 
     def __post_init__(self):
         for name in ("design", "limits", "tables", "runs", "templates"):
@@ -755,26 +761,40 @@ class Search:
         return max(complete, key=lambda trial: (trial.value, -trial.number))
 
     def final(self, trial):
-        """Every row at every corner at the best point, with the ip3 bench at the corners that its trial left out."""
+        """Every row at every corner at the best point, with the ip3 bench at the corners that its trial left out, and
+        the first line of the reason for each of those corners whose bench failed."""
         results = {name: dict(values) for name, values in trial.user_attrs["results"].items()}
         ran = {name: list(names) for name, names in trial.user_attrs["ran"].items()}
         folder = self.runs / f"trial_{trial.number:04d}"
         missing = [name for name in self.known if name not in ran["ip3"]]
+        failed = {}
         if missing:
             if not (folder / "benches" / "ip3.sp").is_file():
                 self.task(self.task_of(trial, ip3_count=0))
             arguments = [(folder, self.known[name], self.templates, self.figures["ip3"]) for name in missing]
             if self.jobs > 1:
                 with ProcessPoolExecutor(self.jobs, mp_context=multiprocessing.get_context("spawn")) as pool:
-                    found = list(pool.map(run_ip3, *zip(*arguments)))
+                    futures = [pool.submit(self.ip3, *argument) for argument in arguments]
+                    outcomes = [_outcome(future.result) for future in futures]
             else:
-                found = [run_ip3(*argument) for argument in arguments]
-            results["ip3"].update(zip(missing, found))
-            ran["ip3"] = list(self.known)
-        return judge(self.rows, results, ran)
+                outcomes = [_outcome(lambda argument=argument: self.ip3(*argument)) for argument in arguments]
+            for name, (figures, failure) in zip(missing, outcomes):
+                if failure is None:
+                    results["ip3"][name] = figures
+                else:
+                    failed[name] = failure
+            ran["ip3"] = [name for name in self.known if name not in failed]
+        return judge(self.rows, results, ran), failed
 
 
-def report(search, trial, judged):
+def _outcome(call):
+    try:
+        return call(), None
+    except FAILURES as error:
+        return None, str(error).splitlines()[0]
+
+
+def report(search, trial, judged, failed=None):
     """The best point's variables, every row's worst figure with its corner and margin, and the misses."""
     lines = [f"trial = {trial.number}", f"least_margin = {least(judged).margin:.4g}"]
     lines += [f"{name} = {value}" for name, value in search.point_of(trial).items()]
@@ -788,6 +808,8 @@ def report(search, trial, judged):
         row = judgement.row
         lines.append(f"miss = {row.name} at {judgement.corner}, {judgement.value:.6g} {row.unit} against "
                      f"{row.sense} {row.limit:g} {row.unit}".replace("  ", " "))
+    for name, failure in (failed or {}).items():
+        lines.append(f"miss = the ip3 bench at {name} failed, so iip3 and oip3_over_s21 are not judged there: {failure}")
     start = next((item for item in search.study.get_trials(deepcopy=False) if item.user_attrs.get("start")), None)
     if start is not None and start.state == optuna.trial.TrialState.COMPLETE:
         results = start.user_attrs["results"]

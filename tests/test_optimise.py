@@ -1,6 +1,7 @@
 import math
 import shutil
 import tomllib
+from dataclasses import replace
 from functools import cache
 
 import optuna
@@ -8,6 +9,7 @@ import pytest
 
 from conftest import LIMITS, ROOT, run_command
 from grelna import corners, floorplan, optimise, spiral
+from grelna.bench import BenchError
 from grelna.design import SPIRALS, DesignError, load
 from grelna.ngspice import NgspiceError
 
@@ -217,6 +219,29 @@ def test_failed_trial_is_told_and_the_study_goes_on(tmp_path):
         assert trial.value == optimise.least(judged).margin
 
 
+def fake_ip3(folder, corner, templates, figures):
+    """The ip3 bench passing at every corner but ss_hot, where it fails as the slope check of benches/ip3.py does."""
+    if corner.name == "ss_hot":
+        raise BenchError(f"benches/ip3.py on {folder}/ip3/ss_hot failed: the lower product rises 3.418 dB per dB\n"
+                         "second line")
+    return {figure: passing()[("ip3", figure)] for figure in figures}
+
+
+def test_final_names_each_corner_whose_ip3_bench_failed_and_judges_the_rest(tmp_path):
+    search = fake_search(tmp_path, "final.db", 1)
+    search.ip3 = fake_ip3
+    search.run()
+    best = search.best()
+    assert "ss_hot" not in best.user_attrs["ran"]["ip3"]
+    judged, failed = search.final(best)
+    assert list(failed) == ["ss_hot"]
+    assert failed["ss_hot"].endswith("rises 3.418 dB per dB")
+    assert {item.corner for item in judged if item.row.name == "iip3"} == set(corner_names()) - {"ss_hot"}
+    lines = optimise.report(search, best, judged, failed)
+    assert lines[-1] == ("miss = the ip3 bench at ss_hot failed, so iip3 and oip3_over_s21 are not judged there: "
+                         + failed["ss_hot"])
+
+
 def test_same_seed_draws_the_same_points(tmp_path):
     first = history(fake_search(tmp_path, "first.db", 3).run())
     second = history(fake_search(tmp_path, "second.db", 3).run())
@@ -367,7 +392,8 @@ def test_arrange_reproduces_the_floorplan_of_the_design_file():
 def test_arrange_keeps_a_larger_lg_apart_on_the_grid(known):
     design = load(DESIGN)
     corner = known[optimise.SPIRAL_CORNER]
-    largest = optimise.read_bounds(DESIGN)["lg_nh"].high
+    # the upper bound of Lg in the first three attempts of the sizing, since the last held Lg at 15 nH
+    largest = 18.0
     found = spiral.search(largest, design.input.f0_ghz * 1e9, spiral.OUTER_MAX_UM, spiral.SRF_FLOOR_HZ, corner.temp,
                           corner.res)
     shapes = shapes_of(design.spirals)
@@ -401,6 +427,14 @@ def test_build_at_the_design_point_gives_the_design_back(tmp_path, known, tables
     assert (built.spirals["ld1"], built.spirals["ld2"]) == (design.spirals["ld1"], design.spirals["ld2"])
     assert built.output == design.output
     assert built.floorplan == design.floorplan
+
+
+def test_first_sizing_keeps_a_variable_held_by_its_bounds(known, tables):
+    variables = optimise.read_bounds(DESIGN)
+    variables["m1_fingers"] = replace(variables["m1_fingers"], low=24.0, high=24.0)
+    variables["lg_nh"] = replace(variables["lg_nh"], low=12.0, high=12.0)
+    point, _ = optimise.first_sizing(load(DESIGN), known, tables, variables, list(rows()))
+    assert (point["m1_fingers"], point["lg_nh"]) == (24, 12.0)
 
 
 def test_first_sizing_gives_a_point_on_the_grid_of_the_bounds(tmp_path, known, tables):

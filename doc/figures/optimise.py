@@ -67,21 +67,23 @@ def cross_check(runs):
 
 
 def equation_stages(tables):
-    """The equations' stack current and stage gains at the design file's own point, at tt and ss_hot."""
+    """The equations' stack current, stage gains, S11 over the band and NF at the design file's own point, at tt and
+    ss_hot."""
     design = load(ROOT / "design" / "lna.toml")
     figures = optimise.predicted(design, corners.load(ROOT / "signoff" / "lna.limits.toml"), tables)
-    print("| Corner | Stack (uA) | First stage (dB) | Second stage (dB) | S21 at f0 (dB) |")
-    print("|---|---|---|---|---|")
+    print("| Corner | Stack (uA) | First stage (dB) | Second stage (dB) | S21 at f0 (dB) | S11 max (dB) | NF (dB) |")
+    print("|---|---|---|---|---|---|---|")
     for name in optimise.EQUATION_CORNERS:
         print(f"| {name} | {figures[f'{name}_stack_ua']:.1f} | {figures[f'{name}_first_db']:.2f} "
-              f"| {figures[f'{name}_second_db']:.2f} | {figures[f'{name}_s21_db']:.2f} |")
+              f"| {figures[f'{name}_second_db']:.2f} | {figures[f'{name}_s21_db']:.2f} "
+              f"| {figures[f'{name}_s11_max_db']:.2f} | {figures[f'{name}_nf_db']:.3f} |")
 
 
 def main():
     parser = argparse.ArgumentParser(description="the cross-check table of doc/optimiser.md")
     parser.add_argument("--runs", default=ROOT / "build" / "figures" / "optimise")
     parser.add_argument("--tables", default=ROOT / "build" / "tables")
-    parser.add_argument("--stages", action="store_true", help="print only the equations' stage gains")
+    parser.add_argument("--stages", action="store_true", help="print only the equations' figures at the design file's point")
     arguments = parser.parse_args()
     if arguments.stages:
         equation_stages(Path(arguments.tables))

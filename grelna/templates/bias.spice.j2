@@ -56,4 +56,7 @@
 {{ kit.cmim("CEX", "gate", "source", sides.cex) }}
 {{ kit.cmim("CB", "cascode", "vss", sides.cb) }}
 {{ kit.cmim("CX", "x", "vss", sides.cx) }}
+{% for copy in range(bias.bypass_x_copies) %}
+{{ kit.mos("MCX" ~ (copy + 1), "vdd", "x", "vdd", "vdd", bias.devices.bypass_x) }}
+{% endfor %}
 .ends bias

@@ -101,6 +101,8 @@ startup_inject = {model = "sg13_lv_nmos", w_um = 0.15, finger_w_um = 0.15, finge
 # The power-down switches and the inverter of pd, least devices, since they carry no current once their nodes have settled.
 switch_n = {model = "sg13_lv_nmos", w_um = 0.15, finger_w_um = 0.15, fingers = 1, l_um = 0.13}
 switch_p = {model = "sg13_lv_pmos", w_um = 0.15, finger_w_um = 0.15, fingers = 1, l_um = 0.13}
+bypass_x = {model = "sg13_lv_pmos", w_um = 870.0, finger_w_um = 2.0, fingers = 435, l_um = 2.0}
+bypass_x_copies = 10
 
 [resistors]
 # The beta multiplier's resistor, about 5.6 kohm, which sets the stack near 227 uA at tt and holds the supply current at most 375 uA at ff_hot_low, the largest of the ten corners, since the current of a constant-gm reference rises with temperature.

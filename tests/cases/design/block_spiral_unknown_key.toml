@@ -57,6 +57,8 @@ startup_sense = {model = "sg13_lv_nmos", w_um = 0.15, finger_w_um = 0.15, finger
 startup_inject = {model = "sg13_lv_nmos", w_um = 0.15, finger_w_um = 0.15, fingers = 1, l_um = 0.5}
 switch_n = {model = "sg13_lv_nmos", w_um = 0.15, finger_w_um = 0.15, fingers = 1, l_um = 0.13}
 switch_p = {model = "sg13_lv_pmos", w_um = 0.15, finger_w_um = 0.15, fingers = 1, l_um = 0.13}
+bypass_x = {model = "sg13_lv_pmos", w_um = 870.0, finger_w_um = 2.0, fingers = 435, l_um = 2.0}
+bypass_x_copies = 10
 
 [rref]
 mb1 = {model = "sg13_lv_nmos", w_um = 4.0, finger_w_um = 2.0, fingers = 2, l_um = 0.13}
