@@ -62,10 +62,11 @@ def cases(built, runs):
         found[node] = (f"{name}, 1 uF", held_cells(built, runs / "cells" / node, f"chold {node} vss 1u"))
 
     # The RF gates are held through a choke in series, which holds the node at the tone spacing and leaves the
-    # carrier nearly unloaded.
+    # carrier nearly unloaded. 1 ohm in series damps the hold's own resonance near 159 kHz, which the tones' onset
+    # rang up at the M3 gate at ff_cold without it.
     for node, name in CHOKED.items():
         for choke in CHOKES_UH:
-            elements = f"chold {node} choke 1u\nlhold choke vss {choke}u"
+            elements = f"chold {node} choke 1u\nrhold choke damped 1\nlhold damped vss {choke}u"
             found[f"{node}_{choke}uh"] = (f"{name}, 1 uF and {choke} uH",
                                          held_cells(built, runs / "cells" / f"{node}_{choke}uh", elements))
     return found
