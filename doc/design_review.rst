@@ -155,21 +155,21 @@ A case is critical where the block can't work or no row of the specification cou
      - A constant-gm reference in rppd, so that the gm of M1 follows 1/Rs, and the S21 spread budget of 3 dB held by the optimiser.
      - Both references at every corner in one table, and the spread budget held by the optimiser.
      - 12 to 14
-     - open; the reference is built and ``doc/figures/reference.py`` at ab57b8c gives both at the ten corners on the same block. The spread is 9.49 dB with the constant-gm reference and 8.51 dB with Rref, since the first stage's gain follows the passives and the temperature of its spirals, which no reference holds (``doc/block.md``, "Constant-gm reference"). The spread budget waits for the optimiser, steps 13 and 14
+     - open; the reference is built and ``doc/figures/reference.py`` at ab57b8c gives both at the ten corners on the same block. The spread is 9.49 dB with the constant-gm reference and 8.51 dB with Rref, since the first stage's gain follows the passives and the temperature of its spirals, which no reference holds (``doc/block.md``, "Constant-gm reference"). Four attempts of ``grelna optimise`` in step 14 found no point below 6.18 dB in 259 completed trials, and the written point spreads over 10.12 dB (``doc/block.md``, "Sizing")
    * - U2
      - Most third-order products come from node x and the other low-frequency nodes at the 10 MHz tone spacing, which no budget named.
      - major
      - The impedance of node x, the M1 gate, the cascode gate and the M3 gate at the tone spacing is a budget, and Cx and the cascode bypass are optimiser variables.
      - The ip3 bench with each node held by an ideal 1 uF in a copy of the cells, at tt and ff_cold.
      - 14
-     - open; with the constant-gm reference, node x held by 1 uF at tt lifts IIP3 from -23.0 to -13.4 dBm (``doc/figures/dc_ip3.py`` at e2b7ebd), and the other nodes wait for step 14
+     - open; MCX, 200 pF of thin-oxide gate from node x to vdd, lifts IIP3 at tt from -23.47 to -15.69 dBm, and with it in, holding M3's gate lowers the products by 14.1 to 18.7 dB at tt, holding node x by 9.0 to 11.7 dB and the cascode gate or M1's gate by at most 0.29 dB (``doc/figures/ip3_nodes.py`` at 649c2fb). IIP3 still misses at the three hot corners with fast passives
    * - U3
      - M2's margin above saturation was 16 mV at ss_hot with Rref and 3 mV with the reviewer's beta multiplier, because node x falls with M3's source-gate voltage at 1.14 V.
      - major
      - The 50 mV margin of M1, M2 and M3 is a constraint of the optimiser at every corner, and M3's width a variable.
      - The dc bench's margins at every corner after the sizing.
      - 14
-     - open; with the constant-gm reference M2 keeps 22 mV at ss_hot and lies 10 mV into triode at ss_hot_rlow, listed misses of ``test_stack_devices_keep_50_mv_above_saturation``
+     - open; at the written point of step 14 M2 keeps 22 mV at ss_hot and lies 10 mV into triode at ss_hot_rlow, listed misses of ``test_stack_devices_keep_50_mv_above_saturation``. The optimiser's best points left M1 or M2 deeper in triode (``doc/block.md``, "Sizing")
    * - U4
      - The budget sized NF, S21 and IIP3 at the ss_hot current, but IIP3 is worst at ff_cold, so a sizing at one corner moves the miss.
      - major

@@ -2,7 +2,7 @@
 
 ## Design
 
-The block is the current-reuse amplifier of reference thesis Figure 5.1 (section 5.2.1), with the on-chip input network of `doc/input_network.md` and a cascode on the input device. The stack current flows from vdd through M3 and Ld2 to node x, and on through Ld1, M2, M1 and Ls to vss. Node x is an AC ground, so M1 and M2 form the first stage with Ld1 as its load, and M3 the second stage with Ld2. Cc couples the M2 drain to the M3 gate, and a capacitive divider matches the M3 tank to 50 ohm at rfout (reference thesis 5.2.6). The schematic holds kit devices only. The layout of the cells beyond the input pair and the spirals is not drawn yet.
+The block is the current-reuse amplifier of reference thesis Figure 5.1 (section 5.2.1), with the on-chip input network of `doc/input_network.md` and a cascode on the input device. The stack current flows from vdd through M3 and Ld2 to node x, and on through Ld1, M2, M1 and Ls to vss. Node x is an AC ground, held to vdd at the tones' spacing by MCX, so M1 and M2 form the first stage with Ld1 as its load, and M3 the second stage with Ld2. Cc couples the M2 drain to the M3 gate, and a capacitive divider matches the M3 tank to 50 ohm at rfout (reference thesis 5.2.6). The schematic holds kit devices only. The layout of the cells beyond the input pair and the spirals is not drawn yet.
 
 | Device | Kind | Size | Value | Role | Cell |
 |---|---|---|---|---|---|
@@ -14,13 +14,14 @@ The block is the current-reuse amplifier of reference thesis Figure 5.1 (section
 | Ls | inductor2 | w 23, s 2.1, d 201.65 um, 2 turns | 1.67 nH | source degeneration | `spiral_ls` |
 | M2 | sg13_lv_nmos | 20 um in 10 fingers, L 0.13 um | | cascode | `input_pair` |
 | Ld1 | inductor2 | w 2.5, s 2.1, d 224.43 um, 12 turns | 66.9 nH | first-stage load from the M2 drain to node x | `spiral_ld1` |
-| Rd1 | rppd | 1 by 11 um | about 2.9 kohm | across Ld1, sets the gain | `second_stage` |
+| Rd1 | rppd | 1 by 12 um | about 3.1 kohm | across Ld1, sets the gain | `second_stage` |
 | Cc | cap_cmim | 25.77 um square | 1000 fF | coupling from the M2 drain to the M3 gate | `second_stage` |
 | M3 | sg13_lv_pmos | 20 um in 10 fingers, L 0.13 um | | second stage | `second_stage` |
 | Ld2 | inductor2 | w 12.5, s 2.1, d 183.7 um, 5 turns | 9.08 nH | second-stage load from the M3 drain to node x | `spiral_ld2` |
 | C2 | cap_cmim | 18.49 um square | 515.4 fF | divider, from the M3 drain to rfout | `second_stage` |
 | C1 | cap_cmim | 31.81 um square | 1522.4 fF | divider, from rfout to vss | `second_stage` |
-| Cx | cap_cmim | 57.68 um square | 5000 fF | bypass of node x | `bias` |
+| Cx | cap_cmim | 57.68 um square | 5000 fF | bypass of node x at f0 | `bias` |
+| MCX | sg13_lv_pmos, ten | 870 um in 435 fingers each, L 2 um, gate on node x | about 200 pF | bypass of node x to vdd at the tones' spacing | `bias` |
 | CB | cap_cmim | 36.46 um square | 2000 fF | bypass of the cascode gate | `bias` |
 | MB1 | sg13_lv_nmos | 2 um in 1 finger, L 0.13 um | | replica of M1 at a twentieth | `bias` |
 | MB2 | sg13_lv_nmos | 1.2 um in 1 finger, L 0.13 um | | cascode of MB1, the replica of M2 | `bias` |
@@ -34,7 +35,7 @@ The block is the current-reuse amplifier of reference thesis Figure 5.1 (section
 | power-down switches | sg13_lv_nmos, sg13_lv_pmos | 0.15 by 0.13 um, seven | | the inverter of pd and the switches that pd drives | `bias` |
 | Rb | rppd, three | 0.5 by 38 um | about 20 kohm | gate feeds of M1, M2 and M3 | `bias` |
 
-`design/lna.toml` holds every size with its reason and the floorplan of the spirals, and `grelna netlist` writes the cells and the benches from it. A cap_cmim is drawn square, of the side that gives its value with the kit's 1.5 fF/um² and 0.04 fF/um of edge.
+`design/lna.toml` holds every size with its reason and the floorplan of the spirals, and `grelna netlist` writes the cells and the benches from it. A cap_cmim is drawn square, of the side that gives its value with the kit's 1.5 fF/um² and 0.04 fF/um of edge, and a value above the PCell's 8 pF as equal instances of at most 8 pF each.
 
 | Cell | Ports |
 |---|---|
@@ -64,7 +65,7 @@ MR1 and MK1 are four times as long as MB1, since the kit's mismatch model draws 
 
 The switches hold the state that the plan asks of power-down. A beta multiplier also has a state with no current, which the operating point, found by stepping gmin, does not show. The start-up is MS3, a long PMOS that pulls the start-up's node up while pd is low, MS2, which pulls it down once the gate of M1 has risen, and MS1, which pulls the PMOS gates down while the node is high. MS2 senses the gate of M1, behind its Rb, rather than the beta multiplier, so that the start-up also charges Cin, Cex and CB through the gate feeds, which the reference's own current does slowly at the slow corners. Once the reference runs, the start-up branch draws its pull-up's current, between 0.176 and 0.441 uA, under the plan's 1 uA.
 
-The startup bench, `benches/startup.sp`, holds vdd steady and pd at vdd, so that its transient starts from the state that the switches force. It releases pd in 1 ns at 10 ns and prints the supply current idd_release_ua at 510 ns, 500 ns after the release, beside the operating point's idd_op_ua, taken before the transient, and the powered-down current idd_pd_ua at 9 ns. The operating point runs first, since an operating point after the transient put node x several volts off in ngspice 45. signoff has no row for the bench, so `tests/test_startup.py` runs it at the ten corners and at ss, -20 C and 1.14 V with typical passives, and holds the current within 5 % of the operating point. It also applies `tests/faults/startup_removed.patch`, which removes MS1, MS2, MS3 and MOFFS, to a copy of the project, renders the cells with the copy's package and holds the current 500 ns after the release under 1 uA at the same corners. signoff's fault `startup_removed` plants the same patch and runs the first of these tests, which must then fail. `doc/figures/reference.py` at commit ab57b8c made every table of this section.
+The startup bench, `benches/startup.sp`, holds vdd steady and pd at vdd, so that its transient starts from the state that the switches force. It releases pd in 1 ns at 10 ns and prints the supply current idd_release_ua at 510 ns, 500 ns after the release, beside the operating point's idd_op_ua, taken before the transient, and the powered-down current idd_pd_ua at 9 ns. The operating point runs first, since an operating point after the transient put node x several volts off in ngspice 45. signoff has no row for the bench, so `tests/test_startup.py` runs it at the ten corners and at ss, -20 C and 1.14 V with typical passives, and holds the current within 5 % of the operating point. It also applies `tests/faults/startup_removed.patch`, which removes MS1, MS2, MS3 and MOFFS, to a copy of the project, renders the cells with the copy's package and holds the current 500 ns after the release under 1 uA at the same corners. signoff's fault `startup_removed` plants the same patch and runs the first of these tests, which must then fail. `doc/figures/reference.py` at commit ab57b8c made every table of this section, before MCX was added. With MCX, `tests/test_startup.py` at commit 649c2fb holds the current 500 ns after the release within 5 % of the operating point at every corner of the test, and the bench sets abstol to 100 pA, since MCX at zero bias in power-down stopped its transient on a time step too small at several corners with the default of 1 pA.
 
 | Corner | Operating point (uA) | 500 ns after release (uA) | Ratio | Without start-up (uA) | Powered down (uA) | Start-up branch (uA) |
 |---|---|---|---|---|---|---|
@@ -154,7 +155,7 @@ The product lies within 9.3 % of the strong-inversion form at every corner, and 
 
 ## First sizing
 
-The block is sized at tt by the equations and the commands below, as the reasons in the design file name them. The optimiser sizes it again at the worst corners.
+The block is sized at tt by the equations and the commands below, as the reasons in the design file name them. Section "Sizing" gives the optimiser's attempts at the ten corners, none of whose best points was written.
 
 | Part | Sized by |
 |---|---|
@@ -163,7 +164,7 @@ The block is sized at tt by the equations and the commands below, as the reasons
 | floorplan | by hand, with Lg and Ld2 in opposite corners and Ls mirrored for K (section "Couplings of the spirals") |
 | Ld1 and Ld2 | `grelna spiral --tune-ff`, to resonate the capacitances of the device tables at f0 |
 | C1 and C2 | `grelna divider --corner tt --write`, which matches the Ld2 tank, with M3's gds and Cdd, to 50 ohm at f0 |
-| Rd1 | its length set on the sp bench at tt for S21 between 12 and 13 dB, the budget that keeps the IIP3 row within reach (finding R9), 8 um with Rref and 11 um with the constant-gm reference (section "Constant-gm reference") |
+| Rd1 | its length set on the sp bench at tt for S21 between 12 and 13 dB, the budget that keeps the IIP3 row within reach (finding R9), 8 um with Rref, 11 um with the constant-gm reference (section "Constant-gm reference") and 12 um with MCX (section "Sizing") |
 | Cc, Cx, CB and Rb | large beside the impedances they couple, bypass or feed at f0 |
 | bias | the replica at a twentieth of M1, the beta multiplier's K of 4, Rs for a supply current of at most 380 uA at the ten corners and Rshift for the margin of M1 (section "Constant-gm reference") |
 
@@ -175,6 +176,68 @@ The divider of `grelna/divider.py` solves (5.3) and (5.4) of section 5.2.6 in cl
 | ss_hot | 1431.9 fF | 520.9 fF | 1016.4 ohm | 2.44000 GHz | 508.22 ohm | 508.22 ohm |
 
 `doc/figures/block.py` at commit b492a40 made the table. Zd is the impedance that the tank and the divider present at the drain of M3, which `grelna divider` prints as `m3_drain_load_re_ohm` and `m3_drain_load_im_ohm`. The ngspice `.ac` of `grelna divider --check` holds the divider, 50 ohm at rfout, Ld2 as the stated subcircuit at the corner and M3 as its gds and Cdd from the tables. A matched tank shows half its own resistance at the drain, as both columns do. Both sides share the stated spiral model, so the agreement checks the closed form and the deck, not the model. The design file holds the tt solution.
+
+## Sizing
+
+`grelna optimise` searched the block in four attempts, each with `--seed 1 --jobs 6` on six cores and the ip3 bench at the two corners of highest S21 in each trial (`doc/optimiser.md`). Each attempt after the first changed the design or the bounds for what the previous best point showed, as the paragraph below the tables says. The least margin of every attempt was set by the S21 spread, the plan's budget of 3 dB, and no trial came within 3.1 dB of it.
+
+| Attempt | Design and bounds | Trials, completed | Time (s) | Best trial | Least margin | S21 spread (dB) |
+|---|---|---|---|---|---|---|
+| 1 | first sizing's bounds, M3 from 8 fingers | 60, 60 | 658 | 56 | -4.582 | 7.58 |
+| 2 | MCX on node x, ip3 bench at reltol 1e-5 | 60, 57 | 875 | 20 | -4.665 | 7.66 |
+| 3 | Rshift a variable, Rs up to 36 um | 72, 71 | 1006 | 42 | -3.965 | 6.97 |
+| 4 | M1 and Lg held at the first sizing's input, Ls and Cex near its match, Rs from 20 to 30 um | 72, 71 | 998 | 64 | -4.743 | 7.74 |
+
+The worst rows at each attempt's best point, with ip3 at all ten corners except where the table says:
+
+| Attempt | S11 (dB) | S21 (dB) | NF (dB) | Supply (uA) | IIP3 (dBm) | Stack margin (mV) |
+|---|---|---|---|---|---|---|
+| 1 | -6.59 at ss_hot_rlow | 6.20 at ss_cold | 6.04 at ss_hot | 358.5 at sf_hot_rlow | -19.78 at ff_hot_low, two corners only | M1 -14.5 at fs_cold |
+| 2 | -6.20 at sf_hot_rlow | 9.19 at ss_cold | 5.41 at ss_hot | 426.2 at sf_hot_rlow | -20.58 at ff_hot_low | M1 -12.6 at fs_cold |
+| 3 | -6.65 at sf_hot_rlow | 8.99 at ss_hot | 5.63 at ss_hot | 486.7 at sf_hot_rlow | -20.95 at ff_hot_low | M2 -70.0 at ss_hot_rlow |
+| 4 | -8.15 at sf_hot_rlow | 5.64 at ss_cold | 6.76 at ss_hot | 358.9 at sf_hot_rlow | -17.98 at ff_hot_low | M2 -38.8 at ss_hot_rlow |
+
+The first attempt's judgement at the other eight corners stopped on the ip3 bench at ss_hot, whose products at -50 dBm lay within the solver's error, so the second attempt tightened the bench's reltol, and the command now prints such a corner as a miss. Its best point left M1 in triode at the cold corners, since Rs had grown while Rshift stayed, so the third attempt made Rshift a variable. The third attempt's best points missed S11 at the hot corners with fast passives, where Ls and Cex, searched apart from M1 and Lg, left the match, so the fourth held the input at the first sizing's match.
+
+### What holds the spread
+
+S21 follows the passives' corner more than the devices'. At the written point it lies between 7.49 and 9.59 dB at the three corners with `wcs` passives and between 14.49 and 17.61 dB at the four with `bcs` passives, and heat adds 2.1 to 2.9 dB to either. The first stage carries most of the spread (section "Both references"). The reference holds gm of M1 to 1/Rs, and Rd1 follows Rs, but the load at the M2 drain is Rd1 in parallel with Ld1's own loss, and TopMetal2's sheet resistance runs from 7.5 to 14.5 mohm per square between `bcs` and `wcs` and rises 3800 ppm/K (design notes, "Spiral model"). A load that Rd1 sets alone would need Rd1 well below Ld1's parallel resistance, which lowers the gain at every corner, and the supply row leaves no current to buy it back. Of the 259 completed trials the least spread was 6.18 dB, trial 48 of the third attempt.
+
+### Written point
+
+None of the attempts' best points was written into the design file. The least margin that the search maximises was the unreachable spread in every attempt, so it did not rank the points by the specification's rows, and each best point misses S11 or the supply row, which the first sizing meets at every corner. Of the 259 completed trials, 16 held S11, K, the determinant and the supply at every corner, and these gave at most 6.85 dB of S21 at their worst corner, against 7.49 dB for the written point. The design file therefore holds the first sizing with MCX, with Rd1 raised from 11 to 12 um so that S21 over the mismatch samples at tt stays above 10 dB, and the fourth attempt's bounds. Of the budgets, the S21 spread of 3 dB binds this point, at 10.12 dB, M2's 50 mV above saturation misses at ss_hot and ss_hot_rlow as before, and OIP3 at rfout falls below S21 minus 20 dBm at the three hot corners with fast passives (section "ip3 bench").
+
+### Equations against the benches
+
+The equations of `grelna.stage` and `grelna.divider` at the search's start point, from the second attempt's report, and at the written point, from `doc/figures/optimise.py --stages` at commit 649c2fb, beside the sp and noise benches. The equations judge S21 and NF at f0 and the benches over the band.
+
+| Point | Corner | S11, equations (dB) | S11, bench (dB) | S21, equations (dB) | S21, bench (dB) | NF, equations (dB) | NF, bench (dB) |
+|---|---|---|---|---|---|---|---|
+| start | tt | -21.78 | -20.14 | 15.08 | 12.18 | 5.086 | 4.723 |
+| start | ss_hot | -17.34 | -14.44 | 13.57 | 9.278 | 5.304 | 6.084 |
+| written | tt | -18.50 | -19.57 | 15.74 | 12.65 | 5.052 | 4.68 |
+| written | ss_hot | -19.90 | -13.12 | 14.21 | 9.59 | 5.272 | 6.08 |
+
+At both points the equations put S21 about 3 dB above the bench at tt and 4.3 to 4.6 dB above at ss_hot, and NF 0.4 dB above at tt and 0.8 dB below at ss_hot, as `doc/optimiser.md`, "First sizing against the benches", explains by stage. The equations' S11 at ss_hot lies 3 to 7 dB below the bench, since they hold neither the couplings through the drain spirals nor the capacitors' corner.
+
+### Figures of the written point
+
+`doc/figures/block.py`, `noise.py` and `dc_ip3.py` at commit 649c2fb, with the couplings in:
+
+| Corner | S11 (dB) | S21 (dB) | NF (dB) | K | IIP3 (dBm) | OIP3 (dBm) | Supply (uA) | M1 margin (mV) | M2 margin (mV) | M3 margin (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -19.57 | 12.65 | 4.68 | 27.5 | -15.69 | -2.62 | 262.6 | 93 | 173 | 379 |
+| ss_hot | -13.12 | 9.59 | 6.08 | 47.3 | -16.08 | -5.82 | 263.9 | 106 | 22 | 402 |
+| ff_cold | -14.01 | 14.49 | 3.71 | 19.8 | -17.96 | -3.23 | 266.9 | 85 | 314 | 351 |
+| sf_hot | -19.75 | 14.15 | 4.95 | 23.9 | -17.27 | -2.64 | 318.4 | 129 | 134 | 301 |
+| fs_cold | -15.87 | 11.11 | 4.47 | 30.8 | -15.81 | -4.22 | 222.7 | 70 | 195 | 446 |
+| ss_cold | -10.85 | 7.49 | 5.40 | 45.0 | -14.45 | -6.34 | 187.4 | 67 | 140 | 475 |
+| ff_hot_low | -11.26 | 17.36 | 4.24 | 18.1 | -22.04 | -4.56 | 374.9 | 128 | 71 | 275 |
+| ss_hot_rlow | -11.19 | 16.03 | 4.40 | 27.0 | -23.32 | -7.22 | 336.9 | 107 | -10 | 415 |
+| sf_hot_rlow | -10.44 | 17.61 | 4.24 | 15.5 | -21.10 | -3.40 | 373.3 | 142 | 159 | 309 |
+| ff_cold_rhigh | -10.42 | 7.97 | 5.33 | 39.5 | -15.39 | -6.79 | 206.7 | 81 | 345 | 341 |
+
+S11, K, the determinant and the supply current meet their rows at every corner. S21 misses at ss_cold, ff_cold_rhigh and ss_hot, NF at ss_hot by 0.08 dB, and IIP3 at the three hot corners with fast passives, where S21 is highest. The stretch row of NF at most 4 dB holds only at ff_cold, at 3.71 dB. The S21 spread is 10.12 dB. Over signoff's 10 mismatch samples at tt, S21 lies between 10.29 and 13.79 dB and the supply current between 213.9 and 293.2 uA (`signoff run signoff/lna.toml --only spec` on the tree of commit 649c2fb).
 
 ## Couplings of the spirals
 
@@ -273,71 +336,71 @@ The couplings lower K at nine corners, to between 0.32 and 0.76 of its value wit
 
 `benches/sp.sp` is a plain ngspice deck that `grelna netlist` renders into `build/benches/sp.sp`. It runs `.sp` from 0.1 to 10 GHz in 10 MHz steps with 50 ohm ports, so that the band edges fall on points, and prints s11_max_db and s21_min_db over 2.40 to 2.48 GHz, k_min and delta_max over the whole sweep, and s22_max_db for information. It writes its S parameters to `sp.s2p` in its run folder. ngspice's `meas` on `.sp` data crashes in version 45, so the deck picks the band with a mask in vector arithmetic. The pad's plate capacitance, which only extraction will find, is an estimate in the deck, 45.33 fF, so that it and the ESD diodes' 54.7 fF at tt make up the 100 fF budget at rfin. `grelna.pad` takes the diodes' capacitance from the kit's `sg13g2_esd.lib`, and a test holds it within 1 % of an ngspice `.ac` of the two diodes.
 
-The deck carries the spirals' couplings of the floorplan (section "Couplings of the spirals"). `doc/figures/block.py` at commit e2b7ebd ran it on the schematic at each corner of the limits file, in 0.18 to 0.40 s a run with one ngspice thread.
+The deck carries the spirals' couplings of the floorplan (section "Couplings of the spirals"). `doc/figures/block.py` at commit 649c2fb ran it on the schematic of the written point at each corner of the limits file, in 0.40 to 1.78 s a run with one ngspice thread on a loaded machine.
 
 | Corner | S11 max (dB) | S21 min (dB) | K min | Determinant max | S22 max (dB) | Run time (s) |
 |---|---|---|---|---|---|---|
-| tt | -18.68 | 12.86 | 16.8 | 0.9954 | -13.98 | 0.40 |
-| ss_hot | -12.89 | 9.94 | 32.4 | 0.9953 | -7.94 | 0.21 |
-| ff_cold | -14.00 | 14.37 | 9.0 | 0.9954 | -10.41 | 0.33 |
-| sf_hot | -20.21 | 14.43 | 14.8 | 0.9952 | -13.21 | 0.34 |
-| fs_cold | -15.33 | 11.26 | 17.8 | 0.9956 | -13.04 | 0.22 |
-| ss_cold | -10.67 | 7.82 | 29.1 | 0.9957 | -7.63 | 0.18 |
-| ff_hot_low | -11.27 | 17.13 | 8.2 | 0.9951 | -8.88 | 0.20 |
-| ss_hot_rlow | -11.29 | 15.33 | 11.3 | 0.9951 | -7.43 | 0.19 |
-| sf_hot_rlow | -10.32 | 17.32 | 7.4 | 0.9951 | -8.32 | 0.21 |
-| ff_cold_rhigh | -10.24 | 8.27 | 25.6 | 0.9957 | -7.21 | 0.37 |
+| tt | -19.57 | 12.65 | 27.5 | 0.9967 | -8.72 | 0.68 |
+| ss_hot | -13.12 | 9.59 | 47.3 | 0.9966 | -5.61 | 0.59 |
+| ff_cold | -14.01 | 14.49 | 19.8 | 0.9966 | -14.73 | 0.53 |
+| sf_hot | -19.75 | 14.15 | 23.9 | 0.9965 | -8.46 | 0.50 |
+| fs_cold | -15.87 | 11.11 | 30.8 | 0.9968 | -8.46 | 0.41 |
+| ss_cold | -10.85 | 7.49 | 45.0 | 0.9969 | -5.44 | 0.40 |
+| ff_hot_low | -11.26 | 17.36 | 18.1 | 0.9963 | -17.16 | 1.36 |
+| ss_hot_rlow | -11.19 | 16.03 | 27.0 | 0.9963 | -15.21 | 0.80 |
+| sf_hot_rlow | -10.44 | 17.61 | 15.5 | 0.9963 | -17.28 | 0.72 |
+| ff_cold_rhigh | -10.42 | 7.97 | 39.5 | 0.9969 | -5.27 | 1.78 |
 
-S11, K and the determinant meet their rows at every corner, S11 with 0.24 dB to spare at ff_cold_rhigh. S21 meets its row at seven corners and misses it at ss_cold by 2.18 dB, at ff_cold_rhigh by 1.73 dB and at ss_hot by 0.06 dB, where the constant-gm reference's current is least and the first stage's gain falls with the passives (section "Constant-gm reference"). The S21 spread from 7.8 to 17.3 dB over the corners is the optimiser's to size. The row stays pending with these figures. The determinant's greatest value falls at 0.1 GHz, where both ports reflect almost all, and stays under 1 at every corner.
+S11, K and the determinant meet their rows at every corner, S11 with 0.42 dB to spare at ff_cold_rhigh. S21 meets its row at seven corners and misses it at ss_cold by 2.51 dB, at ff_cold_rhigh by 2.03 dB and at ss_hot by 0.41 dB, the three corners with `wcs` passives. The spread from 7.49 to 17.61 dB over the corners is out of the optimiser's reach (section "Sizing"), and the row stays pending with these figures. MCX lowered S21 at tt by 0.50 dB with Rd1 of 11 um, and Rd1 of 12 um gives 0.29 dB of it back. S22 at tt, which no row judges, is -8.72 dB against -13.98 dB without MCX. The determinant's greatest value falls at 0.1 GHz, where both ports reflect almost all, and stays under 1 at every corner.
 
-signoff runs the bench on the schematic at the ten corners and at 10 mismatch samples at tt, where S21 lies between 10.44 and 14.03 dB (`signoff run signoff/lna.toml --only spec` at commit ab57b8c).
+signoff runs the bench on the schematic at the ten corners and at 10 mismatch samples at tt, where S21 lies between 10.29 and 13.79 dB (`signoff run signoff/lna.toml --only spec` on the tree of commit 649c2fb).
 
 ## Cross-checks
 
-An independent `.ac` run of the same schematic drives rfin from a 1 V source through 50 ohm into the same pad estimate and loads rfout with 50 ohm. S21 is 2 V(rfout)/Vs and S11 comes from the input impedance V(rfin)/I. `doc/figures/block.py` at commit e2b7ebd gave, at tt, with the couplings of the sp deck in both:
+An independent `.ac` run of the same schematic drives rfin from a 1 V source through 50 ohm into the same pad estimate and loads rfout with 50 ohm. S21 is 2 V(rfout)/Vs and S11 comes from the input impedance V(rfin)/I. `doc/figures/block.py` at commit 649c2fb gave, at tt, with the couplings of the sp deck in both:
 
 | Frequency | S11, .sp (dB) | S11, .ac (dB) | S21, .sp (dB) | S21, .ac (dB) |
 |---|---|---|---|---|
-| 2.40 GHz | -23.9874 | -23.9874 | 13.4681 | 13.4681 |
-| 2.44 GHz | -27.6939 | -27.6939 | 13.2702 | 13.2703 |
-| 2.48 GHz | -18.6797 | -18.6797 | 12.8616 | 12.8616 |
+| 2.40 GHz | -23.6766 | -23.6766 | 13.4931 | 13.4931 |
+| 2.44 GHz | -30.5707 | -30.5707 | 13.1457 | 13.1457 |
+| 2.48 GHz | -19.5656 | -19.5656 | 12.6457 | 12.6457 |
 
-The test `test_ac_with_a_50_ohm_source_agrees_with_sp` holds both within 0.1 dB. `grelna twoport` on the bench's `sp.s2p` gives k_min of 16.7931 at 2.28 GHz and delta_max of 0.995411 at 0.1 GHz, the deck's figures to every printed digit, which `test_twoport_on_the_bench_touchstone_agrees_with_the_deck` holds within 1e-3.
+The test `test_ac_with_a_50_ohm_source_agrees_with_sp` holds both within 0.1 dB. `grelna twoport` on the bench's `sp.s2p` gives k_min of 27.5423 at 2.47 GHz and delta_max of 0.996669 at 0.1 GHz, the deck's figures to every printed digit, which `test_twoport_on_the_bench_touchstone_agrees_with_the_deck` holds within 1e-3.
 
 ## Noise bench
 
 `benches/noise.sp` runs `.noise` on the block between a 50 ohm source and a 50 ohm load over the band, in 10 MHz steps, and prints nf_max_db over 2.40 to 2.48 GHz and nf_f0_db for information. The noise figure follows the standard definition of reference thesis 2.5, with the source at 290 K at every corner (finding R5 of the design review). ngspice heats the source resistor to the circuit temperature, and a `dtemp` written as an expression of `temper` turns the resistor into a noiseless behavioural one, so the deck reads the circuit temperature after the operating point and sets the source's `dtemp` to hold it at 290 K. The figure is the input-referred noise over 4kT0R. The load belongs to the measurement, so it is a noiseless controlled source of 20 mS. The pad estimate of the sp bench is in this deck too.
 
-The deck carries the spirals' couplings too. `doc/figures/noise.py` at commit e2b7ebd made every table of this section and the next two, and ran the bench on the schematic at each corner in 0.16 to 0.46 s a run with one ngspice thread.
+The deck carries the spirals' couplings too. `doc/figures/noise.py` at commit 649c2fb made every table of this section and the next two, and ran the bench on the schematic at each corner in 0.36 to 2.60 s a run with one ngspice thread on a loaded machine.
 
 | Corner | NF max (dB) | NF at f0 (dB) | Run time (s) |
 |---|---|---|---|
-| tt | 4.70 | 4.63 | 0.28 |
-| ss_hot | 6.11 | 5.98 | 0.26 |
-| ff_cold | 3.73 | 3.70 | 0.26 |
-| sf_hot | 4.97 | 4.92 | 0.16 |
-| fs_cold | 4.50 | 4.40 | 0.16 |
-| ss_cold | 5.43 | 5.27 | 0.16 |
-| ff_hot_low | 4.26 | 4.22 | 0.24 |
-| ss_hot_rlow | 4.42 | 4.37 | 0.19 |
-| sf_hot_rlow | 4.26 | 4.22 | 0.23 |
-| ff_cold_rhigh | 5.35 | 5.19 | 0.46 |
+| tt | 4.68 | 4.61 | 0.86 |
+| ss_hot | 6.08 | 5.96 | 0.67 |
+| ff_cold | 3.71 | 3.68 | 0.61 |
+| sf_hot | 4.95 | 4.90 | 0.48 |
+| fs_cold | 4.47 | 4.38 | 0.38 |
+| ss_cold | 5.40 | 5.24 | 0.36 |
+| ff_hot_low | 4.24 | 4.20 | 2.23 |
+| ss_hot_rlow | 4.40 | 4.35 | 0.85 |
+| sf_hot_rlow | 4.24 | 4.19 | 0.64 |
+| ff_cold_rhigh | 5.33 | 5.16 | 2.60 |
 
-NF meets its row of 6 dB at nine corners and misses it at ss_hot by 0.11 dB, where Lg is hot and slow. The stretch row of 4 dB holds only at ff_cold. Both rows stay pending with these figures until the optimiser sizes the block at ss_hot.
+NF meets its row of 6 dB at nine corners and misses it at ss_hot by 0.08 dB, where Lg is hot and slow. The stretch row of 4 dB holds only at ff_cold. Both rows stay pending with these figures (section "Sizing").
 
 ngspice's noise summary at f0 splits the output noise power among the devices.
 
 | Part | tt | ss_hot |
 |---|---|---|
-| source | 34.4 % | 25.2 % |
+| source | 34.6 % | 25.4 % |
 | pad and Cin | 0.0 % | 0.0 % |
-| Lg | 22.0 % | 23.0 % |
-| M1 | 20.5 % | 24.5 % |
+| Lg | 22.2 % | 23.2 % |
+| M1 | 20.6 % | 24.6 % |
 | M2 | 3.2 % | 3.5 % |
 | Ls | 1.2 % | 1.4 % |
-| gate feeds and bias | 2.1 % | 1.9 % |
-| Ld1 and Rd1 | 10.0 % | 11.6 % |
-| M3, Ld2 and the divider | 6.6 % | 8.8 % |
+| gate feeds and bias | 2.1 % | 2.0 % |
+| Ld1 and Rd1 | 9.8 % | 11.6 % |
+| M3, Ld2 and the divider | 6.2 % | 8.3 % |
 
 Lg's loss costs about as much as M1, and the second stage, Ld1 with Rd1 and M3 with its tank, a sixth at tt and a fifth at ss_hot. With the kit's model at rfmode 0 the gate resistance of M1 has no noise source of its own, and its share is part of M1's.
 
@@ -351,8 +414,8 @@ The bench's deck, unchanged but for a matched 3 dB pad in place of the block and
 |---|---|---|---|---|---|
 | 3 dB pad | ss_hot | 3.4939 | 3.4928 | 3.0113 | 3.4939 |
 | 3 dB pad | ff_cold | 2.7261 | 2.7252 | 3.0113 | 2.7261 |
-| block at f0 | tt | 4.6329 |  | 4.5355 | 4.6329 |
-| block at f0 | ss_hot | 5.9841 |  | 5.3174 | 5.9841 |
+| block at f0 | tt | 4.6083 |  | 4.5112 | 4.6083 |
+| block at f0 | ss_hot | 5.9588 |  | 5.2935 | 5.9588 |
 
 The bench gives the pad's standard figure within 0.0011 dB, with the pad estimate at rfin, which the deck keeps, mismatching the pad a little. `test_noise_bench_on_a_3_db_pad_gives_the_standard_figure` holds it within 0.02 dB. ngspice's `.sp` takes the ports' noise at the circuit temperature and reads the pad's loss of 3.01 dB at every temperature, which is the error of finding R5, and `test_pad_read_with_the_source_at_the_circuit_temperature_fails` holds that such a reading fails the check. Brought to 290 K by F = 1 + (F_T - 1) T / 290 K, the `.sp` figure of the block matches the bench's to every printed digit, a second formulation by the noise correlation of the two ports, which `test_block_noise_figure_agrees_with_the_sp_noise_option` holds within 0.1 dB. The output noise over the source's share of it gives the same figures again.
 
@@ -363,30 +426,30 @@ The hand estimate of reference thesis (3.35), with (3.34)'s losses Rlg, Rg and R
 | (3.35) with Cgs of M1 | 21.24 | 0.006 | 1.195 | 0.449 | 4.23 |
 | (3.35) with Cgs and Cex | 2.41 | 0.461 | 1.195 | 0.449 | 4.92 |
 
-The thesis's form takes Cgs as the whole input capacitance. Here Cex sets most of it, so the effective fT falls from 21 to 2.4 GHz and the drain noise term grows from a trace to half the source's noise. The gate noise term, with the long-channel δ of 4/3 and |c| of 0.395, is large because gm Rs is only 0.185 at this current, and the kit's model at rfmode 0 holds no induced gate noise of that size, so the form puts M1 at 1.66 of the noise factor against 0.60 in the summary. The hand form leaves out the pad, Cin and the ESD diodes, the substrate branches of the spirals, which are part of Lg's share, and M2, the bias with its gate feeds and the second stage, which together take 21.9 % of the output noise at tt. The hand figure lies 0.29 dB above the simulated 4.63 dB at f0, which is partly the balance of these omissions.
+The thesis's form takes Cgs as the whole input capacitance. Here Cex sets most of it, so the effective fT falls from 21 to 2.4 GHz and the drain noise term grows from a trace to half the source's noise. The gate noise term, with the long-channel δ of 4/3 and |c| of 0.395, is large because gm Rs is only 0.185 at this current, and the kit's model at rfmode 0 holds no induced gate noise of that size, so the form puts M1 at 1.66 of the noise factor against 0.60 in the summary. The hand form leaves out the pad, Cin and the ESD diodes, the substrate branches of the spirals, which are part of Lg's share, and M2, the bias with its gate feeds and the second stage, which together take 21.3 % of the output noise at tt. The hand figure lies 0.31 dB above the simulated 4.61 dB at f0, which is partly the balance of these omissions.
 
 ## dc bench
 
 `benches/dc.sp` runs the operating point of the block with 50 ohm ports and pd low, and prints the supply current idd_ua, the current of each branch, node x, the gate voltage of M1, the drain voltages of M1 and MB1 and the margin of M1, M2 and M3 above saturation, which is VDS minus the model's VDSAT. The stack current is M1's drain current, the replica's is MB1's, the beta multiplier's is that of MR1 and MK1 together, and the start-up's is MS3's. It also prints gm of MB1 times Rs with MB1's gm/ID and slope factor (section "Constant-gm reference"). It then sets pd to the supply, runs the operating point again and prints the powered-down supply current ipd_ua, the stretch row ipd's figure. With `[bias] reference = "rref"` the deck prints the current in Rref and in MC in place of the beta multiplier's and the start-up's.
 
-`doc/figures/dc_ip3.py` at commit e2b7ebd made every table of this section and the next two. The couplings of the benches change nothing at DC.
+`doc/figures/dc_ip3.py` at commit 649c2fb made every table of this section and the next two. The couplings of the benches change nothing at DC.
 
 | Corner | Supply (uA) | Stack (uA) | Replica (uA) | Beta multiplier (uA) | Start-up (uA) | Sum of branches (uA) | Node x (V) | M1 gate (V) | M1 margin (mV) | M2 margin (mV) | M3 margin (mV) | Powered down (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 262.6 | 227.4 | 11.44 | 23.49 | 0.288 | 262.6 | 0.614 | 0.519 | 93 | 173 | 379 | 0.00035 |
-| ss_hot | 263.9 | 227.7 | 11.63 | 24.44 | 0.176 | 263.9 | 0.512 | 0.542 | 106 | 22 | 402 | 0.00079 |
+| tt | 262.6 | 227.4 | 11.44 | 23.49 | 0.288 | 262.6 | 0.614 | 0.519 | 93 | 173 | 379 | 0.00039 |
+| ss_hot | 263.9 | 227.7 | 11.63 | 24.44 | 0.176 | 263.9 | 0.512 | 0.542 | 106 | 22 | 402 | 0.00078 |
 | ff_cold | 266.9 | 231.6 | 11.53 | 23.41 | 0.441 | 266.9 | 0.716 | 0.491 | 85 | 314 | 351 | 0.00032 |
 | sf_hot | 318.4 | 275.6 | 13.85 | 28.70 | 0.265 | 318.4 | 0.657 | 0.523 | 129 | 134 | 301 | 0.003 |
-| fs_cold | 222.7 | 192.8 | 9.71 | 19.87 | 0.315 | 222.7 | 0.576 | 0.511 | 70 | 195 | 446 | 9.5e-05 |
-| ss_cold | 187.4 | 161.8 | 8.23 | 17.08 | 0.247 | 187.4 | 0.498 | 0.585 | 67 | 140 | 475 | 1e-05 |
+| fs_cold | 222.7 | 192.8 | 9.71 | 19.87 | 0.315 | 222.7 | 0.576 | 0.511 | 70 | 195 | 446 | 0.0001 |
+| ss_cold | 187.4 | 161.8 | 8.23 | 17.08 | 0.247 | 187.4 | 0.498 | 0.585 | 67 | 140 | 475 | 1.6e-05 |
 | ff_hot_low | 374.9 | 324.8 | 16.20 | 33.65 | 0.254 | 374.9 | 0.612 | 0.446 | 128 | 71 | 275 | 0.025 |
-| ss_hot_rlow | 336.9 | 289.8 | 14.82 | 32.04 | 0.176 | 336.9 | 0.485 | 0.559 | 107 | -10 | 415 | 0.00079 |
+| ss_hot_rlow | 336.9 | 289.8 | 14.82 | 32.04 | 0.176 | 336.9 | 0.485 | 0.559 | 107 | -10 | 415 | 0.00078 |
 | sf_hot_rlow | 373.3 | 323.3 | 16.19 | 33.44 | 0.298 | 373.3 | 0.698 | 0.534 | 142 | 159 | 309 | 0.003 |
-| ff_cold_rhigh | 206.7 | 179.3 | 8.91 | 18.02 | 0.441 | 206.7 | 0.738 | 0.477 | 81 | 346 | 341 | 0.00032 |
+| ff_cold_rhigh | 206.7 | 179.3 | 8.91 | 18.02 | 0.441 | 206.7 | 0.738 | 0.477 | 81 | 345 | 341 | 0.00032 |
 
-At tt the block draws 262.6 uA, within the budget of 295 uA, and the bias branches take 35.2 uA of it. The supply current spreads from 0.71 to 1.43 times its tt value, least at ss_cold and greatest at ff_hot_low, as a constant-gm reference lets it, and stays under the budget's 380 uA at every corner. Powered down, the block draws at most 0.025 uA, at ff_hot_low, within the stretch row ipd's 1 uA. The plan budgets 50 mV of margin for each stack device at every corner. M2 misses it at ss_hot, where it keeps 22 mV, and at ss_hot_rlow, where it lies 10 mV into triode, since node x falls to 0.512 and 0.485 V there. `test_stack_devices_keep_50_mv_above_saturation` lists both as misses, and the optimiser sizes the stack at those corners. MP1 feeds the replica 7.5 % less than each side of the beta multiplier at ss_hot_rlow, where it lies 25 mV into triode under the replica's cascode node at 1.14 V, and `test_mirror_feeds_the_replica_as_each_side_of_the_beta_multiplier` lists that corner as a miss.
+At tt the block draws 262.6 uA, within the budget of 295 uA, and the bias branches take 35.2 uA of it. The supply current spreads from 0.71 to 1.43 times its tt value, least at ss_cold and greatest at ff_hot_low, as a constant-gm reference lets it, and stays under the budget's 380 uA at every corner. Powered down, the block draws at most 0.025 uA, at ff_hot_low, within the stretch row ipd's 1 uA. The plan budgets 50 mV of margin for each stack device at every corner. M2 misses it at ss_hot, where it keeps 22 mV, and at ss_hot_rlow, where it lies 10 mV into triode, since node x falls to 0.512 and 0.485 V there. `test_stack_devices_keep_50_mv_above_saturation` lists both as misses, and no best point of the optimiser's attempts held M2 better (section "Sizing"). MP1 feeds the replica 7.5 % less than each side of the beta multiplier at ss_hot_rlow, where it lies 25 mV into triode under the replica's cascode node at 1.14 V, and `test_mirror_feeds_the_replica_as_each_side_of_the_beta_multiplier` lists that corner as a miss.
 
-signoff runs the bench on the schematic at the ten corners and at 10 mismatch samples at tt, where the kit's mismatch sections move the supply current between 213.9 and 293.2 uA (`signoff run signoff/lna.toml --only spec` at commit ab57b8c). The spread is that of the stack's mirror from MB1 and of the beta multiplier's pair.
+signoff runs the bench on the schematic at the ten corners and at 10 mismatch samples at tt, where the kit's mismatch sections move the supply current between 213.9 and 293.2 uA (`signoff run signoff/lna.toml --only spec` on the tree of commit 649c2fb). The spread is that of the stack's mirror from MB1 and of the beta multiplier's pair.
 
 ### Cross-checks
 
@@ -399,38 +462,57 @@ Cin blocks the port's 0 V from the gate, so the ports leave the supply current w
 
 ## ip3 bench
 
-`benches/ip3.sp` drives the block from a 50 ohm source with two tones of equal available power at 2.435 and 2.445 GHz and loads rfout with 50 ohm, with the pad estimate of the sp bench at rfin. The bias comes from the operating point, so only the tanks settle, and the transient runs 20 ns of settling and then one window of 200 ns at a 5 ps step. The window is one common period of both tones and both third-order products at 2.425 and 2.455 GHz, all of which lie on a 5 MHz grid. The deck writes the source voltage and rfout over the window at two levels, -50 and -40 dBm a tone, and the post-processing script `benches/ip3.py` takes single-bin DFTs over exactly that window.
+`benches/ip3.sp` drives the block from a 50 ohm source with two tones of equal available power at 2.435 and 2.445 GHz and loads rfout with 50 ohm, with the pad estimate of the sp bench at rfin. The bias comes from the operating point, so only the tanks settle, and the transient runs 20 ns of settling and then one window of 200 ns at a 5 ps step. The window is one common period of both tones and both third-order products at 2.425 and 2.455 GHz, all of which lie on a 5 MHz grid. The deck writes the source voltage and rfout over the window at two levels, -50 and -40 dBm a tone, and the post-processing script `benches/ip3.py` takes single-bin DFTs over exactly that window. The transient runs at a reltol of 1e-5, since at the default of 1e-3 the products at -50 dBm of a corner with a high IIP3 lay within the solver's error.
 
 The script gives the input level as the source's available power and the output as the power into the load. For each product it takes IIP3 as the input level plus half the distance from the adjacent tone to the product at rfout, the lower product with 2.435 GHz and the upper with 2.445 GHz, and OIP3 as IIP3 plus that tone's gain. It prints the worse of the two as iip3_dbm and oip3_dbm, from the lower level, and the products' rise between the levels in dB per dB as im3_slope, the one farther from 3. It refuses a window that is not a whole common period, levels less than 3 dB apart, a slope outside 2.7 to 3.3 for either product, and a missing, empty, truncated or garbled waveform file, and then prints no figure.
 
 | Corner | IIP3, lower (dBm) | IIP3, upper (dBm) | IIP3 (dBm) | OIP3 (dBm) | IM3 slope | Gain (dB) | S21 min (dB) | S21 - 20 (dBm) | IIP3 at -40 dBm (dBm) | Run time (s) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | -22.98 | -22.88 | -22.98 | -9.72 | 3.024 | 13.21 | 12.86 | -7.14 | -23.27 | 30.2 |
-| ss_hot | -20.12 | -19.73 | -20.12 | -9.56 | 3.027 | 10.50 | 9.94 | -10.06 | -20.34 | 37.5 |
-| ff_cold | -25.86 | -25.83 | -25.86 | -11.43 | 2.947 | 14.43 | 14.37 | -5.63 | -26.04 | 30.1 |
-| sf_hot | -23.94 | -23.72 | -23.94 | -9.14 | 2.980 | 14.76 | 14.43 | -5.57 | -24.12 | 30.1 |
-| fs_cold | -21.96 | -21.96 | -21.96 | -10.31 | 3.071 | 11.70 | 11.26 | -8.74 | -22.49 | 26.0 |
-| ss_cold | -18.61 | -18.69 | -18.69 | -10.28 | 3.119 | 8.48 | 7.82 | -12.18 | -19.37 | 27.6 |
-| ff_hot_low | -27.71 | -27.51 | -27.71 | -10.45 | 2.805 | 17.28 | 17.13 | -2.87 | -27.35 | 32.6 |
-| ss_hot_rlow | -27.28 | -26.98 | -27.28 | -11.72 | 2.763 | 15.60 | 15.33 | -4.67 | -26.64 | 33.5 |
-| sf_hot_rlow | -27.76 | -27.64 | -27.76 | -10.25 | 2.808 | 17.53 | 17.32 | -2.68 | -27.42 | 28.0 |
-| ff_cold_rhigh | -18.38 | -18.58 | -18.58 | -9.70 | 3.111 | 8.96 | 8.27 | -11.73 | -19.21 | 31.6 |
+| tt | -14.14 | -15.69 | -15.69 | -2.62 | 2.945 | 13.12 | 12.65 | -7.35 | -15.48 | 51.7 |
+| ss_hot | -16.08 | -14.12 | -16.08 | -5.82 | 3.050 | 10.19 | 9.59 | -10.41 | -16.16 | 107.3 |
+| ff_cold | -15.87 | -17.96 | -17.96 | -3.23 | 3.100 | 14.75 | 14.49 | -5.51 | -17.88 | 51.5 |
+| sf_hot | -17.27 | -16.85 | -17.27 | -2.64 | 3.109 | 14.58 | 14.15 | -5.85 | -17.92 | 56.2 |
+| fs_cold | -10.19 | -15.81 | -15.81 | -4.22 | 2.951 | 11.66 | 11.11 | -8.89 | -15.62 | 59.6 |
+| ss_cold | -10.72 | -14.45 | -14.45 | -6.34 | 2.951 | 8.20 | 7.49 | -12.51 | -14.23 | 64.8 |
+| ff_hot_low | -22.04 | -21.03 | -22.04 | -4.56 | 3.155 | 17.47 | 17.36 | -2.64 | -22.80 | 72.9 |
+| ss_hot_rlow | -23.32 | -22.38 | -23.32 | -7.22 | 2.867 | 16.10 | 16.03 | -3.97 | -22.91 | 62.9 |
+| sf_hot_rlow | -21.10 | -20.31 | -21.10 | -3.40 | 3.157 | 17.70 | 17.61 | -2.39 | -21.98 | 55.5 |
+| ff_cold_rhigh | -12.19 | -15.39 | -15.39 | -6.79 | 2.965 | 8.69 | 7.97 | -12.03 | -15.23 | 52.0 |
 
-The deck carries the spirals' couplings. The run times are those of one ngspice run for both levels, with one ngspice thread, well inside the plan's 150 s a corner. They rose from 8.4 to 9.9 s with Rref to 26 to 38 s with the constant-gm reference, whose high-impedance nodes the transient must follow. IIP3 meets its row of -20 dBm only at ss_cold and ff_cold_rhigh, where the gain is least, misses it by 0.12 dB at ss_hot and by 1.96 to 3.94 dB at tt, sf_hot and fs_cold, and by 5.86 to 7.76 dB at ff_cold and at the three hot corners with fast passives. OIP3 at rfout stays between -11.72 and -9.14 dBm over the corners while the gain spreads over 9.1 dB, so the block's linearity is set at its output. The second stage's bound of the plan, OIP3 at rfout of at least S21 minus 20 dB, holds only at ss_hot, ss_cold and ff_cold_rhigh (finding S1). Both rows stay pending with these figures.
+The deck carries the spirals' couplings. The run times are those of one ngspice run for both levels, with one ngspice thread on a loaded machine, 51.5 to 107.3 s, inside the plan's 150 s a corner. IIP3 meets its row of -20 dBm at seven corners and misses it at the three hot corners with fast passives, by 1.10 dB at sf_hot_rlow, 2.04 dB at ff_hot_low and 3.32 dB at ss_hot_rlow, where S21 is highest. OIP3 at rfout lies between -7.22 and -2.62 dBm. The second stage's bound of the plan, OIP3 at rfout of at least S21 minus 20 dB, misses at the same three corners (finding S1). Both rows stay pending with these figures.
 
-The products come mostly from the block's low-frequency nodes. At -50 dBm at tt the products at M3's gate lie 59.8 and 60.0 dB below the tones, and at rfout only 54.1 and 54.2 dB. With node x held by an ideal 1 uF in a copy of the cells, the products fall by 19.6 and 20.4 dB, and IIP3 read at -50 dBm rises from -23.0 to -13.4 dBm. Most of the products therefore arise between M3's gate and rfout and depend on node x at the tones' 10 MHz spacing, where Cx of 5 pF is about 3.2 kohm. The study "OIP3 budget of the second stage", which found M3 alone at +0.5 dBm, held node x and the gate bias of M3 with ideal buffers, so it could not see these products. Holding node x at the tone spacing is the optimiser's work with the rest of the IIP3 row.
+### Sources of the products
+
+The first sizing's products came mostly from node x at the tones' 10 MHz spacing, where Cx of 5 pF is about 3.2 kohm. MCX, 200 pF of thin-oxide gate from node x to vdd, holds node x at the spacing and with it M3's source-gate voltage. `doc/figures/ip3_nodes.py` at commit 649c2fb ran the bench at tt and ff_cold on copies of the cells without MCX, and with one node held at a time by an ideal 1 uF, the RF gates through 1 ohm and 1 uH in series, so that the carrier sees nearly no load and the hold does not ring. The falls are against the block as it is.
+
+| Corner | Case | Lower product (dBm) | Upper product (dBm) | Lower fall (dB) | Upper fall (dB) | IIP3 (dBm) | OIP3 (dBm) | Tone gain (dB) | Gain change (dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | clean | -108.57 | -105.58 | 0.00 | 0.00 | -15.69 | -2.62 | 13.12 | 0.00 |
+| tt | without MCX | -89.55 | -89.78 | -19.02 | -15.80 | -23.47 | -9.94 | 13.49 | 0.38 |
+| tt | node x, 1 uF | -120.30 | -114.61 | 11.73 | 9.03 | -11.17 | 1.90 | 13.12 | 0.00 |
+| tt | cascode gate, 1 uF | -108.53 | -105.54 | -0.03 | -0.04 | -15.69 | -2.58 | 13.16 | 0.04 |
+| tt | M1 gate, 1 uF and 1 uH | -108.85 | -105.43 | 0.29 | -0.15 | -15.73 | -2.62 | 13.17 | 0.05 |
+| tt | M3 gate, 1 uF and 1 uH | -127.26 | -119.65 | 18.69 | 14.07 | -8.52 | 4.79 | 13.37 | 0.25 |
+| ff_cold | clean | -103.50 | -99.36 | 0.00 | 0.00 | -17.96 | -3.23 | 14.75 | 0.00 |
+| ff_cold | without MCX | -82.66 | -82.71 | -20.84 | -16.65 | -26.31 | -11.58 | 14.73 | -0.03 |
+| ff_cold | node x, 1 uF | -112.42 | -108.78 | 8.92 | 9.41 | -13.24 | 1.50 | 14.77 | 0.02 |
+| ff_cold | cascode gate, 1 uF | -103.23 | -99.21 | -0.27 | -0.15 | -18.01 | -3.24 | 14.80 | 0.05 |
+| ff_cold | M1 gate, 1 uF and 1 uH | -103.61 | -99.33 | 0.11 | -0.03 | -17.97 | -3.23 | 14.76 | 0.01 |
+| ff_cold | M3 gate, 1 uF and 1 uH | -119.27 | -111.49 | 15.77 | 12.13 | -11.73 | 3.34 | 15.09 | 0.34 |
+
+Taking MCX out raises the products by 15.8 to 20.8 dB and lowers IIP3 by 7.8 dB at tt and 8.4 dB at ff_cold. With MCX in, holding M3's gate lowers the products by 14.1 to 18.7 dB at tt and by 12.1 to 15.8 dB at ff_cold, holding node x lowers them by 9.0 to 11.7 dB, and holding the cascode gate or M1's gate moves them by at most 0.29 dB. The remaining products therefore arise mostly at M3's gate. Cc ties that gate to the M2 drain, which Ld1 ties to node x at the spacing, so M3 is a diode there, any 10 MHz current it carries swings its gate, and holding node x holds part of that swing too. No hold moved the tones' gain by more than 0.5 dB, so the script ran no case with 10 uH. The study "OIP3 budget of the second stage", which found M3 alone at +0.5 dBm, held node x and the gate bias of M3 with ideal buffers, so it could not see these products.
 
 ### Cross-checks
 
-With the block replaced by a known polynomial, and the couplings, which name the block's spirals, taken out of the deck, a 50 ohm input resistor and a behavioural source of a1 x + a3 x³ of the input voltage behind 50 ohm at rfout, with a1 of 4 and a3 of -533.3 per volt squared, (2.57) of reference thesis 2.6.4 puts IIP3 at an input amplitude of 0.1 V, which the two-port module gives as -10.0000 dBm into 50 ohm. The unchanged bench and script give -9.9829 dBm, with a slope of 2.9994 and a gain of 6.0167 dB against the 6.02 dB of the halved output. `test_polynomial_gives_the_intercept_of_2_57` holds the bench within 0.2 dB of (2.57).
+With the block replaced by a known polynomial, and the couplings, which name the block's spirals, taken out of the deck, a 50 ohm input resistor and a behavioural source of a1 x + a3 x³ of the input voltage behind 50 ohm at rfout, with a1 of 4 and a3 of -533.3 per volt squared, (2.57) of reference thesis 2.6.4 puts IIP3 at an input amplitude of 0.1 V, which the two-port module gives as -10.0000 dBm into 50 ohm. The unchanged bench and script give -9.9836 dBm, with a slope of 2.9993 and a gain of 6.0167 dB against the 6.02 dB of the halved output. `test_polynomial_gives_the_intercept_of_2_57` holds the bench within 0.2 dB of (2.57).
 
 | Case at tt | IIP3 (dBm) | IM3 slope | Run time (s) |
 |---|---|---|---|
-| bench, 20 ns settling, 5 ps step | -22.978 | 3.024 | 35.0 |
-| 60 ns settling | -23.049 | 3.018 | 40.2 |
-| 2.5 ps step | -23.050 | 3.006 | 58.0 |
+| bench, 20 ns settling, 5 ps step | -15.686 | 2.945 | 42.6 |
+| 60 ns settling | -16.227 | 2.921 | 57.6 |
+| 2.5 ps step | -15.562 | 2.902 | 100.4 |
 
-Longer settling or a finer step moves IIP3 by at most 0.072 dB. The script's own tests build waveforms of chosen products and slopes and hold each refusal and each pick of the worse product in both orders.
+A finer step moves IIP3 at tt by 0.12 dB. With MCX, node x settles over several hundred ns after the tones start, longer than the bench's 20 ns, and 60 ns of settling moves IIP3 at tt by 0.54 dB. A run of the same deck with 400 ns of settling, outside the figure scripts, gave -15.45 dBm at tt and -20.40 against the table's -21.10 dBm at sf_hot_rlow. The bench keeps 20 ns, since 400 ns nearly triples each run, so its figures with MCX carry an error of up to 0.7 dB, within which sf_hot_rlow still misses the row. The script's own tests build waveforms of chosen products and slopes and hold each refusal and each pick of the worse product in both orders.
 
 ## Input device model
 
@@ -438,10 +520,10 @@ M1 is drawn with the kit's plain nmos PCell and simulated at `rfmode` 0 in the s
 
 | M1 | Corner | S11 max (dB) | S21 min (dB) | NF max (dB) | Gm (mS) |
 |---|---|---|---|---|---|
-| rfmode=0 | tt | -18.68 | 12.86 | 4.70 | 5.72 |
-| rfmode=0 | ss_hot | -12.89 | 9.94 | 6.11 | 4.91 |
-| rfmode=1 | tt | -15.73 | 12.14 | 5.22 | 5.28 |
-| rfmode=1 | ss_hot | -11.56 | 9.22 | 6.69 | 4.53 |
+| rfmode=0 | tt | -19.57 | 12.65 | 4.68 | 6.02 |
+| rfmode=0 | ss_hot | -13.12 | 9.59 | 6.08 | 5.18 |
+| rfmode=1 | tt | -16.26 | 11.95 | 5.20 | 5.56 |
+| rfmode=1 | ss_hot | -11.73 | 8.88 | 6.66 | 4.77 |
 
 Gm is the AC current into the cascode per volt of source EMF at f0, through a 0 V probe in the drain of M1 in a copy of the block's netlist.
 
@@ -451,49 +533,49 @@ Three faults are judged on the schematic. Each is a patch in `tests/faults/` tha
 
 | Fault | Patch | Row named | Outcome |
 |---|---|---|---|
-| ls_halved | the source spiral swapped for one of half its inductance, 0.834 nH, its larger cell moved 20.745 um left to stay clear of Ld2 | s11 | caught at ff_cold and at the three hot corners with fast passives, worst -7.56 dB at sf_hot_rlow |
+| ls_halved | the source spiral swapped for one of half its inductance, 0.834 nH, its larger cell moved 20.745 um left to stay clear of Ld2 | s11 | caught at the three hot corners with fast passives, worst -7.86 dB at sf_hot_rlow |
 | input_width_halved | M1 at 10 of its 20 fingers, 20 um, with the replica as it is | s21 | not caught |
 | startup_removed | the start-up branch, MS1, MS2 and MS3, and its switch MOFFS removed from the bias template | the startup test | caught at every corner of the test (section "Constant-gm reference") |
 
-Before planting ls_halved, the hand estimate of finding R7 gave its effect. At tt, gm Ls / (Cgs + Cex) is 25.2 ohm of the input's 50 ohm, so halving Ls takes 12.6 ohm from the real part and 12.8 ohm from the reactance, which leaves about 37.4 - j12.8 ohm and S11 near -13.8 dB at f0, inside the row. The run agrees at tt. The crossings with fast passives shift the match, as they do for the clean block, and there the fault takes S11 past the row. Halving M1 halves the mirror ratio of the replica as well, so the stack current halves and S21 falls most. The clean block already misses s21 at ss_cold, ff_cold_rhigh and ss_hot and nf at ss_hot, so no row that the fault affects can turn from passing to failing, and the fault is not caught. Under it S11 also misses at five corners, but the plan names s21 or nf for this fault. It stays listed as a miss with its figures in `signoff/pending`, and neither the sizing nor the rows were changed to catch it.
+Before planting ls_halved, the hand estimate of finding R7 gave its effect. At tt, gm Ls / (Cgs + Cex) is 25.2 ohm of the input's 50 ohm, so halving Ls takes 12.6 ohm from the real part and 12.8 ohm from the reactance, which leaves about 37.4 - j12.8 ohm and S11 near -13.8 dB at f0, inside the row. The run gives -15.07 dB at tt over the band. The crossings with fast passives shift the match, as they do for the clean block, and there the fault takes S11 past the row. Halving M1 halves the mirror ratio of the replica as well, so the stack current halves and S21 falls most. The clean block already misses s21 at ss_cold, ff_cold_rhigh and ss_hot and nf at ss_hot, so no row that the fault affects can turn from passing to failing, and the fault is not caught. Under it S11 also misses at five corners, but the plan names s21 or nf for this fault. It stays listed as a miss with its figures in `signoff/pending`, and neither the sizing nor the rows were changed to catch it.
 
-`doc/figures/noise.py` at commit e2b7ebd gave, with the couplings in:
+`doc/figures/noise.py` at commit 649c2fb gave, with the couplings in:
 
 | Fault | Corner | S11 max (dB) | S21 min (dB) | NF max (dB) |
 |---|---|---|---|---|
-| none | tt | -18.68 | 12.86 | 4.70 |
-| none | ss_hot | -12.89 | 9.94 | 6.11 |
-| none | ff_cold | -14.00 | 14.37 | 3.73 |
-| none | sf_hot | -20.21 | 14.43 | 4.97 |
-| none | fs_cold | -15.33 | 11.26 | 4.50 |
-| none | ss_cold | -10.67 | 7.82 | 5.43 |
-| none | ff_hot_low | -11.27 | 17.13 | 4.26 |
-| none | ss_hot_rlow | -11.29 | 15.33 | 4.42 |
-| none | sf_hot_rlow | -10.32 | 17.32 | 4.26 |
-| none | ff_cold_rhigh | -10.24 | 8.27 | 5.35 |
-| ls_halved | tt | -15.01 | 13.37 | 4.64 |
-| ls_halved | ss_hot | -16.48 | 10.45 | 5.97 |
-| ls_halved | ff_cold | -9.97 | 14.85 | 3.76 |
-| ls_halved | sf_hot | -13.77 | 14.97 | 4.92 |
-| ls_halved | fs_cold | -16.76 | 11.75 | 4.42 |
-| ls_halved | ss_cold | -12.77 | 8.32 | 5.28 |
-| ls_halved | ff_hot_low | -8.25 | 17.62 | 4.34 |
-| ls_halved | ss_hot_rlow | -8.32 | 15.74 | 4.51 |
-| ls_halved | sf_hot_rlow | -7.56 | 17.81 | 4.34 |
-| ls_halved | ff_cold_rhigh | -12.13 | 8.77 | 5.20 |
-| input_width_halved | tt | -10.47 | 5.85 | 6.59 |
-| input_width_halved | ss_hot | -18.59 | 3.65 | 8.10 |
-| input_width_halved | ff_cold | -6.84 | 6.03 | 5.68 |
-| input_width_halved | sf_hot | -9.58 | 7.28 | 6.84 |
-| input_width_halved | fs_cold | -11.83 | 4.61 | 6.36 |
-| input_width_halved | ss_cold | -16.92 | 1.34 | 7.58 |
-| input_width_halved | ff_hot_low | -5.52 | 8.58 | 6.21 |
-| input_width_halved | ss_hot_rlow | -5.40 | 7.32 | 6.48 |
-| input_width_halved | sf_hot_rlow | -5.39 | 8.58 | 6.22 |
-| input_width_halved | ff_cold_rhigh | -16.37 | 1.75 | 7.41 |
+| none | tt | -19.57 | 12.65 | 4.68 |
+| none | ss_hot | -13.12 | 9.59 | 6.08 |
+| none | ff_cold | -14.01 | 14.49 | 3.71 |
+| none | sf_hot | -19.75 | 14.15 | 4.95 |
+| none | fs_cold | -15.87 | 11.11 | 4.47 |
+| none | ss_cold | -10.85 | 7.49 | 5.40 |
+| none | ff_hot_low | -11.26 | 17.36 | 4.24 |
+| none | ss_hot_rlow | -11.19 | 16.03 | 4.40 |
+| none | sf_hot_rlow | -10.44 | 17.61 | 4.24 |
+| none | ff_cold_rhigh | -10.42 | 7.97 | 5.33 |
+| ls_halved | tt | -15.07 | 13.13 | 4.61 |
+| ls_halved | ss_hot | -16.97 | 10.09 | 5.94 |
+| ls_halved | ff_cold | -10.16 | 14.95 | 3.74 |
+| ls_halved | sf_hot | -13.79 | 14.66 | 4.90 |
+| ls_halved | fs_cold | -16.89 | 11.58 | 4.40 |
+| ls_halved | ss_cold | -13.05 | 7.99 | 5.25 |
+| ls_halved | ff_hot_low | -8.46 | 17.87 | 4.32 |
+| ls_halved | ss_hot_rlow | -8.42 | 16.40 | 4.49 |
+| ls_halved | sf_hot_rlow | -7.86 | 18.09 | 4.32 |
+| ls_halved | ff_cold_rhigh | -12.41 | 8.47 | 5.18 |
+| input_width_halved | tt | -10.49 | 5.97 | 6.58 |
+| input_width_halved | ss_hot | -18.49 | 3.23 | 8.08 |
+| input_width_halved | ff_cold | -6.88 | 7.07 | 5.66 |
+| input_width_halved | sf_hot | -9.61 | 7.50 | 6.81 |
+| input_width_halved | fs_cold | -11.81 | 4.50 | 6.35 |
+| input_width_halved | ss_cold | -17.12 | 0.89 | 7.57 |
+| input_width_halved | ff_hot_low | -5.58 | 9.72 | 6.18 |
+| input_width_halved | ss_hot_rlow | -5.44 | 8.61 | 6.46 |
+| input_width_halved | sf_hot_rlow | -5.45 | 9.75 | 6.19 |
+| input_width_halved | ff_cold_rhigh | -16.58 | 1.32 | 7.39 |
 
-The benches are the ones that signoff runs, on netlists that the generator writes from the design with each fault's change. `signoff run signoff/lna.toml --only spec,faults` on the same design as commit e2b7ebd gave -7.56 dB at sf_hot_rlow for ls_halved, as the table does, and the startup test's failure for startup_removed.
+The benches are the ones that signoff runs, on netlists that the generator writes from the design with each fault's change. The whole `signoff run signoff/lna.toml` on the tree of commit fdda7fc, with Rd1 of 11 um, caught ls_halved and startup_removed and found input_width_halved unable to catch anything, since s21 fails without it.
 
 ## Open
 
-The couplings in the benches are those of the floorplan until the own extraction writes those of the placed layout. The pad estimate stands until the `rf_pad` cell is drawn and extracted. The Ld1 tank moves with the substrate over the corners (design notes, "Drain tanks"), and the spread of S21 and NF over the corners, with the misses at the slow corners, is the optimiser's to settle, as are the IIP3 row, the OIP3 bound and M2's margin at ss_hot and ss_hot_rlow. The DAC will scale MP1, and the register will drive pd.
+The couplings in the benches are those of the floorplan until the own extraction writes those of the placed layout. The pad estimate stands until the `rf_pad` cell is drawn and extracted. At the written point S21 misses its row at the three corners with `wcs` passives, NF at ss_hot and IIP3 at the three hot corners with fast passives, and section "Sizing" shows why no point of the four attempts held them together with S11 and the supply. A narrower spread needs a first-stage load that follows Rs, which Ld1's own loss does not. M2 keeps less than the plan's 50 mV above saturation at ss_hot and lies in triode at ss_hot_rlow. MCX takes about 17400 um² of the bias cell, which is not drawn yet. The DAC will scale MP1, and the register will drive pd.

@@ -12,7 +12,11 @@ The non-quasi-static part of (3.5) is then outside the benches, since the kit's 
 
 ## Second stage
 
-The IIP3 of the LNA can't exceed the OIP3 at rfout minus S21. The second stage is therefore budgeted to give an OIP3 at rfout of at least S21 minus 20 dBm at every corner, which is -7.5 dBm at the planned S21 of 12.5 dB. The study `doc/studies/oip3_budget.md` ran M3 alone at tt with ideal tank, divider and bias, and found +0.5 dBm at rfout with the plan's 1.5 kohm tank. A larger tank and source degeneration each lowered that figure, so neither is part of the design. The ip3 bench on the whole schematic gives OIP3 at rfout between -9.75 and -8.43 dBm over the corners, which meets the bound only at ss_hot. Most of its products depend on node x at the tones' 10 MHz spacing, where Cx of 5 pF is about 3.2 kohm, since holding x with an ideal 1 uF in a copy of the cells lowers them by 21 to 32 dB (`doc/block.md`, "ip3 bench"). The impedance of node x at the tone spacing is therefore part of the second stage's sizing, beside its tank.
+The IIP3 of the LNA can't exceed the OIP3 at rfout minus S21. The second stage is therefore budgeted to give an OIP3 at rfout of at least S21 minus 20 dBm at every corner, which is -7.5 dBm at the planned S21 of 12.5 dB. The study `doc/studies/oip3_budget.md` ran M3 alone at tt with ideal tank, divider and bias, and found +0.5 dBm at rfout with the plan's 1.5 kohm tank. A larger tank and source degeneration each lowered that figure, so neither is part of the design. With the first sizing, most of the ip3 bench's products depended on node x at the tones' 10 MHz spacing, where Cx of 5 pF is about 3.2 kohm. Node x is therefore held to vdd by MCX, about 200 pF of thin-oxide PMOS gate, which a cap_cmim would need about 133000 um² for. Tied to vdd rather than vss, it also holds M3's source-gate voltage. With MCX, OIP3 at rfout lies between -7.22 and -2.62 dBm over the corners and meets the bound at seven of them, and the remaining products arise at M3's gate (`doc/block.md`, "Sources of the products").
+
+## Budgets at the written point
+
+The S21 spread of 3 dB binds the written point, at 10.12 dB, and bound every attempt of the optimiser, whose least spread over 259 completed trials was 6.18 dB (`doc/block.md`, "Sizing"). The plan's reason for it is OIP3 at rfout near -9 dBm, which allowed S21 of about 11 dB. With MCX, OIP3 at rfout lies 2.28 to 6.17 dB above S21 minus 20 dBm at seven corners and 1.01 to 3.25 dB below it at the three hot corners with fast passives. The supply budget of 380 uA holds, at 374.9 uA at ff_hot_low, and M2's 50 mV above saturation misses at ss_hot and ss_hot_rlow.
 
 ## Spiral model
 
@@ -24,7 +28,7 @@ The input network takes Lg, Rlg, Rls and the shunt branches of the lg and ls spi
 
 ## Drain tanks
 
-The first estimates of Ld1 and Ld2 resonate their drain nodes at f0 at tt with the capacitances of the device tables. At the M2 drain these come to only 36.5 fF, so Ld1 is a 67 nH spiral that resonates mostly on its own shunt branch, 30.8 fF when folded at f0, and its self-resonance with the substrate shorted, 2.84 GHz, lies just above the band. Since that branch follows the substrate's resistivity, the stated model moves the Ld1 tank from 2.44 GHz at tt to 2.36 and 2.37 GHz at fs_cold and ff_cold and to 2.47 and 2.50 GHz at ss_hot and sf_hot. The Ld2 tank, which the divider's 423 fF dominates, stays within 2.42 to 2.45 GHz. Rd1 lowers the Q of the Ld1 tank, and the optimiser judges S21 at every corner with each spiral's geometry as a variable, so the spread is the optimiser's to settle. These resonances were computed with `grelna.spiral.resonance` on the design file of the commit that adds this section.
+The first estimates of Ld1 and Ld2 resonate their drain nodes at f0 at tt with the capacitances of the device tables. At the M2 drain these come to only 36.5 fF, so Ld1 is a 67 nH spiral that resonates mostly on its own shunt branch, 30.8 fF when folded at f0, and its self-resonance with the substrate shorted, 2.84 GHz, lies just above the band. Since that branch follows the substrate's resistivity, the stated model moves the Ld1 tank from 2.44 GHz at tt to 2.36 and 2.37 GHz at fs_cold and ff_cold and to 2.47 and 2.50 GHz at ss_hot and sf_hot. The Ld2 tank, which the divider's 423 fF dominates, stays within 2.42 to 2.45 GHz. Rd1 lowers the Q of the Ld1 tank. The optimiser judged S21 at every corner with the spirals tuned for each point, and no trial spread less than 6.18 dB (`doc/block.md`, "Sizing"). These resonances were computed with `grelna.spiral.resonance` on the design file of the commit that adds this section.
 
 The first layout of the spirals, searched up to 400 um across, failed drc on GFil.i, since the PCell's filler exclusion reaches beyond the outer turn. The search and the design file now hold every spiral within the width that the rule leaves (Spiral model document, section Search).
 

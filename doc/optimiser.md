@@ -28,7 +28,7 @@ The sp, noise and dc benches run at every corner of every trial. The ip3 bench t
 
 ## Variables
 
-Each variable has its bounds and step in the `[bounds]` table of the design file, with a reason. An unknown variable, a missing one, a low bound above the high one, a step that does not divide the range or a value off its grid is refused with a line naming the file.
+Each variable has its bounds and step in the `[bounds]` table of the design file, with a reason. A variable whose low and high bounds are equal is held at that value, and the first sizing leaves it out of its search. An unknown variable, a missing one, a low bound above the high one, a step that does not divide the range or a value off its grid is refused with a line naming the file.
 
 | Variable | Sets | Follows it |
 |---|---|---|
@@ -40,6 +40,7 @@ Each variable has its bounds and step in the `[bounds]` table of the design file
 | `ls_nh` | Ls | its spiral, searched the same way |
 | `m3_fingers` | M3's finger count, even | the load of Ld1 and Ld2 |
 | `rd1_l_um` | Rd1 | |
+| `rshift_l_um` | Rshift of the replica | the drain voltage of M1 and MB1, and the headroom of M2 |
 | `cx_ff` | Cx, the bypass of node x | |
 | `cb_ff` | CB, the bypass of the cascode gates | |
 
@@ -63,7 +64,7 @@ A trial whose design can't be built or whose ngspice run fails is told failed, a
 
     grelna optimise --trials N --seed S [--jobs J] [--storage URL] [--write]
 
-prints the best trial's number and least margin, its variables, and for every row its worst figure, corner and margin, as `name = value`, `name_corner = corner` and `name_margin = margin`. It then prints each row that misses as `miss = ...`, and the first sizing's predictions beside its benches. `--write` builds the best point again and writes every value that differs into the design file through a temporary file, with one reason line above each, and names the command in the file's first line.
+prints the best trial's number and least margin, its variables, and for every row its worst figure, corner and margin, as `name = value`, `name_corner = corner` and `name_margin = margin`. It then prints each row that misses as `miss = ...`, and the first sizing's predictions beside its benches. Where the ip3 bench fails at a corner that the best trial left out, that corner's line is a `miss` naming the bench's reason, and the iip3 and oip3_over_s21 rows are judged at the other corners. `--write` builds the best point again and writes every value that differs into the design file through a temporary file, with one reason line above each, and names the command in the file's first line.
 
 ## Results
 
@@ -155,4 +156,6 @@ No study reached a feasible point in 30 trials, so the comparison is by the ngsp
 
 A trial judges IIP3 only at the corners of highest S21. Where the products at rfout change between corners more than the gain, the least IIP3 can fall at a corner that the trial left out, and only the best point's judgement at all ten corners shows it. At the best point of the trial run, the least IIP3 fell at one of its trial's two corners.
 
-The lower bound of M3's fingers lets a trial ask for an Ld1 that no spiral within the outer width can be, and such trials fail. The bounds are the design file's, and the sizing of the next step sets them.
+A lower bound of 6 fingers of M3 let a trial ask for an Ld1 that no spiral within the outer width can be, and such trials failed. The sizing raised the bound to 8 fingers (`doc/block.md`, "Sizing").
+
+The search varies Ls and Cex apart from each other and from M1 and Lg, while the match asks them to move together, so that few trials of a wide box meet S11 at every corner. The sizing's last attempt held M1 and Lg and searched Ls and Cex near the first sizing's match.
