@@ -16,7 +16,8 @@ STACK_KEYS = ("current_ua",)
 OUTPUT_DEVICE = "m3"
 SPIRALS = ("lg", "ls", "ld1", "ld2")
 REFERENCES = ("constant_gm", "rref")
-BIAS_DEVICES = ("mb1", "mb2", "unit", "mp", "startup_pull", "startup_sense", "startup_inject", "switch_n", "switch_p", "bypass_x")
+BIAS_DEVICES = ("mb1", "mb2", "unit", "mp", "startup_pull", "startup_sense", "startup_inject", "switch_n", "switch_p",
+                "bypass_x")
 RREF_DEVICES = ("mb1", "mb2", "mc")
 RESISTORS = ("rs", "rshift", "rref", "rc", "rd1", "rb")
 CAPACITORS = ("cc_ff", "cx_ff", "cb_ff")

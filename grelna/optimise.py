@@ -261,7 +261,8 @@ def current_point(design, variables):
         "m1_fingers": design.m1.fingers, "m1_finger_w_um": design.m1.finger_w_um,
         "rs_l_um": design.resistors["rs"].l_um, "cex_ff": design.input.cex_ff, "lg_nh": design.input.lg_nh,
         "ls_nh": design.input.ls_nh, "m3_fingers": design.m3.fingers, "rd1_l_um": design.resistors["rd1"].l_um,
-        "rshift_l_um": design.resistors["rshift"].l_um, "cx_ff": design.capacitors["cx_ff"], "cb_ff": design.capacitors["cb_ff"],
+        "rshift_l_um": design.resistors["rshift"].l_um, "cx_ff": design.capacitors["cx_ff"],
+        "cb_ff": design.capacitors["cb_ff"],
     }
     return {name: values[name] for name in variables}
 
@@ -592,16 +593,19 @@ def first_sizing(design, known, tables, variables, rows):
         return -min(margins)
 
     unit = [(origin[name] - bounds[name][0]) / (bounds[name][1] - bounds[name][0]) for name in names]
-    found = minimize(score, np.clip(unit, 0, 1), method="Nelder-Mead",
-                     options={"maxfev": EQUATION_EVALUATIONS, "xatol": 1e-3, "fatol": 1e-4})
-    trial, sized = solved(unpack(found.x))
+    count = 0
+    if names:
+        found = minimize(score, np.clip(unit, 0, 1), method="Nelder-Mead",
+                         options={"maxfev": EQUATION_EVALUATIONS, "xatol": 1e-3, "fatol": 1e-4})
+        unit, count = found.x, found.nfev
+    trial, sized = solved(unpack(unit))
     point = dict(start)
     point.update(m1_fingers=trial.m1.fingers, m3_fingers=trial.m3.fingers, lg_nh=trial.input.lg_nh,
                  rs_l_um=trial.resistors["rs"].l_um, rd1_l_um=trial.resistors["rd1"].l_um,
                  ls_nh=variables["ls_nh"].snap(trial.input.ls_nh),
                  cex_ff=variables["cex_ff"].snap(trial.input.cex_ff))
     point = {name: variables[name].snap(value) for name, value in point.items()}
-    return point, found.nfev
+    return point, count
 
 
 def predict_point(base, point, known, tables, folder):
@@ -809,7 +813,8 @@ def report(search, trial, judged, failed=None):
         lines.append(f"miss = {row.name} at {judgement.corner}, {judgement.value:.6g} {row.unit} against "
                      f"{row.sense} {row.limit:g} {row.unit}".replace("  ", " "))
     for name, failure in (failed or {}).items():
-        lines.append(f"miss = the ip3 bench at {name} failed, so iip3 and oip3_over_s21 are not judged there: {failure}")
+        lines.append(f"miss = the ip3 bench at {name} failed, so iip3 and oip3_over_s21 are not judged there: "
+                     f"{failure}")
     start = next((item for item in search.study.get_trials(deepcopy=False) if item.user_attrs.get("start")), None)
     if start is not None and start.state == optuna.trial.TrialState.COMPLETE:
         results = start.user_attrs["results"]

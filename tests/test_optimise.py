@@ -437,6 +437,16 @@ def test_first_sizing_keeps_a_variable_held_by_its_bounds(known, tables):
     assert (point["m1_fingers"], point["lg_nh"]) == (24, 12.0)
 
 
+def test_first_sizing_with_every_searched_variable_held_solves_the_match_alone(known, tables):
+    variables = optimise.read_bounds(DESIGN)
+    held = {"m1_fingers": 24.0, "lg_nh": 12.0, "rs_l_um": 22.0, "rd1_l_um": 12.0, "m3_fingers": 10.0}
+    for name, value in held.items():
+        variables[name] = replace(variables[name], low=value, high=value)
+    point, count = optimise.first_sizing(load(DESIGN), known, tables, variables, list(rows()))
+    assert count == 0
+    assert {name: point[name] for name in held} == held
+
+
 def test_first_sizing_gives_a_point_on_the_grid_of_the_bounds(tmp_path, known, tables):
     variables = optimise.read_bounds(DESIGN)
     point, count = optimise.first_sizing(load(DESIGN), known, tables, variables, list(rows()))
