@@ -27,16 +27,18 @@ option numdgt=12
 option reltol=1e-5
 echo "{{ tones[0] }}e9 {{ tones[1] }}e9" > ip3_tones.txt
 
-* The bias comes from the operating point, so 20 ns settles the tanks. The 200 ns window is one common period
-* of both tones and both third-order products, and benches/ip3.py takes the DFT over it.
-tran 5p 220n 20n 5p
+* The bias comes from the operating point, but the tones' onset moves node x, which MCX holds and which settles
+* over several hundred ns, so the window starts at 400 ns, where IIP3 at tt lay within 0.05 dB of its value
+* after 800 ns. The 200 ns window is one common period of both tones and both third-order products, and
+* benches/ip3.py takes the DFT over it.
+tran 5p 600n 400n 5p
 linearize v(source) v(rfout)
 wrdata ip3_small.txt v(source) v(rfout)
 
 * second level, 10 dB up
 alterparam level_dbm = -40
 reset
-tran 5p 220n 20n 5p
+tran 5p 600n 400n 5p
 linearize v(source) v(rfout)
 wrdata ip3_large.txt v(source) v(rfout)
 .endc

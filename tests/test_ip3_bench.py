@@ -47,5 +47,5 @@ def test_polynomial_gives_the_intercept_of_2_57(polynomial):
 def test_bench_window_is_one_common_period_after_settling(polynomial):
     lines = (polynomial / "ip3_small.txt").read_text().splitlines()
     first, last = float(lines[1].split()[0]), float(lines[-1].split()[0])
-    assert first == pytest.approx(20e-9, abs=1e-15) and last - first == pytest.approx(200e-9, abs=1e-15)
+    assert first == pytest.approx(400e-9, abs=1e-15) and last - first == pytest.approx(200e-9, abs=1e-15)
     assert (polynomial / "ip3_tones.txt").read_text().split() == ["2.435e9", "2.445e9"]

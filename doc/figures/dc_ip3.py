@@ -25,7 +25,7 @@ SPEC.loader.exec_module(POST)
 
 DC = test_dc_bench.FIGURES
 OUTPUTS = test_ip3_bench.OUTPUTS
-BENCH_TRAN = "tran 5p 220n 20n 5p"
+BENCH_TRAN = "tran 5p 600n 400n 5p"
 
 
 def dc_table(known, built, runs):
@@ -100,9 +100,9 @@ def polynomial(known, built, runs):
 
 def variants(known, built, runs):
     deck = (built / "benches" / "ip3.sp").read_text()
-    cases = {"bench, 20 ns settling, 5 ps step": deck,
-             "60 ns settling": deck.replace(BENCH_TRAN, "tran 5p 260n 60n 5p"),
-             "2.5 ps step": deck.replace(BENCH_TRAN, "tran 2.5p 220n 20n 2.5p")}
+    cases = {"bench, 400 ns settling, 5 ps step": deck,
+             "800 ns settling": deck.replace(BENCH_TRAN, "tran 5p 1000n 800n 5p"),
+             "2.5 ps step": deck.replace(BENCH_TRAN, "tran 2.5p 600n 400n 2.5p")}
     print("| Case at tt | IIP3 (dBm) | IM3 slope | Run time (s) |")
     print("|---|---|---|---|")
     for index, (name, text) in enumerate(cases.items()):
