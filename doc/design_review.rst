@@ -162,7 +162,7 @@ A case is critical where the block can't work or no row of the specification cou
      - The impedance of node x, the M1 gate, the cascode gate and the M3 gate at the tone spacing is a budget, and Cx and the cascode bypass are optimiser variables.
      - The ip3 bench with each node held by an ideal 1 uF in a copy of the cells, at tt and ff_cold.
      - 14
-     - open; MCX, 200 pF of thin-oxide gate from node x to vdd, lifts IIP3 at tt from -23.47 to -15.69 dBm, and with it in, holding M3's gate lowers the products by 14.1 to 18.7 dB at tt, holding node x by 9.0 to 11.7 dB and the cascode gate or M1's gate by at most 0.29 dB (``doc/figures/ip3_nodes.py`` at 649c2fb). IIP3 still misses at the three hot corners with fast passives
+     - open; MCX, 200 pF of thin-oxide gate from node x to vdd, lifts IIP3 at tt from -23.47 to -15.45 dBm, and with it in, holding M3's gate lowers the products by 13.0 to 19.5 dB at tt, holding node x by 8.3 to 9.9 dB and the cascode gate or M1's gate by at most 0.33 dB (``doc/figures/ip3_nodes.py`` at 73ca2f5). IIP3 still misses at the three hot corners with fast passives
    * - U3
      - M2's margin above saturation was 16 mV at ss_hot with Rref and 3 mV with the reviewer's beta multiplier, because node x falls with M3's source-gate voltage at 1.14 V.
      - major

@@ -179,7 +179,7 @@ The divider of `grelna/divider.py` solves (5.3) and (5.4) of section 5.2.6 in cl
 
 ## Sizing
 
-`grelna optimise` searched the block in four attempts, each with `--seed 1 --jobs 6` on six cores and the ip3 bench at the two corners of highest S21 in each trial (`doc/optimiser.md`). Each attempt after the first changed the design or the bounds for what the previous best point showed, as the paragraph below the tables says. The least margin of every attempt was set by the S21 spread, the plan's budget of 3 dB, and no trial came within 3.1 dB of it.
+`grelna optimise` searched the block in four attempts, each with `--seed 1 --jobs 6` on six cores and the ip3 bench at the two corners of highest S21 in each trial (`doc/optimiser.md`). Each attempt after the first changed the design or the bounds for what the previous best point showed, as the paragraph below the tables says. The least margin of every attempt was set by the S21 spread, the plan's budget of 3 dB, and no trial came within 3.1 dB of it. The attempts ran the ip3 bench with 20 ns of settling, which the written point's figures replace by 400 ns (section "ip3 bench").
 
 | Attempt | Design and bounds | Trials, completed | Time (s) | Best trial | Least margin | S21 spread (dB) |
 |---|---|---|---|---|---|---|
@@ -222,20 +222,20 @@ At both points the equations put S21 about 3 dB above the bench at tt and 4.3 to
 
 ### Figures of the written point
 
-`doc/figures/block.py`, `noise.py` and `dc_ip3.py` at commit 649c2fb, with the couplings in:
+`doc/figures/block.py` and `noise.py` at commit 649c2fb and `dc_ip3.py` at commit 73ca2f5, with the couplings in:
 
 | Corner | S11 (dB) | S21 (dB) | NF (dB) | K | IIP3 (dBm) | OIP3 (dBm) | Supply (uA) | M1 margin (mV) | M2 margin (mV) | M3 margin (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | -19.57 | 12.65 | 4.68 | 27.5 | -15.69 | -2.62 | 262.6 | 93 | 173 | 379 |
-| ss_hot | -13.12 | 9.59 | 6.08 | 47.3 | -16.08 | -5.82 | 263.9 | 106 | 22 | 402 |
-| ff_cold | -14.01 | 14.49 | 3.71 | 19.8 | -17.96 | -3.23 | 266.9 | 85 | 314 | 351 |
-| sf_hot | -19.75 | 14.15 | 4.95 | 23.9 | -17.27 | -2.64 | 318.4 | 129 | 134 | 301 |
-| fs_cold | -15.87 | 11.11 | 4.47 | 30.8 | -15.81 | -4.22 | 222.7 | 70 | 195 | 446 |
-| ss_cold | -10.85 | 7.49 | 5.40 | 45.0 | -14.45 | -6.34 | 187.4 | 67 | 140 | 475 |
-| ff_hot_low | -11.26 | 17.36 | 4.24 | 18.1 | -22.04 | -4.56 | 374.9 | 128 | 71 | 275 |
-| ss_hot_rlow | -11.19 | 16.03 | 4.40 | 27.0 | -23.32 | -7.22 | 336.9 | 107 | -10 | 415 |
-| sf_hot_rlow | -10.44 | 17.61 | 4.24 | 15.5 | -21.10 | -3.40 | 373.3 | 142 | 159 | 309 |
-| ff_cold_rhigh | -10.42 | 7.97 | 5.33 | 39.5 | -15.39 | -6.79 | 206.7 | 81 | 345 | 341 |
+| tt | -19.57 | 12.65 | 4.68 | 27.5 | -15.45 | -2.40 | 262.6 | 93 | 173 | 379 |
+| ss_hot | -13.12 | 9.59 | 6.08 | 47.3 | -15.67 | -5.41 | 263.9 | 106 | 22 | 402 |
+| ff_cold | -14.01 | 14.49 | 3.71 | 19.8 | -17.71 | -3.00 | 266.9 | 85 | 314 | 351 |
+| sf_hot | -19.75 | 14.15 | 4.95 | 23.9 | -16.25 | -1.63 | 318.4 | 129 | 134 | 301 |
+| fs_cold | -15.87 | 11.11 | 4.47 | 30.8 | -16.33 | -4.74 | 222.7 | 70 | 195 | 446 |
+| ss_cold | -10.85 | 7.49 | 5.40 | 45.0 | -15.46 | -7.35 | 187.4 | 67 | 140 | 475 |
+| ff_hot_low | -11.26 | 17.36 | 4.24 | 18.1 | -21.56 | -4.09 | 374.9 | 128 | 71 | 275 |
+| ss_hot_rlow | -11.19 | 16.03 | 4.40 | 27.0 | -23.17 | -7.08 | 336.9 | 107 | -10 | 415 |
+| sf_hot_rlow | -10.44 | 17.61 | 4.24 | 15.5 | -20.40 | -2.71 | 373.3 | 142 | 159 | 309 |
+| ff_cold_rhigh | -10.42 | 7.97 | 5.33 | 39.5 | -16.45 | -7.85 | 206.7 | 81 | 345 | 341 |
 
 S11, K, the determinant and the supply current meet their rows at every corner. S21 misses at ss_cold, ff_cold_rhigh and ss_hot, NF at ss_hot by 0.08 dB, and IIP3 at the three hot corners with fast passives, where S21 is highest. The stretch row of NF at most 4 dB holds only at ff_cold, at 3.71 dB. The S21 spread is 10.12 dB. Over signoff's 10 mismatch samples at tt, S21 lies between 10.29 and 13.79 dB and the supply current between 213.9 and 293.2 uA (`signoff run signoff/lna.toml --only spec` on the tree of commit 649c2fb).
 
@@ -432,7 +432,7 @@ The thesis's form takes Cgs as the whole input capacitance. Here Cex sets most o
 
 `benches/dc.sp` runs the operating point of the block with 50 ohm ports and pd low, and prints the supply current idd_ua, the current of each branch, node x, the gate voltage of M1, the drain voltages of M1 and MB1 and the margin of M1, M2 and M3 above saturation, which is VDS minus the model's VDSAT. The stack current is M1's drain current, the replica's is MB1's, the beta multiplier's is that of MR1 and MK1 together, and the start-up's is MS3's. It also prints gm of MB1 times Rs with MB1's gm/ID and slope factor (section "Constant-gm reference"). It then sets pd to the supply, runs the operating point again and prints the powered-down supply current ipd_ua, the stretch row ipd's figure. With `[bias] reference = "rref"` the deck prints the current in Rref and in MC in place of the beta multiplier's and the start-up's.
 
-`doc/figures/dc_ip3.py` at commit 649c2fb made every table of this section and the next two. The couplings of the benches change nothing at DC.
+`doc/figures/dc_ip3.py` at commit 73ca2f5 made every table of this section and the next two. The couplings of the benches change nothing at DC.
 
 | Corner | Supply (uA) | Stack (uA) | Replica (uA) | Beta multiplier (uA) | Start-up (uA) | Sum of branches (uA) | Node x (V) | M1 gate (V) | M1 margin (mV) | M2 margin (mV) | M3 margin (mV) | Powered down (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -462,57 +462,57 @@ Cin blocks the port's 0 V from the gate, so the ports leave the supply current w
 
 ## ip3 bench
 
-`benches/ip3.sp` drives the block from a 50 ohm source with two tones of equal available power at 2.435 and 2.445 GHz and loads rfout with 50 ohm, with the pad estimate of the sp bench at rfin. The bias comes from the operating point, so only the tanks settle, and the transient runs 20 ns of settling and then one window of 200 ns at a 5 ps step. The window is one common period of both tones and both third-order products at 2.425 and 2.455 GHz, all of which lie on a 5 MHz grid. The deck writes the source voltage and rfout over the window at two levels, -50 and -40 dBm a tone, and the post-processing script `benches/ip3.py` takes single-bin DFTs over exactly that window. The transient runs at a reltol of 1e-5, since at the default of 1e-3 the products at -50 dBm of a corner with a high IIP3 lay within the solver's error.
+`benches/ip3.sp` drives the block from a 50 ohm source with two tones of equal available power at 2.435 and 2.445 GHz and loads rfout with 50 ohm, with the pad estimate of the sp bench at rfin. The bias comes from the operating point, so only the tanks settle, and the transient runs 400 ns of settling and then one window of 200 ns at a 5 ps step. The settling is that long because the tones' onset moves node x, which MCX holds and which settles over several hundred ns. The window is one common period of both tones and both third-order products at 2.425 and 2.455 GHz, all of which lie on a 5 MHz grid. The deck writes the source voltage and rfout over the window at two levels, -50 and -40 dBm a tone, and the post-processing script `benches/ip3.py` takes single-bin DFTs over exactly that window. The transient runs at a reltol of 1e-5, since at the default of 1e-3 the products at -50 dBm of a corner with a high IIP3 lay within the solver's error.
 
 The script gives the input level as the source's available power and the output as the power into the load. For each product it takes IIP3 as the input level plus half the distance from the adjacent tone to the product at rfout, the lower product with 2.435 GHz and the upper with 2.445 GHz, and OIP3 as IIP3 plus that tone's gain. It prints the worse of the two as iip3_dbm and oip3_dbm, from the lower level, and the products' rise between the levels in dB per dB as im3_slope, the one farther from 3. It refuses a window that is not a whole common period, levels less than 3 dB apart, a slope outside 2.7 to 3.3 for either product, and a missing, empty, truncated or garbled waveform file, and then prints no figure.
 
 | Corner | IIP3, lower (dBm) | IIP3, upper (dBm) | IIP3 (dBm) | OIP3 (dBm) | IM3 slope | Gain (dB) | S21 min (dB) | S21 - 20 (dBm) | IIP3 at -40 dBm (dBm) | Run time (s) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | -14.14 | -15.69 | -15.69 | -2.62 | 2.945 | 13.12 | 12.65 | -7.35 | -15.48 | 51.7 |
-| ss_hot | -16.08 | -14.12 | -16.08 | -5.82 | 3.050 | 10.19 | 9.59 | -10.41 | -16.16 | 107.3 |
-| ff_cold | -15.87 | -17.96 | -17.96 | -3.23 | 3.100 | 14.75 | 14.49 | -5.51 | -17.88 | 51.5 |
-| sf_hot | -17.27 | -16.85 | -17.27 | -2.64 | 3.109 | 14.58 | 14.15 | -5.85 | -17.92 | 56.2 |
-| fs_cold | -10.19 | -15.81 | -15.81 | -4.22 | 2.951 | 11.66 | 11.11 | -8.89 | -15.62 | 59.6 |
-| ss_cold | -10.72 | -14.45 | -14.45 | -6.34 | 2.951 | 8.20 | 7.49 | -12.51 | -14.23 | 64.8 |
-| ff_hot_low | -22.04 | -21.03 | -22.04 | -4.56 | 3.155 | 17.47 | 17.36 | -2.64 | -22.80 | 72.9 |
-| ss_hot_rlow | -23.32 | -22.38 | -23.32 | -7.22 | 2.867 | 16.10 | 16.03 | -3.97 | -22.91 | 62.9 |
-| sf_hot_rlow | -21.10 | -20.31 | -21.10 | -3.40 | 3.157 | 17.70 | 17.61 | -2.39 | -21.98 | 55.5 |
-| ff_cold_rhigh | -12.19 | -15.39 | -15.39 | -6.79 | 2.965 | 8.69 | 7.97 | -12.03 | -15.23 | 52.0 |
+| tt | -13.38 | -15.45 | -15.45 | -2.40 | 2.906 | 13.11 | 12.65 | -7.35 | -15.08 | 94.0 |
+| ss_hot | -15.67 | -11.81 | -15.67 | -5.41 | 3.051 | 10.18 | 9.59 | -10.41 | -15.61 | 96.3 |
+| ff_cold | -14.52 | -17.71 | -17.71 | -3.00 | 2.896 | 14.74 | 14.49 | -5.51 | -17.34 | 86.1 |
+| sf_hot | -16.25 | -15.35 | -16.25 | -1.63 | 3.087 | 14.58 | 14.15 | -5.85 | -16.82 | 87.8 |
+| fs_cold | -12.85 | -16.33 | -16.33 | -4.74 | 2.945 | 11.65 | 11.11 | -8.89 | -16.13 | 83.5 |
+| ss_cold | -13.75 | -15.46 | -15.46 | -7.35 | 3.031 | 8.19 | 7.49 | -12.51 | -15.38 | 84.7 |
+| ff_hot_low | -21.56 | -19.87 | -21.56 | -4.09 | 3.202 | 17.47 | 17.36 | -2.64 | -22.33 | 96.0 |
+| ss_hot_rlow | -23.17 | -21.90 | -23.17 | -7.08 | 2.847 | 16.10 | 16.03 | -3.97 | -22.69 | 97.1 |
+| sf_hot_rlow | -20.40 | -18.95 | -20.40 | -2.71 | 3.182 | 17.69 | 17.61 | -2.39 | -21.27 | 82.1 |
+| ff_cold_rhigh | -14.91 | -16.45 | -16.45 | -7.85 | 2.978 | 8.68 | 7.97 | -12.03 | -16.38 | 83.1 |
 
-The deck carries the spirals' couplings. The run times are those of one ngspice run for both levels, with one ngspice thread on a loaded machine, 51.5 to 107.3 s, inside the plan's 150 s a corner. IIP3 meets its row of -20 dBm at seven corners and misses it at the three hot corners with fast passives, by 1.10 dB at sf_hot_rlow, 2.04 dB at ff_hot_low and 3.32 dB at ss_hot_rlow, where S21 is highest. OIP3 at rfout lies between -7.22 and -2.62 dBm. The second stage's bound of the plan, OIP3 at rfout of at least S21 minus 20 dB, misses at the same three corners (finding S1). Both rows stay pending with these figures.
+The deck carries the spirals' couplings. The run times are those of one ngspice run for both levels, with one ngspice thread on a loaded machine, 82.1 to 97.1 s, inside the plan's 150 s a corner. IIP3 meets its row of -20 dBm at seven corners and misses it at the three hot corners with fast passives, by 0.40 dB at sf_hot_rlow, 1.56 dB at ff_hot_low and 3.17 dB at ss_hot_rlow, where S21 is highest. OIP3 at rfout lies between -7.85 and -1.63 dBm. The second stage's bound of the plan, OIP3 at rfout of at least S21 minus 20 dB, misses at the same three corners (finding S1). Both rows stay pending with these figures.
 
 ### Sources of the products
 
-The first sizing's products came mostly from node x at the tones' 10 MHz spacing, where Cx of 5 pF is about 3.2 kohm. MCX, 200 pF of thin-oxide gate from node x to vdd, holds node x at the spacing and with it M3's source-gate voltage. `doc/figures/ip3_nodes.py` at commit 649c2fb ran the bench at tt and ff_cold on copies of the cells without MCX, and with one node held at a time by an ideal 1 uF, the RF gates through 1 ohm and 1 uH in series, so that the carrier sees nearly no load and the hold does not ring. The falls are against the block as it is.
+The first sizing's products came mostly from node x at the tones' 10 MHz spacing, where Cx of 5 pF is about 3.2 kohm. MCX, 200 pF of thin-oxide gate from node x to vdd, holds node x at the spacing and with it M3's source-gate voltage. `doc/figures/ip3_nodes.py` at commit 73ca2f5 ran the bench at tt and ff_cold on copies of the cells without MCX, and with one node held at a time by an ideal 1 uF, the RF gates through 1 ohm and 1 uH in series, so that the carrier sees nearly no load and the hold does not ring. The falls are against the block as it is.
 
 | Corner | Case | Lower product (dBm) | Upper product (dBm) | Lower fall (dB) | Upper fall (dB) | IIP3 (dBm) | OIP3 (dBm) | Tone gain (dB) | Gain change (dB) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | clean | -108.57 | -105.58 | 0.00 | 0.00 | -15.69 | -2.62 | 13.12 | 0.00 |
-| tt | without MCX | -89.55 | -89.78 | -19.02 | -15.80 | -23.47 | -9.94 | 13.49 | 0.38 |
-| tt | node x, 1 uF | -120.30 | -114.61 | 11.73 | 9.03 | -11.17 | 1.90 | 13.12 | 0.00 |
-| tt | cascode gate, 1 uF | -108.53 | -105.54 | -0.03 | -0.04 | -15.69 | -2.58 | 13.16 | 0.04 |
-| tt | M1 gate, 1 uF and 1 uH | -108.85 | -105.43 | 0.29 | -0.15 | -15.73 | -2.62 | 13.17 | 0.05 |
-| tt | M3 gate, 1 uF and 1 uH | -127.26 | -119.65 | 18.69 | 14.07 | -8.52 | 4.79 | 13.37 | 0.25 |
-| ff_cold | clean | -103.50 | -99.36 | 0.00 | 0.00 | -17.96 | -3.23 | 14.75 | 0.00 |
-| ff_cold | without MCX | -82.66 | -82.71 | -20.84 | -16.65 | -26.31 | -11.58 | 14.73 | -0.03 |
-| ff_cold | node x, 1 uF | -112.42 | -108.78 | 8.92 | 9.41 | -13.24 | 1.50 | 14.77 | 0.02 |
-| ff_cold | cascode gate, 1 uF | -103.23 | -99.21 | -0.27 | -0.15 | -18.01 | -3.24 | 14.80 | 0.05 |
-| ff_cold | M1 gate, 1 uF and 1 uH | -103.61 | -99.33 | 0.11 | -0.03 | -17.97 | -3.23 | 14.76 | 0.01 |
-| ff_cold | M3 gate, 1 uF and 1 uH | -119.27 | -111.49 | 15.77 | 12.13 | -11.73 | 3.34 | 15.09 | 0.34 |
+| tt | clean | -110.09 | -106.05 | 0.00 | 0.00 | -15.45 | -2.40 | 13.11 | 0.00 |
+| tt | without MCX | -89.53 | -89.76 | -20.56 | -16.29 | -23.47 | -9.95 | 13.49 | 0.38 |
+| tt | node x, 1 uF | -119.98 | -114.31 | 9.89 | 8.26 | -11.32 | 1.75 | 13.12 | 0.01 |
+| tt | cascode gate, 1 uF | -109.76 | -105.89 | -0.33 | -0.16 | -15.51 | -2.42 | 13.15 | 0.04 |
+| tt | M1 gate, 1 uF and 1 uH | -110.27 | -105.95 | 0.18 | -0.10 | -15.48 | -2.37 | 13.16 | 0.05 |
+| tt | M3 gate, 1 uF and 1 uH | -123.09 | -125.59 | 13.00 | 19.54 | -6.75 | 6.66 | 13.36 | 0.25 |
+| ff_cold | clean | -106.20 | -99.87 | 0.00 | 0.00 | -17.71 | -3.00 | 14.74 | 0.00 |
+| ff_cold | without MCX | -82.66 | -82.71 | -23.54 | -17.16 | -26.31 | -11.58 | 14.73 | -0.02 |
+| ff_cold | node x, 1 uF | -112.92 | -108.87 | 6.73 | 9.01 | -13.20 | 1.55 | 14.77 | 0.03 |
+| ff_cold | cascode gate, 1 uF | -105.87 | -99.75 | -0.33 | -0.12 | -17.75 | -2.98 | 14.79 | 0.05 |
+| ff_cold | M1 gate, 1 uF and 1 uH | -106.21 | -99.89 | 0.01 | 0.02 | -17.69 | -2.96 | 14.76 | 0.01 |
+| ff_cold | M3 gate, 1 uF and 1 uH | -112.08 | -114.55 | 5.89 | 14.68 | -11.41 | 3.70 | 15.09 | 0.34 |
 
-Taking MCX out raises the products by 15.8 to 20.8 dB and lowers IIP3 by 7.8 dB at tt and 8.4 dB at ff_cold. With MCX in, holding M3's gate lowers the products by 14.1 to 18.7 dB at tt and by 12.1 to 15.8 dB at ff_cold, holding node x lowers them by 9.0 to 11.7 dB, and holding the cascode gate or M1's gate moves them by at most 0.29 dB. The remaining products therefore arise mostly at M3's gate. Cc ties that gate to the M2 drain, which Ld1 ties to node x at the spacing, so M3 is a diode there, any 10 MHz current it carries swings its gate, and holding node x holds part of that swing too. No hold moved the tones' gain by more than 0.5 dB, so the script ran no case with 10 uH. The study "OIP3 budget of the second stage", which found M3 alone at +0.5 dBm, held node x and the gate bias of M3 with ideal buffers, so it could not see these products.
+Taking MCX out raises the products by 16.3 to 23.5 dB and lowers IIP3 by 8.0 dB at tt and 8.6 dB at ff_cold. With MCX in, holding M3's gate lowers the products by 13.0 to 19.5 dB at tt and by 5.9 to 14.7 dB at ff_cold, holding node x lowers them by 6.7 to 9.9 dB, and holding the cascode gate or M1's gate moves them by at most 0.33 dB. The remaining products therefore arise at M3's gate and node x. Cc ties that gate to the M2 drain, which Ld1 ties to node x at the spacing, so M3 is a diode there and any 10 MHz current it carries swings its gate. No hold moved the tones' gain by more than 0.5 dB, so the script ran no case with 10 uH. The study "OIP3 budget of the second stage", which found M3 alone at +0.5 dBm, held node x and the gate bias of M3 with ideal buffers, so it could not see these products.
 
 ### Cross-checks
 
-With the block replaced by a known polynomial, and the couplings, which name the block's spirals, taken out of the deck, a 50 ohm input resistor and a behavioural source of a1 x + a3 x³ of the input voltage behind 50 ohm at rfout, with a1 of 4 and a3 of -533.3 per volt squared, (2.57) of reference thesis 2.6.4 puts IIP3 at an input amplitude of 0.1 V, which the two-port module gives as -10.0000 dBm into 50 ohm. The unchanged bench and script give -9.9836 dBm, with a slope of 2.9993 and a gain of 6.0167 dB against the 6.02 dB of the halved output. `test_polynomial_gives_the_intercept_of_2_57` holds the bench within 0.2 dB of (2.57).
+With the block replaced by a known polynomial, and the couplings, which name the block's spirals, taken out of the deck, a 50 ohm input resistor and a behavioural source of a1 x + a3 x³ of the input voltage behind 50 ohm at rfout, with a1 of 4 and a3 of -533.3 per volt squared, (2.57) of reference thesis 2.6.4 puts IIP3 at an input amplitude of 0.1 V, which the two-port module gives as -10.0000 dBm into 50 ohm. The unchanged bench and script give -9.9804 dBm, with a slope of 2.9999 and a gain of 6.0167 dB against the 6.02 dB of the halved output. `test_polynomial_gives_the_intercept_of_2_57` holds the bench within 0.2 dB of (2.57).
 
 | Case at tt | IIP3 (dBm) | IM3 slope | Run time (s) |
 |---|---|---|---|
-| bench, 20 ns settling, 5 ps step | -15.686 | 2.945 | 42.6 |
-| 60 ns settling | -16.227 | 2.921 | 57.6 |
-| 2.5 ps step | -15.562 | 2.902 | 100.4 |
+| bench, 400 ns settling, 5 ps step | -15.453 | 2.906 | 85.3 |
+| 800 ns settling | -15.491 | 2.908 | 137.9 |
+| 2.5 ps step | -15.362 | 2.834 | 151.0 |
 
-A finer step moves IIP3 at tt by 0.12 dB. With MCX, node x settles over several hundred ns after the tones start, longer than the bench's 20 ns, and 60 ns of settling moves IIP3 at tt by 0.54 dB. A run of the same deck with 400 ns of settling, outside the figure scripts, gave -15.45 dBm at tt and -20.40 against the table's -21.10 dBm at sf_hot_rlow. The bench keeps 20 ns, since 400 ns nearly triples each run, so its figures with MCX carry an error of up to 0.7 dB, within which sf_hot_rlow still misses the row. The script's own tests build waveforms of chosen products and slopes and hold each refusal and each pick of the worse product in both orders.
+Twice the settling moves IIP3 at tt by 0.038 dB and half the step by 0.091 dB. With 20 ns of settling, as the optimiser's attempts ran it, IIP3 at tt read -15.69 dBm and at sf_hot_rlow -21.10 dBm, since node x had not settled within the window (`doc/figures/dc_ip3.py` at commit 649c2fb). The script's own tests build waveforms of chosen products and slopes and hold each refusal and each pick of the worse product in both orders.
 
 ## Input device model
 

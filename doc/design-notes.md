@@ -12,11 +12,11 @@ The non-quasi-static part of (3.5) is then outside the benches, since the kit's 
 
 ## Second stage
 
-The IIP3 of the LNA can't exceed the OIP3 at rfout minus S21. The second stage is therefore budgeted to give an OIP3 at rfout of at least S21 minus 20 dBm at every corner, which is -7.5 dBm at the planned S21 of 12.5 dB. The study `doc/studies/oip3_budget.md` ran M3 alone at tt with ideal tank, divider and bias, and found +0.5 dBm at rfout with the plan's 1.5 kohm tank. A larger tank and source degeneration each lowered that figure, so neither is part of the design. With the first sizing, most of the ip3 bench's products depended on node x at the tones' 10 MHz spacing, where Cx of 5 pF is about 3.2 kohm. Node x is therefore held to vdd by MCX, about 200 pF of thin-oxide PMOS gate, which a cap_cmim would need about 133000 um² for. Tied to vdd rather than vss, it also holds M3's source-gate voltage. With MCX, OIP3 at rfout lies between -7.22 and -2.62 dBm over the corners and meets the bound at seven of them, and the remaining products arise at M3's gate (`doc/block.md`, "Sources of the products").
+The IIP3 of the LNA can't exceed the OIP3 at rfout minus S21. The second stage is therefore budgeted to give an OIP3 at rfout of at least S21 minus 20 dBm at every corner, which is -7.5 dBm at the planned S21 of 12.5 dB. The study `doc/studies/oip3_budget.md` ran M3 alone at tt with ideal tank, divider and bias, and found +0.5 dBm at rfout with the plan's 1.5 kohm tank. A larger tank and source degeneration each lowered that figure, so neither is part of the design. With the first sizing, most of the ip3 bench's products depended on node x at the tones' 10 MHz spacing, where Cx of 5 pF is about 3.2 kohm. Node x is therefore held to vdd by MCX, about 200 pF of thin-oxide PMOS gate, which a cap_cmim would need about 133000 um² for. Tied to vdd rather than vss, it also holds M3's source-gate voltage. With MCX, OIP3 at rfout lies between -7.85 and -1.63 dBm over the corners and meets the bound at seven of them, and the remaining products arise at M3's gate (`doc/block.md`, "Sources of the products").
 
 ## Budgets at the written point
 
-The S21 spread of 3 dB binds the written point, at 10.12 dB, and bound every attempt of the optimiser, whose least spread over 259 completed trials was 6.18 dB (`doc/block.md`, "Sizing"). The plan's reason for it is OIP3 at rfout near -9 dBm, which allowed S21 of about 11 dB. With MCX, OIP3 at rfout lies 2.28 to 6.17 dB above S21 minus 20 dBm at seven corners and 1.01 to 3.25 dB below it at the three hot corners with fast passives. The supply budget of 380 uA holds, at 374.9 uA at ff_hot_low, and M2's 50 mV above saturation misses at ss_hot and ss_hot_rlow.
+The S21 spread of 3 dB binds the written point, at 10.12 dB, and bound every attempt of the optimiser, whose least spread over 259 completed trials was 6.18 dB (`doc/block.md`, "Sizing"). The plan's reason for it is OIP3 at rfout near -9 dBm, which allowed S21 of about 11 dB. With MCX, OIP3 at rfout lies 2.51 to 5.16 dB above S21 minus 20 dBm at seven corners and 0.32 to 3.11 dB below it at the three hot corners with fast passives. The supply budget of 380 uA holds, at 374.9 uA at ff_hot_low, and M2's 50 mV above saturation misses at ss_hot and ss_hot_rlow.
 
 ## Spiral model
 
