@@ -1,6 +1,7 @@
 import errno
 import re
 import tomllib
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -137,6 +138,15 @@ def test_block_instances_reach_every_cell_once():
     assert sorted(used) == sorted(cell for cell in netlist.CELLS if cell != "lna")
 
 
+@pytest.mark.parametrize("copies", [1, 10])
+def test_bypass_of_node_x_is_drawn_as_its_count_of_equal_instances(copies):
+    design = load(DESIGN)
+    design = replace(design, bias=replace(design.bias, bypass_x_copies=copies))
+    found = re.findall(r"(?m)^(XMCX\d+) vdd x vdd vdd sg13_lv_pmos w=870\.000u l=2\.000u ng=435 m=1$",
+                       netlist.render("bias", design))
+    assert found == [f"XMCX{index}" for index in range(1, copies + 1)]
+
+
 @pytest.mark.parametrize("case, words", [
     ("block_no_output.toml", "has no [output] table, which the cell second_stage needs"),
     ("block_no_rd1.toml", "[resistors] has no rd1"),
@@ -146,6 +156,9 @@ def test_block_instances_reach_every_cell_once():
     ("block_no_rref.toml", "[rref] is missing, which keeps the first sizing's reference buildable"),
     ("block_no_rs.toml", "[resistors] has no rs"),
     ("block_startup_unknown.toml", "[bias] holds startup_kick, which is none of"),
+    ("block_bypass_copies_zero.toml", "[bias].bypass_x_copies must be positive, not 0"),
+    ("block_bypass_copies_missing.toml", "[bias] has no bypass_x_copies"),
+    ("block_bypass_copies_text.toml", "[bias].bypass_x_copies must be an integer, not '10'"),
     ("block_rb_narrow.toml", "[resistors].rb.w_um = 0.495 is under the kit's 0.5 um"),
     ("block_band_off_grid.toml", "the band 2.405 to 2.48 GHz and f0 = 2.44 GHz do not fall on the benches' 10 MHz steps"),
     ("block_m2_odd.toml", "[m2] has 21 fingers; the input pair is drawn with sources at both ends"),
