@@ -462,7 +462,7 @@ Cin blocks the port's 0 V from the gate, so the ports leave the supply current w
 
 ## ip3 bench
 
-`benches/ip3.sp` drives the block from a 50 ohm source with two tones of equal available power at 2.435 and 2.445 GHz and loads rfout with 50 ohm, with the pad estimate of the sp bench at rfin. The bias comes from the operating point, so only the tanks settle, and the transient runs 400 ns of settling and then one window of 200 ns at a 5 ps step. The settling is that long because the tones' onset moves node x, which MCX holds and which settles over several hundred ns. The window is one common period of both tones and both third-order products at 2.425 and 2.455 GHz, all of which lie on a 5 MHz grid. The deck writes the source voltage and rfout over the window at two levels, -50 and -40 dBm a tone, and the post-processing script `benches/ip3.py` takes single-bin DFTs over exactly that window. The transient runs at a reltol of 1e-5, since at the default of 1e-3 the products at -50 dBm of a corner with a high IIP3 lay within the solver's error.
+`benches/ip3.sp` drives the block from a 50 ohm source with two tones of equal available power at 2.435 and 2.445 GHz and loads rfout with 50 ohm, with the pad estimate of the sp bench at rfin. The bias comes from the operating point, and the transient runs 400 ns of settling and then one window of 200 ns at a 5 ps step. The settling is that long because the tones' onset moves node x, which MCX holds and which settles over several hundred ns. The window is one common period of both tones and both third-order products at 2.425 and 2.455 GHz, all of which lie on a 5 MHz grid. The deck writes the source voltage and rfout over the window at two levels, -50 and -40 dBm a tone, and the post-processing script `benches/ip3.py` takes single-bin DFTs over exactly that window. The transient runs at a reltol of 1e-5, since at the default of 1e-3 the products at -50 dBm of a corner with a high IIP3 lay within the solver's error.
 
 The script gives the input level as the source's available power and the output as the power into the load. For each product it takes IIP3 as the input level plus half the distance from the adjacent tone to the product at rfout, the lower product with 2.435 GHz and the upper with 2.445 GHz, and OIP3 as IIP3 plus that tone's gain. It prints the worse of the two as iip3_dbm and oip3_dbm, from the lower level, and the products' rise between the levels in dB per dB as im3_slope, the one farther from 3. It refuses a window that is not a whole common period, levels less than 3 dB apart, a slope outside 2.7 to 3.3 for either product, and a missing, empty, truncated or garbled waveform file, and then prints no figure.
 

@@ -16,7 +16,7 @@ The IIP3 of the LNA can't exceed the OIP3 at rfout minus S21. The second stage i
 
 ## Budgets at the written point
 
-The S21 spread of 3 dB binds the written point, at 10.12 dB, and bound every attempt of the optimiser, whose least spread over 259 completed trials was 6.18 dB (`doc/block.md`, "Sizing"). The plan's reason for it is OIP3 at rfout near -9 dBm, which allowed S21 of about 11 dB. With MCX, OIP3 at rfout lies 2.51 to 5.16 dB above S21 minus 20 dBm at seven corners and 0.32 to 3.11 dB below it at the three hot corners with fast passives. The supply budget of 380 uA holds, at 374.9 uA at ff_hot_low, and M2's 50 mV above saturation misses at ss_hot and ss_hot_rlow.
+The S21 spread of 3 dB binds the written point and bound every attempt of the optimiser (`doc/block.md`, "Sizing"). The plan's reason for it is OIP3 at rfout near -9 dBm, which allowed S21 of about 11 dB. With MCX, OIP3 at rfout lies 2.51 to 5.16 dB above S21 minus 20 dBm at seven corners and 0.32 to 3.11 dB below it at the three hot corners with fast passives. The supply budget holds at every corner, and M2's 50 mV above saturation misses at ss_hot and ss_hot_rlow.
 
 ## Spiral model
 
