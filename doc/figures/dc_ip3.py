@@ -1,13 +1,9 @@
 import argparse
 import importlib.util
-import re
-import shutil
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
-
-import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "tests"))
@@ -112,44 +108,6 @@ def variants(known, built, runs):
         print(f"| {name} | {found['iip3_dbm']:.3f} | {found['im3_slope']:.3f} | {seconds:.1f} |")
 
 
-def levels(folder):
-    tones = POST.read_tones(folder / POST.TONES)
-    period = POST.common_period(*tones)
-    return [POST.measure(folder / name, tones, period) for name in (POST.SMALL, POST.LARGE)]
-
-
-def distortion(known, built, runs):
-    deck = (built / "benches" / "ip3.sp").read_text()
-
-    # the gate of M3 written beside the bench's own files, for the products' share ahead of M3
-    probed = deck.replace("linearize v(source) v(rfout)", "linearize v(source) v(rfout) v(xlna.gate3)")
-    probed = re.sub(r"^wrdata (ip3_(\w+)\.txt) v\(source\) v\(rfout\)$",
-                    r"wrdata \1 v(source) v(rfout)\nwrdata gate3_\2.txt v(xlna.gate3)", probed, flags=re.MULTILINE)
-    folder = runs / "probe"
-    ip3_run(probed, known["tt"], built / "cells", folder)
-    lines = (folder / "gate3_small.txt").read_text().split("\n")[1:]
-    gate3 = [float(line.split()[1]) for line in lines if line.strip()]
-    waveform = POST.read_waveform(folder / POST.SMALL)
-    tones = POST.read_tones(folder / POST.TONES)
-    products = (2 * tones[0] - tones[1], 2 * tones[1] - tones[0])
-    at_gate = [POST.amplitude(waveform[0], np.array(gate3), frequency) for frequency in tones + products]
-    at_output = [POST.amplitude(waveform[0], waveform[2], frequency) for frequency in tones + products]
-    for where, values in (("gate of M3", at_gate), ("rfout", at_output)):
-        relative = [20 * np.log10(values[2 + side] / values[side]) for side in range(2)]
-        print(f"products at -50 dBm, {where}: {relative[0]:.1f} and {relative[1]:.1f} dBc")
-
-    # node x held by an ideal 1 uF, in a copy of the cells only
-    cells = runs / "held_cells"
-    shutil.copytree(built / "cells", cells, dirs_exist_ok=True)
-    text = (cells / "bias.spice").read_text().replace(".ends bias", "chold x vss 1u\n.ends bias")
-    (cells / "bias.spice").write_text(text)
-    ip3_run(deck, known["tt"], cells, runs / "held")
-    for name, (clean, held) in zip(("-50 dBm", "-40 dBm"), zip(levels(folder), levels(runs / "held"))):
-        fall = [clean.product[side] - held.product[side] for side in range(2)]
-        print(f"x held at {name}: products fall by {fall[0]:.1f} and {fall[1]:.1f} dB, IIP3 "
-              f"{min(POST.intercepts(held)[0]):.1f} dBm against {min(POST.intercepts(clean)[0]):.1f} dBm")
-
-
 def main():
     parser = argparse.ArgumentParser(description="the dc and ip3 tables of doc/block.md")
     parser.add_argument("--runs", default=ROOT / "build" / "figures" / "dc_ip3")
@@ -170,8 +128,6 @@ def main():
     polynomial(known, built, runs)
     print()
     variants(known, built, runs)
-    print()
-    distortion(known, built, runs)
 
 
 if __name__ == "__main__":

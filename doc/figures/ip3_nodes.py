@@ -81,7 +81,8 @@ def run_all(deck, known, runs, known_cases, jobs):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="third-order products at rfout without the bypass MCX and with one bias node held at a time")
+    parser = argparse.ArgumentParser(description="third-order products at rfout without the bypass MCX and with one "
+                                                 "bias node held at a time")
     parser.add_argument("--design", default=ROOT / "design" / "lna.toml")
     parser.add_argument("--runs", default=ROOT / "build" / "figures" / "ip3_nodes")
     arguments = parser.parse_args()
