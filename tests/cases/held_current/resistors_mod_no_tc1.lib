@@ -1,0 +1,5 @@
+.model res_rppd r3_cmc
++rsh=rsh_rppd
++tc2=0.4e-6
++tc1rc=-950e-6
+
