@@ -15,6 +15,12 @@ NOMINAL_TEMP_C = 27.0
 # the line of MP1, the reference's copy into the replica, which the study's decks replace by a test source
 MIRROR = re.compile(r"^XMP1 bias_cascode pgate vdd vdd .*$", re.MULTILINE)
 
+# Rshift, whose length the cascode levers scale at each corner
+SHIFT = re.compile(r"^(XRSHIFT bias_cascode mirror vss rppd w=\S+ l=)([0-9.]+)u$", re.MULTILINE)
+
+# the cascode levels: Rshift as drawn, its resistance held at tt's, and that resistance times T over 300.15 K
+CASCODES = ("rppd", "held", "ptat")
+
 
 class HeldError(Exception):
     pass
@@ -104,8 +110,22 @@ class Law:
         return f"{self.kind}{edge}_{self.nominal_ua:g}ua"
 
 
-def held_cells(cells, folder, current_ua):
-    """A copy of the cells whose bias has the test source of the held current in place of MP1."""
+def shift_scale(cascode, corner, sheet):
+    """The factor on Rshift's length at the corner for a cascode level: 1 as drawn, the sheet's ratio to tt so that
+    its resistance stays at tt's, and that ratio times the absolute temperature over 27 C's."""
+    if cascode not in CASCODES:
+        raise HeldError(f"no cascode level {cascode!r}; the levels are {', '.join(CASCODES)}")
+    if cascode == "rppd":
+        return 1.0
+    held = sheet.ohm["typ"] / sheet.at(corner)
+    if cascode == "held":
+        return held
+    return held * (corner.temp + 273.15) / (NOMINAL_TEMP_C + 273.15)
+
+
+def held_cells(cells, folder, current_ua, scale=1.0):
+    """A copy of the cells whose bias has the test source of the held current in place of MP1, and Rshift's length
+    times the scale."""
     cells, folder = Path(cells), Path(folder)
     bias = cells / "bias.spice"
     if not bias.is_file():
@@ -119,7 +139,12 @@ def held_cells(cells, folder, current_ua):
         shutil.rmtree(folder)
     shutil.copytree(cells, folder)
     source = f"IHELD vdd bias_cascode dc {current_ua:.6g}u"
-    (folder / "bias.spice").write_text(MIRROR.sub(source, text))
+    text = MIRROR.sub(source, text)
+    if scale != 1.0:
+        if len(SHIFT.findall(text)) != 1:
+            raise HeldError(f"{bias} holds no single line of Rshift, so its length can't be scaled")
+        text = SHIFT.sub(lambda found: f"{found[1]}{float(found[2]) * scale:.4f}u", text)
+    (folder / "bias.spice").write_text(text)
     return folder
 
 

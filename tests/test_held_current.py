@@ -219,3 +219,28 @@ def test_envelope_of_the_fifth_review_window():
     assert spread == pytest.approx(1.1 / 13.5)
     with pytest.raises(HeldError, match="has no envelope"):
         held_current.envelope(14.6, 12.4)
+
+
+def test_cascode_scales_at_ff_hot_low_follow_the_hand_calculation(sheet, known):
+    corner = known["ff_hot_low"]
+    held = 260 / (234 * (1 + 170e-6 * 58 + 0.4e-6 * 58 ** 2))
+    assert held_current.shift_scale("rppd", corner, sheet) == 1.0
+    assert held_current.shift_scale("held", corner, sheet) == pytest.approx(held, rel=1e-9)
+    assert held_current.shift_scale("ptat", corner, sheet) == pytest.approx(held * 358.15 / 300.15, rel=1e-9)
+
+
+def test_cascode_scale_at_tt_is_one(sheet, known):
+    for cascode in held_current.CASCODES:
+        assert held_current.shift_scale(cascode, known["tt"], sheet) == pytest.approx(1.0, rel=1e-12)
+
+
+def test_unknown_cascode_level_is_refused(sheet, known):
+    with pytest.raises(HeldError, match="no cascode level 'diode'"):
+        held_current.shift_scale("diode", known["tt"], sheet)
+
+
+def test_held_cells_scale_rshift(tmp_path):
+    cells = bench_cases.build(tmp_path / "built") / "cells"
+    held = held_current.held_cells(cells, tmp_path / "held", 13.5, 1.1)
+    length = load(bench_cases.DESIGN).resistors["rshift"].l_um * 1.1
+    assert f"XRSHIFT bias_cascode mirror vss rppd w=0.500u l={length:.4f}u" in (held / "bias.spice").read_text()

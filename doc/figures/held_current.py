@@ -43,10 +43,11 @@ def built(levers, known, tables, folder):
     return design
 
 
-def corner_run(folder, law, corner, sheet, run):
+def corner_run(folder, law, corner, sheet, run, cascode):
     """Every bench at one corner with the held current of the law, in a run folder of its own."""
     current = law.current_ua(corner, sheet)
-    cells = held_current.held_cells(folder / "cells", run / "cells", current)
+    scale = held_current.shift_scale(cascode, corner, sheet)
+    cells = held_current.held_cells(folder / "cells", run / "cells", current, scale)
     found = {"held_ua": current}
     for name, figures in FIGURES.items():
         deck = (folder / "benches" / f"{name}.sp").read_text()
@@ -55,11 +56,11 @@ def corner_run(folder, law, corner, sheet, run):
     return found
 
 
-def run_laws(folder, laws, known, sheet, workers):
+def run_laws(folder, laws, known, sheet, workers, cascode):
     tasks = [(law, corner) for law in laws for corner in known.values()]
     with ThreadPoolExecutor(workers) as pool:
         done = list(pool.map(lambda task: corner_run(folder, task[0], task[1], sheet,
-                                                     folder / task[0].name / task[1].name), tasks))
+                                                     folder / task[0].name / task[1].name, cascode), tasks))
     results = {law.name: {} for law in laws}
     for (law, corner), found in zip(tasks, done):
         results[law.name][corner.name] = found
@@ -173,6 +174,9 @@ def main():
     parser.add_argument("--m3-fingers", type=int)
     parser.add_argument("--rshift-l-um", type=float)
     parser.add_argument("--rd1-l-um", type=float)
+    parser.add_argument("--cascode", choices=held_current.CASCODES, default="rppd",
+                        help="the cascode level: Rshift as drawn, its resistance held at tt's at every corner, or "
+                             "that resistance times the absolute temperature over 27 C's")
     parser.add_argument("--workers", type=int, default=2)
     parser.add_argument("--tables", default=ROOT / "build" / "tables")
     parser.add_argument("--runs", default=ROOT / "build" / "figures" / "held_current")
@@ -183,12 +187,13 @@ def main():
     known = corners.load(LIMITS)
     sheet = held_current.read_sheet()
     levers = {name: getattr(arguments, name) for name in LEVERS if getattr(arguments, name) is not None}
-    label = "_".join(f"{name}_{number:g}" for name, number in levers.items()) or "written"
+    label = "_".join([f"{name}_{number:g}" for name, number in levers.items()]
+                     + ([f"cascode_{arguments.cascode}"] if arguments.cascode != "rppd" else [])) or "written"
     folder = Path(arguments.runs) / label
     judged = rows(DESIGN)
     design = built(levers, known, Path(arguments.tables), folder / "design")
     print(f"design {label}: M3 {design.m3.fingers} fingers, Rshift {design.resistors['rshift'].l_um:g} um, "
-          f"Rd1 {design.resistors['rd1'].l_um:g} um")
+          f"Rd1 {design.resistors['rd1'].l_um:g} um, cascode level {arguments.cascode}")
     print()
 
     saved = folder / f"{arguments.mode}.json"
@@ -206,7 +211,7 @@ def main():
         else:
             nominal, = arguments.nominal_ua
             laws = [Law(kind, nominal, arguments.spread) for kind in ("upper", "lower")]
-        results = run_laws(folder / "design", laws, known, sheet, arguments.workers)
+        results = run_laws(folder / "design", laws, known, sheet, arguments.workers, arguments.cascode)
     saved.write_text(json.dumps({"laws": [[law.kind, law.nominal_ua, law.spread] for law in laws],
                                  "results": results}, indent=1))
 
@@ -228,7 +233,7 @@ def narrowed(arguments, folder, known, sheet, judged):
         nominal, spread = held_current.envelope(low, high)
         pair = [Law("upper", nominal, spread), Law("lower", nominal, spread)]
         laws += pair
-        results |= run_laws(folder / "design", pair, known, sheet, arguments.workers)
+        results |= run_laws(folder / "design", pair, known, sheet, arguments.workers, arguments.cascode)
         failed = edges_pass(pair, results, judged)
         print(f"envelope {attempt + 1}: {low:.3f} to {high:.3f} uA, nominal {nominal:.3f} uA and "
               f"{spread * 100:.2f} % either way")
