@@ -106,7 +106,7 @@ class Law:
 
     @property
     def name(self):
-        edge = f"_{self.spread * 100:g}pct" if self.kind in ("upper", "lower") else ""
+        edge = f"_{self.spread * 100:.3g}pct" if self.kind in ("upper", "lower") else ""
         return f"{self.kind}{edge}_{self.nominal_ua:g}ua"
 
 

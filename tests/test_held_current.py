@@ -244,3 +244,9 @@ def test_held_cells_scale_rshift(tmp_path):
     held = held_current.held_cells(cells, tmp_path / "held", 13.5, 1.1)
     length = load(bench_cases.DESIGN).resistors["rshift"].l_um * 1.1
     assert f"XRSHIFT bias_cascode mirror vss rppd w=0.500u l={length:.4f}u" in (held / "bias.spice").read_text()
+
+
+def test_law_names_tell_the_kind_the_spread_and_the_nominal():
+    assert Law("flat", 13.3).name == "flat_13.3ua"
+    assert Law("upper", 13.96, 0.08595988538681949).name == "upper_8.6pct_13.96ua"
+    assert Law("lower", 13.96, 0.08595988538681949).name != Law("upper", 13.96, 0.08595988538681949).name

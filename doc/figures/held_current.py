@@ -97,36 +97,39 @@ def worst_table(laws, results, judged):
     print()
 
 
-def ranges_table(kind, laws, results, judged):
-    """Each row's range of nominal held current, and the window, for the laws of one kind."""
-    chosen = [law for law in laws if law.kind == kind]
-    if len(chosen) < 2:
-        return
+def span(found):
+    if not found:
+        return "nowhere in the sweep"
+    return ", ".join(f"{'below ' if part.low_open else ''}{part.low:.2f} to {'above ' if part.high_open else ''}"
+                     f"{part.high:.2f}" for part in found)
+
+
+def ranges_table(laws, results, judged):
+    """Each row's range of nominal held current for each kind of law, and the windows."""
+    kinds = [kind for kind in {law.kind: None for law in laws}]
     ranges = {}
+    for kind in kinds:
+        chosen = [law for law in laws if law.kind == kind]
+        ranges[kind] = {row.name: held_current.holding_ranges(
+            row, [(law.nominal_ua, held_current.worst(row, results[law.name])[0]) for law in chosen])
+            for row in judged}
+    print("| Row | " + " | ".join(f"Holds at every corner, law {kind} (uA)" for kind in kinds) + " |")
+    print("|---|" + "---|" * len(kinds))
     for row in judged:
-        points = [(law.nominal_ua, held_current.worst(row, results[law.name])[0]) for law in chosen]
-        ranges[row.name] = held_current.holding_ranges(row, points)
-    print(f"Ranges of nominal held current, law {kind}:")
+        print(f"| {row.name} | " + " | ".join(span(ranges[kind][row.name]) for kind in kinds) + " |")
     print()
-    print("| Row | Holds at every corner from (uA) | to (uA) |")
-    print("|---|---|---|")
-    for name, found in ranges.items():
-        if not found:
-            print(f"| {name} | nowhere in the sweep | |")
-        for part in found:
-            print(f"| {name} | {'below ' if part.low_open else ''}{part.low:.2f} "
-                  f"| {'above ' if part.high_open else ''}{part.high:.2f} |")
-    common = held_current.window(ranges)
-    print()
-    if common:
+    for kind in kinds:
+        common = held_current.window(ranges[kind])
         for part in common:
             nominal, spread = held_current.envelope(part.low, part.high)
             print(f"window, law {kind}: {part.low:.2f} to {part.high:.2f} uA, nominal {nominal:.2f} uA and "
                   f"{spread * 100:.1f} % either way")
-    else:
-        names, gap, edges = held_current.closing(ranges)
+        if common:
+            continue
+        names, gap, edges = held_current.closing(ranges[kind])
         if gap is None:
-            print(f"window, law {kind}: none, since {', '.join(names)} hold nowhere in the sweep")
+            print(f"window, law {kind}: none, since {' and '.join(names)} "
+                  f"{'holds' if len(names) == 1 else 'hold'} nowhere in the sweep")
         else:
             print(f"window, law {kind}: none, {names[0]} holds from {edges[1]:.2f} uA and {names[1]} only up to "
                   f"{edges[0]:.2f} uA, {gap:.2f} uA apart")
@@ -196,7 +199,7 @@ def main():
           f"Rd1 {design.resistors['rd1'].l_um:g} um, cascode level {arguments.cascode}")
     print()
 
-    saved = folder / f"{arguments.mode}.json"
+    saved = folder / (f"sweep_{'_'.join(arguments.laws)}.json" if arguments.mode == "sweep" else f"{arguments.mode}.json")
     if arguments.report:
         if not saved.is_file():
             raise HeldError(f"{saved} does not exist, so there is no earlier run to report")
@@ -217,8 +220,7 @@ def main():
 
     worst_table(laws, results, judged)
     if arguments.mode == "sweep":
-        for kind in {law.kind: None for law in laws}:
-            ranges_table(kind, laws, results, judged)
+        ranges_table(laws, results, judged)
     else:
         for law in laws[-2:]:
             corner_table(law, results[law.name])
