@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows the findings R1 to R11 of "Design review of the LNA plan", the cases S1 to S3 of its second review, the cases T1 to T5 of its third review and the cases U1 to U4 and V1 to V3 of its fourth review. Each row names the test or run that shows the case mended and the step of the plan's order of work (grelna architecture, "Order of work") that brings it. A row is closed only when its test or run has passed in CI or in a recorded run.
+This table follows the findings R1 to R11 of "Design review of the LNA plan", the cases S1 to S3 of its second review, the cases T1 to T5 of its third review, the cases U1 to U4 and V1 to V3 of its fourth review and the cases W1, W2 and X1 to X5 of its fifth review. Each row names the test or run that shows the case mended and the step of the plan's order of work (grelna architecture, "Order of work") that brings it. A row is closed only when its test or run has passed in CI or in a recorded run.
 
 A case is critical where the block can't work or no row of the specification could be judged, major where a row fails or reads wrong at some corner or in some mode, and minor where only the order or size of the work is affected.
 
@@ -198,6 +198,55 @@ A case is critical where the block can't work or no row of the specification cou
      - The ramp bench at ss_hot, ff_cold and slow and cold at 1.14 V.
      - 18
      - open, row ``plan:cell:trim_reg``
+   * - W1
+     - The constant-gm reference spreads S21 over the ten corners from 7.49 to 17.61 dB, since its stack current falls to 162 uA at ss_cold and rises to 325 uA at the hot corners with fast passives.
+     - critical
+     - A temperature-flat reference, a PTAT and a CTAT current summed, whose stack current the budget bounds, replaces the constant-gm reference.
+     - The held-current study at the ten corners, and both references beside it in one table.
+     - 15 and 16
+     - open, the study by runs A to I of ``doc/figures/held_current.py`` (``doc/block.md``, "Held-current study"), the reference by row ``plan:code:netlists:flat_reference``
+   * - W2
+     - The S21 spread budget of 3 dB bound every one of 259 trials, so the search ranked no point by the rows.
+     - major
+     - The spread is printed and never a term of the objective, which is the least normalised margin over the binding rows and the saturation margins.
+     - The optimiser's test of a point that wins on the spread and loses on a row, in both orders.
+     - 17
+     - open, row ``plan:code:optimiser:objective``
+   * - X1
+     - A budget of 5 % over temperature and supply and 1/R across the resistor corners admits its own failure, since IIP3 misses at ff_hot_low at 1/R and S21 at ss_cold 5 % lower.
+     - major
+     - The budget is an envelope narrowed until held-current runs at its upper and lower edges, each at all ten corners, meet every row and saturation margin.
+     - The held-current study at the envelope's edges with every bench at the ten corners.
+     - 15
+     - closed by run I of ``doc/figures/held_current.py`` at 1a3726e, whose edges at 8.6 % either way of 13.96 uA meet every binding row and margin at the ten corners with M3 at 18 fingers, Rshift at 44 um and a cascode level that does not follow the resistor corner
+   * - X2
+     - A gate-source voltage over a resistor moves about 15 % with the NMOS corner at 85 C, so a sum that is half CTAT moves the stack about 7 % with the transistor corner.
+     - major
+     - The envelope bounds the transistor corner too, and each term is shown by a run that moves it alone.
+     - The single-term runs in the reference's table.
+     - 16
+     - open, row ``plan:code:netlists:flat_reference``
+   * - X3
+     - With the CTAT loop dead, the PTAT half alone holds the M1 gate above the start-up's trip point, so the block runs at about half its stack.
+     - major
+     - Each self-biased loop has a start-up that senses its own branch before the sum, the startup bench judges each loop's current, and one planted fault per loop removes its start-up.
+     - The startup bench with a fault per loop at the eleven cases, and at codes 0001, 1000 and 1111 once the DAC exists.
+     - 16 and 20
+     - open, rows ``plan:bench:startup:loops`` and ``plan:code:netlists:flat_reference``
+   * - X4
+     - Each trial judged IIP3 only at the two corners of highest S21, but IIP3 is worst at ss_hot_rlow, and the determinant's margin caps every trial's least margin near 0.33.
+     - major
+     - Every trial runs ip3 at all ten corners, and the determinant is a constraint that fails a trial past its limit, not a term.
+     - The optimiser's tests of both, and a trial's ip3 corners in its report.
+     - 17
+     - open, row ``plan:code:optimiser:objective``
+   * - X5
+     - MP1 lies 25 mV into triode at ss_hot_rlow and feeds the replica 7.5 % short, and with a flat current its node climbs toward a 1.14 V supply at ss_cold.
+     - major
+     - The dc bench prints, and the sizing holds at 50 mV, the saturation margin of the reference's mirrors, its output mirror and every DAC branch at codes 1000 and 1111.
+     - The dc bench's margins at the ten corners, and the held-current table beside the real reference's.
+     - 16, 17 and 20
+     - open, row ``plan:code:netlists:flat_reference``
    * - rfmode
      - The kit's ``rfmode=1`` adds about 46 ohm of gate resistance to M1 against 2.5 ohm without it, and the benches had not settled which form of M1 they simulate (found while reviewing the first cell).
      - major

@@ -88,7 +88,7 @@ Every bench carries the couplings as ngspice K elements. `doc/block.md`, section
 
 ## Block
 
-`doc/block.md` gives the whole block at schematic level, its constant-gm reference with the start-up and the power-down switches, the comparison with the first sizing's Rref, its first sizing, the optimiser's four attempts at the ten corners and the choice of the written point, the sp, noise, dc, ip3 and startup benches at the ten corners, the floorplan of the spirals with their couplings, the choice of M1's model and the faults on Ls and the input width. `grelna divider --corner CORNER` solves the capacitive divider that matches the Ld2 tank at the drain of M3 to 50 ohm at f0, with `--write` and an ngspice cross-check by `--check FOLDER`, as `grelna input` does for the input network.
+`doc/block.md` gives the whole block at schematic level, its constant-gm reference with the start-up and the power-down switches, the comparison with the first sizing's Rref, its first sizing, the optimiser's four attempts at the ten corners and the choice of the written point, the held-current study that sets the stack current's envelope (`doc/figures/held_current.py`), the sp, noise, dc, ip3 and startup benches at the ten corners, the floorplan of the spirals with their couplings, the choice of M1's model and the faults on Ls and the input width. `grelna divider --corner CORNER` solves the capacitive divider that matches the Ld2 tank at the drain of M3 to 50 ohm at f0, with `--write` and an ngspice cross-check by `--check FOLDER`, as `grelna input` does for the input network.
 
 ## Optimiser
 

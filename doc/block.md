@@ -239,6 +239,135 @@ At both points the equations put S21 about 3 dB above the bench at tt and 4.3 to
 
 S11, K, the determinant and the supply current meet their rows at every corner. S21 misses at ss_cold, ff_cold_rhigh and ss_hot, NF at ss_hot by 0.08 dB, and IIP3 at the three hot corners with fast passives, where S21 is highest. The stretch row of NF at most 4 dB holds only at ff_cold, at 3.71 dB. The S21 spread is 10.12 dB. Over signoff's 10 mismatch samples at tt, S21 lies between 10.29 and 13.79 dB and the supply current between 213.9 and 293.2 uA (`signoff run signoff/lna.toml --only spec` on the tree of commit 649c2fb).
 
+## Held-current study
+
+The study separates what the stack current does to the rows from what a reference does to the current. `doc/figures/held_current.py` builds the block from the design file, replaces MP1, the reference's copy into the replica, by a test current source in its own copy of the bias netlist, and runs the sp, noise, dc and ip3 benches at the ten corners, one run folder a worker. The test source lives in the study's decks only and never in a cell. The replica then sets the stack at 19.0 to 20.3 times the held current. The beta multiplier still runs beside it, so the supply current of these runs holds its branches, and the source adds no noise of its own. The laws of the held current are those of `grelna.held_current`.
+
+| Law | Held current at a corner |
+|---|---|
+| flat | the nominal |
+| inverse_r | the nominal times 260 ohm over rppd's sheet resistance at the corner, which the kit's cornerRES sections give at each spread and the model's tc1 of 170 ppm/K and tc2 of 0.4 ppm/K² move from 27 C |
+| upper, lower | the nominal times one plus or minus the envelope's spread |
+
+A row holds at a nominal current when it holds at all ten corners. Its range runs between the crossings of its worst value over the corners with its limit, interpolated between the swept nominals, and an end that the sweep did not reach is marked below or above. The window is where the ranges of every binding row of the limits file and of the plan's 50 mV above saturation of M1, M2 and M3 meet. The study's runs are these, each with `--workers 7` on eight cores.
+
+| Run | Arguments of `doc/figures/held_current.py` | Time (s) |
+|---|---|---|
+| A | `sweep --laws flat inverse_r --nominal-ua 11.7 12.5 13.3 14.1 14.9 15.7` | 1389 |
+| B | `sweep --laws flat --nominal-ua 12.1 12.9 13.7 14.5 15.3 --m3-fingers 14` | 631 |
+| C | the nominals of B, `--m3-fingers 14 --rshift-l-um 44` | 601 |
+| D | the nominals of B, `--m3-fingers 18 --rshift-l-um 44` | 591 |
+| E | the nominals of B, `--m3-fingers 18 --rshift-l-um 44 --cascode held` | 604 |
+| F | the nominals of B, `--m3-fingers 18 --rshift-l-um 44 --cascode ptat` | 605 |
+| G | the nominals of B, `--m3-fingers 18 --rshift-l-um 44 --rd1-l-um 10 --cascode held` | 646 |
+| H | `sweep --laws inverse_r`, the nominals of B, `--m3-fingers 18 --rshift-l-um 44` | 612 |
+| I | `envelope --nominal-ua 12.76 15.16 --m3-fingers 18 --rshift-l-um 44 --cascode held` | 239 |
+
+Run A ran on the study code just before commit a7720e5, which gives the same laws and benches, runs B to D on the study code of commits a7720e5 and 1a3726e, which differ only in the cascode levels that these runs leave as drawn, and runs E to I on that of 1a3726e. The tables below were printed again from the runs' saved figures with `--report` at commit a30d58e.
+
+### Written design
+
+Run A, on the design file as written, with M3 at 10 fingers, Rshift at 54 um and Rd1 at 12 um:
+
+| Law | Held at tt (uA) | Stack over the corners (uA) | s11 (dB) | s21 (dB) | nf (dB) | k | delta | idd (uA) | iip3 (dBm) | m1_margin (mV) | m2_margin (mV) | m3_margin (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| flat_11.7ua | 11.70 | 228.6 to 235.8 | -10.09 sf_hot_rlow | 9.64 ss_hot **miss** | 6.07 ss_hot **miss** | 19.5 ff_cold | 0.9968 ff_cold_rhigh | 280.4 sf_hot_rlow | -17.96 ss_hot_rlow | 54.7 ff_hot_low | 6.7 ss_cold **miss** | 259.1 ff_hot_low |
+| flat_12.5ua | 12.50 | 243.6 to 251.5 | -10.14 sf_hot_rlow | 10.06 ss_hot | 5.94 ss_hot | 18.3 ff_cold | 0.9968 ff_cold_rhigh | 297.0 ff_hot_low | -19.48 ss_cold | 67.7 ff_hot_low | -22.8 ss_cold **miss** | 262.2 ff_hot_low |
+| flat_13.3ua | 13.30 | 258.3 to 267.3 | -10.20 sf_hot_rlow | 10.29 ss_hot | 5.84 ss_hot | 17.3 ff_cold | 0.9968 ff_cold_rhigh | 313.7 ff_hot_low | -20.64 ss_hot_rlow **miss** | 80.7 ff_hot_low | -51.3 ss_cold **miss** | 265.2 ff_hot_low |
+| flat_14.1ua | 14.10 | 272.3 to 283.0 | -10.00 ss_cold | 10.28 ss_hot | 5.77 ss_hot | 16.4 ff_cold | 0.9968 ss_cold | 330.4 ff_hot_low | -22.00 ss_hot_rlow **miss** | 93.8 ff_hot_low | -78.7 ss_cold **miss** | 268.0 ff_hot_low |
+| flat_14.9ua | 14.90 | 285.6 to 298.9 | -9.57 ss_cold **miss** | 9.92 ss_cold **miss** | 5.72 ss_hot | 15.6 ff_cold | 0.9968 ss_cold | 347.3 ff_hot_low | -23.25 ss_hot_rlow **miss** | 106.9 ff_hot_low | -104.5 ss_cold **miss** | 270.6 ff_hot_low |
+| flat_15.7ua | 15.70 | 297.9 to 314.7 | -9.20 ss_cold **miss** | 9.48 ss_cold **miss** | 5.70 ss_hot | 15.0 ff_cold | 0.9968 ss_cold | 364.2 ff_hot_low | -24.08 ss_hot_rlow **miss** | 120.0 ss_hot_rlow | -128.7 ss_cold **miss** | 273.2 ff_hot_low |
+| inverse_r_11.7ua | 11.70 | 206.5 to 262.3 | -10.17 sf_hot_rlow | 8.75 ss_hot **miss** | 6.31 ss_hot **miss** | 17.5 ff_cold | 0.9969 ff_cold_rhigh | 304.4 ff_hot_low | -19.89 ss_hot_rlow | 73.5 ff_hot_low | 43.8 ss_cold **miss** | 263.5 ff_hot_low |
+| inverse_r_12.5ua | 12.50 | 220.2 to 279.9 | -10.23 sf_hot_rlow | 9.32 ss_hot **miss** | 6.15 ss_hot **miss** | 16.5 ff_cold | 0.9968 ff_cold_rhigh | 322.8 ff_hot_low | -21.38 ss_hot_rlow **miss** | 87.9 ff_hot_low | 16.2 ss_cold **miss** | 266.7 ff_hot_low |
+| inverse_r_13.3ua | 13.30 | 233.8 to 297.6 | -10.30 sf_hot_rlow | 9.79 ss_hot **miss** | 6.02 ss_hot **miss** | 15.7 ff_cold | 0.9968 ff_cold_rhigh | 341.2 ff_hot_low | -22.86 ss_hot_rlow **miss** | 102.2 ff_hot_low | -11.0 ss_cold **miss** | 269.7 ff_hot_low |
+| inverse_r_14.1ua | 14.10 | 247.3 to 315.2 | -10.37 sf_hot_rlow | 10.13 ss_hot | 5.91 ss_hot | 15.0 ff_cold | 0.9968 ff_cold_rhigh | 359.8 ff_hot_low | -23.92 ss_hot_rlow **miss** | 116.6 ff_hot_low | -37.6 ss_cold **miss** | 272.6 ff_hot_low |
+| inverse_r_14.9ua | 14.90 | 260.6 to 332.9 | -10.26 ss_cold | 10.31 ss_hot | 5.83 ss_hot | 14.4 ff_cold | 0.9968 ff_cold_rhigh | 378.5 ff_hot_low | -24.26 ss_hot_rlow **miss** | 129.3 ss_hot_rlow | -63.2 ss_cold **miss** | 275.3 ff_hot_low |
+| inverse_r_15.7ua | 15.70 | 273.5 to 350.6 | -9.85 ss_cold **miss** | 10.23 ss_cold | 5.76 ss_hot | 13.9 ff_cold | 0.9968 ss_cold | 397.3 ff_hot_low | -23.50 ss_hot_rlow **miss** | 140.4 ss_hot_rlow | -87.7 ss_cold **miss** | 277.9 ff_hot_low |
+
+| Row | Holds at every corner, law flat (uA) | Holds at every corner, law inverse_r (uA) |
+|---|---|---|
+| s11 | below 11.70 to 14.11 | below 11.70 to 15.41 |
+| s21 | 12.38 to 14.72 | 13.79 to above 15.70 |
+| nf | 12.11 to above 15.70 | 13.46 to above 15.70 |
+| k | below 11.70 to above 15.70 | below 11.70 to above 15.70 |
+| delta | below 11.70 to above 15.70 | below 11.70 to above 15.70 |
+| idd | below 11.70 to above 15.70 | below 11.70 to above 15.70 |
+| iip3 | below 11.70 to 12.86 | below 11.70 to 11.76 |
+| m1_margin | below 11.70 to above 15.70 | below 11.70 to above 15.70 |
+| m2_margin | nowhere in the sweep | nowhere in the sweep |
+| m3_margin | below 11.70 to above 15.70 | below 11.70 to above 15.70 |
+
+No nominal current holds M2's margin at ss_cold, which is 6.7 mV at 11.7 uA and falls by 24 to 30 mV for every 0.8 uA, since node x falls and M2's saturation voltage rises with the current. The binding rows alone hold with the flat law from 12.38 uA, where S21 reaches 10 dB at ss_hot, to 12.86 uA, where IIP3 falls to -20 dBm at ss_hot_rlow, which is 1.9 % either way of 12.62 uA. With the inverse_r law they have no window at all, since S21 holds only from 13.79 uA and IIP3 only up to 11.76 uA. A current that follows 1/R falls at the corners with `wcs` passives, where S21 and NF are least, and rises at those with `bcs` passives, where IIP3 is least. IIP3 at ss_hot_rlow falls from -20.64 to -22.00 dBm between 13.3 and 14.1 uA with the flat law, as M2's margin there shrinks from 37.9 to 12.7 mV.
+
+### Levers
+
+Runs B to H each change the design where run A points, with Ld1, Ld2 and the divider retuned to the new M3 as `grelna optimise` builds a point, and sweep the flat law over 12.1 to 15.3 uA. M3 at 18 fingers takes Ld1 of w 4.5, s 2.1, d 175.92 um and 12 turns, and C1 and C2 of 1430.34 and 504.71 fF. The cascode levels of runs E and F are study elements as well. In E, Rshift's length is scaled at each corner by the ratio of rppd's sheet resistance at tt to its own there, so that its resistance and the cascode node's rise above the gate of MB1 do not follow the resistor corner. In F, that resistance is also scaled by the absolute temperature over 300.15 K, as a PTAT current through an rppd Rshift would give.
+
+| Run | M3 fingers | Rshift (um) | Rd1 (um) | Cascode level | Law | Binding rows hold (uA) | M1 margin from (uA) | M2 margin up to (uA) | Window |
+|---|---|---|---|---|---|---|---|---|---|
+| A | 10 | 54 | 12 | as drawn | flat | 12.38 to 12.86 | below 11.70 | nowhere | none |
+| A | 10 | 54 | 12 | as drawn | inverse_r | nowhere | below 11.70 | nowhere | none |
+| B | 14 | 54 | 12 | as drawn | flat | below 12.10 to 14.12 | below 12.10 | nowhere | none |
+| C | 14 | 44 | 12 | as drawn | flat | below 12.10 to 15.06 | 14.45 | 13.51 | none, 0.93 uA apart |
+| D | 18 | 44 | 12 | as drawn | flat | across the sweep | 14.32 | 14.26 | none, 0.06 uA apart |
+| E | 18 | 44 | 12 | held | flat | across the sweep | 12.76 | 15.16 | 12.76 to 15.16 uA, 8.6 % either way of 13.96 uA |
+| F | 18 | 44 | 12 | PTAT | flat | below 12.10 to 14.45 | 13.40 | 14.23 | 13.40 to 14.23 uA, 3.0 % either way of 13.82 uA |
+| G | 18 | 44 | 10 | held | flat | 12.53 to above 15.30 | 12.76 | 15.16 | 12.76 to 15.16 uA, 8.6 % either way of 13.96 uA |
+| H | 18 | 44 | 12 | as drawn | inverse_r | 13.23 to 14.11 | 13.03 | above 15.30 | 13.23 to 14.11 uA, 3.2 % either way of 13.67 uA |
+
+M3's width lifts node x, which gives M2 its margin back and with it IIP3 at ss_hot_rlow. At 14 fingers the binding rows hold up to 14.12 uA, and at 18 across the whole sweep, while M2 gains about 46 mV at ss_cold from 10 to 14 fingers and about 21 mV more at 18. Rshift's length sets the cascode level, which divides the room between M1 and M2. At 44 um instead of 54 M2 gains 56 to 63 mV at ss_cold and M1 loses 44 to 50 mV at ff_hot_low, and with M3 at 18 fingers their ranges come within 0.06 uA. What closes that gap is the resistor corner in the cascode level, since M1 binds at ff_hot_low with `bcs` resistors, where Rshift's drop is 9 % low, and M2 at ss_cold with `wcs` resistors, where it is 9 % high. Held at its tt resistance, the level gives each 19 to 24 mV back at its corner and opens a window of 8.6 % either way. A PTAT level gives more at those two corners but moves the bind to fs_cold for M1 and to ss_hot for M2, where it takes back more than it gave. Rd1 at 10 um instead of 12 lifts IIP3 by about 0.8 dB, lowers S21 by about 0.4 dB and raises NF by up to 0.09 dB, and leaves the margins and the window as they were, so it is no lever on what closes the window. With the current following 1/R, run H, the drawn Rshift's drop follows the current and no longer the resistor corner, so the margins hold nearly everywhere, but the resistor corner moves the current itself by -10.1 to +11.9 % with its temperature, and NF at ss_hot and IIP3 at ff_hot_low leave 3.2 % either way for the other terms.
+
+Run E, the flat law with M3 at 18 fingers, Rshift at 44 um and the held cascode level:
+
+| Law | Held at tt (uA) | Stack over the corners (uA) | s11 (dB) | s21 (dB) | nf (dB) | k | delta | idd (uA) | iip3 (dBm) | m1_margin (mV) | m2_margin (mV) | m3_margin (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| flat_12.1ua | 12.10 | 237.5 to 245.1 | -10.02 ss_hot_rlow | 10.23 ff_cold_rhigh | 5.99 ss_hot | 11.6 sf_hot_rlow | 0.9968 ff_cold_rhigh | 289.9 ff_hot_low | -18.53 ss_hot_rlow | 40.5 ff_hot_low **miss** | 134.2 ss_cold | 232.3 ff_hot_low |
+| flat_12.9ua | 12.90 | 253.0 to 260.8 | -10.11 ss_hot_rlow | 10.81 ff_cold_rhigh | 5.84 ss_hot | 10.9 sf_hot_rlow | 0.9968 ff_cold_rhigh | 306.6 ff_hot_low | -18.62 sf_hot_rlow | 52.1 ff_hot_low | 111.9 ss_cold | 235.1 ff_hot_low |
+| flat_13.7ua | 13.70 | 268.5 to 276.6 | -10.21 sf_hot_rlow | 11.34 ff_cold_rhigh | 5.72 ss_hot | 10.2 sf_hot_rlow | 0.9968 ff_cold_rhigh | 323.2 ff_hot_low | -18.83 ff_hot_low | 63.7 ff_hot_low | 89.8 ss_cold | 237.8 ff_hot_low |
+| flat_14.5ua | 14.50 | 283.9 to 292.3 | -10.27 sf_hot_rlow | 11.83 ff_cold_rhigh | 5.61 ss_hot | 9.7 sf_hot_rlow | 0.9968 ff_cold_rhigh | 340.0 ff_hot_low | -19.29 ss_hot_rlow | 75.5 ff_hot_low | 67.9 ss_cold | 240.4 ff_hot_low |
+| flat_15.3ua | 15.30 | 299.3 to 308.1 | -10.34 sf_hot_rlow | 12.29 ff_cold_rhigh | 5.51 ss_hot | 9.2 sf_hot_rlow | 0.9967 ff_cold_rhigh | 356.7 ff_hot_low | -19.95 ss_hot_rlow | 87.3 ff_hot_low | 46.2 ss_cold **miss** | 242.8 ff_hot_low |
+
+### Envelope
+
+Run I ran the two edges of run E's window, 13.96 uA and 8.6 % either way, at all ten corners with every bench, since a real reference's current moves with the transistor corner as well as with its resistor's and no corner is spared an edge. Both edges meet every binding row and every margin at the first try, so the envelope is not narrowed. M2 keeps 50.01 mV at ss_cold at the upper edge and M1 50.04 mV at ff_hot_low at the lower edge, so the margins set the envelope, The binding rows keep at least 0.09 dB of S11 at ss_hot_rlow and 0.13 dB of NF at ss_hot at the lower edge, 0.17 dB of IIP3 at ss_hot_rlow at the upper edge and 0.71 dB of S21 at ff_cold_rhigh at the lower edge.
+
+| Law | Held at tt (uA) | Stack over the corners (uA) | s11 (dB) | s21 (dB) | nf (dB) | k | delta | idd (uA) | iip3 (dBm) | m1_margin (mV) | m2_margin (mV) | m3_margin (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| upper_8.6pct_13.96ua | 15.16 | 296.6 to 305.4 | -10.33 sf_hot_rlow | 12.21 ff_cold_rhigh | 5.53 ss_hot | 9.3 sf_hot_rlow | 0.9967 ff_cold_rhigh | 353.8 ff_hot_low | -19.83 ss_hot_rlow | 85.2 ff_hot_low | 50.0 ss_cold | 242.4 ff_hot_low |
+| lower_8.6pct_13.96ua | 12.76 | 250.3 to 258.1 | -10.09 ss_hot_rlow | 10.71 ff_cold_rhigh | 5.87 ss_hot | 11.0 sf_hot_rlow | 0.9968 ff_cold_rhigh | 303.6 ff_hot_low | -18.60 sf_hot_rlow | 50.0 ff_hot_low | 115.8 ss_cold | 234.6 ff_hot_low |
+
+Upper edge, 15.16 uA at every corner:
+
+| Corner | Held (uA) | Stack (uA) | Supply (uA) | S11 (dB) | S21 (dB) | NF (dB) | K | IIP3 (dBm) | Node x (V) | M1 margin (mV) | M2 margin (mV) | M3 margin (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 15.16 | 301.0 | 340.1 | -19.14 | 14.84 | 4.26 | 13.3 | -16.79 | 0.643 | 105 | 182 | 365 |
+| ss_hot | 15.16 | 297.1 | 336.9 | -13.09 | 12.51 | 5.53 | 17.9 | -14.54 | 0.544 | 88 | 74 | 386 |
+| ff_cold | 15.16 | 304.0 | 343.2 | -15.04 | 15.96 | 3.42 | 11.4 | -18.24 | 0.743 | 123 | 293 | 339 |
+| sf_hot | 15.16 | 302.6 | 346.6 | -20.26 | 14.92 | 4.81 | 12.0 | -16.98 | 0.708 | 94 | 234 | 276 |
+| fs_cold | 15.16 | 300.0 | 335.6 | -15.89 | 14.35 | 3.83 | 14.4 | -16.47 | 0.588 | 115 | 139 | 440 |
+| ss_cold | 15.16 | 296.6 | 329.2 | -10.95 | 12.48 | 4.32 | 18.4 | -14.58 | 0.496 | 120 | 50 | 475 |
+| ff_hot_low | 15.16 | 305.4 | 353.8 | -10.94 | 16.81 | 4.36 | 10.2 | -19.74 | 0.680 | 85 | 208 | 242 |
+| ss_hot_rlow | 15.16 | 298.6 | 345.9 | -10.44 | 17.08 | 4.36 | 11.3 | -19.83 | 0.544 | 88 | 84 | 388 |
+| sf_hot_rlow | 15.16 | 304.8 | 353.3 | -10.33 | 17.10 | 4.35 | 9.3 | -19.42 | 0.767 | 98 | 296 | 277 |
+| ff_cold_rhigh | 15.16 | 302.8 | 336.7 | -10.57 | 12.21 | 4.38 | 15.5 | -15.60 | 0.743 | 122 | 285 | 337 |
+
+Lower edge, 12.76 uA at every corner:
+
+| Corner | Held (uA) | Stack (uA) | Supply (uA) | S11 (dB) | S21 (dB) | NF (dB) | K | IIP3 (dBm) | Node x (V) | M1 margin (mV) | M2 margin (mV) | M3 margin (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 12.76 | 254.3 | 290.8 | -18.87 | 13.37 | 4.54 | 15.6 | -16.79 | 0.657 | 70 | 247 | 358 |
+| ss_hot | 12.76 | 251.0 | 288.2 | -13.09 | 11.04 | 5.87 | 19.8 | -14.56 | 0.560 | 53 | 140 | 379 |
+| ff_cold | 12.76 | 256.6 | 293.3 | -14.66 | 14.52 | 3.65 | 13.5 | -18.20 | 0.756 | 86 | 357 | 332 |
+| sf_hot | 12.76 | 255.9 | 297.2 | -19.99 | 13.41 | 5.13 | 14.2 | -16.59 | 0.723 | 59 | 299 | 269 |
+| fs_cold | 12.76 | 253.2 | 286.2 | -15.69 | 12.93 | 4.09 | 16.6 | -16.61 | 0.602 | 79 | 203 | 434 |
+| ss_cold | 12.76 | 250.3 | 280.4 | -10.89 | 11.14 | 4.60 | 19.8 | -15.16 | 0.509 | 84 | 116 | 469 |
+| ff_hot_low | 12.76 | 258.1 | 303.6 | -10.66 | 15.28 | 4.67 | 12.0 | -18.17 | 0.696 | 50 | 272 | 235 |
+| ss_hot_rlow | 12.76 | 252.2 | 296.7 | -10.09 | 15.63 | 4.65 | 12.5 | -18.58 | 0.559 | 54 | 149 | 380 |
+| sf_hot_rlow | 12.76 | 257.7 | 303.5 | -10.13 | 15.58 | 4.65 | 11.0 | -18.60 | 0.782 | 62 | 361 | 270 |
+| ff_cold_rhigh | 12.76 | 255.7 | 287.0 | -10.40 | 10.71 | 4.68 | 18.4 | -15.73 | 0.757 | 86 | 350 | 331 |
+
+The envelope holds the stack between 250.3 and 305.4 uA over both edges and the ten corners, and 254.3 to 301.0 uA at tt. It asks of the next reference a current within 8.6 % either way of 13.96 uA at every corner, with M3 at 18 fingers, Rshift at 44 um and a cascode level that does not follow the resistor corner (design notes, "Stack current envelope"). rppd's corners alone move any current of the form V/R by -9.1 to +11.1 % at 27 C, more than the envelope, so a reference in rppd needs a term that cancels the resistor corner, or the block the room that run H shows lacking.
+
 ## Couplings of the spirals
 
 The four spirals couple to each other, and the coupling from the drain spirals back to Lg and Ls closes a loop from the output to the input that moves the match and lowers K (finding T1 of the design review). The benches carry these couplings from the floorplan, and the input network was solved again with them.
@@ -578,4 +707,4 @@ The benches are the ones that signoff runs, on netlists that the generator write
 
 ## Open
 
-The couplings in the benches are those of the floorplan until the own extraction writes those of the placed layout. The pad estimate stands until the `rf_pad` cell is drawn and extracted. At the written point S21 misses its row at the three corners with `wcs` passives, NF at ss_hot and IIP3 at the three hot corners with fast passives, and section "Sizing" shows why no point of the four attempts held them together with S11 and the supply. A narrower spread needs a first-stage load that follows Rs, which Ld1's own loss does not. M2 keeps less than the plan's 50 mV above saturation at ss_hot and lies in triode at ss_hot_rlow. MCX takes about 17400 um² of the bias cell, which is not drawn yet. The DAC will scale MP1, and the register will drive pd.
+The couplings in the benches are those of the floorplan until the own extraction writes those of the placed layout. The pad estimate stands until the `rf_pad` cell is drawn and extracted. At the written point S21 misses its row at the three corners with `wcs` passives, NF at ss_hot and IIP3 at the three hot corners with fast passives, and section "Sizing" shows why no point of the four attempts held them together with S11 and the supply. Section "Held-current study" finds all of them met with the current into the replica held within 8.6 % either way of 13.96 uA, M3 at 18 fingers, Rshift at 44 um and a cascode level that does not follow the resistor corner, which the next reference is built to. M2 keeps less than the plan's 50 mV above saturation at ss_hot and lies in triode at ss_hot_rlow. MCX takes about 17400 um² of the bias cell, which is not drawn yet. The DAC will scale MP1, and the register will drive pd.

@@ -18,6 +18,12 @@ The IIP3 of the LNA can't exceed the OIP3 at rfout minus S21. The second stage i
 
 The S21 spread of 3 dB binds the written point and bound every attempt of the optimiser (`doc/block.md`, "Sizing"). The plan's reason for it is OIP3 at rfout near -9 dBm, which allowed S21 of about 11 dB. With MCX, OIP3 at rfout lies 2.51 to 5.16 dB above S21 minus 20 dBm at seven corners and 0.32 to 3.11 dB below it at the three hot corners with fast passives. The supply budget holds at every corner, and M2's 50 mV above saturation misses at ss_hot and ss_hot_rlow.
 
+## Stack current envelope
+
+The next reference is built to the envelope of the held-current study (`doc/block.md`, "Held-current study", run I). With M3 at 18 fingers, Rshift at 44 um and a cascode level that does not follow the resistor corner, a current into the replica within 8.6 % either way of 13.96 uA at every corner meets every binding row and holds M1, M2 and M3 at least 50 mV above saturation at all ten corners. The stack then lies between 250.3 and 305.4 uA. Each edge was run at all ten corners, so the envelope bounds the sum of every term, the temperature from -20 to 85 C, the supply, the transistor corner and the resistor corner. The margins set both edges, M1 at ff_hot_low at the lower edge and M2 at ss_cold at the upper.
+
+rppd's sheet resistance alone runs from 9.1 % under to 11.1 % over its typical value at 27 C, so a current of the form V/R in rppd leaves the envelope on that term alone. Where the current follows 1/R of rppd, Rshift's drop follows the current and the margins hold, but NF at ss_hot and IIP3 at ff_hot_low leave only 3.2 % either way of 13.67 uA for every other term (run H). The reference therefore needs a term that cancels the resistor corner, or the sizing must widen the rows that close run H's window. The cascode level must not follow the resistor corner either way, since with the flat current through Rshift that corner alone moves the level by 9 % of its drop and closes the window (runs D and E).
+
 ## Spiral model
 
 The series resistance of each spiral follows its metal's temperature coefficient, 3800 ppm/K for TopMetal2 and 3700 ppm/K for TopMetal1 (SG13G2 Process Specification, section 2.13). From 27 C this puts the resistance about 22 % higher at 85 C and 18 % lower at -20 C. The sheet resistance follows the corner's `res` setting, so that `wcs` takes the specification's maximum and `bcs` its minimum, which for TopMetal2 are 14.5 and 7.5 mohm per square against a target of 11. The model reads the corner from the kit's cornerRES parameters, so that sizing and sign-off load the same model and the same corner.
