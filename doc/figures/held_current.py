@@ -168,19 +168,20 @@ def main():
     parser.add_argument("mode", choices=("sweep", "edges", "envelope"),
                         help="sweep: the laws at each nominal; edges: an envelope's two edges; envelope: the edges "
                              "narrowed from a window until both meet every row")
-    parser.add_argument("--laws", nargs="+", default=["flat", "inverse_r"], choices=held_current.LAWS[:2])
+    parser.add_argument("--laws", nargs="+", default=["flat", "inverse_r"], choices=held_current.LAWS,
+                        help="the laws of a sweep; upper and lower take --spread")
     parser.add_argument("--nominal-ua", type=float, nargs="+", required=True,
                         help="nominal held currents in uA; for envelope, the window's two ends")
     parser.add_argument("--spread", type=float, default=0.0, help="the envelope's spread either way, a fraction")
     parser.add_argument("--step", type=float, default=0.005, help="the narrowing of an envelope edge that fails")
     parser.add_argument("--count", type=int, default=4, help="the most narrowings of the envelope")
-    parser.add_argument("--m3-fingers", type=int)
-    parser.add_argument("--rshift-l-um", type=float)
-    parser.add_argument("--rd1-l-um", type=float)
+    parser.add_argument("--m3-fingers", type=int, help="M3's fingers, with Ld1, Ld2 and the divider retuned")
+    parser.add_argument("--rshift-l-um", type=float, help="Rshift's length in um")
+    parser.add_argument("--rd1-l-um", type=float, help="Rd1's length in um")
     parser.add_argument("--cascode", choices=held_current.CASCODES, default="rppd",
                         help="the cascode level: Rshift as drawn, its resistance held at tt's at every corner, or "
                              "that resistance times the absolute temperature over 27 C's")
-    parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--workers", type=int, default=2, help="corners run at once, each in its own folder")
     parser.add_argument("--tables", default=ROOT / "build" / "tables")
     parser.add_argument("--runs", default=ROOT / "build" / "figures" / "held_current")
     parser.add_argument("--report", action="store_true",
@@ -210,7 +211,8 @@ def main():
         laws, results = narrowed(arguments, folder, known, sheet, judged)
     else:
         if arguments.mode == "sweep":
-            laws = [Law(kind, nominal) for kind in arguments.laws for nominal in arguments.nominal_ua]
+            laws = [Law(kind, nominal, arguments.spread if kind in ("upper", "lower") else 0.0)
+                    for kind in arguments.laws for nominal in arguments.nominal_ua]
         else:
             nominal, = arguments.nominal_ua
             laws = [Law(kind, nominal, arguments.spread) for kind in ("upper", "lower")]
