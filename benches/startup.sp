@@ -23,6 +23,16 @@ option abstol=1e-10
 op
 let idd_op_ua = -i(vsupply) * 1e6
 print idd_op_ua
+{% if design.bias.reference == "flat" %}
+
+* Each loop's current is its resistor's voltage over its resistance at the operating point, which the transient
+* reads the same way, since it saves no device currents.
+let rptat_ohm = @n.xlna.xbias.xrptat.nr1[r_dc]
+let rctat_ohm = @n.xlna.xbias.xrctat.nr1[r_dc]
+let ptat_op_ua = (v(xlna.xbias.ptat_source) - v(xlna.xbias.ptat_foot)) / rptat_ohm * 1e6
+let ctat_op_ua = (v(xlna.xbias.ctat_sense) - v(xlna.xbias.ctat_foot)) / rctat_ohm * 1e6
+print ptat_op_ua ctat_op_ua
+{% endif %}
 
 tran 0.2n 520n
 meas tran supply_pd find i(vsupply) at=9n
@@ -31,5 +41,16 @@ let idd_pd_ua = -supply_pd * 1e6
 let idd_release_ua = -supply_release * 1e6
 let release_ratio = idd_release_ua / op1.idd_op_ua
 print idd_pd_ua idd_release_ua release_ratio
+{% if design.bias.reference == "flat" %}
+meas tran ptat_top find v(xlna.xbias.ptat_source) at=510n
+meas tran ptat_foot find v(xlna.xbias.ptat_foot) at=510n
+meas tran ctat_top find v(xlna.xbias.ctat_sense) at=510n
+meas tran ctat_foot find v(xlna.xbias.ctat_foot) at=510n
+let ptat_release_ua = (ptat_top - ptat_foot) / op1.rptat_ohm * 1e6
+let ctat_release_ua = (ctat_top - ctat_foot) / op1.rctat_ohm * 1e6
+let ptat_ratio = ptat_release_ua / op1.ptat_op_ua
+let ctat_ratio = ctat_release_ua / op1.ctat_op_ua
+print ptat_release_ua ctat_release_ua ptat_ratio ctat_ratio
+{% endif %}
 .endc
 .end

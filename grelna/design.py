@@ -15,10 +15,13 @@ STACK_KEYS = ("current_ua",)
 # the second stage's device, which only the output divider needs
 OUTPUT_DEVICE = "m3"
 SPIRALS = ("lg", "ls", "ld1", "ld2")
-REFERENCES = ("constant_gm", "rref")
+REFERENCES = ("constant_gm", "rref", "flat")
 BIAS_DEVICES = ("mb1", "mb2", "unit", "mp", "startup_pull", "startup_sense", "startup_inject", "switch_n", "switch_p",
                 "bypass_x")
 RREF_DEVICES = ("mb1", "mb2", "mc")
+FLAT_DEVICES = ("ptat_unit", "ptat_mirror", "ptat_out", "ptat_sense", "ctat_gate", "ctat_follower", "ctat_mirror",
+                "ctat_out", "ctat_sense", "startup_pull", "startup_inject", "cut")
+FLAT_RESISTORS = ("rptat", "rctat")
 RESISTORS = ("rs", "rshift", "rref", "rc", "rd1", "rb")
 CAPACITORS = ("cc_ff", "cx_ff", "cb_ff")
 
@@ -86,11 +89,26 @@ class Bias:
     devices: dict
     rref: dict
     bypass_x_copies: int = 1
+    flat: "Flat | None" = None
 
     @property
     def degenerated(self):
         """The beta multiplier's wide device, K fingers of its diode's for each of the diode's."""
         unit = self.devices["unit"]
+        return Device(unit.model, unit.w_um * self.k, unit.finger_w_um, unit.fingers * self.k, unit.l_um)
+
+
+@dataclass(frozen=True)
+class Flat:
+    """The temperature-flat reference: a beta multiplier whose wide device has ptat_k of its diode's fingers, a
+    gate-source voltage across rctat, and an output mirror that sums both into the replica."""
+    k: int
+    devices: dict
+    resistors: dict
+
+    @property
+    def ptat_wide(self):
+        unit = self.devices["ptat_unit"]
         return Device(unit.model, unit.w_um * self.k, unit.finger_w_um, unit.fingers * self.k, unit.l_um)
 
 
@@ -235,7 +253,30 @@ def _known(table, names, where):
         raise DesignError(f"{where} holds {', '.join(unknown)}, which is none of {', '.join(names)}")
 
 
-def _bias(table, rref, where, rref_where):
+def _resistor(entry, where):
+    if not isinstance(entry, dict):
+        raise DesignError(f"{where} is missing, or not {{w_um, l_um}}")
+    _known(entry, ("w_um", "l_um"), where)
+    resistor = Resistor(*(float(_number(entry, key, where)) for key in ("w_um", "l_um")))
+    for key, least in zip(("w_um", "l_um"), RPPD_LEAST):
+        value = getattr(resistor, key)
+        if value < least or abs(value * 200 - round(value * 200)) > 1e-6:
+            raise DesignError(f"{where}.{key} = {value:g} is under the kit's {least:g} um or off the 5 nm grid")
+    return resistor
+
+
+def _flat(table, where):
+    if table is None:
+        return None
+    _known(table, ("ptat_k", *FLAT_DEVICES, *FLAT_RESISTORS), where)
+    k = _number(table, "ptat_k", where, integer=True)
+    if k < 2:
+        raise DesignError(f"{where}.ptat_k = {k} leaves the beta multiplier no ratio; it must be 2 or more")
+    return Flat(k, {name: _device(table.get(name), f"{where}.{name}") for name in FLAT_DEVICES},
+                {name: _resistor(table.get(name), f"{where}.{name}") for name in FLAT_RESISTORS})
+
+
+def _bias(table, rref, where, rref_where, flat=None, flat_where=None):
     if table is None:
         return None
     _known(table, ("reference", "k", "bypass_x_copies", *BIAS_DEVICES), where)
@@ -248,9 +289,11 @@ def _bias(table, rref, where, rref_where):
     if rref is None:
         raise DesignError(f"{rref_where} is missing, which keeps the first sizing's reference buildable")
     _known(rref, RREF_DEVICES, rref_where)
+    if reference == "flat" and flat is None:
+        raise DesignError(f"{where}.reference is 'flat', but {flat_where} is missing")
     return Bias(reference, k, {name: _device(table.get(name), f"{where}.{name}") for name in BIAS_DEVICES},
                 {name: _device(rref.get(name), f"{rref_where}.{name}") for name in RREF_DEVICES},
-                _number(table, "bypass_x_copies", where, integer=True))
+                _number(table, "bypass_x_copies", where, integer=True), _flat(flat, flat_where))
 
 
 def _resistors(table, where):
@@ -259,17 +302,9 @@ def _resistors(table, where):
     _known(table, RESISTORS, where)
     found = {}
     for name in RESISTORS:
-        entry = table.get(name)
-        if not isinstance(entry, dict):
+        if not isinstance(table.get(name), dict):
             raise DesignError(f"{where} has no {name} = {{w_um, l_um}}")
-        _known(entry, ("w_um", "l_um"), f"{where}.{name}")
-        resistor = Resistor(*(float(_number(entry, key, f"{where}.{name}")) for key in ("w_um", "l_um")))
-        for key, least in zip(("w_um", "l_um"), RPPD_LEAST):
-            value = getattr(resistor, key)
-            if value < least or abs(value * 200 - round(value * 200)) > 1e-6:
-                raise DesignError(f"{where}.{name}.{key} = {value:g} is under the kit's {least:g} um or off the "
-                                  f"5 nm grid")
-        found[name] = resistor
+        found[name] = _resistor(table[name], f"{where}.{name}")
     return found
 
 
@@ -313,7 +348,8 @@ def load(path):
                   _input(data.get("input"), f"{where} [input]"), sizes,
                   m3=_device(data[OUTPUT_DEVICE], f"{where} [{OUTPUT_DEVICE}]") if OUTPUT_DEVICE in data else None,
                   bias=_bias(_table(data, "bias", f"{where} [bias]"), _table(data, "rref", f"{where} [rref]"),
-                             f"{where} [bias]", f"{where} [rref]"),
+                             f"{where} [bias]", f"{where} [rref]", _table(data, "flat", f"{where} [flat]"),
+                             f"{where} [flat]"),
                   resistors=_resistors(_table(data, "resistors", f"{where} [resistors]"), f"{where} [resistors]"),
                   capacitors=_capacitors(_table(data, "capacitors", f"{where} [capacitors]"),
                                          f"{where} [capacitors]"),

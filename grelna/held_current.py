@@ -12,8 +12,9 @@ LAWS = ("flat", "inverse_r", "upper", "lower")
 NOMINAL_SHEET_OHM = 260.0
 NOMINAL_TEMP_C = 27.0
 
-# the line of MP1, the reference's copy into the replica, which the study's decks replace by a test source
-MIRROR = re.compile(r"^XMP1 bias_cascode pgate vdd vdd .*$", re.MULTILINE)
+# the reference's copies into the replica, MP1 of the constant-gm reference or MOP and MOC of the flat one, which
+# the study's decks replace by a test source
+MIRROR = re.compile(r"^(?:XMP1 bias_cascode pgate|XMO[PC] bias_cascode [pc]tat_pgate) vdd vdd .*\n", re.MULTILINE)
 
 # Rshift, whose length the cascode levers scale at each corner
 SHIFT = re.compile(r"^(XRSHIFT bias_cascode mirror vss rppd w=\S+ l=)([0-9.]+)u$", re.MULTILINE)
@@ -124,22 +125,22 @@ def shift_scale(cascode, corner, sheet):
 
 
 def held_cells(cells, folder, current_ua, scale=1.0):
-    """A copy of the cells whose bias has the test source of the held current in place of MP1, and Rshift's length
-    times the scale."""
+    """A copy of the cells whose bias has the test source of the held current in place of the reference's copies
+    into the replica, and Rshift's length times the scale."""
     cells, folder = Path(cells), Path(folder)
     bias = cells / "bias.spice"
     if not bias.is_file():
-        raise HeldError(f"{bias} does not exist, so there is no MP1 to hold")
+        raise HeldError(f"{bias} does not exist, so there is no reference to hold")
     text = bias.read_text()
     found = MIRROR.findall(text)
-    if len(found) != 1:
-        raise HeldError(f"{bias} holds {len(found)} lines of MP1 into the replica, not one, so the held current "
-                        f"has no place")
+    if [line.split()[0] for line in found] not in (["XMP1"], ["XMOP", "XMOC"]):
+        raise HeldError(f"{bias} holds {len(found)} lines of MP1 or of MOP and MOC into the replica, so the held "
+                        f"current has no place")
     if folder.exists():
         shutil.rmtree(folder)
     shutil.copytree(cells, folder)
-    source = f"IHELD vdd bias_cascode dc {current_ua:.6g}u"
-    text = MIRROR.sub(source, text)
+    source = f"IHELD vdd bias_cascode dc {current_ua:.6g}u\n"
+    text = MIRROR.sub(lambda line: source if line[0] == found[0] else "", text)
     if scale != 1.0:
         if len(SHIFT.findall(text)) != 1:
             raise HeldError(f"{bias} holds no single line of Rshift, so its length can't be scaled")

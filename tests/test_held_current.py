@@ -1,4 +1,5 @@
 import math
+import re
 import shutil
 from pathlib import Path
 
@@ -103,8 +104,16 @@ def test_bad_law_is_refused(kind, nominal, spread, words):
         Law(kind, nominal, spread)
 
 
+def cells_of(tmp_path, reference):
+    path = tmp_path / f"{reference}.toml"
+    text, count = re.subn(r'(?m)^reference = "\w+"$', f'reference = "{reference}"', bench_cases.DESIGN.read_text())
+    assert count == 1
+    path.write_text(text)
+    return netlist.write_cells(load(path), tmp_path / reference)[0].parent
+
+
 def test_held_cells_put_the_source_in_place_of_mp1(tmp_path):
-    cells = bench_cases.build(tmp_path / "built") / "cells"
+    cells = cells_of(tmp_path, "constant_gm")
     held = held_current.held_cells(cells, tmp_path / "held", 13.5)
     text = (held / "bias.spice").read_text()
     assert "IHELD vdd bias_cascode dc 13.5u" in text
@@ -112,12 +121,17 @@ def test_held_cells_put_the_source_in_place_of_mp1(tmp_path):
     assert (cells / "bias.spice").read_text().count("XMP1 ") == 1
 
 
+def test_held_cells_put_one_source_in_place_of_the_flat_output_mirror(tmp_path):
+    cells = cells_of(tmp_path, "flat")
+    text = (held_current.held_cells(cells, tmp_path / "held", 13.96) / "bias.spice").read_text()
+    assert text.count("IHELD vdd bias_cascode dc 13.96u") == 1
+    assert "XMOP " not in text and "XMOC " not in text and "XMPP1 " in text
+
+
 def test_held_cells_refuse_a_bias_without_mp1(tmp_path):
-    path = tmp_path / "rref.toml"
-    path.write_text(bench_cases.DESIGN.read_text().replace('reference = "constant_gm"', 'reference = "rref"'))
-    netlist.write_cells(load(path), tmp_path / "cells")
-    with pytest.raises(HeldError, match="holds 0 lines of MP1"):
-        held_current.held_cells(tmp_path / "cells", tmp_path / "held", 13.5)
+    cells = cells_of(tmp_path, "rref")
+    with pytest.raises(HeldError, match="holds 0 lines of MP1 or of MOP and MOC"):
+        held_current.held_cells(cells, tmp_path / "held", 13.5)
 
 
 def test_held_cells_refuse_a_missing_bias(tmp_path):
@@ -240,7 +254,7 @@ def test_unknown_cascode_level_is_refused(sheet, known):
 
 
 def test_held_cells_scale_rshift(tmp_path):
-    cells = bench_cases.build(tmp_path / "built") / "cells"
+    cells = cells_of(tmp_path, "constant_gm")
     held = held_current.held_cells(cells, tmp_path / "held", 13.5, 1.1)
     length = load(bench_cases.DESIGN).resistors["rshift"].l_um * 1.1
     assert f"XRSHIFT bias_cascode mirror vss rppd w=0.500u l={length:.4f}u" in (held / "bias.spice").read_text()
@@ -250,3 +264,11 @@ def test_law_names_tell_the_kind_the_spread_and_the_nominal():
     assert Law("flat", 13.3).name == "flat_13.3ua"
     assert Law("upper", 13.96, 0.08595988538681949).name == "upper_8.6pct_13.96ua"
     assert Law("lower", 13.96, 0.08595988538681949).name != Law("upper", 13.96, 0.08595988538681949).name
+
+
+def test_held_cells_refuse_a_flat_output_mirror_without_its_ctat_share(tmp_path):
+    cells = cells_of(tmp_path, "flat")
+    bias = cells / "bias.spice"
+    bias.write_text(re.sub(r"(?m)^XMOC .*\n", "", bias.read_text()))
+    with pytest.raises(HeldError, match="holds 1 lines of MP1 or of MOP and MOC"):
+        held_current.held_cells(cells, tmp_path / "held", 13.96)

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from grelna import cli, netlist
-from grelna.design import load
+from grelna.design import DesignError, load
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "design" / "lna.toml"
@@ -37,8 +37,57 @@ def sizes(words):
     return words[5], float(values["w"].removesuffix("u")), float(values["l"].removesuffix("u")), int(values["ng"])
 
 
-def test_beta_multiplier_follows_the_design():
+def with_reference(tmp_path, name):
+    """The design file with the given reference in place of the design's own choice."""
+    case = tmp_path / "lna.toml"
+    text, count = re.subn(r'(?m)^reference = "\w+"$', f'reference = "{name}"', DESIGN.read_text())
+    assert count == 1
+    case.write_text(text)
+    return load(case)
+
+
+def test_flat_reference_follows_the_design():
     design = load(DESIGN)
+    assert design.bias.reference == "flat"
+    flat = design.bias.flat
+    text = netlist.render("bias", design)
+    devices = elements(text)
+    unit = flat.devices["ptat_unit"]
+    assert sizes(devices["XMNP1"]) == (unit.model, unit.w_um, unit.l_um, unit.fingers)
+    assert sizes(devices["XMNP2"]) == (unit.model, unit.w_um * flat.k, unit.l_um, unit.fingers * flat.k)
+    assert devices["XMNP1"][1:5] == ["ptat_diode", "ptat_diode", "vss", "vss"]
+    assert devices["XMNP2"][1:5] == ["ptat_pgate", "ptat_diode", "ptat_source", "vss"]
+    assert devices["XMNC1"][1:5] == ["ctat_drain", "ctat_sense", "vss", "vss"]
+    assert devices["XMNC2"][1:5] == ["ctat_pgate", "ctat_drain", "ctat_sense", "vss"]
+    for name, key, gate in (("XMOP", "ptat_out", "ptat_pgate"), ("XMOC", "ctat_out", "ctat_pgate")):
+        out = flat.devices[key]
+        assert sizes(devices[name]) == (out.model, out.w_um, out.l_um, out.fingers)
+        assert devices[name][1:5] == ["bias_cascode", gate, "vdd", "vdd"]
+    for name, key in (("XRPTAT", "rptat"), ("XRCTAT", "rctat")):
+        resistor = flat.resistors[key]
+        assert devices[name][4:6] == ["rppd", f"w={resistor.w_um:.3f}u"] and devices[name][6] == f"l={resistor.l_um:.3f}u"
+    assert not {"XMP1", "XMR1", "XMS1", "XRREF"} & set(devices)
+    assert subcircuit_ports(text, "bias") == signoff_ports()["bias"]
+
+
+def test_each_loop_has_a_start_up_of_its_own():
+    devices = elements(netlist.render("bias", load(DESIGN)))
+    for loop, sensed, gate in (("P", "ptat_diode", "ptat_pgate"), ("C", "ctat_sense", "ctat_pgate")):
+        assert devices[f"XMS{loop}3"][1:5] == [f"{'ptat' if loop == 'P' else 'ctat'}_start", "pd", "vdd", "vdd"]
+        assert devices[f"XMS{loop}2"][2] == sensed
+        assert devices[f"XMS{loop}1"][1:3] == [gate, f"{'ptat' if loop == 'P' else 'ctat'}_start"]
+
+
+def test_flat_reference_needs_its_table(tmp_path):
+    case = tmp_path / "lna.toml"
+    text = DESIGN.read_text()
+    case.write_text(text[:text.index("\n[flat]\n")] + text[text.index("\n[resistors]\n"):])
+    with pytest.raises(DesignError, match=r"\[bias\].reference is 'flat', but .*\[flat\] is missing"):
+        load(case)
+
+
+def test_beta_multiplier_follows_the_design(tmp_path):
+    design = with_reference(tmp_path, "constant_gm")
     devices = elements(netlist.render("bias", design))
     replica, unit = design.bias.devices["mb1"], design.bias.devices["unit"]
     assert sizes(devices["XMB1"]) == (replica.model, replica.w_um, replica.l_um, replica.fingers)
@@ -58,9 +107,7 @@ def test_beta_multiplier_of_the_least_ratio_is_taken(tmp_path):
 
 
 def test_rref_form_builds_the_first_sizing(tmp_path):
-    case = tmp_path / "lna.toml"
-    case.write_text(DESIGN.read_text().replace('reference = "constant_gm"', 'reference = "rref"'))
-    design = load(case)
+    design = with_reference(tmp_path, "rref")
     devices = elements(netlist.render("bias", design))
     first = design.bias.rref["mb1"]
     assert sizes(devices["XMB1"]) == (first.model, first.w_um, first.l_um, first.fingers)
@@ -151,7 +198,7 @@ def test_bypass_of_node_x_is_drawn_as_its_count_of_equal_instances(copies):
     ("block_no_output.toml", "has no [output] table, which the cell second_stage needs"),
     ("block_no_rd1.toml", "[resistors] has no rd1"),
     ("block_mb1_text.toml", "[bias].mb1.w_um must be a number, not '2.0'"),
-    ("block_reference_unknown.toml", "[bias].reference is 'bandgap', which is none of constant_gm, rref"),
+    ("block_reference_unknown.toml", "[bias].reference is 'bandgap', which is none of constant_gm, rref, flat"),
     ("block_k_one.toml", "[bias].k = 1 leaves the beta multiplier no ratio; it must be 2 or more"),
     ("block_no_rref.toml", "[rref] is missing, which keeps the first sizing's reference buildable"),
     ("block_no_rs.toml", "[resistors] has no rs"),
@@ -227,3 +274,23 @@ def test_capacitor_past_the_pcell_largest_value_is_drawn_as_equal_instances(tmp_
     assert netlist.cmim_capacitance(side) <= netlist.CMIM_MAX_FF
     grid_ff = netlist.cmim_capacitance(side + netlist.CMIM_GRID_UM) - netlist.cmim_capacitance(side)
     assert count * netlist.cmim_capacitance(side) == pytest.approx(value, abs=count * grid_ff)
+
+
+@pytest.mark.parametrize("pattern, new, words", [
+    (r"(?m)^ptat_k = \d+$", "ptat_k = 1", "[flat].ptat_k = 1 leaves the beta multiplier no ratio"),
+    (r"(?m)^ptat_k = \d+$", "ptat_k = 8.0", "[flat].ptat_k must be an integer, not 8.0"),
+    (r"(?m)^rctat = .*\n", "", "[flat].rctat is missing, or not {w_um, l_um}"),
+    (r"(?m)^rptat = \{w_um = [0-9.]+", "rptat = {w_um = 0.495", "[flat].rptat.w_um = 0.495 is under the kit's 0.5 um"),
+    (r"(?m)^ptat_k = (\d+)$", r"ptat_k = \1\nptat_trim = 1", "[flat] holds ptat_trim, which is none of"),
+    (r'(?m)^ctat_out = \{model = "sg13_lv_pmos"', 'ctat_out = {model = "nokit_pmos"',
+     "[flat].ctat_out.model is 'nokit_pmos', which is none of"),
+    (r"(?m)^ctat_sense = .*\n", "", "[flat].ctat_sense is missing"),
+])
+def test_bad_flat_reference_fails_naming_the_entry(tmp_path, pattern, new, words):
+    case = tmp_path / "lna.toml"
+    text, count = re.subn(pattern, new, DESIGN.read_text())
+    assert count == 1
+    case.write_text(text)
+    with pytest.raises(DesignError) as raised:
+        load(case)
+    assert words in str(raised.value)

@@ -163,8 +163,9 @@ def edges_pass(law_pair, results, judged):
 
 def main():
     parser = argparse.ArgumentParser(
-        description="The held-current study: the block of design/lna.toml with MP1 replaced by a test current "
-                    "source in the study's own decks, every bench at the ten corners of the limits file.")
+        description="The held-current study: the block of design/lna.toml with the reference's copies into the "
+                    "replica replaced by a test current source in the study's own decks, every bench at the ten "
+                    "corners of the limits file.")
     parser.add_argument("mode", choices=("sweep", "edges", "envelope"),
                         help="sweep: the laws at each nominal; edges: an envelope's two edges; envelope: the edges "
                              "narrowed from a window until both meet every row")
@@ -186,6 +187,7 @@ def main():
     parser.add_argument("--runs", default=ROOT / "build" / "figures" / "held_current")
     parser.add_argument("--report", action="store_true",
                         help="print the tables again from the figures that the mode's last run saved")
+    parser.add_argument("--corner-tables", action="store_true", help="print each law's figures at every corner too")
     arguments = parser.parse_args()
 
     known = corners.load(LIMITS)
@@ -223,6 +225,8 @@ def main():
     worst_table(laws, results, judged)
     if arguments.mode == "sweep":
         ranges_table(laws, results, judged)
+        for law in laws if arguments.corner_tables else []:
+            corner_table(law, results[law.name])
     else:
         for law in laws[-2:]:
             corner_table(law, results[law.name])
