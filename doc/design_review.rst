@@ -204,7 +204,7 @@ A case is critical where the block can't work or no row of the specification cou
      - A temperature-flat reference, a PTAT and a CTAT current summed, whose stack current the budget bounds, replaces the constant-gm reference.
      - The held-current study at the ten corners, and both references beside it in one table.
      - 15 and 16
-     - open, the study by runs A to I of ``doc/figures/held_current.py`` (``doc/block.md``, "Held-current study"), the reference by row ``plan:code:netlists:flat_reference``
+     - closed by runs A to I of ``doc/figures/held_current.py`` and the run of ``doc/figures/reference.py`` at ea526a9, where the flat reference spreads S21 from 10.07 to 17.44 dB and meets the S21 row at all ten corners (``doc/block.md``, "Flat reference"); that the reference leaves the envelope at six corners stays on row ``plan:code:netlists:flat_reference``
    * - W2
      - The S21 spread budget of 3 dB bound every one of 259 trials, so the search ranked no point by the rows.
      - major
@@ -225,14 +225,14 @@ A case is critical where the block can't work or no row of the specification cou
      - The envelope bounds the transistor corner too, and each term is shown by a run that moves it alone.
      - The single-term runs in the reference's table.
      - 16
-     - open, row ``plan:code:netlists:flat_reference``
+     - closed by the run of ``doc/figures/reference.py`` at ea526a9, whose transistor corner alone moves the replica by -8.3 to +7.9 % at 27 C and the second loop's current from 1.803 to 2.562 uA
    * - X3
      - With the CTAT loop dead, the PTAT half alone holds the M1 gate above the start-up's trip point, so the block runs at about half its stack.
      - major
      - Each self-biased loop has a start-up that senses its own branch before the sum, the startup bench judges each loop's current, and one planted fault per loop removes its start-up.
      - The startup bench with a fault per loop at the eleven cases, and at codes 0001, 1000 and 1111 once the DAC exists.
      - 16 and 20
-     - open, rows ``plan:bench:startup:loops`` and ``plan:code:netlists:flat_reference``
+     - open, the codes by row ``plan:cell:dac``; the eleven cases closed by ``tests/test_startup.py``, where each loop settles within 0.32 % and signoff catches ``ptat_startup_removed`` and ``ctat_startup_removed`` (run at ea526a9)
    * - X4
      - Each trial judged IIP3 only at the two corners of highest S21, but IIP3 is worst at ss_hot_rlow, and the determinant's margin caps every trial's least margin near 0.33.
      - major
@@ -246,7 +246,7 @@ A case is critical where the block can't work or no row of the specification cou
      - The dc bench prints, and the sizing holds at 50 mV, the saturation margin of the reference's mirrors, its output mirror and every DAC branch at codes 1000 and 1111.
      - The dc bench's margins at the ten corners, and the held-current table beside the real reference's.
      - 16, 17 and 20
-     - open, row ``plan:code:netlists:flat_reference``
+     - open, row ``plan:code:netlists:flat_reference``; the dc bench prints every margin, and the output mirror and MB2 miss at four corners
    * - rfmode
      - The kit's ``rfmode=1`` adds about 46 ohm of gate resistance to M1 against 2.5 ohm without it, and the benches had not settled which form of M1 they simulate (found while reviewing the first cell).
      - major

@@ -30,7 +30,7 @@ POWER_DOWN_UA = 1.0
 STARTED_RATIO = 0.5
 
 # Leakage through the beta multiplier's wide devices starts it without its start-up at the fast, hot corner.
-LEAKAGE_MISSES = {"ff_hot_low": "leakage starts the beta multiplier within 500 ns, 14.5 uA of supply"}
+LEAKAGE_MISSES = {"ff_hot_low": "leakage starts the beta multiplier within 500 ns, 13.2 uA of supply"}
 
 
 def listed(misses):

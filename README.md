@@ -88,7 +88,7 @@ Every bench carries the couplings as ngspice K elements. `doc/block.md`, section
 
 ## Block
 
-`doc/block.md` gives the whole block at schematic level, its constant-gm reference with the start-up and the power-down switches, the comparison with the first sizing's Rref, its first sizing, the optimiser's four attempts at the ten corners and the choice of the written point, the held-current study that sets the stack current's envelope (`doc/figures/held_current.py`), the sp, noise, dc, ip3 and startup benches at the ten corners, the floorplan of the spirals with their couplings, the choice of M1's model and the faults on Ls and the input width. `grelna divider --corner CORNER` solves the capacitive divider that matches the Ld2 tank at the drain of M3 to 50 ohm at f0, with `--write` and an ngspice cross-check by `--check FOLDER`, as `grelna input` does for the input network.
+`doc/block.md` gives the whole block at schematic level, its temperature-flat reference with a start-up on each loop and the power-down switches, its single-term runs against the stack current's envelope, the comparison with the constant-gm reference and the first sizing's Rref, its first sizing, the optimiser's four attempts at the ten corners and the choice of the written point, the held-current study that sets the stack current's envelope (`doc/figures/held_current.py`), the sp, noise, dc, ip3 and startup benches at the ten corners, the floorplan of the spirals with their couplings, the choice of M1's model and the faults on Ls and the input width. `grelna divider --corner CORNER` solves the capacitive divider that matches the Ld2 tank at the drain of M3 to 50 ohm at f0, with `--write` and an ngspice cross-check by `--check FOLDER`, as `grelna input` does for the input network.
 
 ## Optimiser
 
@@ -105,7 +105,7 @@ The kit's inductor2 spiral has no model in the kit, so `models/inductor2.lib` ho
 | `input_pair` | M1 and its cascode M2, sg13_lv_nmos with dummies, inside a closed ptap guard ring | gate, source, cascode, drain, vss |
 | `spiral_lg`, `spiral_ls`, `spiral_ld1`, `spiral_ld2` | the kit's inductor2 PCell at the geometry of `[spirals]` in the design file, with its leads brought out on their own metal, inside a ptap substrate tie that is open at one point | p, m, vss |
 | `second_stage` | M3, Cc, Rd1 and the divider capacitors, schematic only | first, x, gate, drain, rfout, vdd, vss |
-| `bias` | the constant-gm reference with its start-up, the power-down switches that pd drives, the replica, the gate feeds, Cex and the bypass capacitors, schematic only | gate, source, cascode, x, gate3, pd, vdd, vss |
+| `bias` | the temperature-flat reference with a start-up on each loop, the power-down switches that pd drives, the replica, the gate feeds, Cex and the bypass capacitors, schematic only | gate, source, cascode, x, gate3, pd, vdd, vss |
 | `rf_pad` | the ESD diodes and Cin of rfin, schematic only | rfin, core, vdd, vss |
 | `lna` | the whole block, schematic only | rfin, rfout, vdd, vss, d[4:0], ld, rst_n |
 

@@ -25,14 +25,19 @@ The block is the current-reuse amplifier of reference thesis Figure 5.1 (section
 | CB | cap_cmim | 36.46 um square | 2000 fF | bypass of the cascode gate | `bias` |
 | MB1 | sg13_lv_nmos | 2 um in 1 finger, L 0.13 um | | replica of M1 at a twentieth | `bias` |
 | MB2 | sg13_lv_nmos | 1.2 um in 1 finger, L 0.13 um | | cascode of MB1, the replica of M2 | `bias` |
-| MR1 | sg13_lv_nmos | 4 um in 2 fingers, L 0.52 um, diode | | the beta multiplier's diode | `bias` |
-| MK1 | sg13_lv_nmos | 16 um in 8 fingers, L 0.52 um | | the beta multiplier's wide device, K of 4 | `bias` |
-| MR2, MK2 | sg13_lv_nmos | 1.2 um in 1 finger, L 0.13 um | | cascodes of MR1 and MK1 | `bias` |
-| MP1, MP2, MP3 | sg13_lv_pmos | 8 um in 4 fingers, L 1 um | | the beta multiplier's mirror, MP3 its diode, and MP1 its copy into the replica | `bias` |
-| Rs | rppd | 1 by 21.5 um | about 5.6 kohm | sets gm of MB1, and of M1 through the replica | `bias` |
+| MNP1 | sg13_lv_nmos | 45 um in 15 fingers, L 1 um, diode | | the beta multiplier's diode | `bias` |
+| MNP2 | sg13_lv_nmos | 360 um in 120 fingers, L 1 um | | the beta multiplier's wide device, K of 8 | `bias` |
+| MPP1, MPP2 | sg13_lv_pmos | 40 um in 20 fingers, L 2 um | | the beta multiplier's mirror, MPP2 its diode | `bias` |
+| Rptat | rppd | 0.5 by 72.8 um | about 37 kohm | sets the beta multiplier's current | `bias` |
+| MNC1 | sg13_lv_nmos | 2 um in 1 finger, L 1 um | | its gate-source voltage across Rctat sets the second loop's current | `bias` |
+| MNC2 | sg13_lv_nmos | 20 um in 10 fingers, L 0.5 um | | follower that holds that voltage across Rctat | `bias` |
+| MPC1, MPC2 | sg13_lv_pmos | 40 um in 20 fingers, L 2 um | | the second loop's mirror, MPC2 its diode | `bias` |
+| Rctat | rppd | 0.5 by 272 um | about 138 kohm | sets the second loop's current | `bias` |
+| MOP, MOC | sg13_lv_pmos | 106 and 146 um in 53 and 73 fingers, L 2 um | | output mirror, the sum of both loops into the replica | `bias` |
 | Rshift | rppd | 0.5 by 54 um | about 28 kohm | holds the cascode node above the gate of MB1 | `bias` |
-| MS1, MS2, MS3 | sg13_lv_nmos, sg13_lv_pmos | 0.15 um wide, L 0.5, 0.18 and 20 um | | start-up | `bias` |
-| power-down switches | sg13_lv_nmos, sg13_lv_pmos | 0.15 by 0.13 um, seven | | the inverter of pd and the switches that pd drives | `bias` |
+| MSP1 to MSP3, MSC1 to MSC3 | sg13_lv_nmos, sg13_lv_pmos | pulls 1 by 0.13 um, senses 6 by 1 and 0.3 by 1 um, pull-ups 0.15 by 40 um | | a start-up on each loop | `bias` |
+| MCUTP, MCUTC | sg13_lv_nmos | 10 um in 5 fingers, L 0.13 um | | return Rptat and Rctat to vss while enabled | `bias` |
+| power-down switches | sg13_lv_nmos, sg13_lv_pmos | 0.15 by 0.13 um, ten | | the inverter of pd and the switches that pd drives | `bias` |
 | Rb | rppd, three | 0.5 by 38 um | about 20 kohm | gate feeds of M1, M2 and M3 | `bias` |
 
 `design/lna.toml` holds every size with its reason and the floorplan of the spirals, and `grelna netlist` writes the cells and the benches from it. A cap_cmim is drawn square, of the side that gives its value with the kit's 1.5 fF/um² and 0.04 fF/um of edge, and a value above the PCell's 8 pF as equal instances of at most 8 pF each.
@@ -48,9 +53,190 @@ The block is the current-reuse amplifier of reference thesis Figure 5.1 (section
 
 The block's ports follow the plan's port table. The register is not drawn yet, so d[4], its pd bit, drives the bias's pd directly, where 1 powers the block down, and nothing inside the block uses d[3:0], ld and rst_n.
 
+## Flat reference
+
+The bias holds the plan's temperature-flat reference (grelna architecture, "The block"), built to the stack current's envelope of section "Held-current study". Two self-biased loops each carry about 2.1 uA at tt, and an output mirror sums them into the replica. In the first, the beta multiplier MNP1 and MNP2, with eight of MNP1's fingers in MNP2 and Rptat in its source, runs near weak inversion, where its current is n UT ln K over Rptat and rises with the absolute temperature. In the second, the follower MNC2 holds the gate-source voltage of MNC1 across Rctat, so that its current is that voltage over Rctat and falls with temperature as the threshold does. Each loop has a PMOS mirror 2 um long, MPP1 and MPP2 or MPC1 and MPC2. The output mirror MOP and MOC copies 53/20 of the first loop and 73/20 of the second into the replica's cascode node, so that the beta multiplier gives about 41 % of the sum, the share at which the two slopes cancel. Rshift, MB1 and MB2 are those of the constant-gm reference. The sum follows 1/R of rppd, so Rshift's drop, the cascode level, does not follow the resistor corner, which the study found to close its window. With the present sizing and Rd1, Rptat and Rctat set the replica at 13.29 uA and the stack at 263.3 uA at tt, the plan's budget of about 265 uA and inside the envelope of 13.96 uA and 8.6 % either way. The design notes say why this form was chosen ("Flat reference").
+
+Each loop has a start-up of its own, a long pull-up MSP3 or MSC3 whose gate is pd, a sense MSP2 or MSC2 that copies the loop's own NMOS, MNP1 or MNC1, and a pull MSP1 or MSC1 on the loop's PMOS gates. While its loop carries no current, the pull-up holds the start-up's node high and the pull starts the loop, and once the loop runs its own copy holds the node low. Neither start-up sees the other loop or the sum, since a start-up on the sum would end once one loop alone held the gate of M1 up (case X3 of the design review's fifth round). Once both loops run, the start-ups draw 0.176 to 0.439 uA in all.
+
+| Switch | Gate | Pulls | So that |
+|---|---|---|---|
+| MINVP, MINVN | pd | enable to the inverse of pd | the PMOS switches have their gate drive |
+| MOFFPP, MOFFPC | enable | each loop's PMOS gates to vdd | both loops' mirrors and the output mirror are off |
+| MOFFDP | pd | the gates of MNP1 and MNP2 to vss | the beta multiplier is off |
+| MOFFDC | pd | the gate of MNC2 to vss | the second loop is off |
+| MOFFSP, MOFFSC | pd | each start-up's node to vss | the start-ups are cut, with their pull-ups, whose gate is pd |
+| MCUTP, MCUTC | enable | Rptat and Rctat open at vss | MNP2 and MNC2 leak through no resistor |
+| MOFFM | pd | the mirror node to vss | MB1 is off, and M1 through its Rb |
+| MOFFX | enable | node x to vdd | M3 is off through its Rb, with no voltage across it |
+
+MCUTP and MCUTC carry each loop's current while the block is enabled, with 0.17 to 0.22 % of Rptat's resistance at tt, ss_cold and ff_hot_low. Without them MNP2, 360 um wide, leaked 1.3 uA at ff_hot_low in power-down, past the stretch row ipd. Every table of this section comes from `doc/figures/reference.py --workers 5` at commit ea526a9, in 393 s with five workers on eight cores, but for the held current's, which names its own run.
+
+### Figures at the ten corners
+
+With the flat reference and the couplings in:
+
+| Corner | S11 (dB) | S21 (dB) | NF (dB) | IIP3 (dBm) | Supply (uA) | Stack (uA) | M1 margin (mV) | M2 margin (mV) | M3 margin (mV) | Least mirror margin (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -19.96 | 13.98 | 4.41 | -15.21 | 285.4 | 263.3 | 127 | 109 | 385 | 70, MB2 |
+| ss_hot | -12.89 | 10.16 | 5.90 | -18.24 | 269.7 | 248.5 | 127 | -20 | 406 | 67, MB2 |
+| ff_cold | -14.22 | 16.12 | 3.45 | -17.78 | 299.6 | 276.6 | 123 | 243 | 358 | 70, MB2 |
+| sf_hot | -19.58 | 14.20 | 4.94 | -16.37 | 300.3 | 277.1 | 131 | 131 | 301 | 41, MB2 |
+| fs_cold | -16.37 | 13.44 | 4.01 | -15.13 | 270.0 | 249.1 | 123 | 95 | 455 | 92, MB2 |
+| ss_cold | -10.76 | 10.72 | 4.58 | -19.68 | 266.7 | 245.9 | 154 | -27 | 490 | 59, MOC |
+| ff_hot_low | -10.75 | 15.79 | 4.53 | -18.85 | 294.9 | 272.1 | 85 | 154 | 266 | -9, MB2 |
+| ss_hot_rlow | -12.06 | 16.22 | 4.31 | -24.23 | 337.0 | 310.6 | 123 | -43 | 418 | 43, MOC |
+| sf_hot_rlow | -10.35 | 17.44 | 4.27 | -20.15 | 343.1 | 316.7 | 137 | 169 | 308 | 38, MB2 |
+| ff_cold_rhigh | -10.68 | 10.07 | 4.84 | -15.96 | 240.2 | 221.7 | 126 | 263 | 349 | 69, MB2 |
+
+The constant-gm reference gives the figures of section "Figures of the written point", which the same run gave again to the printed digits. With MP1 replaced by a test source of 13.3 uA, the current that the flat reference matches at tt, run A of section "Held-current study" gave:
+
+| Corner | Held (uA) | Stack (uA) | Supply (uA) | S11 (dB) | S21 (dB) | NF (dB) | K | IIP3 (dBm) | Node x (V) | M1 margin (mV) | M2 margin (mV) | M3 margin (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 13.30 | 263.6 | 300.8 | -19.78 | 13.98 | 4.42 | 24.8 | -15.22 | 0.599 | 128 | 109 | 385 |
+| ss_hot | 13.30 | 258.8 | 297.0 | -12.58 | 10.29 | 5.84 | 73.4 | -19.16 | 0.498 | 137 | -41 | 408 |
+| ff_cold | 13.30 | 266.4 | 303.7 | -14.25 | 15.78 | 3.50 | 17.3 | -17.69 | 0.703 | 115 | 259 | 357 |
+| sf_hot | 13.30 | 265.0 | 307.2 | -19.69 | 13.80 | 5.02 | 24.4 | -15.70 | 0.661 | 119 | 153 | 299 |
+| fs_cold | 13.30 | 262.7 | 296.4 | -16.26 | 13.85 | 3.94 | 24.4 | -15.84 | 0.548 | 136 | 71 | 457 |
+| ss_cold | 13.30 | 258.3 | 289.1 | -10.43 | 10.68 | 4.53 | 61.6 | -19.87 | 0.456 | 165 | -51 | 492 |
+| ff_hot_low | 13.30 | 267.3 | 313.7 | -10.79 | 15.61 | 4.56 | 19.6 | -18.59 | 0.634 | 81 | 161 | 265 |
+| ss_hot_rlow | 13.30 | 260.9 | 306.2 | -10.51 | 15.28 | 4.56 | 23.4 | -20.64 | 0.497 | 84 | 38 | 410 |
+| sf_hot_rlow | 13.30 | 266.9 | 313.5 | -10.20 | 15.75 | 4.55 | 17.8 | -18.24 | 0.721 | 94 | 249 | 300 |
+| ff_cold_rhigh | 13.30 | 265.6 | 298.0 | -10.81 | 11.74 | 4.51 | 27.0 | -15.43 | 0.703 | 173 | 180 | 356 |
+
+S21 now meets its row at every corner, at least 10.07 dB at ff_cold_rhigh against 7.49 dB at ss_cold with the constant-gm reference, and NF meets its row too, at most 5.90 dB at ss_hot. The S21 spread falls from 10.12 to 7.37 dB. IIP3 misses at ss_hot_rlow, -24.23 dBm, and at sf_hot_rlow, -20.15 dBm, where the resistor corner lifts the stack to 310.6 and 316.7 uA, 18 and 20 % above tt, and M2 lies 43 mV into triode at ss_hot_rlow. With the current held flat, IIP3 there was -20.64 and -18.24 dBm. OIP3 at rfout stays at least S21 minus 20 dBm at eight corners and misses at ss_hot_rlow, -7.96 against -3.78 dBm, and at sf_hot_rlow, -2.65 against -2.56 dBm. The supply current lies between 240.2 and 343.1 uA, under the budget's 380 uA, and 285.4 uA at tt, within 295 uA. M2 misses its 50 mV at ss_hot, ss_cold and ss_hot_rlow, as with the held current, since the sizing still has M3 at 10 fingers and Rshift at 54 um.
+
+### Margins of the mirrors
+
+The dc bench prints VDS minus the model's VDSAT of every device of the two loops, the output mirror and the replica. The first eight columns are devices whose drains are free, which `test_mirrors_keep_50_mv_above_saturation` holds at 50 mV. The last four are diodes, whose drain is their gate, printed beside them. MNP1 runs below 4 UT at the fast, hot corners, where the model's VDSAT exceeds its gate voltage.
+
+| Corner | MPP1 (mV) | MNP2 (mV) | MPC1 (mV) | MNC1 (mV) | MNC2 (mV) | MOP (mV) | MOC (mV) | MB2 (mV) | MPP2 (mV) | MPC2 (mV) | MNP1 (mV) | MB1 (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 909 | 667 | 542 | 415 | 436 | 195 | 195 | 70 | 237 | 239 | 69 | 128 |
+| ss_hot | 839 | 570 | 459 | 399 | 350 | 71 | 71 | 67 | 224 | 222 | 40 | 139 |
+| ff_cold | 986 | 774 | 642 | 408 | 546 | 324 | 323 | 70 | 231 | 235 | 84 | 117 |
+| sf_hot | 915 | 692 | 573 | 343 | 501 | 155 | 156 | 41 | 156 | 150 | 23 | 127 |
+| fs_cold | 910 | 649 | 533 | 458 | 396 | 238 | 236 | 92 | 300 | 307 | 101 | 126 |
+| ss_cold | 790 | 575 | 307 | 623 | 239 | 64 | 59 | 149 | 319 | 334 | 164 | 169 |
+| ff_hot_low | 911 | 648 | 685 | 175 | 550 | 228 | 233 | -9 | 136 | 117 | -37 | 76 |
+| ss_hot_rlow | 829 | 560 | 427 | 423 | 320 | 43 | 43 | 68 | 232 | 232 | 48 | 139 |
+| sf_hot_rlow | 969 | 745 | 618 | 354 | 545 | 195 | 196 | 38 | 161 | 155 | 27 | 130 |
+| ff_cold_rhigh | 993 | 781 | 664 | 392 | 566 | 347 | 346 | 69 | 225 | 228 | 79 | 118 |
+
+The output mirror keeps 43 mV at ss_hot_rlow, under the replica's cascode node at 1.14 V, and MB2, the replica's cascode, keeps 41 and 38 mV at sf_hot and sf_hot_rlow and lies 9 mV into triode at ff_hot_low, since its margin is its gate-source voltage less Rshift's drop, and the gate-source voltage falls when hot. The test lists these four corners as misses. Both are the replica's, which M3's width and the cascode level move (section "Held-current study"), and the next sizing holds them.
+
+### Each loop
+
+The beta multiplier is compared with n UT ln K over Rptat, with n of MNP1 as 1 plus gmb over gm, and the second loop with the gate-source voltage of MNC1 over Rctat, both with the model's resistances at the corner.
+
+| Corner | Beta multiplier (uA) | n UT ln K / Rptat (uA) | Ratio | CTAT loop (uA) | VGS of MNC1 / Rctat (uA) | Replica (uA) | Startup branches (uA) | Powered down (uA) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.082 | 1.654 | 1.259 | 2.175 | 2.177 | 13.289 | 0.287 | 0.00161 |
+| ss_hot | 2.143 | 1.793 | 1.195 | 2.001 | 2.002 | 12.738 | 0.176 | 0.00503 |
+| ff_cold | 2.058 | 1.548 | 1.330 | 2.313 | 2.314 | 13.817 | 0.439 | 0.00245 |
+| sf_hot | 2.474 | 1.972 | 1.254 | 2.060 | 2.061 | 13.921 | 0.263 | 0.0203 |
+| fs_cold | 1.767 | 1.394 | 1.268 | 2.218 | 2.219 | 12.604 | 0.314 | 0.000747 |
+| ss_cold | 1.507 | 1.267 | 1.189 | 2.485 | 2.487 | 12.623 | 0.246 | 0.000125 |
+| ff_hot_low | 2.826 | 2.194 | 1.288 | 1.688 | 1.689 | 13.548 | 0.253 | 0.0646 |
+| ss_hot_rlow | 2.615 | 2.188 | 1.195 | 2.576 | 2.578 | 15.939 | 0.176 | 0.00503 |
+| sf_hot_rlow | 2.786 | 2.190 | 1.272 | 2.360 | 2.361 | 15.848 | 0.296 | 0.0209 |
+| ff_cold_rhigh | 1.685 | 1.268 | 1.329 | 1.820 | 1.821 | 11.064 | 0.439 | 0.00245 |
+
+The beta multiplier runs 19 to 33 % above its weak-inversion form, since MNP1 and MNP2 lie in the lower part of moderate inversion and MNP1's drain sits at its gate voltage, 0.18 V at tt, while MNP2's sits at 0.85 V. `test_beta_multiplier_at_tt_follows_its_closed_form` holds it within 35 % at tt, which a factor of 2 would fail. The second loop's current equals its closed form within 0.1 %, and `test_ctat_loop_at_tt_carries_the_gate_source_voltage_over_its_resistor` holds it within 1 %. The replica lies within 3.4 % of 53/20 of the first loop plus 73/20 of the second at every corner, least at ss_cold, where the output mirror has the least room, and `test_output_mirror_feeds_the_replica_the_sum_of_its_shares` holds it within 5 %.
+
+### Single-term runs
+
+Each run moves one term of the envelope from tt at 27 C and 1.2 V, and the supply runs move the supply alone at each corner.
+
+Temperature alone:
+
+| Run | Replica (uA) | From tt | Stack (uA) | Beta multiplier (uA) | CTAT loop (uA) |
+|---|---|---|---|---|---|
+| tt at -20 C | 13.221 | -0.5 % | 261.4 | 1.766 | 2.400 |
+| tt at 0 C | 13.263 | -0.2 % | 262.4 | 1.899 | 2.308 |
+| tt at 27 C | 13.289 | +0.0 % | 263.3 | 2.082 | 2.175 |
+| tt at 50 C | 13.284 | -0.0 % | 263.7 | 2.239 | 2.055 |
+| tt at 85 C | 13.231 | -0.4 % | 263.7 | 2.484 | 1.855 |
+
+Transistor corner alone, at 27 C:
+
+| Run | Replica (uA) | From tt | Stack (uA) | Beta multiplier (uA) | CTAT loop (uA) |
+|---|---|---|---|---|---|
+| tt at 27 C | 13.289 | +0.0 % | 263.3 | 2.082 | 2.175 |
+| ss at 27 C | 14.335 | +7.9 % | 281.0 | 2.000 | 2.562 |
+| ff at 27 C | 12.186 | -8.3 % | 244.2 | 2.145 | 1.803 |
+| sf at 27 C | 13.938 | +4.9 % | 276.1 | 2.073 | 2.371 |
+| fs at 27 C | 12.639 | -4.9 % | 250.5 | 2.082 | 1.988 |
+
+Resistor corner alone:
+
+| Run | Replica (uA) | From tt | Stack (uA) | Beta multiplier (uA) | CTAT loop (uA) |
+|---|---|---|---|---|---|
+| res typ | 13.289 | +0.0 % | 263.3 | 2.082 | 2.175 |
+| res wcs | 11.951 | -10.1 % | 236.9 | 1.893 | 1.937 |
+| res bcs | 14.947 | +12.5 % | 296.1 | 2.312 | 2.474 |
+
+Supply alone, at each corner:
+
+| Corner | Replica at 1.14 V (uA) | at 1.2 V (uA) | at 1.26 V (uA) | Spread over the supply |
+|---|---|---|---|---|
+| tt | 13.143 | 13.289 | 13.420 | -1.10 to +0.99 % |
+| ss_hot | 12.738 | 12.893 | 13.026 | -1.20 to +1.03 % |
+| ff_cold | 13.542 | 13.686 | 13.817 | -1.05 to +0.96 % |
+| sf_hot | 13.770 | 13.921 | 14.055 | -1.08 to +0.96 % |
+| fs_cold | 12.462 | 12.604 | 12.732 | -1.12 to +1.01 % |
+| ss_cold | 12.623 | 12.812 | 12.969 | -1.48 to +1.22 % |
+| ff_hot_low | 13.548 | 13.681 | 13.806 | -0.98 to +0.91 % |
+| ss_hot_rlow | 15.939 | 16.163 | 16.344 | -1.39 to +1.12 % |
+| sf_hot_rlow | 15.513 | 15.692 | 15.848 | -1.14 to +0.99 % |
+| ff_cold_rhigh | 10.850 | 10.959 | 11.064 | -1.00 to +0.95 % |
+
+The temperature moves the replica by at most 0.5 % from -20 to 85 C, where the beta multiplier rises by 41 % and the second loop falls by 23 %. The supply moves it by -1.5 to +1.2 % at any corner. The transistor corner moves it by -8.3 % at ff and +7.9 % at ss, since the second loop's gate-source voltage follows the NMOS threshold and moves its current from 1.803 to 2.562 uA, while the beta multiplier moves by under 4 %. The resistor corner moves it by -10.1 % at `wcs` and +12.5 % at `bcs`, as both loops follow 1/R of rppd.
+
+### Against the envelope
+
+| Corner | Replica (uA) | Against 12.760 to 15.160 uA |
+|---|---|---|
+| tt | 13.289 | inside |
+| ss_hot | 12.738 | -0.2 % below |
+| ff_cold | 13.817 | inside |
+| sf_hot | 13.921 | inside |
+| fs_cold | 12.604 | -1.2 % below |
+| ss_cold | 12.623 | -1.1 % below |
+| ff_hot_low | 13.548 | inside |
+| ss_hot_rlow | 15.939 | +5.1 % above |
+| sf_hot_rlow | 15.848 | +4.5 % above |
+| ff_cold_rhigh | 11.064 | -13.3 % below |
+
+The stack current leaves the envelope at six of the ten corners, by 13.3 % below at ff_cold_rhigh, where the slow passives and the fast transistors both lower it, by 5.1 and 4.5 % above at ss_hot_rlow and sf_hot_rlow, and by 1.2 % or less below at fs_cold, ss_cold and ss_hot. The resistor corner alone spans 22.6 %, more than the envelope's 17.2 %, so no reference in rppd of this form holds it without a term that cancels that corner, as the held-current study's run H foresaw.
+
+### Start-up
+
+`benches/startup.sp` releases pd at steady vdd, as for the constant-gm reference, and prints beside the supply current each loop's current at the operating point and 500 ns after the release, as its resistor's voltage over the resistor's resistance at the operating point, since the transient saves no device currents. `tests/test_startup.py` holds the supply current and each loop's current within 5 % of the operating point at the ten corners and at ss, -20 C and 1.14 V with typical passives. It applies each of three planted patches to a copy of the project. `startup_removed` removes both start-ups, after which the supply current must stay under 1 uA, and `ptat_startup_removed` and `ctat_startup_removed` remove one loop's start-up each, after which that loop must stay below half its operating point while the other settles within 5 %. signoff plants each patch and runs the tests whose names hold "settles", which must then fail, and its run of `signoff run signoff/lna.toml` on the tree of commit ea526a9 caught all three.
+
+| Corner | Operating point (uA) | 500 ns after release (uA) | Beta multiplier's ratio | CTAT loop's ratio | Powered down (uA) | Without both start-ups (uA) | Without the beta multiplier's (ratio) | Without the CTAT loop's (ratio) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 285.4 | 293.1 | 1.0019 | 1.0008 | 0.0016 | 0.054 | 0.0251 | 0.00175 |
+| ss_hot | 269.7 | 272.1 | 1.0028 | 1.0010 | 0.005 | 0.121 | 0.0672 | 0.00569 |
+| ff_cold | 299.6 | 306.1 | 1.0014 | 1.0005 | 0.0024 | 0.0206 | 0.0105 | 0.000719 |
+| sf_hot | 300.3 | 308.7 | 1.0018 | 1.0014 | 0.02 | 0.372 | 0.113 | 0.0147 |
+| fs_cold | 270.0 | 276.7 | 1.0020 | 1.0005 | 0.00074 | -0.0378 | 0.0053 | 0.000278 |
+| ss_cold | 266.7 | 264.6 | 1.0026 | 1.0002 | 0.00012 | -0.0189 | 0.000454 | 1.04e-05 |
+| ff_hot_low | 294.9 | 303.6 | 1.0011 | 1.0032 | 0.065 | 13.2 | 0.95 | 0.0998 |
+| ss_hot_rlow | 337.0 | 342.2 | 1.0018 | 1.0008 | 0.005 | 0.124 | 0.0564 | 0.00445 |
+| sf_hot_rlow | 343.1 | 351.0 | 1.0013 | 1.0012 | 0.021 | 0.373 | 0.104 | 0.0133 |
+| ff_cold_rhigh | 240.2 | 249.3 | 1.0022 | 1.0009 | 0.0024 | 0.0205 | 0.0127 | 0.000908 |
+| ss_cold_typical | 295.3 | 297.2 | 1.0022 | 1.0002 | 0.00012 | -0.0171 | 0.000394 | 7.89e-06 |
+
+With both start-ups, each loop lies within 0.32 % of its operating point 500 ns after the release, and the supply current within 3.8 %, at every case of the test. Without the beta multiplier's start-up, leakage starts that loop within 500 ns at ff_hot_low, to 0.95 of its operating point, and without both, the block draws 13.2 uA there. The tests list ff_hot_low as a miss of both dead-loop tests, and at the other ten cases each fault fails the settling tests.
+
+### Mismatch
+
+Over signoff's 10 mismatch samples at tt, the replica's current lies between 13.11 and 13.47 uA, -1.4 to +1.3 % of its value without mismatch, while the stack lies between 215.1 and 350.8 uA and the supply current between 237.3 and 372.8 uA (`signoff run signoff/lna.toml` on the tree of commit ea526a9, its dc bench's log of each sample). S21 lies between 12.11 and 16.31 dB. The mismatch rows hold. The spread of the stack comes from the mirror of MB1, one finger of 2 by 0.13 um, into M1, and not from the reference.
+
 ## Constant-gm reference
 
-The bias holds the plan's constant-gm reference (grelna architecture, "The block"), a beta multiplier in rppd whose PMOS mirror also feeds the replica. MR1 is the beta multiplier's diode, and MK1, with four of MR1's fingers for each of its own, carries the same current with Rs in its source. The loop settles where gm of MR1 times Rs is 2 (1 - 1/sqrt(K)), which is 1 for K of 4 in strong inversion. MP3 is the mirror's diode on the side of MK1, MP2 feeds MR1, and MP1 copies the same current into the replica. There MB1, one finger of M1, runs under its cascode MB2, and its gate, the mirror node, feeds M1 through an Rb, so that M1 carries twenty times the current of each side of the beta multiplier. Rshift carries the replica's current from the cascode node down to the mirror node, so that the cascode node stands its drop above the gate of MB1 and follows that gate over the corners. The cascode node feeds MB2 and the cascodes MR2 and MK2 of both sides directly and M2 through an Rb with CB to vss, so that MB1, MR1 and M1 sit at one drain voltage. MR1 runs at the gm/ID of MB1, so gm of MB1, and of M1 beside it, follows 1/Rs. M3's gate is fed from node x through an Rb, so that M3 is a diode at DC and node x settles where it carries the stack current (finding R10).
+`[bias] reference = "constant_gm"` builds the reference that the bias held before the flat one, the plan's constant-gm reference, a beta multiplier in rppd whose PMOS mirror also feeds the replica. This section gives it as it was measured then. Its devices are MR1, 4 um in 2 fingers of 0.52 um, MK1 of four times that, their cascodes MR2 and MK2 of 1.2 by 0.13 um, the PMOS MP1 to MP3 of 8 um in 4 fingers of 1 um, Rs of 1 by 21.5 um, and the start-up MS1 to MS3, 0.15 um wide and 0.5, 0.18 and 20 um long. MR1 is the beta multiplier's diode, and MK1, with four of MR1's fingers for each of its own, carries the same current with Rs in its source. The loop settles where gm of MR1 times Rs is 2 (1 - 1/sqrt(K)), which is 1 for K of 4 in strong inversion. MP3 is the mirror's diode on the side of MK1, MP2 feeds MR1, and MP1 copies the same current into the replica. There MB1, one finger of M1, runs under its cascode MB2, and its gate, the mirror node, feeds M1 through an Rb, so that M1 carries twenty times the current of each side of the beta multiplier. Rshift carries the replica's current from the cascode node down to the mirror node, so that the cascode node stands its drop above the gate of MB1 and follows that gate over the corners. The cascode node feeds MB2 and the cascodes MR2 and MK2 of both sides directly and M2 through an Rb with CB to vss, so that MB1, MR1 and M1 sit at one drain voltage. MR1 runs at the gm/ID of MB1, so gm of MB1, and of M1 beside it, follows 1/Rs. M3's gate is fed from node x through an Rb, so that M3 is a diode at DC and node x settles where it carries the stack current (finding R10).
 
 MR1 and MK1 are four times as long as MB1, since the kit's mismatch model draws each device's length with a sigma of 2 nm whatever its area, and at half MB1's width over length MR1 runs at MB1's gm/ID. The DAC is not drawn yet, so MP1 feeds the replica at the ratio of the nominal code. The reference and the replica draw three branches beside the stack, 35.2 uA at tt and at most 16.2 % of the stack at any corner, within the plan's sixth. A constant-gm reference draws more current where the mobility is low, so the supply current is largest at the hot corners with fast passives, and Rs is sized for at most 380 uA there. That leaves the stack 227.4 uA at tt, 25 uA less than with Rref, so Rd1 is raised from the first sizing's 8 um to 11 um, where S21 at tt is 12.86 dB and the mismatch samples keep it at 10.44 dB or more (`signoff run signoff/lna.toml --only spec` at commit ab57b8c).
 
@@ -65,7 +251,7 @@ MR1 and MK1 are four times as long as MB1, since the kit's mismatch model draws 
 
 The switches hold the state that the plan asks of power-down. A beta multiplier also has a state with no current, which the operating point, found by stepping gmin, does not show. The start-up is MS3, a long PMOS that pulls the start-up's node up while pd is low, MS2, which pulls it down once the gate of M1 has risen, and MS1, which pulls the PMOS gates down while the node is high. MS2 senses the gate of M1, behind its Rb, rather than the beta multiplier, so that the start-up also charges Cin, Cex and CB through the gate feeds, which the reference's own current does slowly at the slow corners. Once the reference runs, the start-up branch draws its pull-up's current, between 0.176 and 0.441 uA, under the plan's 1 uA.
 
-The startup bench, `benches/startup.sp`, holds vdd steady and pd at vdd, so that its transient starts from the state that the switches force. It releases pd in 1 ns at 10 ns and prints the supply current idd_release_ua at 510 ns, 500 ns after the release, beside the operating point's idd_op_ua, taken before the transient, and the powered-down current idd_pd_ua at 9 ns. The operating point runs first, since an operating point after the transient put node x several volts off in ngspice 45. signoff has no row for the bench, so `tests/test_startup.py` runs it at the ten corners and at ss, -20 C and 1.14 V with typical passives, and holds the current within 5 % of the operating point. It also applies `tests/faults/startup_removed.patch`, which removes MS1, MS2, MS3 and MOFFS, to a copy of the project, renders the cells with the copy's package and holds the current 500 ns after the release under 1 uA at the same corners. signoff's fault `startup_removed` plants the same patch and runs the first of these tests, which must then fail. `doc/figures/reference.py` at commit ab57b8c made every table of this section, before MCX was added. With MCX, `tests/test_startup.py` at commit 649c2fb holds the current 500 ns after the release within 5 % of the operating point at every corner of the test, and the bench sets abstol to 100 pA, since MCX at zero bias in power-down stopped its transient on a time step too small at several corners with the default of 1 pA.
+The startup bench, `benches/startup.sp`, holds vdd steady and pd at vdd, so that its transient starts from the state that the switches force. It releases pd in 1 ns at 10 ns and prints the supply current idd_release_ua at 510 ns, 500 ns after the release, beside the operating point's idd_op_ua, taken before the transient, and the powered-down current idd_pd_ua at 9 ns. The operating point runs first, since an operating point after the transient put node x several volts off in ngspice 45. signoff has no row for the bench, so `tests/test_startup.py` ran it at the ten corners and at ss, -20 C and 1.14 V with typical passives, and held the current within 5 % of the operating point. It also applied the patch of the fault `startup_removed`, which then removed MS1, MS2, MS3 and MOFFS, to a copy of the project, rendered the cells with the copy's package and held the current 500 ns after the release under 1 uA at the same corners. The test and the patch now judge the flat reference (section "Flat reference"). `doc/figures/reference.py` at commit ab57b8c made every table of this section, before MCX was added. With MCX, `tests/test_startup.py` at commit 649c2fb holds the current 500 ns after the release within 5 % of the operating point at every corner of the test, and the bench sets abstol to 100 pA, since MCX at zero bias in power-down stopped its transient on a time step too small at several corners with the default of 1 pA.
 
 | Corner | Operating point (uA) | 500 ns after release (uA) | Ratio | Without start-up (uA) | Powered down (uA) | Start-up branch (uA) |
 |---|---|---|---|---|---|---|
@@ -559,9 +745,9 @@ The thesis's form takes Cgs as the whole input capacitance. Here Cex sets most o
 
 ## dc bench
 
-`benches/dc.sp` runs the operating point of the block with 50 ohm ports and pd low, and prints the supply current idd_ua, the current of each branch, node x, the gate voltage of M1, the drain voltages of M1 and MB1 and the margin of M1, M2 and M3 above saturation, which is VDS minus the model's VDSAT. The stack current is M1's drain current, the replica's is MB1's, the beta multiplier's is that of MR1 and MK1 together, and the start-up's is MS3's. It also prints gm of MB1 times Rs with MB1's gm/ID and slope factor (section "Constant-gm reference"). It then sets pd to the supply, runs the operating point again and prints the powered-down supply current ipd_ua, the stretch row ipd's figure. With `[bias] reference = "rref"` the deck prints the current in Rref and in MC in place of the beta multiplier's and the start-up's.
+`benches/dc.sp` runs the operating point of the block with 50 ohm ports and pd low, and prints the supply current idd_ua, the current of each branch, node x, the gate voltage of M1, the drain voltages of M1 and MB1 and the margin of M1, M2 and M3 above saturation, which is VDS minus the model's VDSAT. The stack current is M1's drain current, the replica's is MB1's, the beta multiplier's is that of MR1 and MK1 together, and the start-up's is MS3's. It also prints gm of MB1 times Rs with MB1's gm/ID and slope factor (section "Constant-gm reference"). It then sets pd to the supply, runs the operating point again and prints the powered-down supply current ipd_ua, the stretch row ipd's figure. With the flat reference the deck prints, in place of gm of MB1 times Rs, each loop's current, the start-ups' pull-ups as the start-up's current, the ingredients of each loop's closed form and the margins of the mirrors (section "Flat reference"). With `[bias] reference = "rref"` the deck prints the current in Rref and in MC in place of the beta multiplier's and the start-up's.
 
-`doc/figures/dc_ip3.py` at commit 73ca2f5 made every table of this section and the next two. The couplings of the benches change nothing at DC.
+`doc/figures/dc_ip3.py` at commit 73ca2f5 made every table of this section and the next two, with the constant-gm reference. The couplings of the benches change nothing at DC.
 
 | Corner | Supply (uA) | Stack (uA) | Replica (uA) | Beta multiplier (uA) | Start-up (uA) | Sum of branches (uA) | Node x (V) | M1 gate (V) | M1 margin (mV) | M2 margin (mV) | M3 margin (mV) | Powered down (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -658,17 +844,19 @@ Gm is the AC current into the cascode per volt of source EMF at f0, through a 0 
 
 ## Faults
 
-Three faults are judged on the schematic. Each is a patch in `tests/faults/` that signoff applies to a copy of the project before it rebuilds the netlists.
+Five faults are judged on the schematic. Each is a patch in `tests/faults/` that signoff applies to a copy of the project before it rebuilds the netlists. The outcomes with the flat reference are those of `signoff run signoff/lna.toml` on the tree of commit ea526a9.
 
 | Fault | Patch | Row named | Outcome |
 |---|---|---|---|
-| ls_halved | the source spiral swapped for one of half its inductance, 0.834 nH, its larger cell moved 20.745 um left to stay clear of Ld2 | s11 | caught at the three hot corners with fast passives, worst -7.86 dB at sf_hot_rlow |
-| input_width_halved | M1 at 10 of its 20 fingers, 20 um, with the replica as it is | s21 | not caught |
-| startup_removed | the start-up branch, MS1, MS2 and MS3, and its switch MOFFS removed from the bias template | the startup test | caught at every corner of the test (section "Constant-gm reference") |
+| ls_halved | the source spiral swapped for one of half its inductance, 0.834 nH, its larger cell moved 20.745 um left to stay clear of Ld2 | s11 | caught at three corners, worst -7.78 dB at sf_hot_rlow |
+| input_width_halved | M1 at 10 of its 20 fingers, 20 um, with the replica as it is | s21 | caught at all ten corners, worst 3.56 dB at ff_cold_rhigh |
+| startup_removed | both start-ups of the flat reference and their switches removed from the bias template | the startup tests | caught (section "Flat reference") |
+| ptat_startup_removed | the beta multiplier's start-up and its switch removed | the startup tests | caught |
+| ctat_startup_removed | the second loop's start-up and its switch removed | the startup tests | caught |
 
-Before planting ls_halved, the hand estimate of finding R7 gave its effect. At tt, gm Ls / (Cgs + Cex) is 25.2 ohm of the input's 50 ohm, so halving Ls takes 12.6 ohm from the real part and 12.8 ohm from the reactance, which leaves about 37.4 - j12.8 ohm and S11 near -13.8 dB at f0, inside the row. The run gives -15.07 dB at tt over the band. The crossings with fast passives shift the match, as they do for the clean block, and there the fault takes S11 past the row. Halving M1 halves the mirror ratio of the replica as well, so the stack current halves and S21 falls most. The clean block already misses s21 at ss_cold, ff_cold_rhigh and ss_hot and nf at ss_hot, so no row that the fault affects can turn from passing to failing, and the fault is not caught. Under it S11 also misses at five corners, but the plan names s21 or nf for this fault. It stays listed as a miss with its figures in `signoff/pending`, and neither the sizing nor the rows were changed to catch it.
+Before planting ls_halved, the hand estimate of finding R7 gave its effect. At tt, gm Ls / (Cgs + Cex) is 25.2 ohm of the input's 50 ohm, so halving Ls takes 12.6 ohm from the real part and 12.8 ohm from the reactance, which leaves about 37.4 - j12.8 ohm and S11 near -13.8 dB at f0, inside the row. The run gives -15.07 dB at tt over the band. The crossings with fast passives shift the match, as they do for the clean block, and there the fault takes S11 past the row. Halving M1 halves the mirror ratio of the replica as well, so the stack current halves and S21 falls most. With the constant-gm reference the clean block already missed s21 at ss_cold, ff_cold_rhigh and ss_hot and nf at ss_hot, so no row that the fault affects could turn from passing to failing, and the fault was not caught. With the flat reference the clean block meets s21 at every corner, and the fault turns it to failing at all ten. Neither the sizing nor the rows were changed to catch it.
 
-`doc/figures/noise.py` at commit 649c2fb gave, with the couplings in:
+`doc/figures/noise.py` at commit 649c2fb gave, with the couplings in and the constant-gm reference:
 
 | Fault | Corner | S11 max (dB) | S21 min (dB) | NF max (dB) |
 |---|---|---|---|---|
@@ -707,4 +895,4 @@ The benches are the ones that signoff runs, on netlists that the generator write
 
 ## Open
 
-The couplings in the benches are those of the floorplan until the own extraction writes those of the placed layout. The pad estimate stands until the `rf_pad` cell is drawn and extracted. At the written point S21 misses its row at the three corners with `wcs` passives, NF at ss_hot and IIP3 at the three hot corners with fast passives, and section "Sizing" shows why no point of the four attempts held them together with S11 and the supply. Section "Held-current study" finds all of them met with the current into the replica held within 8.6 % either way of 13.96 uA, M3 at 18 fingers, Rshift at 44 um and a cascode level that does not follow the resistor corner, which the next reference is built to. M2 keeps less than the plan's 50 mV above saturation at ss_hot and lies in triode at ss_hot_rlow. MCX takes about 17400 um² of the bias cell, which is not drawn yet. The DAC will scale MP1, and the register will drive pd.
+The couplings in the benches are those of the floorplan until the own extraction writes those of the placed layout. The pad estimate stands until the `rf_pad` cell is drawn and extracted. With the flat reference S21 and NF meet their rows at every corner, and IIP3 misses at ss_hot_rlow and sf_hot_rlow, where the resistor corner lifts the stack 18 and 20 % above tt. The flat reference leaves the envelope of section "Held-current study" at six corners, by up to 13.3 % at ff_cold_rhigh, since rppd's corner alone spans more than the envelope. M2 keeps less than the plan's 50 mV above saturation at ss_hot, ss_cold and ss_hot_rlow, the output mirror at ss_hot_rlow and MB2 at three hot corners, with M3 at 10 fingers and Rshift at 54 um, where the held-current study's envelope needs 18 fingers and 44 um. MCX takes about 17400 um² of the bias cell, which is not drawn yet. The DAC will scale the output mirror, and the register will drive pd.

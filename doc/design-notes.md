@@ -24,6 +24,16 @@ The next reference is built to the envelope of the held-current study (`doc/bloc
 
 rppd's sheet resistance alone runs from 9.1 % under to 11.1 % over its typical value at 27 C, so a current of the form V/R in rppd leaves the envelope on that term alone. Where the current follows 1/R of rppd, Rshift's drop follows the current and the margins hold, but NF at ss_hot and IIP3 at ff_hot_low leave only 3.2 % either way of 13.67 uA for every other term (run H). The reference therefore needs a term that cancels the resistor corner, or the sizing must widen the rows that close run H's window. The cascode level must not follow the resistor corner either way, since with the flat current through Rshift that corner alone moves the level by 9 % of its drop and closes the window (runs D and E).
 
+## Flat reference
+
+The bias sums a PTAT and a CTAT current, the plan's form (`doc/block.md`, "Flat reference"). The beta multiplier runs near weak inversion, so that its current is close to n UT ln K over R and follows the resistor corner as 1/R, where a beta multiplier in strong inversion follows it as 1/R². The second loop holds a gate-source voltage across a resistor, and the output mirror's finger counts set the mix, about 41 % PTAT, at which the replica's current moves by at most 0.5 % from -20 to 85 C.
+
+Both loops' resistors are rppd. rsil's tc1 of 3100 ppm/K nearly cancels the 3333 ppm/K of UT at 27 C, so a beta multiplier in rsil alone would move by about 2.5 % over the temperature range, by a hand estimate from the two coefficients, with no CTAT term and little of the transistor corner in it. It was not taken, since rsil's sheet resistance runs from 14 % under to 14 % over its typical value at the resistor corners, against 10 % for rppd in the kit's resistor corners, and the resistor corner already takes more than the envelope.
+
+Every current of the form V/R follows 1/R, so the resistor corner alone moves this reference by -10.1 to +12.5 %, more than the envelope of 8.6 % either way, and the transistor corner adds -8.3 to +7.9 % through the CTAT loop's gate-source voltage. The reference therefore holds the envelope at only four of the ten corners. What it gains is the cascode level. Rshift carries the sum, whose 1/R cancels Rshift's own corner in its drop, which the held-current study found to close its window when the current is flat. A reference that holds the envelope needs a term that cancels rppd's corner, or the sizing must widen the window that a current following 1/R leaves (`doc/block.md`, "Held-current study", run H).
+
+The sum of the two loops spreads the replica's current over signoff's 10 mismatch samples at tt by only -1.4 to +1.3 %, since each loop's devices are large. The stack spreads by -18 to +33 % over the same samples, from the mirror of MB1, one finger of 2 by 0.13 um, into the twenty of M1, so the replica's area, not the reference, sets the stack's mismatch.
+
 ## Spiral model
 
 The series resistance of each spiral follows its metal's temperature coefficient, 3800 ppm/K for TopMetal2 and 3700 ppm/K for TopMetal1 (SG13G2 Process Specification, section 2.13). From 27 C this puts the resistance about 22 % higher at 85 C and 18 % lower at -20 C. The sheet resistance follows the corner's `res` setting, so that `wcs` takes the specification's maximum and `bcs` its minimum, which for TopMetal2 are 14.5 and 7.5 mohm per square against a target of 11. The model reads the corner from the kit's cornerRES parameters, so that sizing and sign-off load the same model and the same corner.
