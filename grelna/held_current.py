@@ -5,6 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import ngspice
+from .optimise import BUDGET_SCALES, Row
 
 LAWS = ("flat", "inverse_r", "upper", "lower")
 
@@ -149,23 +150,14 @@ def held_cells(cells, folder, current_ua, scale=1.0):
     return folder
 
 
-@dataclass(frozen=True)
-class Row:
-    name: str
-    bench: str
-    figure: str
-    sense: str
-    limit: float
-
-    def holds(self, value):
-        return value >= self.limit if self.sense == "min" else value <= self.limit
-
-    def worse(self, first, second):
-        return min(first, second) if self.sense == "min" else max(first, second)
+def holds(row, value):
+    return row.margin(value) >= 0
 
 
 def saturation_rows(saturation_mv):
-    return [Row(f"{device}_margin", "dc", f"{device}_margin_mv", "min", saturation_mv) for device in ("m1", "m2", "m3")]
+    scale = BUDGET_SCALES["saturation"]
+    return [Row(f"{device}_margin", "dc", f"{device}_margin_mv", "min", saturation_mv, scale, "mV")
+            for device in ("m1", "m2", "m3")]
 
 
 def worst(row, results):
@@ -180,7 +172,7 @@ def worst(row, results):
         value = figures[row.figure]
         if not math.isfinite(value):
             raise HeldError(f"the {row.bench} bench at {corner} gave {row.figure} = {value}")
-        if found is None or row.worse(value, found[0]) != found[0]:
+        if found is None or row.margin(value) < row.margin(found[0]):
             found = (value, corner)
     return found
 
@@ -214,10 +206,10 @@ def holding_ranges(row, points):
     ranges = []
     start = None
     for index, (current, value) in enumerate(points):
-        if row.holds(value) and start is None:
+        if holds(row, value) and start is None:
             start = current if index == 0 else _crossing(points[index - 1], points[index], row)
             start_open = index == 0
-        if not row.holds(value) and start is not None:
+        if not holds(row, value) and start is not None:
             ranges.append(Range(start, _crossing(points[index - 1], points[index], row), start_open, False))
             start = None
     if start is not None:

@@ -12,8 +12,8 @@ from grelna.held_current import HeldError, Law, Range, Row
 import bench_cases
 
 CASES = Path(__file__).resolve().parent / "cases" / "held_current"
-S21 = Row("s21", "sp", "s21_min_db", "min", 10.0)
-NF = Row("nf", "noise", "nf_max_db", "max", 6.0)
+S21 = Row("s21", "sp", "s21_min_db", "min", 10.0, 1.0)
+NF = Row("nf", "noise", "nf_max_db", "max", 6.0, 1.0)
 
 
 def kit(folder, corner_file="cornerRES.lib", model_file="resistors_mod.lib"):
@@ -165,8 +165,8 @@ def test_worst_refuses_a_missing_bench_and_a_nan():
 
 
 def test_row_holds_at_its_limit_and_not_just_past_it():
-    assert S21.holds(10.0) and not S21.holds(9.999)
-    assert NF.holds(6.0) and not NF.holds(6.001)
+    assert held_current.holds(S21, 10.0) and not held_current.holds(S21, 9.999)
+    assert held_current.holds(NF, 6.0) and not held_current.holds(NF, 6.001)
 
 
 @pytest.mark.parametrize("points", [
@@ -183,7 +183,7 @@ def test_range_of_a_falling_max_row_ends_at_the_interpolated_crossing():
 
 
 def test_range_of_a_row_that_holds_in_the_middle_has_two_crossings():
-    margin = Row("m2_margin", "dc", "m2_margin_mv", "min", 50.0)
+    margin, = [row for row in held_current.saturation_rows(50.0) if row.name == "m2_margin"]
     points = [(12.0, 40.0), (13.0, 60.0), (14.0, 60.0), (15.0, 20.0)]
     assert held_current.holding_ranges(margin, points) == [Range(12.5, 14.25, False, False)]
 

@@ -24,9 +24,8 @@ LEVERS = {"m3_fingers": "M3 fingers", "rshift_l_um": "Rshift length (um)", "rd1_
 
 
 def rows(design_path):
-    binding = [held_current.Row(row.name, row.bench, row.figure, row.sense, row.limit)
-               for row in optimise.binding_rows(LIMITS)]
-    return binding + held_current.saturation_rows(optimise.read_budget(design_path)["saturation_mv"])
+    return optimise.binding_rows(LIMITS) + held_current.saturation_rows(
+        optimise.read_budget(design_path)["saturation_mv"])
 
 
 def built(levers, known, tables, folder):
@@ -90,7 +89,7 @@ def worst_table(laws, results, judged):
         cells = []
         for row in judged:
             worst, corner = held_current.worst(row, found)
-            mark = "" if row.holds(worst) else " **miss**"
+            mark = "" if held_current.holds(row, worst) else " **miss**"
             cells.append(f"{value(worst, row)} {corner}{mark}")
         print(f"| {law.name} | {found['tt']['held_ua']:.2f} | {min(stacks):.1f} to {max(stacks):.1f} | "
               + " | ".join(cells) + " |")
@@ -156,7 +155,7 @@ def edges_pass(law_pair, results, judged):
     for law in law_pair:
         for row in judged:
             worst, corner = held_current.worst(row, results[law.name])
-            if not row.holds(worst):
+            if not held_current.holds(row, worst):
                 failed.append((law, row, worst, corner))
     return failed
 
