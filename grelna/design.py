@@ -82,6 +82,11 @@ class SpiralSize:
     nr_r: int
 
 
+def widened(unit, k):
+    """A device of k times the unit's fingers, the wide device of a beta multiplier."""
+    return Device(unit.model, unit.w_um * k, unit.finger_w_um, unit.fingers * k, unit.l_um)
+
+
 @dataclass(frozen=True)
 class Bias:
     reference: str
@@ -94,8 +99,7 @@ class Bias:
     @property
     def degenerated(self):
         """The beta multiplier's wide device, K fingers of its diode's for each of the diode's."""
-        unit = self.devices["unit"]
-        return Device(unit.model, unit.w_um * self.k, unit.finger_w_um, unit.fingers * self.k, unit.l_um)
+        return widened(self.devices["unit"], self.k)
 
 
 @dataclass(frozen=True)
@@ -108,8 +112,7 @@ class Flat:
 
     @property
     def ptat_wide(self):
-        unit = self.devices["ptat_unit"]
-        return Device(unit.model, unit.w_um * self.k, unit.finger_w_um, unit.fingers * self.k, unit.l_um)
+        return widened(self.devices["ptat_unit"], self.k)
 
 
 @dataclass(frozen=True)
