@@ -9,8 +9,7 @@ from .optimise import BUDGET_SCALES, Row
 
 LAWS = ("flat", "inverse_r", "upper", "lower")
 
-# rppd's sheet resistance at tt and 27 C, to which the 1/R law holds the nominal current
-NOMINAL_SHEET_OHM = 260.0
+# the temperature about which the kit's rppd model moves its sheet resistance
 NOMINAL_TEMP_C = 27.0
 
 # the reference's copies into the replica, MP1 of the constant-gm reference or MOP and MOC of the flat one, which
@@ -82,8 +81,9 @@ def read_sheet(kit=None):
 
 @dataclass(frozen=True)
 class Law:
-    """The held current at a corner: flat at the nominal, the nominal times 260 ohm over rppd's sheet resistance
-    there, or an envelope's upper or lower edge, the nominal times one plus or minus the spread."""
+    """The held current at a corner: flat at the nominal, the nominal times rppd's typical sheet resistance at 27 C
+    over its sheet resistance at the corner, or an envelope's upper or lower edge, the nominal times one plus or
+    minus the spread."""
     kind: str
     nominal_ua: float
     spread: float = 0.0
@@ -103,7 +103,7 @@ class Law:
         if self.kind == "flat":
             return self.nominal_ua
         if self.kind == "inverse_r":
-            return self.nominal_ua * NOMINAL_SHEET_OHM / sheet.at(corner)
+            return self.nominal_ua * sheet.ohm["typ"] / sheet.at(corner)
         return self.nominal_ua * (1 + self.spread if self.kind == "upper" else 1 - self.spread)
 
     @property
