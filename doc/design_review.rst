@@ -254,3 +254,10 @@ A case is critical where the block can't work or no row of the specification cou
      - The runs of ``doc/figures/noise.py`` at 81496b3 under both forms.
      - 9
      - closed
+   * - extracted
+     - The extracted input pair misses S21, S11 and NF, and the schematic misses S21 and NF at fast transistors with wcs passives.
+     - major
+     - None yet, the pending reasons name each corner.
+     - Runs outside the project.
+     - 24 and 26
+     - open

@@ -895,4 +895,4 @@ The benches are the ones that signoff runs, on netlists that the generator write
 
 ## Open
 
-The couplings in the benches are those of the floorplan until the own extraction writes those of the placed layout. The pad estimate stands until the `rf_pad` cell is drawn and extracted. With the flat reference S21 and NF meet their rows at every corner, and IIP3 misses at ss_hot_rlow and sf_hot_rlow, where the resistor corner lifts the stack 18 and 20 % above tt. The flat reference leaves the envelope of section "Held-current study" at six corners, by up to 13.3 % at ff_cold_rhigh, since rppd's corner alone spans more than the envelope. M2 keeps less than the plan's 50 mV above saturation at ss_hot, ss_cold and ss_hot_rlow, the output mirror at ss_hot_rlow and MB2 at three hot corners, with M3 at 10 fingers and Rshift at 54 um, where the held-current study's envelope needs 18 fingers and 44 um. MCX takes about 17400 um² of the bias cell, which is not drawn yet. The DAC will scale the output mirror, and the register will drive pd.
+The couplings in the benches are those of the floorplan until the own extraction writes those of the placed layout. The pad estimate stands until the `rf_pad` cell is drawn and extracted. With the flat reference S21 and NF meet their rows on the schematic at every corner of the limits file, and IIP3 misses at ss_hot_rlow and sf_hot_rlow, where the resistor corner lifts the stack 18 and 20 % above tt. With the drawn input pair extracted, S21 misses at ss_hot and ff_cold_rhigh, S11 at ff_cold_rhigh and ss_cold, and NF at ss_hot. On the schematic, S21 and NF miss where fast transistors meet wcs passives at 85 C. The flat reference leaves the envelope of section "Held-current study" at six corners, by up to 13.3 % at ff_cold_rhigh, since rppd's corner alone spans more than the envelope. M2 keeps less than the plan's 50 mV above saturation at ss_hot, ss_cold and ss_hot_rlow, the output mirror at ss_hot_rlow and MB2 at three hot corners, with M3 at 10 fingers and Rshift at 54 um, where the held-current study's envelope needs 18 fingers and 44 um. MCX takes about 17400 um² of the bias cell, which is not drawn yet. The DAC will scale the output mirror, and the register will drive pd.
